@@ -1,0 +1,42 @@
+# mulnullmixer
+
+CONFIG := signoff/mulnullmixer.toml
+CORNER ?= typ
+JOBS ?= 4
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+BENCHES := mixer duty idd pdn cmwake offset hpf noise p1db bypass cmfb_loop offset_loop lo_rail
+
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: setup tables sim test signoff layout model-check wake datasheet clean
+
+setup: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	/usr/bin/python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+	touch $@
+
+# device tables and the gm/ID plot
+tables: setup
+	JOBS=$(JOBS) $(PYTHON) tools/tables.py
+	$(PYTHON) tools/plot_gmid.py
+
+# every bench at one corner
+sim: setup
+	@echo "benches at $(CORNER): $(BENCHES)"
+	@printf '%s\n' $(BENCHES) | xargs -P $(JOBS) -I{} sh -c 'signoff sim $(CONFIG) {} --corner $(CORNER) > build/sim_{}_$(CORNER).log 2>&1; status=$$?; cat build/sim_{}_$(CORNER).log; exit $$status'
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff: setup
+	signoff run $(CONFIG)
+
+layout model-check wake datasheet:
+	@echo "make $@: this part is not built yet (see signoff/pending)" >&2
+	@exit 1
+
+clean:
+	rm -rf build

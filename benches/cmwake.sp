@@ -1,0 +1,17 @@
+cmwake output common mode after power-down release, LO running
+.include benches/include/macro.sp
+.param rfpeak=0
+vlop los_p 0 sin(0.8 0.25 2.44g)
+vlon los_n 0 sin(0.8 -0.25 2.44g)
+iref vdd iref pulse(0 {iref} 20n 200p 200p 10 20)
+vpd pds 0 pulse({vdd} 0 20n 200p 200p 10 20)
+vfast fasts 0 0
+xdut vdd 0 rfp rfn lop lon ifp ifn vcm iref pd fast mulnullmixer
+.option method=gear
+.control
+save v(ifp) v(ifn) v(vcm)
+tran 10p 420n 0 10p
+let cmerror = (v(ifp) + v(ifn)) / 2 - v(vcm)
+wrdata cmwake.txt cmerror
+.endc
+.end

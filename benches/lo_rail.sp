@@ -1,0 +1,16 @@
+lo_rail regulated LO rail loop gain, broken at the amplifier feedback
+.include benches/include/macro.sp
+.param rfpeak=0
+vlop los_p 0 dc 1.05
+vlon los_n 0 dc 0.55
+iref vdd iref {iref}
+vpd pds 0 0
+vfast fasts 0 0
+vbreak vlofb vlo dc 0 ac 1
+xdut vdd 0 rfp rfn lop lon ifp ifn vcm iref pd fast cm cm vlo vlofb fp fn fp fn mulnullmixer_open
+.control
+ac dec 20 1k 10g
+let loop = -v(vlo) / v(vlofb)
+wrdata rail.txt loop
+.endc
+.end

@@ -1,0 +1,22 @@
+offset_loop offset loop gain with the bypass off and on, broken at the sense inputs
+.include benches/include/macro.sp
+.param rfpeak=0
+.csparam fasthigh={vdd}
+vlop los_p 0 dc 1.05
+vlon los_n 0 dc 0.55
+iref vdd iref {iref}
+vpd pds 0 0
+vfast fasts 0 0
+vbreakp fps fpf dc 0 ac 0.5
+vbreakn fns fnf dc 0 ac 0.5 180
+xdut vdd 0 rfp rfn lop lon ifp ifn vcm iref pd fast cm cm vlo vlo fpf fnf fps fns mulnullmixer_open
+.control
+ac dec 20 10m 1g
+let loop = -(v(fpf) - v(fnf)) / (v(fps) - v(fns))
+wrdata bypass_off.txt loop
+alter vfast dc=$&fasthigh
+ac dec 20 10m 1g
+let loop = -(v(fpf) - v(fnf)) / (v(fps) - v(fns))
+wrdata bypass_on.txt loop
+.endc
+.end

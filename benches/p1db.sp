@@ -1,0 +1,27 @@
+p1db input compression, RF amplitude steps
+.include benches/include/macro.sp
+.param rfpeak=2m
+vlop los_p 0 sin(0.8 0.25 2.44g)
+vlon los_n 0 sin(0.8 -0.25 2.44g)
+iref vdd iref {iref}
+vpd pds 0 0
+vfast fasts 0 0
+xdut vdd 0 rfp rfn lop lon ifp ifn vcm iref pd fast mulnullmixer
+.option method=gear
+.control
+save v(rfs_p) v(rfs_n) v(ifp) v(ifn)
+set step = 0
+foreach peak 2m 6.3m 20m 35m 50m 71m 100m 140m
+  alterparam rfpeak = $peak
+  reset
+  tran 10p 300n 0 10p
+  let vin = v(rfs_p) - v(rfs_n)
+  let vout = v(ifp) - v(ifn)
+  set name = p1db{$step}.txt
+  wrdata $name vin vout
+  let next = $step + 1
+  set step = "$&next"
+  destroy
+end
+.endc
+.end

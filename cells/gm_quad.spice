@@ -1,0 +1,37 @@
+* Gm pair and switching quad
+
+.subckt gm_quad rfp rfn lobp lobn ifp ifn ibgm vss
+
+* bias the Gm gates from a replica
+xmr ibgm ibgm vss vss sg13_lv_nmos w=4.2u l=0.26u ng=1  ; 20 uA sets 1.1 mA in M1 and M2 (1:61, set in .op for the Vds difference)
+xrgp ibgm rfp vss rppd w=0.5u l=8u b=0                  ; 4.2 kOhm against 120 Ohm of Cgg at 2.45 GHz, RC 7 ns
+xrgn ibgm rfn vss rppd w=0.5u l=8u b=0                  ; as xrgp
+
+* split M1 into eight common-centroid instances
+* The gates charge from 20 uA after power-down, so Cgg is slew-limited at about 70 ns and not by the rppd RC.
+xm1a tailp rfp vss vss sg13_lv_nmos w=32u l=0.26u ng=8  ; 4.3 uA/um, gm/ID 15.8 typ and 14 fast_hot, gm1 17 mS (gm/ID table, L 0.26)
+xm1b tailp rfp vss vss sg13_lv_nmos w=32u l=0.26u ng=8  ; 67 um2 in all, sigma(Vos1) about 0.72 mV with delvto and 2 nm dl
+xm1c tailp rfp vss vss sg13_lv_nmos w=32u l=0.26u ng=8
+xm1d tailp rfp vss vss sg13_lv_nmos w=32u l=0.26u ng=8
+xm1e tailp rfp vss vss sg13_lv_nmos w=32u l=0.26u ng=8
+xm1f tailp rfp vss vss sg13_lv_nmos w=32u l=0.26u ng=8
+xm1g tailp rfp vss vss sg13_lv_nmos w=32u l=0.26u ng=8
+xm1h tailp rfp vss vss sg13_lv_nmos w=32u l=0.26u ng=8
+
+* mirror M1 for M2
+xm2a tailn rfn vss vss sg13_lv_nmos w=32u l=0.26u ng=8
+xm2b tailn rfn vss vss sg13_lv_nmos w=32u l=0.26u ng=8
+xm2c tailn rfn vss vss sg13_lv_nmos w=32u l=0.26u ng=8
+xm2d tailn rfn vss vss sg13_lv_nmos w=32u l=0.26u ng=8
+xm2e tailn rfn vss vss sg13_lv_nmos w=32u l=0.26u ng=8
+xm2f tailn rfn vss vss sg13_lv_nmos w=32u l=0.26u ng=8
+xm2g tailn rfn vss vss sg13_lv_nmos w=32u l=0.26u ng=8
+xm2h tailn rfn vss vss sg13_lv_nmos w=32u l=0.26u ng=8
+
+* commutate the RF current
+xm3 ifp lobp tailp vss sg13_lv_nmos w=48u l=0.13u ng=12  ; 11.5 uA/um at crossover, gm/ID 12.4 (gm/ID table, L 0.13), mean tail 0.22 V at slow_cold
+xm4 ifn lobn tailp vss sg13_lv_nmos w=48u l=0.13u ng=12  ; wider adds tail capacitance and loses more than it steers
+xm5 ifp lobn tailn vss sg13_lv_nmos w=48u l=0.13u ng=12
+xm6 ifn lobp tailn vss sg13_lv_nmos w=48u l=0.13u ng=12
+
+.ends gm_quad

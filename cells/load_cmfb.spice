@@ -1,0 +1,39 @@
+* PMOS load with common-mode feedback
+
+.subckt load_cmfb vdd vss ifp ifn vcm ctap cmsense ibcm pdb
+
+* source the load current, P1
+xp1a ifp gate vdd vdd sg13_lv_pmos w=50u l=1u ng=10  ; 0.6 mA at 3 uA/um, gm/ID 7, r_o 24 kOhm (gm/ID table, L 1)
+xp1b ifp gate vdd vdd sg13_lv_pmos w=50u l=1u ng=10  ; Vsg 0.67 V at slow_cold leaves 0.41 V on the gate line
+xp1c ifp gate vdd vdd sg13_lv_pmos w=50u l=1u ng=10
+xp1d ifp gate vdd vdd sg13_lv_pmos w=50u l=1u ng=10
+
+* source the load current, P2
+xp2a ifn gate vdd vdd sg13_lv_pmos w=50u l=1u ng=10
+xp2b ifn gate vdd vdd sg13_lv_pmos w=50u l=1u ng=10
+xp2c ifn gate vdd vdd sg13_lv_pmos w=50u l=1u ng=10
+xp2d ifn gate vdd vdd sg13_lv_pmos w=50u l=1u ng=10
+
+* sense the output common mode
+* RL is 3.4 kOhm per half, above the 2.6 kOhm first planned, because the sine LO and the tail capacitance cost 4 dB of conversion gain.
+xrlp ifp ctap vss rppd w=2u l=26u b=0  ; 3.4 kOhm typ, 3.1 kOhm bcs
+xrln ctap ifn vss rppd w=2u l=26u b=0  ; as xrlp
+
+* mirror the amplifier tail
+xmbias ibcm ibcm vss vss sg13_lv_nmos w=4u l=1u ng=1  ; 20 uA at 5 uA/um, gm/ID 10 (gm/ID table, L 1)
+xmtail tail ibcm vss vss sg13_lv_nmos w=4u l=1u ng=1  ; 1:1
+
+* compare with vcm
+xmref gate vcm tail vss sg13_lv_nmos w=8u l=1u ng=2         ; 10 uA at 1.25 uA/um, gm/ID 17, gm 0.17 mS (gm/ID table, L 1)
+xmsense mirror cmsense tail vss sg13_lv_nmos w=8u l=1u ng=2  ; as xmref
+xpmirror mirror mirror vdd vdd sg13_lv_pmos w=3.5u l=1u ng=1 ; 2.9 uA/um like P1, so a balanced amplifier sits at the load bias
+xpout gate mirror vdd vdd sg13_lv_pmos w=3.5u l=1u ng=1      ; as xpmirror
+
+* compensate the loop
+* Return Cc to ctap, so RL/2 acts as the nulling resistor and the probe at cmsense still sees the whole loop.
+xcc gate ctap cap_cmim w=26u l=26u  ; 1 pF, UGF 18 MHz, phase margin 73 deg typ
+
+* clamp the loads off in power-down
+xpclamp gate pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1  ; pulls the 3 pF gate line to vdd in well under 1 ns
+
+.ends load_cmfb

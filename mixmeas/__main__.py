@@ -1,0 +1,198 @@
+"""Bench post-processing: python3 -m mixmeas BENCH [options], run in the bench's run folder."""
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .measure import (MeasureError, available_power_dbm, compression_point, db, highpass_corner, mean_window,
+                      phase_margin, read_table, settle_time, tone, worst)
+
+BOLTZMANN = 1.380649e-23
+
+
+def folder():
+    return Path(os.environ.get("SIGNOFF_DIR", "."))
+
+
+def complex_column(table, index):
+    return table[:, 1 + 3 * index] + 1j * table[:, 2 + 3 * index]
+
+
+def report(name, value, digits=5):
+    print(f"{name} = {value:.{digits}g}", flush=True)
+
+
+# conversion gain
+def conversion_gain(args):
+    table = read_table(folder() / args.file, 4)
+    start, stop = args.window
+    gates = tone(table[:, 0], table[:, 1], args.rf, start, stop)
+    output = tone(table[:, 2], table[:, 3], args.rf - args.lo if args.rf > args.lo else args.lo - args.rf, start, stop)
+    report("gate_mv", abs(gates) * 1e3)
+    report("if_mv", abs(output) * 1e3)
+    report(args.name, db(abs(output) / abs(gates)))
+
+
+# high-pass corner
+def corner(args):
+    table = read_table(folder() / args.file, 3)
+    found = highpass_corner(table[:, 0], complex_column(table, 0), args.reference)
+    report("band_gain_db", db(np.interp(args.reference, table[:, 0], np.abs(complex_column(table, 0)))))
+    report("corner_khz", found / 1e3)
+
+
+# loop margins
+def margin(args):
+    margins = []
+    for name in args.files:
+        table = read_table(folder() / name, 3)
+        found = phase_margin(table[:, 0], complex_column(table, 0))
+        report(f"pm_{Path(name).stem}_deg", found, 4)
+        report(f"dc_gain_{Path(name).stem}", abs(complex_column(table, 0)[0]), 4)
+        margins.append(found)
+    report("pm_deg", worst(margins, "min"), 4)
+
+
+# mean supply current
+def supply(args):
+    table = read_table(folder() / args.file, 2)
+    start = table[-1, 0] - args.last if args.last else args.window[0]
+    stop = table[-1, 0] if args.last else args.window[1]
+    current = -mean_window(table[:, 0], table[:, 1], start, stop)
+    report(args.name, current * args.scale)
+
+
+# common-mode settling
+def settling(args):
+    table = read_table(folder() / args.file, 2)
+    found = settle_time(table[:, 0], table[:, 1], 0.0, args.band, args.start)
+    report(args.name, found * 1e9)
+
+
+# residual offset
+def offset(args):
+    table = read_table(folder() / args.file, 10)
+    if len(table) != 2:
+        raise MeasureError(f"{args.file}: expected the two LO phases, found {len(table)} rows")
+    phases = np.abs(table[:, 1]) * 1e3
+    for index, value in enumerate(phases):
+        report(f"offset_phase{index + 1}_mv", value)
+    report("offset_mv", worst(phases, "max"))
+    loads, injected = np.abs(table[:, [3, 5]]), np.abs(table[:, [7, 9]])
+    shares = (loads / (loads + injected) * 100).ravel()
+    report("load_share_pct", worst(shares, "min"), 4)
+
+
+# noise figure estimate
+def noise(args):
+    onoise = read_table(folder() / args.noise, 2)
+    gain = read_table(folder() / args.gain, 3)
+    source = read_table(folder() / args.source, 3)
+    density = np.interp(args.frequency, onoise[:, 0], onoise[:, 1])
+    to_output = np.interp(args.frequency, gain[:, 0], np.abs(complex_column(gain, 0)))
+    to_gates = np.interp(args.rf, source[:, 0], np.abs(complex_column(source, 0)))
+    temperature = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
+    circuit = (density / to_output) ** 2
+    from_source = 4 * BOLTZMANN * temperature * args.resistance * to_gates ** 2
+    factor = (1 + circuit / from_source) * math.pi ** 2 / 8
+    report("vn_gate_nv", density / to_output * 1e9, 4)
+    report("nf_dsb_db", 10 * math.log10(factor), 4)
+
+
+# input compression
+def compression(args):
+    powers, gains = [], []
+    for index, peak in enumerate(args.peaks):
+        table = read_table(folder() / f"{args.stem}{index}.txt", 4)
+        start, stop = args.window
+        source = tone(table[:, 0], table[:, 1], args.rf, start, stop)
+        output = tone(table[:, 2], table[:, 3], abs(args.rf - args.lo), start, stop)
+        powers.append(available_power_dbm(peak))
+        gains.append(db(abs(output) / abs(source)))
+        report(f"gain_step{index}_db", gains[-1], 4)
+    report("ip1db_dbm", compression_point(powers, gains), 4)
+
+
+# bypass step
+def step(args):
+    table = read_table(folder() / args.file, 2)
+    before = mean_window(table[:, 0], table[:, 1], args.edge - args.span, args.edge)
+    after = mean_window(table[:, 0], table[:, 1], args.edge + args.delay, args.edge + args.delay + args.span)
+    report("step_uv", abs(after - before) * 1e6, 4)
+
+
+def parser():
+    main = argparse.ArgumentParser(prog="mixmeas")
+    benches = main.add_subparsers(dest="bench", required=True)
+    command = benches.add_parser("gain")
+    command.add_argument("--file", required=True)
+    command.add_argument("--rf", type=float, default=2.45e9)
+    command.add_argument("--lo", type=float, default=2.44e9)
+    command.add_argument("--window", type=float, nargs=2, required=True)
+    command.add_argument("--name", default="gain_db")
+    command.set_defaults(run=conversion_gain)
+    command = benches.add_parser("corner")
+    command.add_argument("--file", required=True)
+    command.add_argument("--reference", type=float, default=1e6)
+    command.set_defaults(run=corner)
+    command = benches.add_parser("margin")
+    command.add_argument("files", nargs="+")
+    command.set_defaults(run=margin)
+    command = benches.add_parser("supply")
+    command.add_argument("--file", required=True)
+    command.add_argument("--window", type=float, nargs=2)
+    command.add_argument("--last", type=float)
+    command.add_argument("--scale", type=float, default=1e3)
+    command.add_argument("--name", required=True)
+    command.set_defaults(run=supply)
+    command = benches.add_parser("settle")
+    command.add_argument("--file", required=True)
+    command.add_argument("--band", type=float, required=True)
+    command.add_argument("--start", type=float, required=True)
+    command.add_argument("--name", default="settle_ns")
+    command.set_defaults(run=settling)
+    command = benches.add_parser("offset")
+    command.add_argument("--file", required=True)
+    command.set_defaults(run=offset)
+    command = benches.add_parser("noise")
+    command.add_argument("--noise", required=True)
+    command.add_argument("--gain", required=True)
+    command.add_argument("--source", required=True)
+    command.add_argument("--frequency", type=float, default=10e6)
+    command.add_argument("--rf", type=float, default=2.45e9)
+    command.add_argument("--resistance", type=float, default=100.0)
+    command.set_defaults(run=noise)
+    command = benches.add_parser("compression")
+    command.add_argument("--stem", required=True)
+    command.add_argument("--peaks", type=float, nargs="+", required=True)
+    command.add_argument("--window", type=float, nargs=2, required=True)
+    command.add_argument("--rf", type=float, default=2.45e9)
+    command.add_argument("--lo", type=float, default=2.44e9)
+    command.set_defaults(run=compression)
+    command = benches.add_parser("step")
+    command.add_argument("--file", required=True)
+    command.add_argument("--edge", type=float, required=True)
+    command.add_argument("--span", type=float, default=5e-9)
+    command.add_argument("--delay", type=float, default=20e-9)
+    command.set_defaults(run=step)
+    return main
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    print(f"mixmeas {args.bench}: reading {folder()}", flush=True)
+    if args.bench == "supply" and (args.window is None) == (args.last is None):
+        raise SystemExit("mixmeas supply: give either --window or --last")
+    try:
+        args.run(args)
+    except MeasureError as error:
+        print(f"error: mixmeas {args.bench}: {error}", file=sys.stderr, flush=True)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,176 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
+import synth  # noqa: E402
+
+from mixmeas import (MeasureError, available_power_dbm, compression_point, highpass_corner, mean_window,  # noqa: E402
+                     phase_margin, read_table, settle_time, tone, worst)
+from mixmeas.__main__ import main  # noqa: E402
+
+
+def figures(capsys):
+    found = {}
+    for line in capsys.readouterr().out.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=":
+            found[words[0]] = float(words[2])
+    return found
+
+
+# tone and gain
+def test_tone_gain_and_offset(capsys, monkeypatch):
+    path = synth.mixer_case("tone.txt", gate_mv=2.0, if_mv=25.0, offset_mv=40.0)
+    table = read_table(path, 4)
+    window = (100e-9, 300e-9)
+    assert abs(tone(table[:, 0], table[:, 1], synth.RF, *window)) == pytest.approx(2e-3, rel=2e-3)
+    assert abs(tone(table[:, 2], table[:, 3], synth.IF, *window)) == pytest.approx(25e-3, rel=2e-3)
+    monkeypatch.setenv("SIGNOFF_DIR", str(path.parent))
+    assert main(["gain", "--file", "tone.txt", "--window", "100e-9", "300e-9"]) == 0
+    found = figures(capsys)
+    assert found["gain_db"] == pytest.approx(20 * math.log10(12.5), abs=0.02)
+
+
+def test_tone_catches_factor_of_two():
+    path = synth.mixer_case("tone_half.txt", gate_mv=4.0, if_mv=25.0, offset_mv=0.0)
+    table = read_table(path, 4)
+    gain = abs(tone(table[:, 2], table[:, 3], synth.IF, 100e-9, 300e-9)) / abs(tone(table[:, 0], table[:, 1], synth.RF, 100e-9, 300e-9))
+    assert 20 * math.log10(gain) == pytest.approx(20 * math.log10(6.25), abs=0.02)
+    assert abs(20 * math.log10(gain) - 20 * math.log10(12.5)) > 5
+
+
+def test_tone_needs_whole_periods():
+    t = synth.times(300e-9, 20e-12)
+    with pytest.raises(MeasureError, match="whole number"):
+        tone(t, np.sin(t), synth.IF, 100e-9, 250e-9)
+
+
+# corner
+def test_corner_stable_and_swapped_sign(capsys, monkeypatch):
+    synth.highpass_case("hp.txt", 15e3, 14.0)
+    synth.highpass_case("hp_rhp.txt", 15e3, 14.0, right_half=True)
+    table = read_table(synth.FOLDER / "hp.txt", 3)
+    assert highpass_corner(table[:, 0], table[:, 1] + 1j * table[:, 2], 1e6) == pytest.approx(15e3, rel=0.01)
+    table = read_table(synth.FOLDER / "hp_rhp.txt", 3)
+    assert highpass_corner(table[:, 0], table[:, 1] + 1j * table[:, 2], 1e6) == pytest.approx(-15e3, rel=0.01)
+    monkeypatch.setenv("SIGNOFF_DIR", str(synth.FOLDER))
+    assert main(["corner", "--file", "hp_rhp.txt"]) == 0
+    assert figures(capsys)["corner_khz"] < 0
+
+
+def test_corner_outside_sweep_fails():
+    f = np.logspace(3, 7, 50)
+    with pytest.raises(MeasureError, match="never falls"):
+        highpass_corner(f, np.full(len(f), 3.0 + 0j), 1e6)
+
+
+# phase margin
+def test_phase_margin_known_loops():
+    path = synth.loop_case("loop_one.txt", 1000.0, [10.0])
+    table = read_table(path, 3)
+    assert phase_margin(table[:, 0], table[:, 1] + 1j * table[:, 2]) == pytest.approx(90.0, abs=0.5)
+    path = synth.loop_case("loop_two.txt", 1000.0, [10.0, 10e3])
+    table = read_table(path, 3)
+    # unity near 10 kHz: the second pole there leaves about 52 degrees
+    expected = 180 - 90 - math.degrees(math.atan(7.86e3 / 10e3))
+    assert phase_margin(table[:, 0], table[:, 1] + 1j * table[:, 2]) == pytest.approx(expected, abs=1.0)
+
+
+def test_phase_margin_swapped_sign():
+    path = synth.loop_case("loop_positive.txt", -1000.0, [10.0])
+    table = read_table(path, 3)
+    # the wrong polarity starts at -180 degrees and lags a further 90
+    assert phase_margin(table[:, 0], table[:, 1] + 1j * table[:, 2]) == pytest.approx(-90.0, abs=0.5)
+
+
+# settling
+@pytest.mark.parametrize("start,final", [(0.3, 0.0), (-0.3, 0.0)])
+def test_settle_either_edge(start, final):
+    tau, release, band = 20e-9, 50e-9, 0.02
+    path = synth.settle_case(f"settle_{start:+}.txt", start, final, tau, release)
+    table = read_table(path, 2)
+    expected = tau * math.log(abs(start - final) / band)
+    assert settle_time(table[:, 0], table[:, 1], final, band, release) == pytest.approx(expected, rel=0.02)
+
+
+def test_settle_from_wrong_edge_is_caught():
+    tau, release, band = 20e-9, 50e-9, 0.02
+    table = read_table(synth.settle_case("settle_edge.txt", 0.3, 0.0, tau, release), 2)
+    right = settle_time(table[:, 0], table[:, 1], 0.0, band, release)
+    early = settle_time(table[:, 0], table[:, 1], 0.0, band, 0.0)
+    assert early - right == pytest.approx(release, rel=0.01)
+
+
+def test_settle_never_settles_fails():
+    table = read_table(synth.settle_case("settle_never.txt", 0.3, 0.1, 20e-9, 50e-9), 2)
+    with pytest.raises(MeasureError, match="still"):
+        settle_time(table[:, 0], table[:, 1], 0.0, 0.02, 50e-9)
+
+
+# mean current
+def test_mean_current_with_ripple(capsys, monkeypatch):
+    synth.supply_case("supply.txt", 1.2e-6, 38e-6)
+    monkeypatch.setenv("SIGNOFF_DIR", str(synth.FOLDER))
+    assert main(["supply", "--file", "supply.txt", "--last", "100e-9", "--scale", "1e6", "--name", "idd_ua"]) == 0
+    assert figures(capsys)["idd_ua"] == pytest.approx(1.2, abs=0.05)
+
+
+def test_mean_window_value():
+    t = np.linspace(0, 1, 101)
+    assert mean_window(t, 2 * t, 0.0, 1.0) == pytest.approx(1.0)
+    assert mean_window(t, 2 * t, 0.5, 1.0) == pytest.approx(1.5)
+
+
+# worst of two
+@pytest.mark.parametrize("values", [(1.5, 3.5), (3.5, 1.5)])
+def test_worst_in_both_orders(values):
+    assert worst(values, "max") == 3.5
+    assert worst(values, "min") == 1.5
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_offset_worse_phase_in_both_orders(order, capsys, monkeypatch):
+    loads = [(0.6e-3, 0.62e-3), (0.5e-3, 0.61e-3)][::order]
+    injected = [(0.5e-3, 0.48e-3), (0.6e-3, 0.49e-3)][::order]
+    synth.offset_case("offset.txt", [2e-3, -4e-3][::order], loads, injected)
+    monkeypatch.setenv("SIGNOFF_DIR", str(synth.FOLDER))
+    assert main(["offset", "--file", "offset.txt"]) == 0
+    found = figures(capsys)
+    assert found["offset_mv"] == pytest.approx(4.0)
+    assert found["load_share_pct"] == pytest.approx(100 * 0.5 / 1.1, rel=1e-4)
+
+
+# compression and power
+def test_available_power():
+    assert available_power_dbm(math.sqrt(0.4)) == pytest.approx(10 * math.log10(2 * 0.4 / 400 / 1e-3))
+
+
+def test_compression_point():
+    power = np.arange(-40, -5, 5.0)
+    gain = 20 - 0.1 * np.exp((power + 40) / 6)
+    found = compression_point(power, gain)
+    assert 20 - 0.1 * np.exp((found + 40) / 6) == pytest.approx(gain[0] - 1, abs=0.15)
+
+
+# bad input
+def test_missing_file_fails(capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(synth.FOLDER))
+    assert main(["gain", "--file", "absent.txt", "--window", "0", "1e-7"]) == 1
+    assert "no such data file" in capsys.readouterr().err
+
+
+def test_garbled_file_fails(capsys, monkeypatch):
+    synth.garbled_case("garbled.txt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(synth.FOLDER))
+    assert main(["gain", "--file", "garbled.txt", "--window", "0", "1e-9"]) == 1
+    assert "not a row of numbers" in capsys.readouterr().err
+
+
+def test_wrong_column_count_fails():
+    path = synth.write("narrow.txt", [np.arange(3.0), np.arange(3.0)])
+    with pytest.raises(MeasureError, match="columns"):
+        read_table(path, 4)
