@@ -9,9 +9,9 @@ vfast fasts 0 pulse({vdd} 0 50n 200p 200p 10 20)
 xdut vdd 0 rfp rfn lop lon ifp ifn vcm iref pd fast mulnullmixer
 .option method=gear
 .control
-save v(xdut.xopen.fp) v(xdut.xopen.fn)
+save v(xdut.fp) v(xdut.fn)
 tran 10p 100n 0 20p
-let filter = v(xdut.xopen.fp) - v(xdut.xopen.fn)
+let filter = v(xdut.fp) - v(xdut.fn)
 wrdata bypass.txt filter
 .endc
 .end
