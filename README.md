@@ -1,0 +1,81 @@
+# mulnullmixer
+
+mulnullmixer is a hard macro for the receive path of a duty-cycled 2.4 GHz FMCW radar on IHP SG13G2, built from sg13_lv devices on 1.2 V (1.08 to 1.32 V, -40 to 85 C). It is a double-balanced Gilbert down-converter whose differential output offset is nulled by a feedback loop: an rhigh and cap_cmim low-pass senses the IF output, and a sense pair with PMOS mirrors injects a correcting current into the outputs. The macro powers down between chirp frames and comes back within a defined wake-up time.
+
+```
+ lop/lon ---> lo_buffer (CML, loads on the regulated rail vlo) ---> quad gates
+                                                                      |
+ rfp/rfn -(1 pF)-> gm_quad (M1/M2 Gm, M3-M6 quad) --------------------+--> ifp/ifn
+                   load_cmfb (P1/P2 + rppd RL, CMFB to vcm) ----------+       |
+                   offset_sense (M10/M11, P7/P8 -> P5/P6) <-- fp/fn --+-- offset_filter
+                                                                       (rhigh, cap_cmim, fast bypass)
+ iref, pd --> bias (mirrors, power-down rails pdi/pdb) --> every block
+```
+
+The first cut is on transistors at every corner. The drawn core, the Verilog-A model, the wake-up sequencer and the datasheet are not built yet and are listed in `signoff/pending`.
+
+## Results
+
+Figures from `signoff run signoff/mulnullmixer.toml` on commit e38e92a (the run before the bypass and noise testbenches were corrected). The last two rows come from `signoff sim` of the corrected testbenches at each corner on commit f8e4b2c. Every figure is from the schematic with estimated wire loads; none is from an extracted layout or from the model.
+
+| Row | Figure | Limit | Worst | At | From |
+|---|---|---|---|---|---|
+| conversion_gain | mixer.gain_db | >= 18 dB | 19.53 dB | fast_hot | schematic |
+| function_typ | duty.gain_db | >= 18 dB | 21.05 dB | typ | schematic |
+| residual_offset | offset.offset_mv | <= 5 mV | 3.29 mV | fast_hot, sample 26 of 30 | schematic |
+| hp_corner | hpf.corner_khz | <= 50 kHz | 19.4 kHz | fast_hot | schematic |
+| supply_current | idd.idd_ma | <= 6 mA | 3.55 mA | typ | schematic |
+| pd_current | pdn.idd_ua | <= 2 uA | 1.12 uA | fast_hot | schematic |
+| cm_settle | cmwake.settle_ns | <= 200 ns | 178 ns | fast_hot | schematic |
+| cmfb_stability | cmfb_loop.pm_deg | >= 45 deg | 72.4 deg | slow_cold | schematic |
+| offset_loop_stability | offset_loop.pm_deg | >= 45 deg | 86.9 deg | fast_hot | schematic |
+| lo_rail_stability | lo_rail.pm_deg | >= 45 deg | 71.9 deg | fast_hot | schematic |
+| input_p1db (stretch) | p1db.ip1db_dbm | >= -25 dBm | -18.4 dBm | typ | schematic |
+| wake_ready, wake_settled, model_gain | | | not built | | |
+| sequencer_bench, sequencer_reset, flow_* | | | not built | | |
+| noise_figure (stretch) | noise.nf_dsb_db | <= 14 dB | 13.9 dB | fast_hot | schematic, .noise estimate |
+| bypass_step (own row) | bypass.step_uv | <= 50 uV | 1.02 uV | typ, 30 samples | schematic |
+
+The conversion gain is judged on the schematic until the core is drawn. The noise figure is an estimate from `.noise` with the LO held, because ngspice has no periodic noise analysis. It refers the held-LO output noise at 10 MHz to the Gm gates, compares it with the source noise that reaches the gates at 2.45 GHz and adds pi^2/8 for the switching quad.
+
+## Setup
+
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 and the `signoff` tool on `PATH`. The project needs `signoff` for its sign-off. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+
+```
+make setup
+make tables
+```
+
+`make setup` makes a Python environment in `build/venv` from `requirements.txt`. `make tables` sweeps sg13_lv_nmos and sg13_lv_pmos at the three corners into gm/ID tables, and a CML stage into a swing and delay table, all in `build/tables/`, and draws `doc/gmid.png`.
+
+## Running
+
+```
+make sim CORNER=typ
+```
+
+This runs every testbench at one corner through `signoff sim` and prints its figures. `CORNER` is one of typ, slow_cold and fast_hot. `make signoff` runs the whole sign-off over all corners and mismatch samples, which takes about 15 minutes on 8 cores.
+
+## Testing
+
+```
+make test
+```
+
+This runs the tests of the measurement package `mixmeas` on synthetic signals that the tests write under `tests/cases/generated/`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `cells/` | one subcircuit a file: gm_quad, load_cmfb, offset_sense, offset_filter, lo_buffer, bias, mixer_core and mulnullmixer |
+| `cells/wires/` | estimated wire loads, kept apart from the blocks |
+| `benches/` | the testbenches of the specification rows; `benches/blocks/` holds block testbenches with ideal stand-ins, run with `signoff sim benches/blocks/blocks.toml BENCH` |
+| `mixmeas/` | measurements used by the testbenches' post-processing: tone amplitude, high-pass corner, settling time, phase margin and mean current |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tools/` | the table sweeps and the gm/ID plot |
+| `tests/` | measurement tests and planted faults |
+| `doc/` | design review, design failures and plots |
+
+`make layout`, `make model-check`, `make wake` and `make datasheet` stop with an error until those parts are built.
