@@ -41,7 +41,8 @@ nothing covers a finding yet, the table says so and names the part that will.
      - The Gm pair area is quadrupled so k gm_s = gm1 suffices, and the loads
        carry about 55 % of each output current.
      - ``offset`` bench prints ``load_share_pct``, the smallest share of an
-       output current carried by its PMOS load, in every sample.
+       output current carried by its PMOS load, in every sample. It was
+       40.8 % at the least over the 90 samples of the CI run of 9f81f48.
    * - R4
      - A 1 mV differential step on the filter nodes when fast falls reaches
        the output T times larger and decays with the slow loop, leaving 37 to

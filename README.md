@@ -16,7 +16,7 @@ The first cut is on transistors at every corner. The drawn core, the Verilog-A m
 
 ## Results
 
-Figures from `signoff run signoff/mulnullmixer.toml` on commit e38e92a (the run before the bypass and noise testbenches were corrected). The last two rows come from `signoff sim` of the corrected testbenches at each corner on commit f8e4b2c. Every figure is from the schematic with estimated wire loads; none is from an extracted layout or from the model.
+Figures from `signoff run signoff/mulnullmixer.toml` in the CI run (`.ci/run`) of commit 9f81f48 on a clean clone, which ended SIGNOFF OPEN. Every figure is from the schematic with estimated wire loads; none is from an extracted layout or from the model.
 
 | Row | Figure | Limit | Worst | At | From |
 |---|---|---|---|---|---|
@@ -33,10 +33,14 @@ Figures from `signoff run signoff/mulnullmixer.toml` on commit e38e92a (the run 
 | input_p1db (stretch) | p1db.ip1db_dbm | >= -25 dBm | -18.4 dBm | typ | schematic |
 | wake_ready, wake_settled, model_gain | | | not built | | |
 | sequencer_bench, sequencer_reset, flow_* | | | not built | | |
-| noise_figure (stretch) | noise.nf_dsb_db | <= 14 dB | 13.9 dB | fast_hot | schematic, .noise estimate |
-| bypass_step (own row) | bypass.step_uv | <= 50 uV | 1.02 uV | typ, 30 samples | schematic |
+| noise_figure (stretch) | noise.nf_dsb_db | <= 14 dB | 13.92 dB | fast_hot | schematic, .noise estimate |
+| bypass_step (own row) | bypass.step_uv | <= 50 uV | 1.02 uV | typ, sample 25 of 30 | schematic |
 
 The conversion gain is judged on the schematic until the core is drawn. The noise figure is an estimate from `.noise` with the LO held, because ngspice has no periodic noise analysis. It refers the held-LO output noise at 10 MHz to the Gm gates, compares it with the source noise that reaches the gates at 2.45 GHz and adds pi^2/8 for the switching quad.
+
+## Planted faults
+
+`tests/faults/reversed_injection.patch` swaps the injection mirrors onto the wrong outputs, so the offset loop has positive feedback. Sign-off applies it to a copy of the project twice. Aimed at hp_corner it is not caught: the operating point stays at the loop's unstable balance, where the `.ac` response shows a corner of the same size with its pole in the right half plane, so `hpf` prints a negative corner (-12.6 kHz at typ) that meets the maximum. This miss is listed in `signoff/pending`. Aimed at offset_loop_stability it is caught, because the phase margin falls to about -90 degrees.
 
 ## Setup
 

@@ -28,3 +28,6 @@ The offset testbench first took the load share from one instance of P1 against o
 
 ## Noise analysis plot name
 The noise testbench asked for the plot noise1 after two .ac runs, but ngspice numbers its noise plots with a counter that the .ac runs had already moved. The noise analysis now runs first.
+
+## Reversed offset loop not seen by the high-pass corner
+With the injection mirrors swapped onto the wrong outputs, the operating point still converges to the symmetric balance of the loop, now an unstable one. The `.ac` response then shows a high-pass of about the same corner with its pole in the right half plane. The corner measurement reports such a corner negative (-12.6 kHz at typ), which still meets the 50 kHz maximum, so hp_corner does not catch this fault. The offset loop margin does catch it (about -90 degrees), and the hp_corner case stays listed as a miss.
