@@ -30,7 +30,7 @@ def conversion_gain(args):
     table = read_table(folder() / args.file, 4)
     start, stop = args.window
     gates = tone(table[:, 0], table[:, 1], args.rf, start, stop)
-    output = tone(table[:, 2], table[:, 3], args.rf - args.lo if args.rf > args.lo else args.lo - args.rf, start, stop)
+    output = tone(table[:, 2], table[:, 3], abs(args.rf - args.lo), start, stop)
     report("gate_mv", abs(gates) * 1e3)
     report("if_mv", abs(output) * 1e3)
     report(args.name, db(abs(output) / abs(gates)))
@@ -143,8 +143,9 @@ def parser():
     command.set_defaults(run=margin)
     command = benches.add_parser("supply")
     command.add_argument("--file", required=True)
-    command.add_argument("--window", type=float, nargs=2)
-    command.add_argument("--last", type=float)
+    span = command.add_mutually_exclusive_group(required=True)
+    span.add_argument("--window", type=float, nargs=2)
+    span.add_argument("--last", type=float)
     command.add_argument("--scale", type=float, default=1e3)
     command.add_argument("--name", required=True)
     command.set_defaults(run=supply)
@@ -184,8 +185,6 @@ def parser():
 def main(argv=None):
     args = parser().parse_args(argv)
     print(f"mixmeas {args.bench}: reading {folder()}", flush=True)
-    if args.bench == "supply" and (args.window is None) == (args.last is None):
-        raise SystemExit("mixmeas supply: give either --window or --last")
     try:
         args.run(args)
     except MeasureError as error:
