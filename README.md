@@ -16,7 +16,7 @@ The first cut is on transistors at every corner. The drawn core, the Verilog-A m
 
 ## Results
 
-Figures from `signoff run signoff/mulnullmixer.toml` in the CI run (`.ci/run`) of commit 9f81f48 on a clean clone, which ended SIGNOFF OPEN. Every figure is from the schematic with estimated wire loads; none is from an extracted layout or from the model.
+Figures from `signoff run signoff/mulnullmixer.toml` in the CI runs (`.ci/run`) of commits 9f81f48 and b243946 on clean clones, which both ended SIGNOFF OPEN with the same figures. Every figure is from the schematic with estimated wire loads; none is from an extracted layout or from the model.
 
 | Row | Figure | Limit | Worst | At | From |
 |---|---|---|---|---|---|

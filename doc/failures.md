@@ -31,3 +31,9 @@ The noise testbench asked for the plot noise1 after two .ac runs, but ngspice nu
 
 ## Reversed offset loop not seen by the high-pass corner
 With the injection mirrors swapped onto the wrong outputs, the operating point still converges to the symmetric balance of the loop, now an unstable one. The `.ac` response then shows a high-pass of about the same corner with its pole in the right half plane. The corner measurement reports such a corner negative (-12.6 kHz at typ), which still meets the 50 kHz maximum, so hp_corner does not catch this fault. The offset loop margin does catch it (about -90 degrees), and the hp_corner case stays listed as a miss.
+
+## Noise estimate counted the gate bias network at baseband
+The first noise testbench referred the held-LO output noise at 10 MHz to the Gm gates with the gates free, so the noise of the gate-bias rppd and replica reached the IF at baseband and the estimate read 23.9 to 24.6 dB. A switching quad moves that baseband noise away from the IF, and at 2.45 GHz the 50 Ohm sources shunt the gates. The testbench now holds the gates with 1 nF in the IF-band runs and takes the source noise at the gates from a separate .ac at 2.45 GHz, which gives 13.7 to 13.9 dB.
+
+## Bypass testbench probed a net inside the wrong level
+The bypass testbench saved v(xdut.xopen.fp), but the filter nets are joined in mulnullmixer itself and are named xdut.fp. Every sample of the first full run failed with no data saved. The testbench now probes xdut.fp and xdut.fn.
