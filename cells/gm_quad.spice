@@ -1,6 +1,6 @@
 * Gm pair and switching quad
 
-.subckt gm_quad rfp rfn lobp lobn ifp ifn ibgm vss
+.subckt gm_quad rfp rfn lobp lobn ifp ifn ibgm vss tailp tailn
 
 * bias the Gm gates from a replica
 xmr ibgm ibgm vss vss sg13_lv_nmos w=4.2u l=0.26u ng=1  ; 20 uA sets 1.1 mA in M1 and M2 (1:61, set in .op for the Vds difference)

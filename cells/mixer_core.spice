@@ -1,7 +1,10 @@
-* mixer core
+* Mixer core
+.include gm_quad.spice
+.include load_cmfb.spice
+.include offset_sense.spice
+
 .subckt mixer_core vdd vss rfp rfn lobp lobn ifp ifn vcm fp fn ctap cmsense ibgm ibcm ibs pdb
-xgm rfp rfn lobp lobn ifp ifn ibgm vss gm_quad
+xgm rfp rfn lobp lobn ifp ifn ibgm vss tailp tailn gm_quad
 xload vdd vss ifp ifn vcm ctap cmsense ibcm pdb load_cmfb
 xsense vdd vss fp fn ifp ifn ibs pdb offset_sense
-xwires rfp rfn lobp lobn ifp ifn fp fn vss core_wires
-.ends
+.ends mixer_core

@@ -31,7 +31,7 @@ vsense join cmsense 0
 vinject join ctap dc 0 ac 1
 iinject 0 join dc 0 ac 0
 
-xgm rfp rfn lobp lobn ifp ifn ibgm 0 gm_quad
+xgm rfp rfn lobp lobn ifp ifn ibgm 0 tailp tailn gm_quad
 xload vdd 0 ifp ifn vcm ctap cmsense ibcm pdb load_cmfb
 
 .control

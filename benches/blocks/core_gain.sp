@@ -28,14 +28,14 @@ crfn rfan rfn 1p
 cifp ifp 0 1p
 cifn ifn 0 1p
 
-xgm rfp rfn lobp lobn ifp ifn ibgm 0 gm_quad
+xgm rfp rfn lobp lobn ifp ifn ibgm 0 tailp tailn gm_quad
 xload vdd 0 ifp ifn vcm ctap ctap ibcm pdb load_cmfb
 
 .option method=gear reltol=1e-4
-.save v(ifp) v(ifn) v(rfp) v(rfn) i(vsup) v(xgm.tailp) v(ctap) v(xload.gate)
+.save v(ifp) v(ifn) v(rfp) v(rfn) i(vsup) v(tailp) v(ctap) v(xload.gate)
 .control
 tran 2p 500n 300n 4p
-linearize v(ifp) v(ifn) v(rfp) v(rfn) i(vsup) v(xgm.tailp) v(ctap)
+linearize v(ifp) v(ifn) v(rfp) v(rfn) i(vsup) v(tailp) v(ctap)
 let t = time
 let vout = v(ifp) - v(ifn)
 let vin = v(rfp) - v(rfn)
@@ -46,7 +46,7 @@ let arf = 2*sqrt(mean(vin*cos(wrf*t))^2 + mean(vin*sin(wrf*t))^2)
 let gain = 20*log10(aif/arf)
 let idd = -mean(i(vsup))*1e3
 let cm = mean(v(ctap))
-let vtail = mean(v(xgm.tailp))
+let vtail = mean(v(tailp))
 let vdc = mean(vout)*1e3
 echo "gain_db = $&gain"
 echo "idd_ma = $&idd"

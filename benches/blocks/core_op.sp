@@ -20,7 +20,7 @@ crfn rfn 0 1p
 cifp ifp 0 1p
 cifn ifn 0 1p
 
-xgm rfp rfn lobp lobn ifp ifn ibgm 0 gm_quad
+xgm rfp rfn lobp lobn ifp ifn ibgm 0 tailp tailn gm_quad
 xload vdd 0 ifp ifn vcm ctap ctap ibcm pdb load_cmfb
 
 .control
@@ -33,7 +33,7 @@ let ip1 = 4*@n.xload.xp1a.nsg13_lv_pmos[ids]*1e3
 let rop1 = 1/(4*@n.xload.xp1a.nsg13_lv_pmos[gds])*1e-3
 let gmp1 = 4*@n.xload.xp1a.nsg13_lv_pmos[gm]*1e3
 let vg = v(rfp)
-let vt = v(xgm.tailp)
+let vt = v(tailp)
 let vgate = v(xload.gate)
 let idd = -i(vsup)*1e3
 echo "im1_ma = $&im1"

@@ -40,7 +40,7 @@ crfn rfan rfn 1p
 cifp ifp 0 1p
 cifn ifn 0 1p
 
-xgm rfp rfn lobp lobn ifp ifn ibgm 0 gm_quad
+xgm rfp rfn lobp lobn ifp ifn ibgm 0 tailp tailn gm_quad
 xload vdd 0 ifp ifn vcm ctap ctap ibcm pdb load_cmfb
 
 .option method=gear reltol=1e-4

@@ -1,7 +1,6 @@
 * levels above the leaf blocks
 .include cells/wires/core_wires.spice
 .include cells/wires/top_wires.spice
-.include cells/mixer_core.spice
 .include cells/mulnullmixer.spice
 
 * supply, reference and next-stage loads
