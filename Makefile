@@ -8,6 +8,7 @@ PYTHON := $(VENV)/bin/python
 BENCHES := mixer duty idd pdn cmwake offset hpf noise p1db bypass cmfb_loop offset_loop lo_rail
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 .PHONY: setup tables sim test signoff layout model-check wake datasheet clean
 
@@ -34,7 +35,13 @@ test: setup
 signoff: setup
 	signoff run $(CONFIG)
 
-layout model-check wake datasheet:
+# drawn core and its snapshot
+layout: setup
+	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON) layout/mixer_core.py build/gds/mixer_core.gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/render.py -rd gds=build/gds/mixer_core.gds \
+		-rd png=doc/mixer_core_layout.png -rd width=600 -rd height=1200
+
+model-check wake datasheet:
 	@echo "make $@: this part is not built yet (see signoff/pending)" >&2
 	@exit 1
 
