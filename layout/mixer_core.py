@@ -31,7 +31,12 @@ class Device:
     """One kit PCell, drawn once into build/pcells and read back."""
 
     def __init__(self, kind, **params):
-        self.kind = kind
+        # The PCell draws a finger under 0.3 um without contacts unless it is a multiple of 10 nm.
+        if "ng" in params:
+            finger = params["w"] / params["ng"]
+            if finger < 0.3 and abs(finger * 100 - round(finger * 100)) > 1e-6:
+                sys.exit(f"mixer_core: {kind} finger of {finger:g} um is no multiple of 10 nm")
+        self.kind, self.params = kind, params
         text = "_".join(f"{key}{value:g}" if isinstance(value, float) else f"{key}{value}" for key, value in params.items())
         self.name = f"{kind}_{text}".replace(".", "p")
         path = os.path.join(PCELLS, self.name + ".gds")
@@ -56,7 +61,6 @@ class Device:
         elif kind == "rppd":
             self.body = self.boxes[128][0]
             self.pads = sorted(self.boxes[METAL1], key=lambda b: b[1])
-        self.width = snap(self.cell.bounding_box()[1][0] - self.cell.bounding_box()[0][0]) if kind != "cmim" else None
 
 
 class Unit:
@@ -73,7 +77,7 @@ class Core:
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
         self.tracks = []           # [net, y, width, set of x, fixed extent or None]
-        self.columns = []          # (net, x)
+        self.columns = []          # (net, x, width)
         self.labels = {}
 
     def rect(self, layer, x0, y0, x1, y1):
@@ -116,15 +120,17 @@ class Core:
 
     def finish(self, ports):
         """Join tracks of a net by Metal3 columns, then draw every track."""
-        for net, x in self.columns:
+        for net, x, width in self.columns:
             crossed = [track for track in self.tracks if track[0] == net]
             if len(crossed) < 2:
                 continue
             ys = [track[1] for track in crossed]
-            self.rect(METAL3, x - COLUMN / 2, min(ys) - 0.25, x + COLUMN / 2, max(ys) + 0.25)
+            self.rect(METAL3, x - width / 2, min(ys) - 0.4, x + width / 2, max(ys) + 0.4)
+            count = max(1, int((width - 0.3) // 0.5))
             for track in crossed:
-                self.via(VIA2, x, track[1])
-                track[3].add(snap(x))
+                for k in range(count):
+                    self.via(VIA2, x + 0.5 * (k - (count - 1) / 2), track[1])
+                track[3].update({snap(x - width / 2 + 0.2), snap(x + width / 2 - 0.2)})
         for net, y, width, xs, extent in self.tracks:
             if not xs:
                 continue
@@ -275,7 +281,7 @@ class Region:
         for y in self.bars:
             self.core.place(bar, -width / 2, y)
             self.core.rect(METAL1, -width / 2 - 1.32, y + 0.16, width / 2 + 1.32, y + 0.84)
-            track = self.core.track(self.net, y + 0.5, 0.6, extent=(-width / 2, width / 2))
+            track = self.core.track(self.net, y + 0.5, 0.8, extent=(-width / 2, width / 2))
             for k in range(int(width // 2)):
                 self.core.via(VIA1, -width / 2 + 1 + 2 * k, y + 0.5)
                 track[3].add(snap(-width / 2 + 1 + 2 * k))
@@ -283,21 +289,24 @@ class Region:
         side = Device(self.kind, w=1.0, l=snap(height))
         for x in (-width / 2 - 1.4, width / 2 + 0.4):
             self.core.place(side, x, self.bars[0])
+        # carry the supply on wide columns over the ring
         for x in (-width / 2 - 0.9, width / 2 + 0.9):
-            self.core.columns.append((self.net, x))
+            self.core.columns.append((self.net, x, 2.0))
         if self.kind == "ntap1":
             self.core.rect(NWELL, -width / 2 - 2.0, self.bars[0] - 0.6, width / 2 + 2.0, self.y + 1.6)
         return self.y + 1
 
 
 # sizes, as in the schematic; the Gm, load, sense and injection units are each one schematic instance
+# LVS merges parallel fingers, so the load and sense units are drawn with fewer, wider fingers than the
+# schematic's ng to keep the extracted netlist small.
 GM_UNITS = 8
 GM = dict(w=32.0, l=0.26, ng=8)
 REPLICA = dict(w=4.2, l=0.26, ng=1)
 QUAD = dict(w=48.0, l=0.13, ng=12)
 GATE_BIAS = dict(w=0.5, l=8.0, b=0)
 LOAD_UNITS = 4
-LOAD = dict(w=50.0, l=1.0, ng=10)
+LOAD = dict(w=50.0, l=1.0, ng=5)
 LOAD_RESISTOR = dict(w=2.0, l=26.0, b=0)
 CM_MIRROR = dict(w=4.0, l=1.0, ng=1)
 CM_PAIR = dict(w=8.0, l=1.0, ng=2)
@@ -308,7 +317,7 @@ TAIL_UNITS = 5
 TAIL = dict(w=8.0, l=1.0, ng=2)
 TAIL_SWITCH = dict(w=8.0, l=0.5, ng=2)
 SENSE_UNITS = 4
-SENSE = dict(w=64.0, l=1.0, ng=8)
+SENSE = dict(w=64.0, l=1.0, ng=4)
 INJECT_UNITS = 11
 INJECT = dict(w=32.0, l=1.0, ng=4)
 DIODE = dict(w=32.0, l=1.0, ng=4)
@@ -325,23 +334,28 @@ COLUMNS = [("tailp", "tailn"), ("ifp", "ifn"), ("fp", "fn"), ("rfp", "rfn"), ("d
 
 
 def interleave(count):
-    """a b b a a b b a ... of length count."""
     return ["ab"[(k + 1) // 2 % 2] for k in range(count)]
 
 
-def paired_rows(units, count, centre=None, pairs=1):
-    """Rows in pairs, the second of each pair the first with a and b swapped, so a and b share one centroid."""
-    a, b, dummy = units["a"], units["b"], units["dummy"]
+def paired_rows(a, b, count, centre=None, pairs=1):
+    """Rows in pairs, the second of each pair the first with a and b swapped, so a and b share a centroid along x.
+
+    Every row ends in a two-finger dummy of a's finger, and centre gives the unit for the middle of the first pair
+    and its counterpart in the second row."""
+    device = a.device
+    tap = "vss" if device.kind == "nmos" else "vdd"
+    finger = device.params["w"] / device.params["ng"]
+    dummy = Unit(Device(device.kind, w=2 * finger, l=device.params["l"], ng=2), tap, tap, tap)
     swap = {id(a): b, id(b): a}
     if centre:
-        swap[id(centre[0])], swap[id(centre[1])] = centre[1], centre[0]
+        swap[id(centre[0])] = centre[1]
     sizes = [count // pairs + (k < count % pairs) for k in range(pairs)]
     rows = []
     for k, size in enumerate(sorted(sizes)):
-        first = [units[key] for key in interleave(size)]
+        first = [(a, b)[key == "b"] for key in interleave(size)]
         if centre and k == 0:
             first.insert(size // 2, centre[0])
-        second = [swap.get(id(unit), dummy) for unit in first]
+        second = [swap[id(unit)] for unit in first]
         rows.append(([dummy] + first + [dummy], [dummy] + second + [dummy]))
     return rows
 
@@ -353,12 +367,12 @@ def build():
     gm = Device("nmos", **GM)
     m1 = Unit(gm, "vss", "tailp", "rfp")
     m2 = Unit(gm, "vss", "tailn", "rfn")
-    gm_dummy = Unit(gm, "vss", "vss", "vss")
-    replica = Unit(Device("nmos", **REPLICA), "vss", "ibgm", "ibgm")
+    replica_device = Device("nmos", **REPLICA)
+    replica = Unit(replica_device, "vss", "ibgm", "ibgm")
     quad = Device("nmos", **QUAD)
     quad_row = [Unit(quad, "tailp", "ifp", "lobp"), Unit(quad, "tailp", "ifn", "lobn"),
                 Unit(quad, "tailn", "ifp", "lobn"), Unit(quad, "tailn", "ifn", "lobp")]
-    gm_rows = paired_rows({"a": m1, "b": m2, "dummy": gm_dummy}, GM_UNITS, (replica, gm_dummy))
+    gm_rows = paired_rows(m1, m2, GM_UNITS, (replica, Unit(replica_device, "vss", "vss", "vss")))
 
     # CMFB amplifier
     cm_mirror = Device("nmos", **CM_MIRROR)
@@ -368,8 +382,7 @@ def build():
 
     # sense pair and its tail
     sense = Device("nmos", **SENSE)
-    sense_rows = paired_rows({"a": Unit(sense, "sense_tail", "dp", "fp"), "b": Unit(sense, "sense_tail", "dn", "fn"),
-                              "dummy": Unit(sense, "vss", "vss", "vss")}, SENSE_UNITS)
+    sense_rows = paired_rows(Unit(sense, "sense_tail", "dp", "fp"), Unit(sense, "sense_tail", "dn", "fn"), SENSE_UNITS)
     tail = Device("nmos", **TAIL)
     tail_unit = Unit(tail, "vss", "sink", "ibs")
     tail_row = [tail_unit] * 2 + [Unit(tail, "vss", "ibs", "ibs")] + [tail_unit] * (TAIL_UNITS - 2)
@@ -384,8 +397,7 @@ def build():
 
     # loads, clamps and the CMFB output stage
     load = Device("pmos", **LOAD)
-    load_rows = paired_rows({"a": Unit(load, "vdd", "ifp", "gate"), "b": Unit(load, "vdd", "ifn", "gate"),
-                             "dummy": Unit(load, "vdd", "vdd", "vdd")}, LOAD_UNITS)
+    load_rows = paired_rows(Unit(load, "vdd", "ifp", "gate"), Unit(load, "vdd", "ifn", "gate"), LOAD_UNITS)
     cm_pmos = Device("pmos", **CM_PMOS)
     clamp = Device("pmos", **SENSE_CLAMP)
     clamp_row = [Unit(clamp, "vdd", "gp", "pdb"), Unit(clamp, "vdd", "dp", "pdb"), Unit(cm_pmos, "vdd", "mirror", "mirror"),
@@ -395,8 +407,7 @@ def build():
     # injection mirrors with their diodes
     inject = Device("pmos", **INJECT)
     diode = Device("pmos", **DIODE)
-    inject_rows = paired_rows({"a": Unit(inject, "vdd", "ifn", "gp"), "b": Unit(inject, "vdd", "ifp", "gn"),
-                               "dummy": Unit(inject, "vdd", "vdd", "vdd")}, INJECT_UNITS,
+    inject_rows = paired_rows(Unit(inject, "vdd", "ifn", "gp"), Unit(inject, "vdd", "ifp", "gn"), INJECT_UNITS,
                               (Unit(diode, "vdd", "dp", "dp"), Unit(diode, "vdd", "dn", "dn")), pairs=2)
 
     # capacitors
@@ -433,7 +444,7 @@ def build():
     # join the rows
     for k, (left, right) in enumerate(COLUMNS):
         x = COLUMN_PITCH * (k + 0.5)
-        core.columns += [(left, -x), (right, x)]
+        core.columns += [(left, -x, COLUMN), (right, x, COLUMN)]
     band = COLUMN_PITCH * len(COLUMNS)
     if min(abs(x) for x in stacks) < band + 0.5:
         sys.exit("mixer_core: a capacitor via stack lies in the column band")
