@@ -236,17 +236,19 @@ def capacitor_row(core, y, capacitors, gap=3.0):
     nets = ordered(net for _, top, bottom in capacitors for net in (top, bottom))
     tracks = {net: core.track(net, y + PITCH * (k + 0.5)) for k, net in enumerate(nets)}
     floor = y + PITCH * len(nets) + 2.0
-    size = capacitors[0][0].boxes[MIM][0][2]
-    x = -(len(capacitors) * size + gap * (len(capacitors) - 1)) / 2
+    sizes = [device.boxes[MIM][0][2] for device, _, _ in capacitors]
+    x = -(sum(sizes) + gap * (len(capacitors) - 1)) / 2
     stacks = []
-    for device, top_net, bottom_net in capacitors:
+    for (device, top_net, bottom_net), size in zip(capacitors, sizes):
         core.place(device, x, floor)
+
         # take the top plate down through TopVia1 on the left
         near, far = x + 1.0, x + size - 1.0
         level = tracks[top_net][1]
         core.rect(TOPMETAL1, near - 1.0, level - 1.0, near + 1.0, floor + 1.0)
         core.stack(near, level, 6)
         tracks[top_net][3].add(snap(near))
+
         # take the bottom plate down on the right
         level = tracks[bottom_net][1]
         core.rect(METAL5, far - 0.35, level, far + 0.35, floor - 0.5)
@@ -254,7 +256,7 @@ def capacitor_row(core, y, capacitors, gap=3.0):
         tracks[bottom_net][3].add(snap(far))
         stacks += [near, far]
         x += size + gap
-    return floor + size + 0.6, stacks
+    return floor + max(sizes) + 0.6, stacks
 
 
 class Region:
@@ -298,10 +300,10 @@ class Region:
 
 
 # sizes, as in the schematic; the Gm, load, sense and injection units are each one schematic instance
-# LVS merges parallel fingers, so the load and sense units are drawn with fewer, wider fingers than the
-# schematic's ng to keep the extracted netlist small.
+# LVS merges parallel fingers, so most units are drawn with fewer, wider fingers than the schematic's ng.
+# Every finger is a device in the extracted netlist, and the mixer testbench runs about five times longer on it.
 GM_UNITS = 8
-GM = dict(w=32.0, l=0.26, ng=8)
+GM = dict(w=32.0, l=0.26, ng=4)
 REPLICA = dict(w=4.2, l=0.26, ng=1)
 QUAD = dict(w=48.0, l=0.13, ng=12)
 GATE_BIAS = dict(w=0.5, l=8.0, b=0)
@@ -319,8 +321,8 @@ TAIL_SWITCH = dict(w=8.0, l=0.5, ng=2)
 SENSE_UNITS = 4
 SENSE = dict(w=64.0, l=1.0, ng=4)
 INJECT_UNITS = 11
-INJECT = dict(w=32.0, l=1.0, ng=4)
-DIODE = dict(w=32.0, l=1.0, ng=4)
+INJECT = dict(w=32.0, l=1.0, ng=2)
+DIODE = dict(w=32.0, l=1.0, ng=2)
 FILTER_RESISTOR = dict(w=1.0, l=30.0, b=0)
 FILTER_CAP = dict(w=26.0, l=26.0)
 SENSE_CLAMP = dict(w=0.5, l=0.13, ng=1)
@@ -408,7 +410,7 @@ def build():
     inject = Device("pmos", **INJECT)
     diode = Device("pmos", **DIODE)
     inject_rows = paired_rows(Unit(inject, "vdd", "ifn", "gp"), Unit(inject, "vdd", "ifp", "gn"), INJECT_UNITS,
-                              (Unit(diode, "vdd", "dp", "dp"), Unit(diode, "vdd", "dn", "dn")), pairs=2)
+                              (Unit(diode, "vdd", "dp", "dp"), Unit(diode, "vdd", "dn", "dn")))
 
     # capacitors
     compensation = Device("cmim", **COMPENSATION)
@@ -435,9 +437,9 @@ def build():
         pmos.mos(first)
         pmos.mos(second)
     pmos.mos(clamp_row)
-    (centre, centre_swapped), (outer, outer_swapped) = inject_rows
-    for row in (outer, centre, centre_swapped, outer_swapped):
-        pmos.mos(row)
+    for first, second in inject_rows:
+        pmos.mos(first)
+        pmos.mos(second)
     y = pmos.close()
     top, stacks = capacitor_row(core, y + 1.0, capacitors)
 
