@@ -299,9 +299,10 @@ class Region:
         return self.y + 1
 
 
-# sizes, as in the schematic; the Gm, load, sense and injection units are each one schematic instance
-# LVS merges parallel fingers, so most units are drawn with fewer, wider fingers than the schematic's ng.
-# Every finger is a device in the extracted netlist, and the mixer testbench runs about five times longer on it.
+# device sizes and unit counts
+# Each Gm, load, sense and injection unit is one schematic instance, with the schematic's w and l. LVS merges
+# parallel fingers, so most units are drawn with fewer, wider fingers than the schematic's ng. Every finger is
+# a device in the extracted netlist, and the mixer testbench runs several times longer on it than on the schematic.
 GM_UNITS = 8
 GM = dict(w=32.0, l=0.26, ng=4)
 REPLICA = dict(w=4.2, l=0.26, ng=1)
@@ -441,7 +442,7 @@ def build():
         pmos.mos(first)
         pmos.mos(second)
     y = pmos.close()
-    top, stacks = capacitor_row(core, y + 1.0, capacitors)
+    _, stacks = capacitor_row(core, y + 1.0, capacitors)
 
     # join the rows
     for k, (left, right) in enumerate(COLUMNS):
