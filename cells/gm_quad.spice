@@ -3,12 +3,11 @@
 .subckt gm_quad rfp rfn lobp lobn ifp ifn ibgm vss tailp tailn
 
 * bias the Gm gates from a replica
-xmr ibgm ibgm vss vss sg13_lv_nmos w=4.2u l=0.26u ng=1  ; 20 uA sets 1.1 mA in M1 and M2 (1:61, set in .op for the Vds difference)
+xmr ibgm ibgm vss vss sg13_lv_nmos w=32u l=0.26u ng=8   ; one whole M1 unit, 140 uA sets 1.1 mA in M1 and M2 (1:8)
 xrgp ibgm rfp vss rppd w=0.5u l=8u b=0                  ; 4.2 kOhm against 120 Ohm of Cgg at 2.45 GHz, RC 7 ns
 xrgn ibgm rfn vss rppd w=0.5u l=8u b=0                  ; as xrgp
 
 * split M1 into eight common-centroid instances
-* The gates charge from 20 uA after power-down, so Cgg is slew-limited at about 70 ns and not by the rppd RC.
 xm1a tailp rfp vss vss sg13_lv_nmos w=32u l=0.26u ng=8  ; 4.3 uA/um, gm/ID 15.8 typ and 14 fast_hot, gm1 17 mS (gm/ID table, L 0.26)
 xm1b tailp rfp vss vss sg13_lv_nmos w=32u l=0.26u ng=8  ; 67 um2 in all, sigma(Vos1) about 0.72 mV with delvto and 2 nm dl
 xm1c tailp rfp vss vss sg13_lv_nmos w=32u l=0.26u ng=8

@@ -16,12 +16,12 @@ xp2d ifn gate vdd vdd sg13_lv_pmos w=50u l=1u ng=10
 
 * sense the output common mode
 * RL is 3.4 kOhm per half, above the 2.6 kOhm first planned, because the sine LO and the tail capacitance cost 4 dB of conversion gain.
-xrlp ifp ctap vss rppd w=2u l=26u b=0  ; 3.4 kOhm typ, 3.1 kOhm bcs
-xrln ctap ifn vss rppd w=2u l=26u b=0  ; as xrlp
+xrlp ifp ctap vss rppd w=2u l=40u b=0  ; 3.4 kOhm typ, 3.1 kOhm bcs
+xrln ctap ifn vss rppd w=2u l=40u b=0  ; as xrlp
 
 * mirror the amplifier tail
-xmbias ibcm ibcm vss vss sg13_lv_nmos w=4u l=1u ng=1  ; 20 uA at 5 uA/um, gm/ID 10 (gm/ID table, L 1)
-xmtail tail ibcm vss vss sg13_lv_nmos w=4u l=1u ng=1  ; 1:1
+xmbias ibcm ibcm vss vss sg13_lv_nmos w=8u l=1u ng=2  ; 20 uA at 2.5 uA/um, 8 um2 for matching (gm/ID table, L 1)
+xmtail tail ibcm vss vss sg13_lv_nmos w=8u l=1u ng=2  ; 1:1
 
 * compare with vcm
 xmref gate vcm tail vss sg13_lv_nmos w=8u l=1u ng=2         ; 10 uA at 1.25 uA/um, gm/ID 17, gm 0.17 mS (gm/ID table, L 1)

@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import operating
 from .measure import (MeasureError, available_power_dbm, compression_point, db, highpass_corner, mean_window,
                       phase_margin, read_table, settle_time, tone, worst)
 
@@ -72,18 +73,30 @@ def settling(args):
     report(args.name, found * 1e9)
 
 
-# residual offset
+# residual offset and load share, LO held in each phase
+HELD_PHASES = [{}, {"vlop": 0.55, "vlon": 1.05}]
+
+
 def offset(args):
-    table = read_table(folder() / args.file, 10)
-    if len(table) != 2:
-        raise MeasureError(f"{args.file}: expected the two LO phases, found {len(table)} rows")
-    phases = np.abs(table[:, 1]) * 1e3
-    for index, value in enumerate(phases):
-        report(f"offset_phase{index + 1}_mv", value)
-    report("offset_mv", worst(phases, "max"))
-    loads, injected = np.abs(table[:, [3, 5]]), np.abs(table[:, [7, 9]])
-    shares = (loads / (loads + injected) * 100).ravel()
-    report("load_share_pct", worst(shares, "min"), 4)
+    devices, phases = operating.run_held(args.deck, HELD_PHASES)
+    offsets = operating.held_offsets(phases)
+    for index, found in enumerate(offsets):
+        report(f"offset_phase{index + 1}_mv", found)
+    report("offset_mv", worst(offsets, "max"))
+    report("load_share_pct", operating.load_share(devices, phases), 4)
+
+
+# saturation margins, LO held in each phase
+HEADROOM_SCOPES = {"core": "xdut.xopen.xcore.", "lo": "xdut.xopen.xlo."}
+
+
+def headroom(args):
+    devices, phases = operating.run_held(args.deck, HELD_PHASES)
+    found = operating.headroom(devices, phases, HEADROOM_SCOPES)
+    for scope, (margin, path) in found.items():
+        print(f"headroom: {scope} limited by {path}", flush=True)
+        report(f"margin_{scope}_mv", operating.millivolts(margin), 4)
+    report("margin_mv", operating.millivolts(min(margin for margin, _ in found.values())), 4)
 
 
 # noise figure estimate
@@ -156,8 +169,11 @@ def parser():
     command.add_argument("--name", default="settle_ns")
     command.set_defaults(run=settling)
     command = benches.add_parser("offset")
-    command.add_argument("--file", required=True)
+    command.add_argument("--deck", required=True)
     command.set_defaults(run=offset)
+    command = benches.add_parser("headroom")
+    command.add_argument("--deck", required=True)
+    command.set_defaults(run=headroom)
     command = benches.add_parser("noise")
     command.add_argument("--noise", required=True)
     command.add_argument("--gain", required=True)

@@ -8,6 +8,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
 import synth  # noqa: E402
 
+from mixmeas import operating  # noqa: E402
 from mixmeas import (MeasureError, available_power_dbm, compression_point, highpass_corner, mean_window,  # noqa: E402
                      phase_margin, read_table, settle_time, tone, worst)
 from mixmeas.__main__ import main  # noqa: E402
@@ -132,18 +133,6 @@ def test_worst_in_both_orders(values):
     assert worst(values, "min") == 1.5
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_offset_worse_phase_in_both_orders(order, capsys, monkeypatch):
-    loads = [(0.6e-3, 0.62e-3), (0.5e-3, 0.61e-3)][::order]
-    injected = [(0.5e-3, 0.48e-3), (0.6e-3, 0.49e-3)][::order]
-    synth.offset_case("offset.txt", [2e-3, -4e-3][::order], loads, injected)
-    monkeypatch.setenv("SIGNOFF_DIR", str(synth.FOLDER))
-    assert main(["offset", "--file", "offset.txt"]) == 0
-    found = figures(capsys)
-    assert found["offset_mv"] == pytest.approx(4.0)
-    assert found["load_share_pct"] == pytest.approx(100 * 0.5 / 1.1, rel=1e-4)
-
-
 # compression and power
 def test_available_power():
     assert available_power_dbm(math.sqrt(0.4)) == pytest.approx(10 * math.log10(2 * 0.4 / 400 / 1e-3))
@@ -174,3 +163,111 @@ def test_wrong_column_count_fails():
     path = synth.write("narrow.txt", [np.arange(3.0), np.arange(3.0)])
     with pytest.raises(MeasureError, match="columns"):
         read_table(path, 4)
+
+
+# operating points from a netlist
+HELD = Path(__file__).resolve().parent / "cases" / "held_netlist.spice"
+
+
+def held_devices():
+    subcircuits = operating.read_subcircuits(HELD)
+    return operating.expand(subcircuits, [("xdut", ["vdd", "0", "a", "b", "pdb"], "top")])
+
+
+def test_netlist_expansion_names_nets_from_the_top():
+    devices = {device.path: device for device in held_devices()}
+    assert len(devices) == 8
+    inject = devices["xdut.xleft.xinject"]
+    assert (inject.drain, inject.gate, inject.source, inject.model) == ("xdut.ifp", "xdut.xleft.inj", "vdd", "sg13_lv_pmos")
+    assert devices["xdut.xright.xinput"].source == "xdut.xright.tail"
+    assert devices["xdut.xright.xfoot"].gate == "pdb"
+    assert devices["xdut.xleft.xfoot"].source == "0"
+
+
+def test_netlist_unknown_block_fails():
+    with pytest.raises(MeasureError, match="no netlist defines"):
+        operating.expand(operating.read_subcircuits(HELD), [("xdut", ["vdd", "0", "a", "b", "pdb"], "absent")])
+
+
+def test_netlist_wrong_port_count_fails():
+    with pytest.raises(MeasureError, match="ports"):
+        operating.expand(operating.read_subcircuits(HELD), [("xdut", ["vdd", "0", "a", "pdb"], "top")])
+
+
+def held_phase(margins, currents=None):
+    """Printed values for the held netlist: margin per device path, in volts."""
+    phase = {}
+    for device in held_devices():
+        margin = margins.get(device.path, 0.3)
+        phase[device.probe("ids").lower()] = (currents or {}).get(device.path, 1e-4)
+        phase[device.probe("vds").lower()] = 0.2 + margin
+        phase[device.probe("vdss").lower()] = 0.2
+    return phase
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_headroom_smallest_in_both_orders(order):
+    phases = [held_phase({"xdut.xleft.xinput": 0.12}), held_phase({"xdut.xright.xload": 0.07})][::order]
+    found = operating.headroom(held_devices(), phases, {"all": "xdut."})
+    assert found["all"][0] == pytest.approx(0.07)
+    assert found["all"][1] == "xdut.xright.xload"
+
+
+def test_headroom_skips_switches_and_idle_devices():
+    phase = held_phase({"xdut.xleft.xfoot": -0.15, "xdut.xright.xinject": -0.1, "xdut.xleft.xload": 0.09},
+                       {"xdut.xright.xinject": 1e-9})
+    found = operating.headroom(held_devices(), [phase], {"all": "xdut."})
+    assert found["all"][0] == pytest.approx(0.09)
+
+
+def test_headroom_missing_value_fails():
+    phase = held_phase({})
+    del phase[held_devices()[0].probe("vdss").lower()]
+    with pytest.raises(MeasureError, match="not printed"):
+        operating.headroom(held_devices(), [phase], {"all": "xdut."})
+
+
+def test_headroom_empty_scope_fails():
+    with pytest.raises(MeasureError, match="no saturated device"):
+        operating.headroom(held_devices(), [held_phase({})], {"all": "xdut.", "none": "xother."})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_load_share_smallest_in_both_orders(order):
+    currents = {"xdut.xleft.xload": 3e-4, "xdut.xleft.xinject": 1e-4, "xdut.xright.xload": 2e-4, "xdut.xright.xinject": 2e-4}
+    other = dict(currents, **{"xdut.xleft.xload": 1e-4, "xdut.xleft.xinject": 3e-4})
+    phases = [held_phase({}, currents), held_phase({}, other)][::order]
+    devices = held_devices()
+    for device in devices:
+        device.gate = {"xdut.xleft.bias": "xdut.xleft.gate", "xdut.xright.bias": "xdut.xright.gate",
+                       "xdut.xleft.inj": "xdut_gn", "xdut.xright.inj": "xdut_gp"}.get(device.gate, device.gate)
+    assert operating.load_share(devices, phases, ("xdut.ifp", "xdut.ifn")) == pytest.approx(25.0)
+
+
+def test_load_share_without_injection_fails():
+    with pytest.raises(MeasureError, match="no load or no injection"):
+        operating.load_share(held_devices(), [held_phase({})], ("xdut.ifp", "xdut.ifn"))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_offset_worse_phase_in_both_orders(order):
+    phases = [{"v(ifp)": 0.602, "v(ifn)": 0.600}, {"v(ifp)": 0.597, "v(ifn)": 0.601}][::order]
+    assert operating.held_offsets(phases) == pytest.approx([2.0, 4.0][::order])
+    assert worst(operating.held_offsets(phases), "max") == pytest.approx(4.0)
+
+
+def test_printed_phases_parse_and_count():
+    text = "phase = 0\nv(ifp) = 6.0e-01\nv(ifn) = 5.98e-01\nphase = 1\nv(ifp) = 5.99e-01\nv(ifn) = 6.01e-01\n"
+    phases = operating.parse_phases(text, 2)
+    assert phases[1]["v(ifn)"] == pytest.approx(0.601)
+    with pytest.raises(MeasureError, match="2 operating points printed where 3"):
+        operating.parse_phases(text, 3)
+    with pytest.raises(MeasureError, match="not a number"):
+        operating.parse_phases("phase = 0\nv(ifp) = nonsense\n", 1)
+
+
+def test_inline_drops_the_blocks_a_netlist_defines(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(f"title\n.include {HELD.relative_to(Path.cwd()) if HELD.is_relative_to(Path.cwd()) else HELD}\n.end\n")
+    text = operating.inline(deck, {"pair"})
+    assert ".subckt top" in text and ".subckt pair" not in text and "xinput" not in text
