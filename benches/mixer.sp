@@ -9,8 +9,11 @@ vfast fasts 0 0
 xdut vdd 0 rfp rfn lop lon ifp ifn vcm iref pd fast mulnullmixer
 .option method=gear
 .control
-save v(rfp) v(rfn) v(ifp) v(ifn)
+save v(rfp) v(rfn) v(ifp) v(ifn) v(xdut.xopen.xcore.tailp) v(xdut.xopen.xcore.tailn)
 tran 10p 400n 0 10p
+meas tran tailp_min_v min v(xdut.xopen.xcore.tailp) from=200n to=400n
+meas tran tailn_min_v min v(xdut.xopen.xcore.tailn) from=200n to=400n
+meas tran tailp_mean_v avg v(xdut.xopen.xcore.tailp) from=200n to=400n
 let vin = v(rfp) - v(rfn)
 let vout = v(ifp) - v(ifn)
 wrdata mixer.txt vin vout

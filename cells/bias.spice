@@ -1,6 +1,6 @@
 * Bias mirrors and power-down buffers
 
-.subckt bias vdd vss iref pd pdi pdb ibgm ibcm ibs ibl
+.subckt bias vdd vss iref pd pdi pdb ibgm ibcm ibs ibl ibq ibt
 
 * buffer power-down
 xinvinn pdn pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1      $ small load on the 1 kOhm pd input
@@ -28,11 +28,15 @@ xmpgm ibgm pgate vdd vdd sg13_lv_pmos w=70u l=1u ng=14      $ 7 units, 140 uA in
 xmpcm ibcm pgate vdd vdd sg13_lv_pmos w=10u l=1u ng=2       $ 1:1, 20 uA
 xmps ibs pgate vdd vdd sg13_lv_pmos w=10u l=1u ng=2
 xmpl ibl pgate vdd vdd sg13_lv_pmos w=10u l=1u ng=2
+xmpq ibq pgate vdd vdd sg13_lv_pmos w=10u l=1u ng=2
+xmpt ibt pgate vdd vdd sg13_lv_pmos w=10u l=1u ng=2
 
 * clamp the outputs in power-down
 xmgmoff ibgm pdi vss vss sg13_lv_nmos w=1u l=0.13u ng=1     $ 1 kOhm on, clamps the receiving diode to vss
 xmcmoff ibcm pdi vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xmsoff ibs pdi vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xmloff ibl pdi vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmqoff ibq pdi vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmtoff ibt pdi vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 .ends bias

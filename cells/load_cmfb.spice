@@ -16,18 +16,20 @@ xp2d ifn gate vdd vdd sg13_lv_pmos w=50u l=1u ng=10
 
 * sense the output common mode
 * RL is 3.4 kOhm per half, above the 2.6 kOhm first planned, because the sine LO and the tail capacitance cost 4 dB of conversion gain.
-xrlp ifp ctap vss rppd w=2u l=40u b=0  ; 3.4 kOhm typ, 3.1 kOhm bcs
-xrln ctap ifn vss rppd w=2u l=40u b=0  ; as xrlp
+xrlp ifp ctap vss rppd w=2u l=62u b=0  ; 8.1 kOhm typ, 7.3 kOhm bcs
+xrln ctap ifn vss rppd w=2u l=62u b=0  ; as xrlp
 
 * mirror the amplifier tail
-xmbias ibcm ibcm vss vss sg13_lv_nmos w=8u l=1u ng=2  ; 20 uA at 2.5 uA/um, 8 um2 for matching (gm/ID table, L 1)
-xmtail tail ibcm vss vss sg13_lv_nmos w=8u l=1u ng=2  ; 1:1
+xmbias ibcm ibcm biasfoot vss sg13_lv_nmos w=8u l=1u ng=2  ; 20 uA at 2.5 uA/um, 8 um2 for matching (gm/ID table, L 1)
+xmbiasfoot biasfoot pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1  ; matches the tail foot
+xmtail tail ibcm tailfoot vss sg13_lv_nmos w=8u l=1u ng=2  ; 1:1
+xmtailfoot tailfoot pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1  ; opens the tail in power-down, the L 1 mirror leaks 80 nA at fast_hot
 
 * compare with vcm
 xmref gate vcm tail vss sg13_lv_nmos w=8u l=1u ng=2         ; 10 uA at 1.25 uA/um, gm/ID 17, gm 0.17 mS (gm/ID table, L 1)
 xmsense mirror cmsense tail vss sg13_lv_nmos w=8u l=1u ng=2  ; as xmref
-xpmirror mirror mirror vdd vdd sg13_lv_pmos w=3.5u l=1u ng=1 ; 2.9 uA/um like P1, so a balanced amplifier sits at the load bias
-xpout gate mirror vdd vdd sg13_lv_pmos w=3.5u l=1u ng=1      ; as xpmirror
+xpmirror mirror mirror vdd vdd sg13_lv_pmos w=8u l=1u ng=2   ; 1.25 uA/um, lifts the sense drain 40 mV over P1's gate at fast_hot_low
+xpout gate mirror vdd vdd sg13_lv_pmos w=8u l=1u ng=2      ; as xpmirror
 
 * compensate the loop
 * Return Cc to ctap, so RL/2 acts as the nulling resistor and the probe at cmsense still sees the whole loop.

@@ -34,6 +34,12 @@ xrgn dn gn vss rppd w=1u l=30u
 xcgp gp vdd cap_cmim w=26u l=26u                     $ 1 pF, pole 3.3 to 4.2 MHz with the P5 gates
 xcgn gn vdd cap_cmim w=26u l=26u
 
+* cancel the Miller feed of P5 and P6
+* Their 142 fF of drain overlap puts 3.4 % of the output on the filtered gate line at 10 MHz,
+* which costs 2.5 dB of conversion gain. An equal cap from the opposite output cancels it.
+xcnp ifp gp cap_cmim w=9.75u l=9.75u                 $ 143 fF, the drain overlap of eleven P5 units
+xcnn ifn gn cap_cmim w=9.75u l=9.75u
+
 * inject the fp side into ifn with P5
 xp5a ifn gp vdd vdd sg13_lv_pmos w=32u l=1u ng=8     $ k = 11 units of P7, 0.55 mA
 xp5b ifn gp vdd vdd sg13_lv_pmos w=32u l=1u ng=8
