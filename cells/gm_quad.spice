@@ -28,7 +28,7 @@ xm2g tailn rfn vss vss sg13_lv_nmos w=32u l=0.26u ng=8
 xm2h tailn rfn vss vss sg13_lv_nmos w=32u l=0.26u ng=8
 
 * commutate the RF current
-xm3 ifp lobp tailp vss sg13_lv_nmos w=48u l=0.13u ng=12  ; 11.5 uA/um at crossover, gm/ID 12.4 (gm/ID table, L 0.13), mean tail 0.22 V at slow_cold
+xm3 ifp lobp tailp vss sg13_lv_nmos w=48u l=0.13u ng=12  ; 11.5 uA/um at crossover, gm/ID 12.4 (gm/ID table, L 0.13), tail 0.18 V least and 0.22 V mean at slow_cold
 xm4 ifn lobn tailp vss sg13_lv_nmos w=48u l=0.13u ng=12  ; wider adds tail capacitance and loses more than it steers
 xm5 ifp lobn tailn vss sg13_lv_nmos w=48u l=0.13u ng=12
 xm6 ifn lobp tailn vss sg13_lv_nmos w=48u l=0.13u ng=12

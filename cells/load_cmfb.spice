@@ -28,7 +28,7 @@ xmtailfoot tailfoot pdb vss vss sg13_lv_nmos w=2u l=0.13u ng=1  ; opens the tail
 * compare with vcm
 xmref gate vcm tail vss sg13_lv_nmos w=8u l=1u ng=2         ; 10 uA at 1.25 uA/um, gm/ID 17, gm 0.17 mS (gm/ID table, L 1)
 xmsense mirror cmsense tail vss sg13_lv_nmos w=8u l=1u ng=2  ; as xmref
-xpmirror mirror mirror vdd vdd sg13_lv_pmos w=8u l=1u ng=2   ; 1.25 uA/um, lifts the sense drain 40 mV over P1's gate at fast_hot_low
+xpmirror mirror mirror vdd vdd sg13_lv_pmos w=8u l=1u ng=2   ; 1.25 uA/um, lifts the sense drain about 20 mV at fast_hot_low
 xpout gate mirror vdd vdd sg13_lv_pmos w=8u l=1u ng=2      ; as xpmirror
 
 * compensate the loop

@@ -2,9 +2,12 @@ Design review
 =============
 
 The plan was reviewed before design work started, and a second review of the
-plan added two cases later. Each finding is listed with the case that fails,
-its severity, the change made and the bench or run that now covers it. Where
-nothing covers a finding yet, the table says so and names the part that will.
+plan added two cases later (R and S rows). The first cut on transistors was
+reviewed before the corners were closed (D rows), and the change of the LO
+path that followed from it was reviewed before it was built (A rows). Each
+finding is listed with the case that fails, its severity, the change made and
+the bench or run that now covers it. Where nothing covers a finding yet, the
+table says so and names the part that will.
 
 .. list-table::
    :header-rows: 1
@@ -20,11 +23,13 @@ nothing covers a finding yet, the table says so and names the part that will.
        between 1.32 V and 0.95 V while the quad drains sit at 0.6 V, so the
        off switch never turns off and the gain drops to 15 to 17 dB.
      - blocking
-     - The CML loads hang from the regulated rail vlo, held at vcm + 0.4 V by
-       a PMOS pass device and an amplifier. The LO common mode is 0.8 V.
-     - ``mixer`` bench (conversion_gain) at fast_hot with vlo in the LO
-       buffer; ``lo_rail`` bench (lo_rail_stability) at every corner. The
-       crossing runs outside CI are not done yet.
+     - In the first cut the CML loads hung from a rail regulated to
+       vcm + 0.4 V. That rail fell into dropout at 1.08 V (D3), and the quad
+       gate level is now set by a servo instead (A rows). The LO common mode
+       is 0.8 V.
+     - ``mixer`` bench (conversion_gain) and ``headroom`` bench at every
+       corner; ``lo_rail`` bench (lo_rail_stability) on the servo loop;
+       ``make crossings``.
    * - R2
      - 10 pF RF coupling capacitors discharge in power-down and take 100 to
        500 ns to recharge through the gate-bias resistors, so the output
@@ -127,3 +132,143 @@ nothing covers a finding yet, the table says so and names the part that will.
      - The sequencer gates its clock while pd is high, and its standard-cell
        netlist with the clock toggling will be part of the pdn bench.
      - Nothing yet. Listed in signoff/pending until the sequencer is built.
+   * - D1
+     - Conversion gain at fast_hot_low was 18.83 dB on the schematic, with no
+       wire estimate on the Gm drain nodes or the quad gate lines. The
+       extracted core would miss the 18 dB row there.
+     - blocking
+     - Wire estimates of 60 fF on each Gm drain node and 30 fF on each quad
+       gate line (plus 15 fF outside the core). RL went from 3.4 to 8.1 kOhm,
+       the LO buffer current from 1.1 to 1.8 mA, and the Miller feed of the
+       injection mirrors' drain overlap onto their filtered gate line is
+       cancelled by cross-coupled 143 fF capacitors (it cost 2.5 dB at
+       10 MHz). The schematic gives 22.2 dB at fast_hot_low.
+     - ``mixer`` bench (conversion_gain) at every corner on the extracted
+       core, and signoff/mixer_core.toml on the core alone.
+   * - D2
+     - The Gm bias came from one 4.2 um by 0.26 um replica at 1:61, so one
+       sigma of its Vth moved both Gm currents by about 6 %.
+     - major
+     - The replica is one whole M1 unit at 1:8 (140 uA), and every mirror
+       device of the bias block, the CMFB tail and the sense tail has at
+       least 8 um2.
+     - ``make gain-spread``, 30 mismatch samples of the ``mixer`` bench at
+       fast_hot_low, recorded in doc/crossings.md.
+   * - D3
+     - The LO rail's pass device was in dropout at 1.08 V, so the rail loop's
+       DC gain fell to 5.3 at fast_hot_low and the rail followed the supply.
+     - major
+     - The rail is gone. The CML loads hang from vdd, and a DC level shift
+       (8 kOhm with 2 pF across it, and a sink) between each buffer output and
+       its quad gate line sets the gate level. A servo holds the Gm drain of
+       a replica (one quad finger over five Gm fingers, at the held on-switch
+       density) at 0.28 V by steering the sinks. It works from 1.08 V at
+       every corner.
+     - ``headroom`` bench (own row, 50 mV) at every corner; ``lo_rail`` bench
+       on the servo loop, which also prints its DC gain.
+   * - D4
+     - With the LO running at slow_cold the Gm drain dipped to 0.093 V, under
+       M1's vdsat of 0.113 V.
+     - major
+     - The servo sets the Gm drain level from a replica instead of from the
+       supply. The ``mixer`` bench prints the Gm drain minimum and mean
+       during the transient.
+     - ``mixer`` bench (tailp_min_v, tailn_min_v) at every corner;
+       ``headroom`` bench.
+   * - D5
+     - The noise figure took the source noise at the corner's temperature
+       and fell back silently to 27 C.
+     - major
+     - The source noise is taken at 290 K.
+     - ``noise`` bench (noise_figure, stretch); mixmeas tests with a known
+       answer that differs between 85 C and 290 K.
+   * - D6
+     - A high-pass corner with its pole in the right half plane was reported
+       as a negative corner, which meets a lone maximum.
+     - major
+     - The corner measurement fails on a pole in the right half plane.
+     - mixmeas tests; the planted fault reversed_injection aimed at
+       hp_corner.
+   * - D7
+     - The bypass bench's operating point converged only through ngspice's
+       transient fallback.
+     - minor
+     - See the bypass testbench.
+     - ``bypass`` bench (bypass_step) at every corner and sample.
+   * - D8
+     - cm_settle was 178 to 180 ns at the fast corners against 200 ns.
+     - minor
+     - The Gm gates now charge from the 140 uA replica current. cm_settle is
+       152 to 157 ns at the four corners, with the LO-rate ripple counted in
+       the 20 mV band.
+     - ``cmwake`` bench (cm_settle) at every corner.
+   * - D9
+     - signoff draws the same 30 seeds at every corner.
+     - note
+     - The README states the residual offset as the worst of 30 draws at
+       each of four corners.
+     - README
+   * - A1
+     - The proposed level shift with a 1 um replica sink against 11 um sinks:
+       the narrow finger carries 60 % of its share, so the real gate level
+       sat 58 to 77 mV under the replica's, and the gain at fast_hot_low fell
+       to 17.9 dB.
+     - blocking
+     - The sinks are eleven 1 um fingers of the replica sink's own geometry.
+     - ``headroom`` and ``mixer`` benches.
+   * - A2
+     - The NMOS-input OTA could not reach the sink gate level (its output
+       device had 33 to 83 mV against a vdsat of 164 to 218 mV), so the servo
+       had a DC gain of 0.4 to 5.6.
+     - major
+     - The servo compares the replica's Gm drain (near 0.28 V) with the
+       target through a PMOS-input OTA, whose NMOS mirror sits under the sink
+       gate level. Its DC gain is 11 to 28.
+     - ``lo_rail`` bench prints the DC gain; ``headroom`` bench.
+   * - A3
+     - The replica copy of the buffer tail ran at 0.82 V drain against
+       0.27 V, 17 % over its share.
+     - major
+     - The replica copies the off side of the buffer, which carries no tail
+       current, so no tail copy is needed.
+     - ``headroom`` bench.
+   * - A4
+     - A fixed 0.16 V target for the Gm drain at the LO crossing lies under
+       M1's vdsat at the fast corners.
+     - major
+     - The target is the held on-switch state (0.28 V), between M1's vdsat
+       and the on switch's headroom to vcm, and every device keeps 50 mV with
+       the LO held.
+     - ``headroom`` bench at every corner; the ``mixer`` bench prints the Gm
+       drain minimum with the LO running.
+   * - A5
+     - cm_settle at fast_hot came to 186 ns in the proposal.
+     - minor
+     - Rerun on the built design: 153 ns at fast_hot.
+     - ``cmwake`` bench.
+   * - A6
+     - The quad gate lines sat at vdd in power-down, so the quad was on, the
+       outputs fell to 0.23 V and pd_current at fast_hot rose to 1.78 uA.
+     - minor
+     - One PMOS switch opens the loads and the replica in power-down and the
+       gate lines are pulled to vss. The CMFB tail got a foot switch. The
+       power-down current is 0.75 uA at fast_hot.
+     - ``pdn`` bench (pd_current) at every corner.
+   * - A7
+     - The first servo build left ibq unconnected, so the reference was 0 V.
+     - blocking
+     - ibq drives the reference and the OTA tail. The finding was made on an
+       intermediate build.
+     - ``headroom`` and ``lo_rail`` benches.
+   * - A8
+     - At slow_cold the saturated servo still left 3 to 5 uA in the sinks.
+     - minor
+     - Cleared by A2: the OTA output reaches the sink threshold.
+     - ``headroom`` bench at slow_cold.
+   * - A9
+     - The proposal's densities and the replica's current were misstated
+       (10 uA/um, not 11.5; ibgm 152 uA, not 137).
+     - note
+     - The cell comments give the simulated values.
+     - none needed
+

@@ -37,3 +37,27 @@ The first noise testbench referred the held-LO output noise at 10 MHz to the Gm 
 
 ## Bypass testbench probed a net inside the wrong level
 The bypass testbench saved v(xdut.xopen.fp), but the filter nets are joined in mulnullmixer itself and are named xdut.fp. Every sample of the first full run failed with no data saved. The testbench now probes xdut.fp and xdut.fn.
+
+## Quad on-switch in triode with the LO held at fast_hot_low
+The first cut's LO rail held the quad gates near 1.0 V at every corner. At fast_hot_low, where Vth is lowest, the on switch then had 0.215 V across it against a vdsat of 0.232 V, and at 1.08 V the rail's pass device itself was in dropout. The quad gate level is now set by a servo from a replica of the on switch and its Gm fingers, with the buffer loads hung from vdd and a DC level shift in each gate line.
+
+## Servo sink replica at a narrow width
+The first servo build copied 11 um sinks with a single 1 um finger. The narrow finger has a 37 mV higher Vth and carried 60 % of its share, so the real gate level sat 60 to 80 mV under the replica's. The sinks are now eleven 1 um fingers of the replica's own geometry.
+
+## Servo amplifier below its output level
+An NMOS-input OTA with its inputs at the gate level (0.6 to 0.8 V) had its tail higher than the sink gate it had to drive, so its output device stayed in triode and the servo's DC gain was 0.4 to 5.6. The servo now compares the replica's Gm drain, near 0.28 V, through a PMOS-input OTA whose NMOS mirror sits under the sink gate level.
+
+## Miller feed of the injection mirrors
+The held-LO response fell from 30.9 dB at 1 MHz to 27.9 dB at 10 MHz at fast_hot_low. The 143 fF drain overlap of each injection mirror put 3.4 % of the output onto its filtered gate line, and the mirror fed it back as a conductance of about 0.17 mS against the 0.42 mS of the output. Removing the gate-line filter recovered 2 dB, which confirmed the path. A 143 fF capacitor from the opposite output onto each gate line cancels the feed and recovered 2.5 dB at 10 MHz, while the filter stays for the noise figure.
+
+## Wider quad lost gain
+Widening the quad from 48 to 72 um per switch, to lower its overdrive against the LO swing, cost 0.5 dB at fast_hot_low, because the tail and gate-line capacitance grew with it. A 1.5 times larger LO buffer current with the load scaled down gave 0.6 dB instead.
+
+## Quad on in power-down
+With the sinks off in power-down, the gate lines rose to vdd through the buffer loads and turned the quad on. The outputs then fell to 0.23 V through the Gm pair's leakage, and the off PMOS loads and mirrors leaked more, so pd_current at fast_hot rose to 1.78 uA. One PMOS switch now opens the loads and the replica, and the gate lines are pulled to vss in power-down. The CMFB tail mirror, widened to 8 um2, leaked 80 nA at fast_hot and got a foot switch too.
+
+## CMFB sense pair short of headroom at fast_hot_low
+The CMFB amplifier's mirror was sized to the load's current density, which put the sense pair's drain 0.2 V over its tail at fast_hot_low, 39 mV above vdsat. The mirror is now 8 um wide, which lifts the drain by about 20 mV. The amplifier's systematic offset from the unequal densities is under 0.3 mV because its gain is above 100.
+
+## Device probes on an extracted core
+The offset testbench summed the currents of P1 and P6 by their schematic instance names, which the extracted core renumbers. The offset and headroom testbenches now read every transistor from the netlist of the corner, name each by its nets, and print its operating point.
