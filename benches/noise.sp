@@ -18,9 +18,11 @@ cgaten rfn 0 {cgate}
 
 .control
 * The noise plots are named by ngspice's plot counter, so the noise analysis runs first.
-noise v(ifp,ifn) vrfp dec 20 100k 100meg
+* The summary at every point gives the source resistors' share, which the estimate takes out
+* of the circuit's noise and replaces with the source noise at 290 K.
+noise v(ifp,ifn) vrfp dec 20 100k 100meg 1
 setplot noise1
-wrdata noise.txt onoise_spectrum
+wrdata noise.txt onoise_spectrum onoise_rrfp onoise_rrfn
 ac dec 20 100k 100meg
 let h = (v(ifp) - v(ifn)) / (v(rfp) - v(rfn))
 wrdata gain.txt h

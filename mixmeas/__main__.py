@@ -1,16 +1,13 @@
 """Bench post-processing: python3 -m mixmeas BENCH [options], run in the bench's run folder."""
 import argparse
-import math
 import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from .measure import (MeasureError, available_power_dbm, compression_point, db, highpass_corner, mean_window,
-                      phase_margin, read_table, settle_time, tone, worst)
-
-BOLTZMANN = 1.380649e-23
+from .measure import (MeasureError, available_power_dbm, compression_point, db, dsb_noise_figure, highpass_corner,
+                      mean_window, phase_margin, read_table, settle_time, tone, value_at, worst)
 
 
 def folder():
@@ -88,18 +85,15 @@ def offset(args):
 
 # noise figure estimate
 def noise(args):
-    onoise = read_table(folder() / args.noise, 2)
+    onoise = read_table(folder() / args.noise, 6)
     gain = read_table(folder() / args.gain, 3)
     source = read_table(folder() / args.source, 3)
-    density = np.interp(args.frequency, onoise[:, 0], onoise[:, 1])
-    to_output = np.interp(args.frequency, gain[:, 0], np.abs(complex_column(gain, 0)))
-    to_gates = np.interp(args.rf, source[:, 0], np.abs(complex_column(source, 0)))
-    temperature = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
-    circuit = (density / to_output) ** 2
-    from_source = 4 * BOLTZMANN * temperature * args.resistance * to_gates ** 2
-    factor = (1 + circuit / from_source) * math.pi ** 2 / 8
+    density = value_at(onoise[:, 0], onoise[:, 1], args.frequency, "noise")
+    from_sources = [value_at(onoise[:, 0], onoise[:, column], args.frequency, "noise") for column in (3, 5)]
+    to_output = value_at(gain[:, 0], np.abs(complex_column(gain, 0)), args.frequency, "gain")
+    to_gates = value_at(source[:, 0], np.abs(complex_column(source, 0)), args.rf, "source")
     report("vn_gate_nv", density / to_output * 1e9, 4)
-    report("nf_dsb_db", 10 * math.log10(factor), 4)
+    report("nf_dsb_db", dsb_noise_figure(density, from_sources, to_output, to_gates, args.resistance), 4)
 
 
 # input compression

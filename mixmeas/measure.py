@@ -1,8 +1,11 @@
-"""Tone, corner, settling, margin and mean-current measurements."""
+"""Tone, corner, settling, margin, noise and mean-current measurements."""
 import math
 from pathlib import Path
 
 import numpy as np
+
+BOLTZMANN = 1.380649e-23
+REFERENCE_KELVIN = 290.0
 
 
 class MeasureError(ValueError):
@@ -54,6 +57,14 @@ def _window(t, v, start, stop):
     times = np.concatenate(([start], t[inside], [stop]))
     values = np.concatenate(([np.interp(start, t, v)], v[inside], [np.interp(stop, t, v)]))
     return times, values
+
+
+def value_at(f, x, freq, what):
+    """x interpolated at freq, which must lie inside the sweep f."""
+    f = _check_axis(f, what)
+    if not f[0] <= freq <= f[-1]:
+        raise MeasureError(f"{what}: {freq:.4g} Hz is outside the sweep ({f[0]:.4g} to {f[-1]:.4g} Hz)")
+    return float(np.interp(freq, f, x))
 
 
 def tone(t, v, freq, start, stop):
@@ -120,6 +131,24 @@ def highpass_corner(f, h, reference):
     band_phase = np.angle(np.interp(reference, f, h.real) + 1j * np.interp(reference, f, h.imag))
     lead = math.remainder(float(np.angle(h[index + 1])) - band_phase, 2 * math.pi)
     return corner if lead > 0 else -corner
+
+
+def dsb_noise_figure(output_density, source_densities, to_output, to_gates, resistance):
+    """DSB noise figure in dB of a switching mixer, estimated from a held-LO .noise run.
+
+    output_density is the total output noise (V/rtHz) at the IF, and source_densities the share of
+    it from the bench's source resistors, which is no noise of the circuit and is taken out.
+    to_output is the gain from the gates to the output at the IF, and to_gates the gain from the
+    open-circuit source voltage to the gates at RF. The source noise is taken at 290 K.
+    """
+    own = output_density ** 2 - sum(density ** 2 for density in source_densities)
+    if not own > 0:
+        raise MeasureError("noise: the source resistors account for all of the output noise")
+    if not to_output > 0 or not to_gates > 0:
+        raise MeasureError("noise: a gain to the output or to the gates is zero")
+    circuit = own / to_output ** 2
+    source = 4 * BOLTZMANN * REFERENCE_KELVIN * resistance * to_gates ** 2
+    return 10 * math.log10((1 + circuit / source) * math.pi ** 2 / 8)
 
 
 def phase_margin(f, loop):

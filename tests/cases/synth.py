@@ -77,3 +77,15 @@ def garbled_case(name):
     path = FOLDER / name
     path.write_text("0.0 1.0 0.0 2.0\n1e-9 1.1 1e-9 nonsense\n")
     return path
+
+
+def noise_case(stem, gate_density, source_share, to_output, to_gates):
+    """Held-LO noise files: output noise with a source-resistor share, IF gain and RF gain to the gates."""
+    f = np.logspace(5, 8, 61)
+    total = gate_density * to_output / math.sqrt(1 - source_share)
+    each = total * math.sqrt(source_share / 2)
+    write(f"{stem}_noise.txt", [f, np.full(len(f), total), f, np.full(len(f), each), f, np.full(len(f), each)])
+    write(f"{stem}_gain.txt", [f, np.full(len(f), to_output * 0.6), np.full(len(f), to_output * 0.8)])
+    rf = np.linspace(1e9, 5e9, 201)
+    write(f"{stem}_source.txt", [rf, np.full(len(rf), 0.0), np.full(len(rf), -to_gates)])
+    return FOLDER

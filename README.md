@@ -33,10 +33,10 @@ Figures from `signoff run signoff/mulnullmixer.toml` in the CI runs (`.ci/run`) 
 | input_p1db (stretch) | p1db.ip1db_dbm | >= -25 dBm | -18.4 dBm | typ | schematic |
 | wake_ready, wake_settled, model_gain | | | not built | | |
 | sequencer_bench, sequencer_reset, flow_* | | | not built | | |
-| noise_figure (stretch) | noise.nf_dsb_db | <= 14 dB | 13.92 dB | fast_hot | schematic, .noise estimate |
+| noise_figure (stretch) | noise.nf_dsb_db | <= 14 dB | 14.78 dB, missed | fast_hot | schematic, .noise estimate, see below |
 | bypass_step (own row) | bypass.step_uv | <= 50 uV | 1.02 uV | typ, sample 25 of 30 | schematic |
 
-The conversion gain is judged on the schematic until the core is drawn. The noise figure is an estimate from `.noise` with the LO held, because ngspice has no periodic noise analysis. It refers the held-LO output noise at 10 MHz to the Gm gates, compares it with the source noise that reaches the gates at 2.45 GHz and adds pi^2/8 for the switching quad.
+The conversion gain is judged on the schematic until the core is drawn. The noise figure is an estimate from `.noise` with the LO held, because ngspice has no periodic noise analysis. It refers the held-LO output noise at 10 MHz to the Gm gates, less the share of the two 50 Ohm source resistors, compares it with the source noise that reaches the gates at 2.45 GHz and adds pi^2/8 for the switching quad. The source noise is taken at 290 K, as the definition of noise figure asks, whatever the corner's temperature. The CI runs named above still took it at the corner's temperature and read 13.92 dB at fast_hot. The noise row of the table is from `signoff sim signoff/mulnullmixer.toml noise` at the four corners after the change (12.76 dB at slow_cold, 13.83 dB at typ, 14.65 dB at fast_hot_low and 14.78 dB at fast_hot), so the stretch row is missed at both hot corners.
 
 ## Planted faults
 
