@@ -110,8 +110,8 @@ def settle_time(t, v, target, band, start):
 def highpass_corner(f, h, reference):
     """Closed-loop high-pass corner of the response h(f), in Hz, found 3 dB below its value at reference.
 
-    The sign tells the half plane of the pole: a stable corner shows phase lead against the pass band and
-    is positive, and a corner with phase lag (a pole in the right half plane) is returned negative.
+    A stable corner shows phase lead against the pass band. Phase lag there means a pole in the right
+    half plane, an unstable loop, which has no corner to report.
     """
     f = _check_axis(f, "corner")
     h = np.asarray(h, dtype=complex)
@@ -130,7 +130,10 @@ def highpass_corner(f, h, reference):
     corner = math.exp(math.log(f[index]) + share * (math.log(f[index + 1]) - math.log(f[index])))
     band_phase = np.angle(np.interp(reference, f, h.real) + 1j * np.interp(reference, f, h.imag))
     lead = math.remainder(float(np.angle(h[index + 1])) - band_phase, 2 * math.pi)
-    return corner if lead > 0 else -corner
+    if lead <= 0:
+        raise MeasureError(f"corner: the response lags its pass band by {math.degrees(-lead):.1f} deg at "
+                           f"{corner:.4g} Hz, so its pole is in the right half plane and the loop is unstable")
+    return corner
 
 
 def dsb_noise_figure(output_density, source_densities, to_output, to_gates, resistance):

@@ -50,16 +50,35 @@ def test_tone_needs_whole_periods():
 
 
 # corner
-def test_corner_stable_and_swapped_sign(capsys, monkeypatch):
-    synth.highpass_case("hp.txt", 15e3, 14.0)
-    synth.highpass_case("hp_rhp.txt", 15e3, 14.0, right_half=True)
+@pytest.mark.parametrize("corner_hz", [15e3, 40e3])
+def test_corner_stable(corner_hz, capsys, monkeypatch):
+    synth.highpass_case("hp.txt", corner_hz, 14.0)
     table = read_table(synth.FOLDER / "hp.txt", 3)
-    assert highpass_corner(table[:, 0], table[:, 1] + 1j * table[:, 2], 1e6) == pytest.approx(15e3, rel=0.01)
-    table = read_table(synth.FOLDER / "hp_rhp.txt", 3)
-    assert highpass_corner(table[:, 0], table[:, 1] + 1j * table[:, 2], 1e6) == pytest.approx(-15e3, rel=0.01)
+    assert highpass_corner(table[:, 0], table[:, 1] + 1j * table[:, 2], 1e6) == pytest.approx(corner_hz, rel=0.01)
     monkeypatch.setenv("SIGNOFF_DIR", str(synth.FOLDER))
-    assert main(["corner", "--file", "hp_rhp.txt"]) == 0
-    assert figures(capsys)["corner_khz"] < 0
+    assert main(["corner", "--file", "hp.txt"]) == 0
+    found = figures(capsys)
+    assert found["corner_khz"] == pytest.approx(corner_hz / 1e3, rel=0.01)
+    assert found["band_gain_db"] == pytest.approx(20 * math.log10(14.0), abs=0.01)
+
+
+def test_corner_right_half_plane_fails(capsys, monkeypatch):
+    synth.highpass_case("hp_rhp.txt", 15e3, 14.0, right_half=True)
+    table = read_table(synth.FOLDER / "hp_rhp.txt", 3)
+    with pytest.raises(MeasureError, match="right half plane"):
+        highpass_corner(table[:, 0], table[:, 1] + 1j * table[:, 2], 1e6)
+    monkeypatch.setenv("SIGNOFF_DIR", str(synth.FOLDER))
+    assert main(["corner", "--file", "hp_rhp.txt"]) == 1
+    captured = capsys.readouterr()
+    assert "right half plane" in captured.err
+    assert "corner_khz" not in captured.out
+
+
+def test_corner_inverted_response_is_still_stable():
+    # An inverting pass band (a swapped output pair) keeps its phase lead, so it is no unstable loop.
+    synth.highpass_case("hp_inverted.txt", 15e3, -14.0)
+    table = read_table(synth.FOLDER / "hp_inverted.txt", 3)
+    assert highpass_corner(table[:, 0], table[:, 1] + 1j * table[:, 2], 1e6) == pytest.approx(15e3, rel=0.01)
 
 
 def test_corner_outside_sweep_fails():
