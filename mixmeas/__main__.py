@@ -1,16 +1,14 @@
 """Bench post-processing: python3 -m mixmeas BENCH [options], run in the bench's run folder."""
 import argparse
-import math
 import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from .measure import (MeasureError, available_power_dbm, compression_point, db, highpass_corner, mean_window,
-                      phase_margin, read_table, settle_time, tone, worst)
-
-BOLTZMANN = 1.380649e-23
+from . import operating
+from .measure import (MeasureError, available_power_dbm, compression_point, db, dsb_noise_figure, highpass_corner,
+                      mean_window, phase_margin, read_table, settle_time, tone, value_at, worst)
 
 
 def folder():
@@ -72,34 +70,43 @@ def settling(args):
     report(args.name, found * 1e9)
 
 
-# residual offset
+# residual offset and load share, LO held in each phase
+HELD_PHASES = [{}, {"vlop": 0.55, "vlon": 1.05}]
+
+
 def offset(args):
-    table = read_table(folder() / args.file, 10)
-    if len(table) != 2:
-        raise MeasureError(f"{args.file}: expected the two LO phases, found {len(table)} rows")
-    phases = np.abs(table[:, 1]) * 1e3
-    for index, value in enumerate(phases):
-        report(f"offset_phase{index + 1}_mv", value)
-    report("offset_mv", worst(phases, "max"))
-    loads, injected = np.abs(table[:, [3, 5]]), np.abs(table[:, [7, 9]])
-    shares = (loads / (loads + injected) * 100).ravel()
-    report("load_share_pct", worst(shares, "min"), 4)
+    devices, phases = operating.run_held(args.deck, HELD_PHASES)
+    offsets = operating.held_offsets(phases)
+    for index, found in enumerate(offsets):
+        report(f"offset_phase{index + 1}_mv", found)
+    report("offset_mv", worst(offsets, "max"))
+    report("load_share_pct", operating.load_share(devices, phases), 4)
+
+
+# saturation margins, LO held in each phase
+HEADROOM_SCOPES = {"core": "xdut.xopen.xcore.", "lo": "xdut.xopen.xlo."}
+
+
+def headroom(args):
+    devices, phases = operating.run_held(args.deck, HELD_PHASES)
+    found = operating.headroom(devices, phases, HEADROOM_SCOPES)
+    for scope, (margin, path) in found.items():
+        print(f"headroom: {scope} limited by {path}", flush=True)
+        report(f"margin_{scope}_mv", operating.millivolts(margin), 4)
+    report("margin_mv", operating.millivolts(min(margin for margin, _ in found.values())), 4)
 
 
 # noise figure estimate
 def noise(args):
-    onoise = read_table(folder() / args.noise, 2)
+    onoise = read_table(folder() / args.noise, 6)
     gain = read_table(folder() / args.gain, 3)
     source = read_table(folder() / args.source, 3)
-    density = np.interp(args.frequency, onoise[:, 0], onoise[:, 1])
-    to_output = np.interp(args.frequency, gain[:, 0], np.abs(complex_column(gain, 0)))
-    to_gates = np.interp(args.rf, source[:, 0], np.abs(complex_column(source, 0)))
-    temperature = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
-    circuit = (density / to_output) ** 2
-    from_source = 4 * BOLTZMANN * temperature * args.resistance * to_gates ** 2
-    factor = (1 + circuit / from_source) * math.pi ** 2 / 8
+    density = value_at(onoise[:, 0], onoise[:, 1], args.frequency, "noise")
+    from_sources = [value_at(onoise[:, 0], onoise[:, column], args.frequency, "noise") for column in (3, 5)]
+    to_output = value_at(gain[:, 0], np.abs(complex_column(gain, 0)), args.frequency, "gain")
+    to_gates = value_at(source[:, 0], np.abs(complex_column(source, 0)), args.rf, "source")
     report("vn_gate_nv", density / to_output * 1e9, 4)
-    report("nf_dsb_db", 10 * math.log10(factor), 4)
+    report("nf_dsb_db", dsb_noise_figure(density, from_sources, to_output, to_gates, args.resistance), 4)
 
 
 # input compression
@@ -156,8 +163,11 @@ def parser():
     command.add_argument("--name", default="settle_ns")
     command.set_defaults(run=settling)
     command = benches.add_parser("offset")
-    command.add_argument("--file", required=True)
+    command.add_argument("--deck", required=True)
     command.set_defaults(run=offset)
+    command = benches.add_parser("headroom")
+    command.add_argument("--deck", required=True)
+    command.set_defaults(run=headroom)
     command = benches.add_parser("noise")
     command.add_argument("--noise", required=True)
     command.add_argument("--gain", required=True)

@@ -8,8 +8,9 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
 import synth  # noqa: E402
 
-from mixmeas import (MeasureError, available_power_dbm, compression_point, highpass_corner, mean_window,  # noqa: E402
-                     phase_margin, read_table, settle_time, tone, worst)
+from mixmeas import operating  # noqa: E402
+from mixmeas import (MeasureError, available_power_dbm, compression_point, dsb_noise_figure,  # noqa: E402
+                     highpass_corner, mean_window, phase_margin, read_table, settle_time, tone, value_at, worst)
 from mixmeas.__main__ import main  # noqa: E402
 
 
@@ -50,16 +51,35 @@ def test_tone_needs_whole_periods():
 
 
 # corner
-def test_corner_stable_and_swapped_sign(capsys, monkeypatch):
-    synth.highpass_case("hp.txt", 15e3, 14.0)
-    synth.highpass_case("hp_rhp.txt", 15e3, 14.0, right_half=True)
+@pytest.mark.parametrize("corner_hz", [15e3, 40e3])
+def test_corner_stable(corner_hz, capsys, monkeypatch):
+    synth.highpass_case("hp.txt", corner_hz, 14.0)
     table = read_table(synth.FOLDER / "hp.txt", 3)
-    assert highpass_corner(table[:, 0], table[:, 1] + 1j * table[:, 2], 1e6) == pytest.approx(15e3, rel=0.01)
-    table = read_table(synth.FOLDER / "hp_rhp.txt", 3)
-    assert highpass_corner(table[:, 0], table[:, 1] + 1j * table[:, 2], 1e6) == pytest.approx(-15e3, rel=0.01)
+    assert highpass_corner(table[:, 0], table[:, 1] + 1j * table[:, 2], 1e6) == pytest.approx(corner_hz, rel=0.01)
     monkeypatch.setenv("SIGNOFF_DIR", str(synth.FOLDER))
-    assert main(["corner", "--file", "hp_rhp.txt"]) == 0
-    assert figures(capsys)["corner_khz"] < 0
+    assert main(["corner", "--file", "hp.txt"]) == 0
+    found = figures(capsys)
+    assert found["corner_khz"] == pytest.approx(corner_hz / 1e3, rel=0.01)
+    assert found["band_gain_db"] == pytest.approx(20 * math.log10(14.0), abs=0.01)
+
+
+def test_corner_right_half_plane_fails(capsys, monkeypatch):
+    synth.highpass_case("hp_rhp.txt", 15e3, 14.0, right_half=True)
+    table = read_table(synth.FOLDER / "hp_rhp.txt", 3)
+    with pytest.raises(MeasureError, match="right half plane"):
+        highpass_corner(table[:, 0], table[:, 1] + 1j * table[:, 2], 1e6)
+    monkeypatch.setenv("SIGNOFF_DIR", str(synth.FOLDER))
+    assert main(["corner", "--file", "hp_rhp.txt"]) == 1
+    captured = capsys.readouterr()
+    assert "right half plane" in captured.err
+    assert "corner_khz" not in captured.out
+
+
+def test_corner_inverted_response_is_still_stable():
+    # An inverting pass band (a swapped output pair) keeps its phase lead, so it is no unstable loop.
+    synth.highpass_case("hp_inverted.txt", 15e3, -14.0)
+    table = read_table(synth.FOLDER / "hp_inverted.txt", 3)
+    assert highpass_corner(table[:, 0], table[:, 1] + 1j * table[:, 2], 1e6) == pytest.approx(15e3, rel=0.01)
 
 
 def test_corner_outside_sweep_fails():
@@ -132,16 +152,85 @@ def test_worst_in_both_orders(values):
     assert worst(values, "min") == 1.5
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_offset_worse_phase_in_both_orders(order, capsys, monkeypatch):
-    loads = [(0.6e-3, 0.62e-3), (0.5e-3, 0.61e-3)][::order]
-    injected = [(0.5e-3, 0.48e-3), (0.6e-3, 0.49e-3)][::order]
-    synth.offset_case("offset.txt", [2e-3, -4e-3][::order], loads, injected)
+# noise figure
+BOLTZMANN = 1.380649e-23
+
+
+def source_density(kelvin, to_gates=0.5):
+    return math.sqrt(4 * BOLTZMANN * kelvin * 100.0 * to_gates ** 2)
+
+
+def noise_args(stem):
+    return ["noise", "--noise", f"{stem}_noise.txt", "--gain", f"{stem}_gain.txt", "--source", f"{stem}_source.txt"]
+
+
+def test_noise_figure_takes_the_source_at_290_kelvin(capsys, monkeypatch):
+    # The circuit noise at the gates is three times the 290 K source noise, so F = 10 pi^2 / 8 (10.912 dB).
+    # At 85 C (358.15 K) the same data would read 10.10 dB.
+    synth.noise_case("nf", 3 * source_density(290.0), 0.2, to_output=10.0, to_gates=0.5)
     monkeypatch.setenv("SIGNOFF_DIR", str(synth.FOLDER))
-    assert main(["offset", "--file", "offset.txt"]) == 0
+    monkeypatch.setenv("SIGNOFF_TEMP", "85")
+    assert main(noise_args("nf")) == 0
     found = figures(capsys)
-    assert found["offset_mv"] == pytest.approx(4.0)
-    assert found["load_share_pct"] == pytest.approx(100 * 0.5 / 1.1, rel=1e-4)
+    assert found["nf_dsb_db"] == pytest.approx(10.912, abs=0.005)
+    hot = 10 * math.log10((1 + 9 * 290.0 / 358.15) * math.pi ** 2 / 8)
+    assert abs(found["nf_dsb_db"] - hot) > 0.5
+    assert found["vn_gate_nv"] == pytest.approx(3 * source_density(290.0) / math.sqrt(0.8) * 1e9, rel=1e-3)
+
+
+def test_noise_figure_reads_no_temperature(capsys, monkeypatch):
+    synth.noise_case("nf_any", 3 * source_density(290.0), 0.2, to_output=10.0, to_gates=0.5)
+    monkeypatch.setenv("SIGNOFF_DIR", str(synth.FOLDER))
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    assert main(noise_args("nf_any")) == 0
+    assert figures(capsys)["nf_dsb_db"] == pytest.approx(10.912, abs=0.005)
+
+
+def test_noise_figure_takes_out_the_source_resistors():
+    density = 3 * source_density(290.0) * 10.0
+    with_share = dsb_noise_figure(density / math.sqrt(0.5), [density / math.sqrt(1.0)], 10.0, 0.5, 100.0)
+    assert with_share == pytest.approx(10.912, abs=0.005)
+    assert dsb_noise_figure(density, [], 10.0, 0.5, 100.0) == pytest.approx(10.912, abs=0.005)
+
+
+@pytest.mark.parametrize("gate_factor,expected", [(1.5, 10 * math.log10(1 + 2.25) + 10 * math.log10(math.pi ** 2 / 8)),
+                                                  (6.0, 10 * math.log10(1 + 36) + 10 * math.log10(math.pi ** 2 / 8))])
+def test_noise_figure_catches_factor_of_two(gate_factor, expected):
+    density = gate_factor * source_density(290.0) * 10.0
+    assert dsb_noise_figure(density, [], 10.0, 0.5, 100.0) == pytest.approx(expected, abs=0.005)
+    assert dsb_noise_figure(density, [], 20.0, 0.5, 100.0) < expected - 2
+    assert dsb_noise_figure(density, [], 10.0, 1.0, 100.0) < expected - 2
+
+
+def test_noise_figure_source_share_too_large_fails():
+    with pytest.raises(MeasureError, match="source resistors"):
+        dsb_noise_figure(1e-9, [0.8e-9, 0.8e-9], 10.0, 0.5, 100.0)
+
+
+def test_noise_figure_missing_file_fails(capsys, monkeypatch):
+    synth.noise_case("nf_missing", source_density(290.0), 0.1, to_output=10.0, to_gates=0.5)
+    (synth.FOLDER / "nf_missing_source.txt").unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(synth.FOLDER))
+    assert main(noise_args("nf_missing")) == 1
+    assert "no such data file" in capsys.readouterr().err
+
+
+def test_noise_figure_without_source_columns_fails(capsys, monkeypatch):
+    synth.noise_case("nf_old", source_density(290.0), 0.1, to_output=10.0, to_gates=0.5)
+    f = np.logspace(5, 8, 61)
+    synth.write("nf_old_noise.txt", [f, np.full(len(f), 1e-8)])
+    monkeypatch.setenv("SIGNOFF_DIR", str(synth.FOLDER))
+    assert main(noise_args("nf_old")) == 1
+    assert "columns" in capsys.readouterr().err
+
+
+def test_noise_frequency_outside_sweep_fails(capsys, monkeypatch):
+    synth.noise_case("nf_sweep", source_density(290.0), 0.1, to_output=10.0, to_gates=0.5)
+    monkeypatch.setenv("SIGNOFF_DIR", str(synth.FOLDER))
+    assert main(noise_args("nf_sweep") + ["--frequency", "200e6"]) == 1
+    assert "outside the sweep" in capsys.readouterr().err
+    with pytest.raises(MeasureError, match="outside the sweep"):
+        value_at(np.array([1.0, 2.0]), np.array([3.0, 4.0]), 0.5, "test")
 
 
 # compression and power
@@ -174,3 +263,111 @@ def test_wrong_column_count_fails():
     path = synth.write("narrow.txt", [np.arange(3.0), np.arange(3.0)])
     with pytest.raises(MeasureError, match="columns"):
         read_table(path, 4)
+
+
+# operating points from a netlist
+HELD = Path(__file__).resolve().parent / "cases" / "held_netlist.spice"
+
+
+def held_devices():
+    subcircuits = operating.read_subcircuits(HELD)
+    return operating.expand(subcircuits, [("xdut", ["vdd", "0", "a", "b", "pdb"], "top")])
+
+
+def test_netlist_expansion_names_nets_from_the_top():
+    devices = {device.path: device for device in held_devices()}
+    assert len(devices) == 8
+    inject = devices["xdut.xleft.xinject"]
+    assert (inject.drain, inject.gate, inject.source, inject.model) == ("xdut.ifp", "xdut.xleft.inj", "vdd", "sg13_lv_pmos")
+    assert devices["xdut.xright.xinput"].source == "xdut.xright.tail"
+    assert devices["xdut.xright.xfoot"].gate == "pdb"
+    assert devices["xdut.xleft.xfoot"].source == "0"
+
+
+def test_netlist_unknown_block_fails():
+    with pytest.raises(MeasureError, match="no netlist defines"):
+        operating.expand(operating.read_subcircuits(HELD), [("xdut", ["vdd", "0", "a", "b", "pdb"], "absent")])
+
+
+def test_netlist_wrong_port_count_fails():
+    with pytest.raises(MeasureError, match="ports"):
+        operating.expand(operating.read_subcircuits(HELD), [("xdut", ["vdd", "0", "a", "pdb"], "top")])
+
+
+def held_phase(margins, currents=None):
+    """Printed values for the held netlist: margin per device path, in volts."""
+    phase = {}
+    for device in held_devices():
+        margin = margins.get(device.path, 0.3)
+        phase[device.probe("ids").lower()] = (currents or {}).get(device.path, 1e-4)
+        phase[device.probe("vds").lower()] = 0.2 + margin
+        phase[device.probe("vdss").lower()] = 0.2
+    return phase
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_headroom_smallest_in_both_orders(order):
+    phases = [held_phase({"xdut.xleft.xinput": 0.12}), held_phase({"xdut.xright.xload": 0.07})][::order]
+    found = operating.headroom(held_devices(), phases, {"all": "xdut."})
+    assert found["all"][0] == pytest.approx(0.07)
+    assert found["all"][1] == "xdut.xright.xload"
+
+
+def test_headroom_skips_switches_and_idle_devices():
+    phase = held_phase({"xdut.xleft.xfoot": -0.15, "xdut.xright.xinject": -0.1, "xdut.xleft.xload": 0.09},
+                       {"xdut.xright.xinject": 1e-9})
+    found = operating.headroom(held_devices(), [phase], {"all": "xdut."})
+    assert found["all"][0] == pytest.approx(0.09)
+
+
+def test_headroom_missing_value_fails():
+    phase = held_phase({})
+    del phase[held_devices()[0].probe("vdss").lower()]
+    with pytest.raises(MeasureError, match="not printed"):
+        operating.headroom(held_devices(), [phase], {"all": "xdut."})
+
+
+def test_headroom_empty_scope_fails():
+    with pytest.raises(MeasureError, match="no saturated device"):
+        operating.headroom(held_devices(), [held_phase({})], {"all": "xdut.", "none": "xother."})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_load_share_smallest_in_both_orders(order):
+    currents = {"xdut.xleft.xload": 3e-4, "xdut.xleft.xinject": 1e-4, "xdut.xright.xload": 2e-4, "xdut.xright.xinject": 2e-4}
+    other = dict(currents, **{"xdut.xleft.xload": 1e-4, "xdut.xleft.xinject": 3e-4})
+    phases = [held_phase({}, currents), held_phase({}, other)][::order]
+    devices = held_devices()
+    for device in devices:
+        device.gate = {"xdut.xleft.bias": "xdut.xleft.gate", "xdut.xright.bias": "xdut.xright.gate",
+                       "xdut.xleft.inj": "xdut_gn", "xdut.xright.inj": "xdut_gp"}.get(device.gate, device.gate)
+    assert operating.load_share(devices, phases, ("xdut.ifp", "xdut.ifn")) == pytest.approx(25.0)
+
+
+def test_load_share_without_injection_fails():
+    with pytest.raises(MeasureError, match="no load or no injection"):
+        operating.load_share(held_devices(), [held_phase({})], ("xdut.ifp", "xdut.ifn"))
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_offset_worse_phase_in_both_orders(order):
+    phases = [{"v(ifp)": 0.602, "v(ifn)": 0.600}, {"v(ifp)": 0.597, "v(ifn)": 0.601}][::order]
+    assert operating.held_offsets(phases) == pytest.approx([2.0, 4.0][::order])
+    assert worst(operating.held_offsets(phases), "max") == pytest.approx(4.0)
+
+
+def test_printed_phases_parse_and_count():
+    text = "phase = 0\nv(ifp) = 6.0e-01\nv(ifn) = 5.98e-01\nphase = 1\nv(ifp) = 5.99e-01\nv(ifn) = 6.01e-01\n"
+    phases = operating.parse_phases(text, 2)
+    assert phases[1]["v(ifn)"] == pytest.approx(0.601)
+    with pytest.raises(MeasureError, match="2 operating points printed where 3"):
+        operating.parse_phases(text, 3)
+    with pytest.raises(MeasureError, match="not a number"):
+        operating.parse_phases("phase = 0\nv(ifp) = nonsense\n", 1)
+
+
+def test_inline_drops_the_blocks_a_netlist_defines(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text(f"title\n.include {HELD.relative_to(Path.cwd()) if HELD.is_relative_to(Path.cwd()) else HELD}\n.end\n")
+    text = operating.inline(deck, {"pair"})
+    assert ".subckt top" in text and ".subckt pair" not in text and "xinput" not in text

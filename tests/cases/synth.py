@@ -65,15 +65,20 @@ def supply_case(name, mean_amps, ripple_amps, stop=400e-9):
     return write(name, [t, current])
 
 
-def offset_case(name, phase_volts, load_amps, injected_amps):
-    """Two LO phases as wrdata writes them: offset, both load currents, both injection currents."""
-    rows = [[index, volts, index, load[0], index, load[1], index, injected[0], index, injected[1]]
-            for index, (volts, load, injected) in enumerate(zip(phase_volts, load_amps, injected_amps))]
-    return write(name, np.array(rows).T)
-
-
 def garbled_case(name):
     FOLDER.mkdir(exist_ok=True)
     path = FOLDER / name
     path.write_text("0.0 1.0 0.0 2.0\n1e-9 1.1 1e-9 nonsense\n")
     return path
+
+
+def noise_case(stem, gate_density, source_share, to_output, to_gates):
+    """Held-LO noise files: output noise with a source-resistor share, IF gain and RF gain to the gates."""
+    f = np.logspace(5, 8, 61)
+    total = gate_density * to_output / math.sqrt(1 - source_share)
+    each = total * math.sqrt(source_share / 2)
+    write(f"{stem}_noise.txt", [f, np.full(len(f), total), f, np.full(len(f), each), f, np.full(len(f), each)])
+    write(f"{stem}_gain.txt", [f, np.full(len(f), to_output * 0.6), np.full(len(f), to_output * 0.8)])
+    rf = np.linspace(1e9, 5e9, 201)
+    write(f"{stem}_source.txt", [rf, np.full(len(rf), 0.0), np.full(len(rf), -to_gates)])
+    return FOLDER
