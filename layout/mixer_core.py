@@ -1,5 +1,6 @@
 # Mixer core layout
 import json
+import math
 import os
 import subprocess
 import sys
@@ -21,6 +22,7 @@ PITCH = 0.88
 COLUMN = 0.44
 COLUMN_PITCH = 0.9
 UNIT_GAP = 1.0
+SEGMENT = 32.0
 
 
 def snap(value):
@@ -209,25 +211,48 @@ def mos_row(core, y, units, tap, clear):
     return gate_base + PITCH * len(gates) + 0.4, 2 * (x - UNIT_GAP)
 
 
-def resistor_row(core, y, resistors, clear):
-    """Place rppd bodies upright about x = 0; each entry is (device, bottom net, top net)."""
-    lower = ordered(bottom for _, bottom, _ in resistors)
-    upper = ordered(top for _, _, top in resistors)
+def resistor_row(core, y, resistors, clear, gap=2.0):
+    """Place rppd bodies upright and mirrored about x = 0, outermost pair first.
+
+    Each entry is (sizes, left nets, right nets). A resistor longer than SEGMENT is split into equal
+    segments in series, joined end to end by Metal1 straps."""
+    bodies, straps = [], []
+    for side in (0, 1):
+        for group, (sizes, *nets) in enumerate(resistors if side == 0 else resistors[::-1]):
+            count = math.ceil(sizes["l"] / SEGMENT - 1e-6)
+            device = Device("rppd", w=sizes["w"], l=snap(sizes["l"] / count), b=sizes["b"])
+            first, second = nets[side]
+            ends = [[None, None] for _ in range(count)]
+            ends[0][0] = first
+            ends[-1][1 - (count - 1) % 2] = second
+            order = range(count) if side == 0 else range(count - 1, -1, -1)
+            for k in order:
+                bodies.append((device, ends[k], (side, group, k)))
+            straps += [((side, group, k), (side, group, k + 1), 1 - k % 2) for k in range(count - 1)]
+
+    # tracks under and over the bodies
+    lower = ordered(ends[0] for _, ends, _ in bodies if ends[0])
+    upper = ordered(ends[1] for _, ends, _ in bodies if ends[1])
     base = y + 1 + clear
     lower_tracks = {net: core.track(net, base + PITCH * (k + 0.5)) for k, net in enumerate(lower)}
     bottom = base + PITCH * len(lower) + 0.8
-    length = max(device.body[3] for device, _, _ in resistors)
-    upper_base = bottom + length + 0.8
+    upper_base = bottom + max(device.body[3] for device, _, _ in bodies) + 0.8
     upper_tracks = {net: core.track(net, upper_base + PITCH * (k + 0.5)) for k, net in enumerate(upper)}
-    widths = [device.body[2] for device, _, _ in resistors]
-    gap = 2.0
+
+    # place the bodies and land their ends
+    widths = [device.body[2] for device, _, _ in bodies]
     x = -(sum(widths) + gap * (len(widths) - 1)) / 2
-    for (device, low_net, high_net), width in zip(resistors, widths):
+    pads = {}
+    for (device, ends, key), width in zip(bodies, widths):
         core.place(device, x, bottom)
-        centre = x + width / 2
-        core.drop(lower_tracks[low_net], centre, bottom + (device.pads[0][1] + device.pads[0][3]) / 2)
-        core.drop(upper_tracks[high_net], centre, bottom + (device.pads[1][1] + device.pads[1][3]) / 2)
+        pads[key] = [(x + pad[0], bottom + pad[1], x + pad[2], bottom + pad[3]) for pad in device.pads]
+        for end, tracks in ((0, lower_tracks), (1, upper_tracks)):
+            if ends[end]:
+                core.drop(tracks[ends[end]], x + width / 2, (pads[key][end][1] + pads[key][end][3]) / 2)
         x += width + gap
+    for one, other, end in straps:
+        a, b = pads[one][end], pads[other][end]
+        core.rect(METAL1, min(a[0], b[0]), a[1], max(a[2], b[2]), a[3])
     return upper_base + PITCH * len(upper) + 0.4, 2 * (x - gap)
 
 
@@ -243,7 +268,7 @@ def capacitor_row(core, y, capacitors, gap=3.0):
         core.place(device, x, floor)
 
         # take the top plate down through TopVia1 on the left
-        near, far = x + 1.0, x + size - 1.0
+        near, far = x + 1.4, x + size - 1.0
         level = tracks[top_net][1]
         core.rect(TOPMETAL1, near - 1.0, level - 1.0, near + 1.0, floor + 1.0)
         core.stack(near, level, 6)
@@ -305,15 +330,16 @@ class Region:
 # a device in the extracted netlist, and the mixer testbench runs several times longer on it than on the schematic.
 GM_UNITS = 8
 GM = dict(w=32.0, l=0.26, ng=4)
-REPLICA = dict(w=4.2, l=0.26, ng=1)
+REPLICA = dict(w=32.0, l=0.26, ng=4)
 QUAD = dict(w=48.0, l=0.13, ng=12)
 GATE_BIAS = dict(w=0.5, l=8.0, b=0)
 LOAD_UNITS = 4
 LOAD = dict(w=50.0, l=1.0, ng=5)
-LOAD_RESISTOR = dict(w=2.0, l=26.0, b=0)
-CM_MIRROR = dict(w=4.0, l=1.0, ng=1)
+LOAD_RESISTOR = dict(w=2.0, l=62.0, b=0)
+CM_MIRROR = dict(w=8.0, l=1.0, ng=2)
+CM_FOOT = dict(w=2.0, l=0.13, ng=1)
 CM_PAIR = dict(w=8.0, l=1.0, ng=2)
-CM_PMOS = dict(w=3.5, l=1.0, ng=1)
+CM_PMOS = dict(w=8.0, l=1.0, ng=2)
 LOAD_CLAMP = dict(w=2.0, l=0.13, ng=1)
 COMPENSATION = dict(w=26.0, l=26.0)
 TAIL_UNITS = 5
@@ -326,6 +352,7 @@ INJECT = dict(w=32.0, l=1.0, ng=2)
 DIODE = dict(w=32.0, l=1.0, ng=2)
 FILTER_RESISTOR = dict(w=1.0, l=30.0, b=0)
 FILTER_CAP = dict(w=26.0, l=26.0)
+NEUTRALISING_CAP = dict(w=9.75, l=9.75)
 SENSE_CLAMP = dict(w=0.5, l=0.13, ng=1)
 
 PORTS = "vdd vss rfp rfn lobp lobn ifp ifn vcm fp fn ctap cmsense ibgm ibcm ibs pdb".split()
@@ -380,8 +407,10 @@ def build():
     # CMFB amplifier
     cm_mirror = Device("nmos", **CM_MIRROR)
     cm_pair = Device("nmos", **CM_PAIR)
-    cm_row = [Unit(cm_mirror, "vss", "ibcm", "ibcm"), Unit(cm_pair, "cm_tail", "gate", "vcm"),
-              Unit(cm_pair, "cm_tail", "mirror", "cmsense"), Unit(cm_mirror, "vss", "cm_tail", "ibcm")]
+    cm_foot = Device("nmos", **CM_FOOT)
+    cm_row = [Unit(cm_foot, "vss", "bias_foot", "pdb"), Unit(cm_mirror, "bias_foot", "ibcm", "ibcm"),
+              Unit(cm_pair, "cm_tail", "gate", "vcm"), Unit(cm_pair, "cm_tail", "mirror", "cmsense"),
+              Unit(cm_mirror, "tail_foot", "cm_tail", "ibcm"), Unit(cm_foot, "vss", "tail_foot", "pdb")]
 
     # sense pair and its tail
     sense = Device("nmos", **SENSE)
@@ -392,11 +421,8 @@ def build():
     tail_row += [Unit(Device("nmos", **TAIL_SWITCH), "sink", "sense_tail", "pdb")]
 
     # resistors, p side on the left
-    gate_bias = Device("rppd", **GATE_BIAS)
-    load_resistor = Device("rppd", **LOAD_RESISTOR)
-    filter_resistor = Device("rppd", **FILTER_RESISTOR)
-    resistors = [(filter_resistor, "dp", "gp"), (gate_bias, "ibgm", "rfp"), (load_resistor, "ctap", "ifp"),
-                 (load_resistor, "ctap", "ifn"), (gate_bias, "ibgm", "rfn"), (filter_resistor, "dn", "gn")]
+    resistors = [(FILTER_RESISTOR, ("dp", "gp"), ("dn", "gn")), (GATE_BIAS, ("ibgm", "rfp"), ("ibgm", "rfn")),
+                 (LOAD_RESISTOR, ("ctap", "ifp"), ("ctap", "ifn"))]
 
     # loads, clamps and the CMFB output stage
     load = Device("pmos", **LOAD)
@@ -417,6 +443,8 @@ def build():
     compensation = Device("cmim", **COMPENSATION)
     filter_cap = Device("cmim", **FILTER_CAP)
     capacitors = [(filter_cap, "gp", "vdd"), (compensation, "gate", "ctap"), (filter_cap, "gn", "vdd")]
+    neutralising_cap = Device("cmim", **NEUTRALISING_CAP)
+    neutralising = [(neutralising_cap, "ifp", "gp"), (neutralising_cap, "ifn", "gn")]
 
     # stack the NMOS rows
     nmos = Region(core, "ptap1", "vss", 0.0, 0.7)
@@ -442,13 +470,17 @@ def build():
         pmos.mos(first)
         pmos.mos(second)
     y = pmos.close()
-    _, stacks = capacitor_row(core, y + 1.0, capacitors)
+
+    # place the caps above, the small pair clear of the column band
+    band = COLUMN_PITCH * len(COLUMNS)
+    y, stacks = capacitor_row(core, y + 1.0, capacitors)
+    _, more = capacitor_row(core, y + 2.0, neutralising, gap=2 * band + 3.0)
+    stacks += more
 
     # join the rows
     for k, (left, right) in enumerate(COLUMNS):
         x = COLUMN_PITCH * (k + 0.5)
         core.columns += [(left, -x, COLUMN), (right, x, COLUMN)]
-    band = COLUMN_PITCH * len(COLUMNS)
     if min(abs(x) for x in stacks) < band + 0.5:
         sys.exit("mixer_core: a capacitor via stack lies in the column band")
     core.finish(PORTS)
