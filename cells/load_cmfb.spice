@@ -3,16 +3,16 @@
 .subckt load_cmfb vdd vss ifp ifn vcm ctap cmsense ibcm pdb
 
 * source the load current, P1
-xp1a ifp gate vdd vdd sg13_lv_pmos w=50u l=1u ng=10  ; 0.6 mA at 3 uA/um, gm/ID 7, r_o 24 kOhm (gm/ID table, L 1)
-xp1b ifp gate vdd vdd sg13_lv_pmos w=50u l=1u ng=10  ; Vsg 0.67 V at slow_cold leaves 0.41 V on the gate line
-xp1c ifp gate vdd vdd sg13_lv_pmos w=50u l=1u ng=10
-xp1d ifp gate vdd vdd sg13_lv_pmos w=50u l=1u ng=10
+xp1a ifp gate vdd vdd sg13_lv_pmos w=50u l=1u ng=5  ; 0.6 mA at 3 uA/um, gm/ID 7, r_o 24 kOhm (gm/ID table, L 1)
+xp1b ifp gate vdd vdd sg13_lv_pmos w=50u l=1u ng=5  ; Vsg 0.67 V at slow_cold leaves 0.41 V on the gate line
+xp1c ifp gate vdd vdd sg13_lv_pmos w=50u l=1u ng=5
+xp1d ifp gate vdd vdd sg13_lv_pmos w=50u l=1u ng=5
 
 * source the load current, P2
-xp2a ifn gate vdd vdd sg13_lv_pmos w=50u l=1u ng=10
-xp2b ifn gate vdd vdd sg13_lv_pmos w=50u l=1u ng=10
-xp2c ifn gate vdd vdd sg13_lv_pmos w=50u l=1u ng=10
-xp2d ifn gate vdd vdd sg13_lv_pmos w=50u l=1u ng=10
+xp2a ifn gate vdd vdd sg13_lv_pmos w=50u l=1u ng=5
+xp2b ifn gate vdd vdd sg13_lv_pmos w=50u l=1u ng=5
+xp2c ifn gate vdd vdd sg13_lv_pmos w=50u l=1u ng=5
+xp2d ifn gate vdd vdd sg13_lv_pmos w=50u l=1u ng=5
 
 * sense the output common mode
 * RL is 3.4 kOhm per half, above the 2.6 kOhm first planned, because the sine LO and the tail capacitance cost 4 dB of conversion gain.
