@@ -325,9 +325,8 @@ class Region:
 
 
 # device sizes and unit counts
-# Each Gm, load, sense and injection unit is one schematic instance, with the schematic's w and l. LVS merges
-# parallel fingers, so most units are drawn with fewer, wider fingers than the schematic's ng. Every finger is
-# a device in the extracted netlist, and the mixer testbench runs several times longer on it than on the schematic.
+# Each Gm, load, sense and injection unit is one schematic instance, with the schematic's w, l and ng, so the
+# schematic sees the same finger widths as the extracted core. Every finger is a device in the extracted netlist.
 GM_UNITS = 8
 GM = dict(w=32.0, l=0.26, ng=4)
 REPLICA = dict(w=32.0, l=0.26, ng=4)
@@ -346,7 +345,7 @@ TAIL_UNITS = 5
 TAIL = dict(w=8.0, l=1.0, ng=2)
 TAIL_SWITCH = dict(w=8.0, l=0.5, ng=2)
 SENSE_UNITS = 4
-SENSE = dict(w=64.0, l=1.0, ng=4)
+SENSE = dict(w=32.0, l=2.0, ng=2)
 INJECT_UNITS = 11
 INJECT = dict(w=32.0, l=1.0, ng=2)
 DIODE = dict(w=32.0, l=1.0, ng=2)
