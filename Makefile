@@ -5,12 +5,12 @@ CORNER ?= typ
 JOBS ?= 4
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
-BENCHES := mixer duty idd pdn cmwake offset hpf noise p1db bypass cmfb_loop offset_loop lo_rail
+BENCHES := mixer duty idd pdn cmwake offset headroom hpf noise p1db bypass cmfb_loop offset_loop lo_rail
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: setup tables sim test signoff layout model-check wake datasheet clean
+.PHONY: setup tables sim schematic-gain test signoff layout model-check wake datasheet clean
 
 setup: $(VENV)/.done
 
@@ -24,15 +24,19 @@ tables: setup
 	JOBS=$(JOBS) $(PYTHON) tools/tables.py
 	$(PYTHON) tools/plot_gmid.py
 
-# every bench at one corner
-sim: setup
+# every bench at one corner, core extracted
+sim: layout
 	@echo "benches at $(CORNER): $(BENCHES)"
 	@printf '%s\n' $(BENCHES) | xargs -P $(JOBS) -I{} sh -c 'signoff sim $(CONFIG) {} --corner $(CORNER) > build/sim_{}_$(CORNER).log 2>&1; status=$$?; cat build/sim_{}_$(CORNER).log; exit $$status'
+
+# conversion gain with the core as a schematic and its wire estimates
+schematic-gain: setup
+	signoff sim benches/schematic.toml mixer --corner $(CORNER)
 
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+signoff: layout
 	signoff run $(CONFIG)
 
 # drawn core and its snapshot
