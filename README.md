@@ -34,9 +34,11 @@ Figures from `signoff run signoff/mulnullmixer.toml` in the CI runs (`.ci/run`) 
 | wake_ready, wake_settled, model_gain | | | not built | | |
 | sequencer_bench, sequencer_reset, flow_* | | | not built | | |
 | noise_figure (stretch) | noise.nf_dsb_db | <= 14 dB | 14.78 dB, missed | fast_hot | schematic, .noise estimate, see below |
-| bypass_step (own row) | bypass.step_uv | <= 50 uV | 1.02 uV | typ, sample 25 of 30 | schematic |
+| bypass_step (own row) | bypass.step_uv | <= 50 uV | 1.01 uV | typ, sample 25 of 30 | schematic, see below |
 
 The conversion gain is judged on the schematic until the core is drawn. The noise figure is an estimate from `.noise` with the LO held, because ngspice has no periodic noise analysis. It refers the held-LO output noise at 10 MHz to the Gm gates, less the share of the two 50 Ohm source resistors, compares it with the source noise that reaches the gates at 2.45 GHz and adds pi^2/8 for the switching quad. The source noise is taken at 290 K, as the definition of noise figure asks, whatever the corner's temperature. The CI runs named above still took it at the corner's temperature and read 13.92 dB at fast_hot. The noise row of the table is from `signoff sim signoff/mulnullmixer.toml noise` at the four corners after the change (12.76 dB at slow_cold, 13.83 dB at typ, 14.65 dB at fast_hot_low and 14.78 dB at fast_hot), so the stretch row is missed at both hot corners.
+
+The bypass testbench takes its operating point with fast low and raises fast at the start of the transient, because with the bypass on the operating point converged only through ngspice's transient fallback. The bypass_step row now runs at fast_hot_low too. Its row in the table is from `signoff sim signoff/mulnullmixer.toml bypass` after the change, in which all 120 operating points (four corners, 30 samples) converged by gmin stepping. The CI runs read 1.02 uV at the same sample.
 
 ## Planted faults
 
