@@ -6,10 +6,12 @@ JOBS ?= 4
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 BENCHES := mixer duty idd pdn cmwake offset hpf noise p1db bypass cmfb_loop offset_loop lo_rail
+CROSSING ?=
+BENCH ?=
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup tables sim test signoff layout model-check wake datasheet clean
+.PHONY: setup tables sim test signoff crossings gain-spread crossings-report layout model-check wake datasheet clean
 
 setup: $(VENV)/.done
 
@@ -33,6 +35,22 @@ test: setup
 
 signoff: setup
 	signoff run $(CONFIG)
+
+# Runs outside CI, two ngspice runs at a time unless JOBS is given on the command line.
+crossings gain-spread: JOBS = 2
+
+# benches at the crossings, then the record
+crossings: setup
+	@$(PYTHON) tools/crossings.py run --jobs $(JOBS) --corner "$(CROSSING)" --bench "$(BENCH)"; status=$$?; \
+	$(PYTHON) tools/crossings.py report || status=1; exit $$status
+
+# conversion gain over 30 mismatch samples at fast_hot_low, then the record
+gain-spread: setup
+	@$(PYTHON) tools/crossings.py spread --jobs $(JOBS) --samples 30; status=$$?; \
+	$(PYTHON) tools/crossings.py report || status=1; exit $$status
+
+crossings-report: setup
+	$(PYTHON) tools/crossings.py report
 
 layout model-check wake datasheet:
 	@echo "make $@: this part is not built yet (see signoff/pending)" >&2

@@ -71,6 +71,15 @@ make test
 
 This runs the tests of the measurement package `mixmeas` on synthetic signals that the tests write under `tests/cases/generated/`.
 
+## Crossings
+
+```
+make crossings
+make gain-spread
+```
+
+`make crossings` runs the shortest testbench of each block once at every crossing of the specification's ranges that the four locked corners leave out (slow transistors at 85 C, fast transistors at -40 C, and slow or fast transistors against the other passive corner, each at 1.08 and 1.32 V). The crossings and their own rows are in `crossings/crossings.toml`, which is kept out of `signoff/`, so CI never runs it. `make gain-spread` runs the mixer testbench over 30 mismatch samples at fast_hot_low from `crossings/gain_spread.toml`. Both run two ngspice runs at a time (set `JOBS` to change it), keep their runs under `build/crossings/`, and regenerate `doc/crossings.md`, which gives each figure with its limit, signoff's verdict and the command that made it. You can narrow a run with `CROSSING=slow_bcs_low BENCH=hpf` (comma lists), and `make crossings-report` rewrites the document from the runs already made. The targets exit with an error when a run fails or a row is missed.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -80,7 +89,8 @@ This runs the tests of the measurement package `mixmeas` on synthetic signals th
 | `benches/` | the testbenches of the specification rows; `benches/blocks/` holds block testbenches with ideal stand-ins, run with `signoff sim benches/blocks/blocks.toml BENCH` |
 | `mixmeas/` | measurements used by the testbenches' post-processing: tone amplitude, high-pass corner, settling time, phase margin and mean current |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tools/` | the table sweeps and the gm/ID plot |
+| `tools/` | the table sweeps, the gm/ID plot and the crossing runs |
+| `crossings/` | the configurations of the crossing and gain-spread runs, outside CI |
 | `tests/` | measurement tests and planted faults |
 | `doc/` | design review, design failures and plots |
 
