@@ -6,11 +6,13 @@ JOBS ?= 4
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 BENCHES := mixer duty idd pdn cmwake offset headroom hpf noise p1db bypass cmfb_loop offset_loop lo_rail
+CROSSING ?=
+BENCH ?=
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: setup tables sim schematic-gain test signoff layout model-check wake datasheet clean
+.PHONY: setup tables sim schematic-gain test signoff crossings gain-spread crossings-report layout model-check wake datasheet clean
 
 setup: $(VENV)/.done
 
@@ -38,6 +40,22 @@ test: setup
 
 signoff: layout
 	signoff run $(CONFIG)
+
+# Runs outside CI, two ngspice runs at a time unless JOBS is given on the command line.
+crossings gain-spread: JOBS = 2
+
+# benches at the crossings, then the record
+crossings: layout
+	@$(PYTHON) tools/crossings.py run --jobs $(JOBS) --corner "$(CROSSING)" --bench "$(BENCH)"; status=$$?; \
+	$(PYTHON) tools/crossings.py report || status=1; exit $$status
+
+# conversion gain over 30 mismatch samples at fast_hot_low, then the record
+gain-spread: layout
+	@$(PYTHON) tools/crossings.py spread --jobs $(JOBS) --samples 30; status=$$?; \
+	$(PYTHON) tools/crossings.py report || status=1; exit $$status
+
+crossings-report: setup
+	$(PYTHON) tools/crossings.py report
 
 # drawn core and its snapshot
 layout: setup
