@@ -112,7 +112,7 @@ def test_report_lists_runs_not_made_and_failures(tmp_path, monkeypatch):
     assert crossings.report(args) == 1
     text = (tmp_path / "crossings.md").read_text()
     assert "hpf at slow_bcs_low: hpf slow_bcs_low: the post of bench hpf exited with 1" in text
-    assert "- slow_bcs_low: mixer, offset, pdn" in text
+    assert "- slow_bcs_low: mixer, offset, headroom, pdn" in text
     assert "- gain spread" in text
 
 
