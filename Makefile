@@ -5,12 +5,14 @@ CORNER ?= typ
 JOBS ?= 4
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
-BENCHES := mixer duty idd pdn cmwake offset hpf noise p1db bypass cmfb_loop offset_loop lo_rail
+BENCHES := mixer duty idd pdn cmwake offset headroom hpf noise p1db bypass cmfb_loop offset_loop lo_rail
+CROSSING ?=
+BENCH ?=
 
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: setup tables sim test signoff layout model-check wake datasheet clean
+.PHONY: setup tables sim schematic-gain test signoff crossings gain-spread crossings-report layout model-check wake datasheet clean
 
 setup: $(VENV)/.done
 
@@ -24,16 +26,36 @@ tables: setup
 	JOBS=$(JOBS) $(PYTHON) tools/tables.py
 	$(PYTHON) tools/plot_gmid.py
 
-# every bench at one corner
-sim: setup
+# every bench at one corner, core extracted
+sim: layout
 	@echo "benches at $(CORNER): $(BENCHES)"
 	@printf '%s\n' $(BENCHES) | xargs -P $(JOBS) -I{} sh -c 'signoff sim $(CONFIG) {} --corner $(CORNER) > build/sim_{}_$(CORNER).log 2>&1; status=$$?; cat build/sim_{}_$(CORNER).log; exit $$status'
+
+# conversion gain with the core as a schematic and its wire estimates
+schematic-gain: setup
+	signoff sim benches/schematic.toml mixer --corner $(CORNER)
 
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-signoff: setup
+signoff: layout
 	signoff run $(CONFIG)
+
+# Runs outside CI, two ngspice runs at a time unless JOBS is given on the command line.
+crossings gain-spread: JOBS = 2
+
+# benches at the crossings, then the record
+crossings: layout
+	@$(PYTHON) tools/crossings.py run --jobs $(JOBS) --corner "$(CROSSING)" --bench "$(BENCH)"; status=$$?; \
+	$(PYTHON) tools/crossings.py report || status=1; exit $$status
+
+# conversion gain over 30 mismatch samples at fast_hot_low, then the record
+gain-spread: layout
+	@$(PYTHON) tools/crossings.py spread --jobs $(JOBS) --samples 30; status=$$?; \
+	$(PYTHON) tools/crossings.py report || status=1; exit $$status
+
+crossings-report: setup
+	$(PYTHON) tools/crossings.py report
 
 # drawn core and its snapshot
 layout: setup

@@ -34,9 +34,11 @@ Figures from `signoff run signoff/mulnullmixer.toml` in the CI runs (`.ci/run`) 
 | wake_ready, wake_settled, model_gain | | | not built | | |
 | sequencer_bench, sequencer_reset, flow_* | | | not built | | |
 | noise_figure (stretch) | noise.nf_dsb_db | <= 14 dB | 14.78 dB, missed | fast_hot | schematic, .noise estimate, see below |
-| bypass_step (own row) | bypass.step_uv | <= 50 uV | 1.02 uV | typ, sample 25 of 30 | schematic |
+| bypass_step (own row) | bypass.step_uv | <= 50 uV | 1.01 uV | typ, sample 25 of 30 | schematic, see below |
 
 The conversion gain is judged on the schematic until the core is drawn. The noise figure is an estimate from `.noise` with the LO held, because ngspice has no periodic noise analysis. It refers the held-LO output noise at 10 MHz to the Gm gates, less the share of the two 50 Ohm source resistors, compares it with the source noise that reaches the gates at 2.45 GHz and adds pi^2/8 for the switching quad. The source noise is taken at 290 K, as the definition of noise figure asks, whatever the corner's temperature. The CI runs named above still took it at the corner's temperature and read 13.92 dB at fast_hot. The noise row of the table is from `signoff sim signoff/mulnullmixer.toml noise` at the four corners after the change (12.76 dB at slow_cold, 13.83 dB at typ, 14.65 dB at fast_hot_low and 14.78 dB at fast_hot), so the stretch row is missed at both hot corners.
+
+The bypass testbench takes its operating point with fast low and raises fast at the start of the transient, because with the bypass on the operating point converged only through ngspice's transient fallback. The bypass_step row now runs at fast_hot_low too. Its row in the table is from `signoff sim signoff/mulnullmixer.toml bypass` after the change, in which all 120 operating points (four corners, 30 samples) converged by gmin stepping. The CI runs read 1.02 uV at the same sample.
 
 ## Planted faults
 
@@ -69,6 +71,15 @@ make test
 
 This runs the tests of the measurement package `mixmeas` on synthetic signals that the tests write under `tests/cases/generated/`.
 
+## Crossings
+
+```
+make crossings
+make gain-spread
+```
+
+`make crossings` runs the shortest testbench of each block once at every crossing of the specification's ranges that the four locked corners leave out (slow transistors at 85 C, fast transistors at -40 C, and slow or fast transistors against the other passive corner, each at 1.08 and 1.32 V). The crossings and their own rows are in `crossings/crossings.toml`, which is kept out of `signoff/`, so CI never runs it. `make gain-spread` runs the mixer testbench over 30 mismatch samples at fast_hot_low from `crossings/gain_spread.toml`. Both run two ngspice runs at a time (set `JOBS` to change it), keep their runs under `build/crossings/`, and regenerate `doc/crossings.md`, which gives each figure with its limit, signoff's verdict and the command that made it. You can narrow a run with `CROSSING=slow_bcs_low BENCH=hpf` (comma lists), and `make crossings-report` rewrites the document from the runs already made. The targets exit with an error when a run fails or a row is missed.
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -78,7 +89,8 @@ This runs the tests of the measurement package `mixmeas` on synthetic signals th
 | `benches/` | the testbenches of the specification rows; `benches/blocks/` holds block testbenches with ideal stand-ins, run with `signoff sim benches/blocks/blocks.toml BENCH` |
 | `mixmeas/` | measurements used by the testbenches' post-processing: tone amplitude, high-pass corner, settling time, phase margin and mean current |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tools/` | the table sweeps and the gm/ID plot |
+| `tools/` | the table sweeps, the gm/ID plot and the crossing runs |
+| `crossings/` | the configurations of the crossing and gain-spread runs, outside CI |
 | `tests/` | measurement tests and planted faults |
 | `doc/` | design review, design failures and plots |
 
