@@ -16,7 +16,7 @@ xmf tail pdb sink vss sg13_lv_nmos w=8u l=0.5u ng=2    $ 25 to 37 mV drop at 100
 
 * sense the filtered output with M10/M11
 xm10a dp fp tail vss sg13_lv_nmos w=32u l=2u ng=2   $ 0.44 uA/um at L 2 keeps the pair 50 mV in saturation at fast_hot_low
-xm11a dn fn tail vss sg13_lv_nmos w=32u l=2u ng=2   $ 256 um2 a side as before, weak inversion keeps k*gm_s
+xm11a dn fn tail vss sg13_lv_nmos w=32u l=2u ng=2   $ 256 um2 a side, L 4 would lower k*gm_s and raise the offset
 xm11b dn fn tail vss sg13_lv_nmos w=32u l=2u ng=2
 xm10b dp fp tail vss sg13_lv_nmos w=32u l=2u ng=2
 xm10c dp fp tail vss sg13_lv_nmos w=32u l=2u ng=2

@@ -61,3 +61,9 @@ The CMFB amplifier's mirror was sized to the load's current density, which put t
 
 ## Device probes on an extracted core
 The offset testbench summed the currents of P1 and P6 by their schematic instance names, which the extracted core renumbers. The offset and headroom testbenches now read every transistor from the netlist of the corner, name each by its nets, and print its operating point.
+
+## Layout fingers wider than the schematic's
+The first drawn core used fewer, wider fingers than the schematic (16 um against 4 um for the sense pair and the injection mirrors, 8 um against 4 um for the Gm pair) to shorten the extracted netlist. LVS matched, because it merges parallel fingers, but the wider sense fingers had a 28 mV lower Vgs and left the sense pair with 21 mV over vdsat at fast_hot_low. The schematic now uses the drawn fingers, and the sense pair is half as wide at L 2 um, which gives 53 mV there with the same gate area.
+
+## Sense pair headroom at slow transistors and 85 C
+At ss, 1.08 V and 85 C (a crossing outside CI) the sense pair keeps 35 mV over vdsat. Raising its Vgs with L 4 um gave 41 mV, because PSP's vdsat rose almost as much as Vgs, and it lowered the sense pair's gm, so the offset loop gain fell from 39 to 32 at typ and the worst residual offset at fast_hot_low rose from 3.0 to 4.7 mV. The sense pair stays at L 2 um and the crossing is listed in signoff/pending.
