@@ -42,7 +42,7 @@ The bypass testbench takes its operating point with fast low and raises fast at 
 
 ## Planted faults
 
-`tests/faults/reversed_injection.patch` swaps the injection mirrors onto the wrong outputs, so the offset loop has positive feedback. Sign-off applies it to a copy of the project twice. Aimed at hp_corner it is not caught: the operating point stays at the loop's unstable balance, where the `.ac` response shows a corner of the same size with its pole in the right half plane, so `hpf` prints a negative corner (-12.6 kHz at typ) that meets the maximum. This miss is listed in `signoff/pending`. Aimed at offset_loop_stability it is caught, because the phase margin falls to about -90 degrees.
+`tests/faults/reversed_injection.patch` swaps the injection mirrors onto the wrong outputs, so the offset loop has positive feedback. Sign-off applies it to a copy of the project twice. Aimed at hp_corner it is not caught. The operating point stays at the loop's unstable balance, where the `.ac` response shows a corner of about the same size (12.6 kHz at typ) with its pole in the right half plane. `hpf` stops with an error on such a pole, so hp_corner gives no value, and signoff counts a row without a value as a crash and never as a catch. This miss is listed in `signoff/pending`. Aimed at offset_loop_stability it is caught, because the phase margin falls to about -90 degrees.
 
 ## Setup
 
