@@ -179,21 +179,31 @@ table says so and names the part that will.
      - The noise figure took the source noise at the corner's temperature
        and fell back silently to 27 C.
      - major
-     - The source noise is taken at 290 K.
+     - The source noise is taken at 290 K. The share of the two 50 Ohm
+       source resistors, which ngspice computes at the corner's temperature,
+       is taken from ngspice's own noise summary and removed, so the
+       measurement reads no temperature and nothing can fall back to 27 C.
+       The stretch row is then missed at both hot corners.
      - ``noise`` bench (noise_figure, stretch); mixmeas tests with a known
-       answer that differs between 85 C and 290 K.
+       answer of 10.91 dB that would read 10.10 dB at 85 C.
    * - D6
      - A high-pass corner with its pole in the right half plane was reported
        as a negative corner, which meets a lone maximum.
      - major
      - The corner measurement fails on a pole in the right half plane.
-     - mixmeas tests; the planted fault reversed_injection aimed at
-       hp_corner.
+       Rerun against hp_corner, the planted fault reversed_injection is
+       still not caught, because signoff counts a row with no value as a
+       crash, not a catch. It stays listed in signoff/pending, and the same
+       patch aimed at offset_loop_stability is caught.
+     - mixmeas tests; the planted faults reversed_injection and
+       reversed_injection_margin.
    * - D7
      - The bypass bench's operating point converged only through ngspice's
        transient fallback.
      - minor
-     - See the bypass testbench.
+     - The operating point is taken with fast low, and the transient raises
+       fast at its start and drops it at 50 ns as before. All 120 operating
+       points (four corners, 30 samples) converge by gmin stepping.
      - ``bypass`` bench (bypass_step) at every corner and sample.
    * - D8
      - cm_settle was 178 to 180 ns at the fast corners against 200 ns.

@@ -30,7 +30,7 @@ The offset testbench first took the load share from one instance of P1 against o
 The noise testbench asked for the plot noise1 after two .ac runs, but ngspice numbers its noise plots with a counter that the .ac runs had already moved. The noise analysis now runs first.
 
 ## Reversed offset loop not seen by the high-pass corner
-With the injection mirrors swapped onto the wrong outputs, the operating point still converges to the symmetric balance of the loop, now an unstable one. The `.ac` response then shows a high-pass of about the same corner with its pole in the right half plane. The corner measurement reports such a corner negative (-12.6 kHz at typ), which still meets the 50 kHz maximum, so hp_corner does not catch this fault. The offset loop margin does catch it (about -90 degrees), and the hp_corner case stays listed as a miss.
+With the injection mirrors swapped onto the wrong outputs, the operating point still converges to the symmetric balance of the loop, now an unstable one. The `.ac` response then shows a high-pass of about the same corner with its pole in the right half plane. The corner measurement first reported such a corner negative (-12.6 kHz at typ), which met the 50 kHz maximum. It now stops with an error for an unstable loop, but sign-off counts a row with no value as a crash and not as a catch, so hp_corner still does not catch this fault. The offset loop margin does catch it (about -90 degrees), and the hp_corner case stays listed as a miss.
 
 ## Noise estimate counted the gate bias network at baseband
 The first noise testbench referred the held-LO output noise at 10 MHz to the Gm gates with the gates free, so the noise of the gate-bias rppd and replica reached the IF at baseband and the estimate read 23.9 to 24.6 dB. A switching quad moves that baseband noise away from the IF, and at 2.45 GHz the 50 Ohm sources shunt the gates. The testbench now holds the gates with 1 nF in the IF-band runs and takes the source noise at the gates from a separate .ac at 2.45 GHz, which gives 13.7 to 13.9 dB.
@@ -67,3 +67,12 @@ The first drawn core used fewer, wider fingers than the schematic (16 um against
 
 ## Sense pair headroom at slow transistors and 85 C
 At ss, 1.08 V and 85 C (a crossing outside CI) the sense pair keeps 35 mV over vdsat. Raising its Vgs with L 4 um gave 41 mV, because PSP's vdsat rose almost as much as Vgs, and it lowered the sense pair's gm, so the offset loop gain fell from 39 to 32 at typ and the worst residual offset at fast_hot_low rose from 3.0 to 4.7 mV. The sense pair stays at L 2 um and the crossing is listed in signoff/pending.
+
+## Noise figure at the corner's temperature
+The noise estimate took the source noise at the corner's temperature (358 K at fast_hot) and fell back silently to 27 C when the temperature was missing. The source noise is now taken at 290 K, and the source resistors' own share is taken from ngspice's noise summary instead of being computed from a temperature. The fast_hot estimate moved from 13.90 to 14.78 dB on the first cut.
+
+## Bypass testbench operating point
+With the bypass on, the offset loop stays closed while gmin is stepped down, and gmin stepping stalled near 4.5e-7 S, so the operating point came only from ngspice's transient fallback in 6 of 54 samples. Nodesets on the filter and output nets did not help. The testbench now takes its operating point with fast low and raises fast at the start of the transient.
+
+## Fault check time at two cores
+The faults check runs the whole specification once on a clean copy, which took about 61 minutes on one core, so a run with two jobs hit sign-off's 60-minute limit. The project's configuration sets patience = 2, which doubles the tools' time-outs and checks nothing less.
