@@ -76,3 +76,6 @@ With the bypass on, the offset loop stays closed while gmin is stepped down, and
 
 ## Fault check time at two cores
 The faults check runs the whole specification once on a clean copy, which took about 61 minutes on one core, so a run with two jobs hit sign-off's 60-minute limit. The project's configuration sets patience = 2, which doubles the tools' time-outs and checks nothing less.
+
+## Planted fault lost on the drawn core
+After the core was drawn, the reversed_injection patch still changed only cells/offset_sense.spice, which the CI run of 25f2084 refused to apply (the schematic's finger counts had changed), and which on the extracted core would change nothing that is simulated. The patch now swaps the injection mirrors in the schematic and in layout/mixer_core.py alike, and the fault rebuilds the layout. Aimed at offset_loop_stability it reads -103.6 deg at typ (`signoff sim` on a patched copy).
