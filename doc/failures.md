@@ -79,3 +79,12 @@ The faults check runs the whole specification once on a clean copy, which took a
 
 ## Planted fault lost on the drawn core
 After the core was drawn, the reversed_injection patch still changed only cells/offset_sense.spice, which the CI run of 25f2084 refused to apply (the schematic's finger counts had changed), and which on the extracted core would change nothing that is simulated. The patch now swaps the injection mirrors in the schematic and in layout/mixer_core.py alike, and the fault rebuilds the layout. Aimed at offset_loop_stability it reads -103.6 deg at typ (`signoff sim` on a patched copy).
+
+## TopMetal1 spacing on the neutralising caps
+The first row of neutralising caps broke TM1.a and TM1.b: the TopMetal1 tab stood 0.4 um past the plate and the second row came 1.44 um from the first. The tab is now aligned with the plate edge and the second row is 2 um higher.
+
+## Undrawn blocks listed as cells of the core's configuration
+Listing bias, lo_buffer and offset_filter in signoff/mixer_core.toml with an empty layout made the conversion_gain row fail on blocks that will never be drawn. They are included as SPICE in that configuration instead.
+
+## Stale layout fault patch
+The quad_drain_swap patch stopped applying once the lines around the quad row changed. It was regenerated; any edit near the quad row needs the same.
