@@ -106,7 +106,7 @@ def leaf(net):
     return re.split(r"[._]", net)[-1]
 
 
-def inline(path, skip, done=None):
+def inline(path, skip):
     """Deck text of a file with its includes inlined and the subcircuits named in skip left out."""
     path = Path(path)
     if not path.is_file():
@@ -135,9 +135,8 @@ def spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def held_deck(template, header, netlist, devices, phases):
+def held_deck(template, header, netlist, defined, devices, phases):
     """The template deck with the corner's netlist and two held-LO operating points printed."""
-    defined = set(read_subcircuits(netlist))
     body = inline(template, defined).splitlines()
     title, rest = body[0], [line for line in body[1:] if line.strip().lower() != ".end"]
     control = [".control"]
@@ -225,13 +224,14 @@ def run_held(template, phases, timeout=900):
     if not header or not netlist:
         raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and netlist")
     subcircuits = read_subcircuits(netlist)
+    defined = set(subcircuits)
     for path in re.findall(r"^\.include\s+(\S+)", Path(template).read_text(), re.MULTILINE | re.IGNORECASE):
         for name, found in read_subcircuits(path).items():
             subcircuits.setdefault(name, found)
     top = [(name, nodes, target) for name, nodes, target in top_instances(template)]
     devices = expand(subcircuits, top)
     deck = folder / "held.sp"
-    deck.write_text(held_deck(template, header, netlist, devices, phases))
+    deck.write_text(held_deck(template, header, netlist, defined, devices, phases))
     spiceinit(folder)
     print(f"held: {len(devices)} transistors, {len(phases)} operating points", flush=True)
     try:
