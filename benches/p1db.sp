@@ -8,10 +8,12 @@ vpd pds 0 0
 vfast fasts 0 0
 xdut vdd 0 rfp rfn lop lon ifp ifn vcm iref pd fast mulnullmixer
 .option method=gear
+* 2 mV is the small-signal reference; 20, 35 and 50 mV bracket the 1 dB point
+* (-23.3 dBm at typical); each step is a 300 ns transient, so steps are few
 .control
 save v(rfs_p) v(rfs_n) v(ifp) v(ifn)
 set step = 0
-foreach peak 2m 6.3m 20m 35m 50m 71m 100m 140m
+foreach peak 2m 20m 35m 50m
   alterparam rfpeak = $peak
   reset
   tran 10p 300n 0 10p
