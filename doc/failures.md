@@ -88,3 +88,6 @@ Listing bias, lo_buffer and offset_filter in signoff/mixer_core.toml with an emp
 
 ## Stale layout fault patch
 The quad_drain_swap patch stopped applying once the lines around the quad row changed. It was regenerated; any edit near the quad row needs the same.
+
+## Offset loop testbench operating point at slow_cold
+With the bypass on, the offset loop testbench's operating point at slow_cold failed gmin and source stepping within ngspice's default 100 direct iterations and came from the transient fallback, which read the loop's DC gain 0.3 % high. The testbench now allows 1000 iterations (`itl1`), and source stepping completes at slow_cold. The other three corners converge by gmin stepping (`signoff sim` of offset_loop at each corner).
