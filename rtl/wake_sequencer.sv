@@ -1,0 +1,69 @@
+// Wake-up sequencer
+
+module wake_sequencer #(
+    parameter int N_BIAS = 8,
+    parameter int N_FAST = 108,
+    parameter int N_GUARD = 20
+) (
+    input  logic clk,
+    input  logic pd,
+    output logic fast,
+    output logic ready
+);
+
+    localparam int FAST_END = N_BIAS + N_FAST;
+    localparam int TOTAL = FAST_END + N_GUARD;
+    localparam int WIDTH = $clog2(TOTAL + 1);
+
+    logic gclk;
+    logic enable;
+    logic armed;
+    logic run;
+    logic [WIDTH-1:0] count;
+
+    // Gate the clock in power-down and once ready is up
+    assign enable = ~pd & ~ready;
+
+`ifdef SG13G2_CELLS
+    sg13g2_lgcp_1 clock_gate (.CLK(clk), .GATE(enable), .GCLK(gclk));
+`else
+    logic enable_latched;
+
+    always_latch
+        if (!clk) enable_latched = enable;
+
+    assign gclk = clk & enable_latched;
+`endif
+
+    // Synchronise the release of pd
+    always_ff @(posedge gclk or posedge pd)
+        if (pd) begin
+            armed <= 1'b0;
+            run <= 1'b0;
+        end else begin
+            armed <= 1'b1;
+            run <= armed;
+        end
+
+    // Count from the first clock after the synchroniser
+    always_ff @(posedge gclk or posedge pd)
+        if (pd)
+            count <= '0;
+        else if (run && !ready)
+            count <= count + 1'b1;
+
+    // Register the outputs from the count
+    always_ff @(posedge gclk or posedge pd)
+        if (pd) begin
+            fast <= 1'b0;
+            ready <= 1'b0;
+        end else if (run) begin
+            if (count == WIDTH'(N_BIAS - 1))
+                fast <= 1'b1;
+            if (count == WIDTH'(FAST_END - 1))
+                fast <= 1'b0;
+            if (count == WIDTH'(TOTAL - 1))
+                ready <= 1'b1;
+        end
+
+endmodule
