@@ -12,7 +12,7 @@ BENCH ?=
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: setup tables sim schematic-gain test signoff crossings gain-spread crossings-report layout model-check wake datasheet clean
+.PHONY: setup tables sim schematic-gain test signoff crossings gain-spread crossings-report layout logic flow model-check wake datasheet clean
 
 setup: $(VENV)/.done
 
@@ -62,6 +62,16 @@ layout: setup
 	KLAYOUT_PATH=$(KLAYOUT_PATH) $(PYTHON) layout/mixer_core.py build/gds/mixer_core.gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/render.py -rd gds=build/gds/mixer_core.gds \
 		-rd png=doc/mixer_core_layout.png -rd width=600 -rd height=1200
+
+# sequencer testbench and reset test in Icarus
+logic:
+	python3 tools/logic_bench.py --top wake_sequencer_tb --figure errors rtl/wake_sequencer.sv benches/logic/wake_sequencer_tb.sv
+	python3 tools/logic_bench.py --top wake_sequencer_reset_tb --figure unknown_outputs rtl/wake_sequencer.sv benches/logic/wake_sequencer_reset_tb.sv
+
+# routed sequencer and its netlist on the kit's standard-cell SPICE
+flow: setup
+	$(PYTHON) flow/run.py --work build/flow/work --netlist build/flow/wake_sequencer.v
+	$(PYTHON) tools/netlist_spice.py build/flow/wake_sequencer.v build/flow/wake_sequencer.spice
 
 model-check wake datasheet:
 	@echo "make $@: this part is not built yet (see signoff/pending)" >&2
