@@ -71,7 +71,7 @@ logic:
 # routed sequencer and its netlist on the kit's standard-cell SPICE
 flow: setup
 	$(PYTHON) flow/run.py --work build/flow/work --netlist build/flow/wake_sequencer.v
-	$(PYTHON) tools/netlist_spice.py build/flow/wake_sequencer.v build/flow/wake_sequencer.spice
+	$(PYTHON) tools/netlist_spice.py build/flow/wake_sequencer.v build/flow/wake_sequencer.spice --ports clk pd fast ready
 
 model-check wake datasheet:
 	@echo "make $@: this part is not built yet (see signoff/pending)" >&2
