@@ -12,7 +12,7 @@ BENCH ?=
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: setup tables sim schematic-gain test signoff crossings gain-spread crossings-report layout logic flow model-check wake datasheet clean
+.PHONY: setup tables sim schematic-gain test signoff crossings gain-spread crossings-report layout logic logic-gates flow model-check wake datasheet clean
 
 setup: $(VENV)/.done
 
@@ -67,6 +67,14 @@ layout: setup
 logic:
 	python3 tools/logic_bench.py --top wake_sequencer_tb --figure errors rtl/wake_sequencer.sv benches/logic/wake_sequencer_tb.sv
 	python3 tools/logic_bench.py --top wake_sequencer_reset_tb --figure unknown_outputs rtl/wake_sequencer.sv benches/logic/wake_sequencer_reset_tb.sv
+
+# the same benches on the routed netlist with the kit's cell models
+CELL_MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+logic-gates: build/flow/wake_sequencer.v
+	python3 tools/logic_bench.py --top wake_sequencer_tb --figure errors --define GATE_LEVEL build/flow/wake_sequencer.v \
+		$(CELL_MODELS)/sg13g2_udp.v $(CELL_MODELS)/sg13g2_stdcell.v benches/logic/wake_sequencer_tb.sv
+	python3 tools/logic_bench.py --top wake_sequencer_reset_tb --figure unknown_outputs --define GATE_LEVEL build/flow/wake_sequencer.v \
+		$(CELL_MODELS)/sg13g2_udp.v $(CELL_MODELS)/sg13g2_stdcell.v benches/logic/wake_sequencer_reset_tb.sv
 
 # routed sequencer and its netlist on the kit's standard-cell SPICE
 flow: setup

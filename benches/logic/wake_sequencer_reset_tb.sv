@@ -19,9 +19,14 @@ module wake_sequencer_reset_tb;
     int unknown = 0;
     int samples = 0;
 
+    // Run the routed netlist, built with the default counts, under GATE_LEVEL
+`ifdef GATE_LEVEL
+    wake_sequencer dut (.clk(clk), .pd(pd), .fast(fast), .ready(ready));
+`else
     wake_sequencer #(.N_BIAS(N_BIAS), .N_FAST(N_FAST), .N_GUARD(N_GUARD)) dut (
         .clk(clk), .pd(pd), .fast(fast), .ready(ready)
     );
+`endif
 
     initial forever begin
         #12.5;

@@ -23,9 +23,14 @@ module wake_sequencer_tb;
     int ready_rises = 0;
     int expected_rises = 0;
 
+    // Run the routed netlist, built with the default counts, under GATE_LEVEL
+`ifdef GATE_LEVEL
+    wake_sequencer dut (.clk(clk), .pd(pd), .fast(fast), .ready(ready));
+`else
     wake_sequencer #(.N_BIAS(N_BIAS), .N_FAST(N_FAST), .N_GUARD(N_GUARD)) dut (
         .clk(clk), .pd(pd), .fast(fast), .ready(ready)
     );
+`endif
 
     // 40 MHz clock that can be frozen at either level
     initial forever begin
