@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Wake-up sequencer through the ORFS flow, with sign-off timing and violation counts"""
+"""Sequencer flow and sign-off timing"""
 import argparse
 import json
 import os

@@ -9,7 +9,7 @@ module wake_sequencer_reset_tb;
 
     localparam int READY_RISE = 2 + N_BIAS + N_FAST + N_GUARD;
 
-    // No initial values: the clock and pd start unknown
+    // Leave the clock, pd and every flop unknown at the start
     logic clk;
     logic pd;
     logic fast;

@@ -7,7 +7,7 @@ module wake_sequencer_tb;
     parameter int N_FAST = 108;
     parameter int N_GUARD = 20;
 
-    // Rising clock edges after pd falls: two synchroniser flops, then the counts
+    // Count edges after pd falls, two for the synchroniser and then the counts
     localparam int FAST_RISE = 2 + N_BIAS;
     localparam int FAST_FALL = FAST_RISE + N_FAST;
     localparam int READY_RISE = FAST_FALL + N_GUARD;
@@ -32,13 +32,13 @@ module wake_sequencer_tb;
     );
 `endif
 
-    // 40 MHz clock that can be frozen at either level
+    // Run a 40 MHz clock that can stop at either level
     initial forever begin
         #(PERIOD / 2);
         if (clock_on) clk = ~clk;
     end
 
-    // Reference: count rising edges since pd fell
+    // Count rising edges since pd fell, as the reference
     int edges = 0;
     logic ref_fast;
     logic ref_ready;
@@ -90,7 +90,7 @@ module wake_sequencer_tb;
     always @(posedge ready)
         ready_rises++;
 
-    // Steps of the scenarios
+    // Define the scenario steps
     task automatic after_edges(input int count);
         repeat (count) @(posedge clk);
         #7;

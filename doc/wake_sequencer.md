@@ -1,0 +1,49 @@
+# Wake-up sequencer
+
+The wake-up sequencer (`rtl/wake_sequencer.sv`) brings the macro back from power-down. After pd falls, its release passes through two flops. The sequencer then counts N_BIAS clocks for the bias and the output common mode, raises fast for exactly N_FAST clocks so that the offset filter settles with its resistors bypassed, lowers fast, waits N_GUARD clocks and raises ready. The clock is 40 MHz.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | in | 40 MHz clock |
+| pd | in | high is power-down; clears the sequencer at once |
+| fast | out | high bypasses 95 % of the filter resistors |
+| ready | out | high once the offset has settled |
+
+| Parameter | Default | Meaning |
+|---|---|---|
+| N_BIAS | 8 | clocks from the synchroniser to the rising edge of fast |
+| N_FAST | 108 | clocks for which fast is high |
+| N_GUARD | 20 | clocks from the falling edge of fast to ready |
+
+Counted in rising clock edges after pd falls, fast rises on edge N_BIAS + 2, falls on edge N_BIAS + N_FAST + 2, and ready rises on edge N_BIAS + N_FAST + N_GUARD + 2. The defaults are placeholders (0.2, 2.7 and 0.5 us). The counts that the wake-up rows need are chosen with the model at the slowest corner.
+
+## Power-down and clock gating
+
+pd clears the synchroniser, the counter, fast and ready asynchronously, so the outputs fall even with the clock stopped. The clock passes through a latch-based clock gate (the kit's sg13g2_lgcp_1 under the define SG13G2_CELLS, a latch and an AND gate otherwise) whose enable is low while pd or ready is high. No flop is clocked in power-down or after ready, so the sequencer draws only leakage and the clock gate's own input stage there.
+
+Note that pd reaches the enable of the clock gate and the resets without a synchroniser. A pd edge close to a clock edge can shorten the first gated clock pulse, but only the first synchroniser flop has a data input that differs from its output at that moment, and the second flop resolves it. Every other flop holds its state until the synchroniser output rises, so pd is a false path in the constraints.
+
+## Verification
+
+You run the Icarus testbenches with `make logic`. They are also the sequencer and reset benches of the sign-off.
+
+| Bench | What it checks | Figure |
+|---|---|---|
+| `benches/logic/wake_sequencer_tb.sv` | every output against a reference that counts clock edges since pd fell, sampled each nanosecond; 10 ns pd pulses during the bias count, before ready and after ready; pd during fast; the clock stopped high during fast; pd with the clock stopped low; no gated clock edge while pd is high | sequencer.errors |
+| `benches/logic/wake_sequencer_reset_tb.sv` | from unknown clock, pd and flop states, every X or Z on fast or ready once pd is asserted, through power-down, a whole sequence and a second power-down | reset.unknown_outputs |
+
+`make logic-gates` runs both benches on the routed netlist with the kit's Verilog cell models (define GATE_LEVEL, default counts only). The planted fault `tests/faults/async_clear_lost.patch` drops the asynchronous clear of the output flops, and the sequencer bench must then report errors.
+
+## Physical flow
+
+`flow/run.py` runs the stock ORFS flow for ihp-sg13g2 (`flow/config.mk`, `flow/constraint.sdc`) in a clean folder, then times the routed design with its extracted parasitics at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate. It prints the worst setup and hold slack over both corners and one violation count, the sum of:
+
+- detailed-route DRC errors (the route metrics, checked against the DRC report),
+- nets with antenna violations (check_antennas on the final design),
+- max slew, max capacitance and max fanout violators at both corners.
+
+Unrouted nets stop the flow itself, so the bench then fails. The KLayout DRC of the GDS is not run.
+
+`make flow` runs the same script in `build/flow/work`, copies the routed netlist to `build/flow/wake_sequencer.v`, and converts it with `tools/netlist_spice.py` into `build/flow/wake_sequencer.spice`, a subcircuit (ports clk pd fast ready vdd vss) on the kit's standard-cell SPICE. The pdn testbench includes it, so the power-down current counts the sequencer with its clock running. signoff supplies the standard-cell subcircuits that the netlist uses, once, so the generated file does not include the cell library.
+
+The die is 130 by 130 um with a 95 um core, because the platform's power grid needs that width for its TopMetal2 straps. The cells take 956 um2.
