@@ -2,6 +2,8 @@ pdn power-down current entered from operation, LO running, sequencer clocked
 .include benches/include/macro.sp
 .include build/flow/wake_sequencer.spice
 .param rfpeak=0
+
+* LO running, iref and pd switched at 50 ns
 vlop los_p 0 sin(0.8 0.25 2.44g)
 vlon los_n 0 sin(0.8 -0.25 2.44g)
 iref vdd iref pulse({iref} 0 50n 200p 200p 10 20)
@@ -15,10 +17,13 @@ xseq clk pdseq fasts ready vdd 0 wake_sequencer
 cready ready 0 10f
 
 xdut vdd 0 rfp rfn lop lon ifp ifn vcm iref pd fast mulnullmixer
+
+* End at 300 ns, because the supply current is settled within 0.3 % from 150 ns on and the sequencer makes every step costly.
 .option method=gear
 .control
+set num_threads=1
 save i(vsup)
-tran 10p 450n 0 10p
+tran 10p 300n 0 10p
 let isup = i(vsup)
 wrdata pdn.txt isup
 .endc
