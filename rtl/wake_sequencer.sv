@@ -15,24 +15,31 @@ module wake_sequencer #(
     localparam int TOTAL = FAST_END + N_GUARD;
     localparam int WIDTH = $clog2(TOTAL + 1);
 
+    logic clock_held;
     logic gclk;
     logic enable;
     logic armed;
     logic run;
     logic [WIDTH-1:0] count;
 
-    // Gate the clock in power-down and once ready is up
-    assign enable = ~pd & ~ready;
+    // Gate the clock once ready is up
+    assign enable = ~ready;
 
+    // Hold the clock high ahead of the latch-based gate while pd is high, so that not even the gate's own clock
+    // inverters toggle in power-down. Held high, the first gated edge after pd falls is always a clock edge.
+    // The one extra edge, when pd rises with the clock low, reaches flops that pd is clearing at that moment.
 `ifdef SG13G2_CELLS
-    sg13g2_lgcp_1 clock_gate (.CLK(clk), .GATE(enable), .GCLK(gclk));
+    sg13g2_or2_1 pd_hold (.A(clk), .B(pd), .X(clock_held));
+    sg13g2_lgcp_1 clock_gate (.CLK(clock_held), .GATE(enable), .GCLK(gclk));
 `else
     logic enable_latched;
 
-    always_latch
-        if (!clk) enable_latched = enable;
+    assign clock_held = clk | pd;
 
-    assign gclk = clk & enable_latched;
+    always_latch
+        if (!clock_held) enable_latched = enable;
+
+    assign gclk = clock_held & enable_latched;
 `endif
 
     // Synchronise the release of pd

@@ -80,9 +80,14 @@ module wake_sequencer_tb;
         end
     end
 
-    // Flag any gated clock edge in power-down
+    // Flag any gated clock edge in power-down after the moment pd rose
+    realtime pd_rose = 0;
+
+    always @(posedge pd)
+        pd_rose = $realtime;
+
     always @(posedge dut.gclk)
-        if (pd) begin
+        if (pd && $realtime > pd_rose) begin
             errors++;
             $display("%0.2f ns: gated clock rose in power-down", $realtime);
         end
