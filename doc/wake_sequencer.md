@@ -19,9 +19,9 @@ Counted in rising clock edges after pd falls, fast rises on edge N_BIAS + 2, fal
 
 ## Power-down and clock gating
 
-pd clears the synchroniser, the counter, fast and ready asynchronously, so the outputs fall even with the clock stopped. The clock passes through a latch-based clock gate (the kit's sg13g2_lgcp_1 under the define SG13G2_CELLS, a latch and an AND gate otherwise) whose enable is low while pd or ready is high. No flop is clocked in power-down or after ready, so the sequencer draws only leakage and the clock gate's own input stage there.
+pd clears the synchroniser, the counter, fast and ready asynchronously, so the outputs fall even with the clock stopped. An OR gate holds the clock high while pd is high, ahead of a latch-based clock gate (the kit's sg13g2_lgcp_1 under the define SG13G2_CELLS, a latch and an AND gate otherwise) whose enable is low once ready is up. In power-down, then, no flop is clocked and not even the clock gate's own inverters toggle. After ready, only the clock gate's inverters do.
 
-Note that pd reaches the enable of the clock gate and the resets without a synchroniser. A pd edge close to a clock edge can shorten the first gated clock pulse, but only the first synchroniser flop has a data input that differs from its output at that moment, and the second flop resolves it. Every other flop holds its state until the synchroniser output rises, so pd is a false path in the constraints.
+Because the clock is held high rather than low, the first gated edge after pd falls is always a clock edge. When pd rises with the clock low, the OR gate makes one extra edge, which reaches flops that pd is clearing at that moment. A pd release close to a clock edge meets only the first synchroniser flop with a data input that differs from its output, and the second flop resolves it. Every other flop holds its state until the synchroniser output rises, so pd is a false path in the constraints.
 
 ## Verification
 
@@ -29,7 +29,7 @@ You run the Icarus testbenches with `make logic`. They are also the sequencer an
 
 | Bench | What it checks | Figure |
 |---|---|---|
-| `benches/logic/wake_sequencer_tb.sv` | every output against a reference that counts clock edges since pd fell, sampled each nanosecond; 10 ns pd pulses during the bias count, before ready and after ready; pd during fast; the clock stopped high during fast; pd with the clock stopped low; no gated clock edge while pd is high | sequencer.errors |
+| `benches/logic/wake_sequencer_tb.sv` | every output against a reference that counts clock edges since pd fell, sampled each nanosecond; 10 ns pd pulses during the bias count, before ready and after ready; pd during fast; the clock stopped high during fast; pd with the clock stopped low; no gated clock edge while pd is high, apart from the one at the moment pd rises | sequencer.errors |
 | `benches/logic/wake_sequencer_reset_tb.sv` | from unknown clock, pd and flop states, every X or Z on fast or ready once pd is asserted, through power-down, a whole sequence and a second power-down | reset.unknown_outputs |
 
 `make logic-gates` runs both benches on the routed netlist with the kit's Verilog cell models (define GATE_LEVEL, default counts only). The planted fault `tests/faults/async_clear_lost.patch` drops the asynchronous clear of the output flops, and the sequencer bench must then report errors.
@@ -47,3 +47,18 @@ Unrouted nets stop the flow itself, so the bench then fails. The KLayout DRC of 
 `make flow` runs the same script in `build/flow/work`, copies the routed netlist to `build/flow/wake_sequencer.v`, and converts it with `tools/netlist_spice.py` into `build/flow/wake_sequencer.spice`, a subcircuit (ports clk pd fast ready vdd vss) on the kit's standard-cell SPICE. The pdn testbench includes it, so the power-down current counts the sequencer with its clock running. signoff supplies the standard-cell subcircuits that the netlist uses, once, so the generated file does not include the cell library.
 
 The die is 130 by 130 um with a 95 um core, because the platform's power grid needs that width for its TopMetal2 straps. The cells take 956 um2.
+
+## Results
+
+| Figure | Value | Source and run |
+|---|---|---|
+| sequencer.errors | 0 | RTL in Icarus, `signoff sim ... sequencer`, about 2 s |
+| reset.unknown_outputs | 0 | RTL in Icarus, `signoff sim ... reset`, about 2 s |
+| both benches on the routed netlist | 0 and 0 | kit cell models in Icarus, `make logic-gates` |
+| flow.setup_slack_ns | 18.72 ns | routed and extracted, `make flow`, about 1 minute |
+| flow.hold_slack_ns | 0.116 ns | routed and extracted, `make flow` |
+| flow.violations | 0 | routed, `make flow` |
+| pdn.idd_ua at fast_hot | 1.208 uA | schematic macro with the routed sequencer on the kit's cell SPICE, `signoff sim ... pdn --corner fast_hot`, 10.5 minutes |
+| pdn.idd_ua at typ | 0.254 uA | the same at typ, 9.8 minutes |
+
+Without the sequencer, the pdn testbench gave 0.764 uA at fast_hot and 0.216 uA at typ. With the clock gate alone, before the OR gate held the clock in power-down, it gave 1.888 uA at fast_hot and 0.698 uA at typ, because the clock gate's internal inverters toggled at 40 MHz.
