@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import operating
+from . import operating, wake
 from .measure import (MeasureError, available_power_dbm, compression_point, db, dsb_noise_figure, highpass_corner,
                       mean_window, phase_margin, read_table, settle_time, tone, value_at, worst)
 
@@ -131,6 +131,55 @@ def step(args):
     report("step_uv", abs(after - before) * 1e6, 4)
 
 
+# wake-up from power-down, model with the sequencer
+def wake_up(args):
+    root = folder()
+    header, vdd = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_VDD")
+    if not header or not vdd:
+        raise MeasureError("SIGNOFF_HEADER and SIGNOFF_VDD must give the corner's header and supply")
+    vdd = float(vdd)
+
+    # take the model's parameters from the block simulations at this corner
+    from . import model
+    (root / "model").mkdir(parents=True, exist_ok=True)
+    parameters = model.extract(root / "model")
+    for name in ("t_loop", "f_pole", "bypass_ratio", "tau_bias"):
+        if name not in parameters:
+            raise MeasureError(f"model extraction gave no {name}")
+    tau_fast = 1 / (2 * np.pi * parameters["bypass_ratio"] * (1 + parameters["t_loop"]) * parameters["f_pole"])
+    print(f"wake: T {parameters['t_loop']:.4g}, f_pole {parameters['f_pole']:.4g} Hz, "
+          f"tau_fast {tau_fast * 1e6:.4g} us, tau_bias {parameters['tau_bias'] * 1e9:.4g} ns", flush=True)
+
+    # compile the model and the sequencer
+    osdi = Path(model.compile_model(root)).resolve()
+    wake.compile_sequencer(root, args.rtl + [args.wrapper])
+
+    # run each polarity of the planted offset
+    ready, errors = [], {}
+    for polarity, sign in wake.POLARITIES.items():
+        run = root / polarity
+        run.mkdir(parents=True, exist_ok=True)
+        (run / f"{wake.COSIM_TOP}.vvp").write_bytes((root / f"{wake.COSIM_TOP}.vvp").read_bytes())
+        operating.spiceinit(run)
+        with open(run / ".spiceinit", "a") as init:
+            init.write(f"osdi {osdi}\n")
+        print(f"wake: {polarity} offset of {args.offset * 1e3:g} mV at the Gm gates", flush=True)
+        table, final = wake.run_polarity(run, parameters, sign, args.offset, (args.deck, args.final), header)
+        times = wake.wake_times(table, vdd)
+        errors[polarity] = wake.offset_at(table, times["ready"]) - final
+        ready.append(times["ready"] - times["release"])
+        report(f"fast_start_{polarity}_us", (times["fast_rise"] - times["release"]) * 1e6, 4)
+        report(f"fast_length_{polarity}_us", (times["fast_fall"] - times["fast_rise"]) * 1e6, 4)
+        report(f"final_{polarity}_mv", final * 1e3, 4)
+        report(f"offset_error_{polarity}_mv", errors[polarity] * 1e3, 4)
+
+    # judge the later READY and the worse polarity
+    polarity, error = wake.worse_polarity(errors)
+    print(f"wake: worse polarity {polarity}", flush=True)
+    report("ready_us", worst(ready, "max") * 1e6, 4)
+    report("offset_error_mv", error * 1e3, 4)
+
+
 def parser():
     main = argparse.ArgumentParser(prog="mixmeas")
     benches = main.add_subparsers(dest="bench", required=True)
@@ -189,6 +238,13 @@ def parser():
     command.add_argument("--span", type=float, default=5e-9)
     command.add_argument("--delay", type=float, default=20e-9)
     command.set_defaults(run=step)
+    command = benches.add_parser("wake")
+    command.add_argument("--deck", required=True)
+    command.add_argument("--final", required=True)
+    command.add_argument("--rtl", nargs="+", required=True)
+    command.add_argument("--wrapper", required=True)
+    command.add_argument("--offset", type=float, required=True)
+    command.set_defaults(run=wake_up)
     return main
 
 

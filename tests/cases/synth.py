@@ -82,3 +82,17 @@ def noise_case(stem, gate_density, source_share, to_output, to_gates):
     rf = np.linspace(1e9, 5e9, 201)
     write(f"{stem}_source.txt", [rf, np.full(len(rf), 0.0), np.full(len(rf), -to_gates)])
     return FOLDER
+
+
+def wake_case(name, vdd=1.2, release=0.4e-6, fast=(0.65e-6, 3.35e-6), ready=3.85e-6, start_mv=140.0,
+              final_mv=4.0, tau_fast=0.5e-6, tau_slow=10e-6, stop=5e-6):
+    """Wake-up record: pd falls, fast pulses, READY rises, the offset decays fast then slowly."""
+    t = times(stop, 1e-9)
+    edge = 0.2e-9
+    pd = vdd * np.clip((release + edge - t) / edge, 0, 1)
+    on = np.clip((t - fast[0]) / edge, 0, 1) * np.clip((fast[1] + edge - t) / edge, 0, 1)
+    up = np.clip((t - ready) / edge, 0, 1)
+    settled = np.clip(t - fast[0], 0, fast[1] - fast[0])
+    slow = np.clip(t - fast[1], 0, None)
+    error = start_mv * np.exp(-settled / tau_fast) * np.exp(-slow / tau_slow)
+    return write(name, [t, (final_mv + error) * 1e-3, t, pd, t, vdd * on, t, vdd * up])

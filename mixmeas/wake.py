@@ -1,0 +1,124 @@
+"""Wake-up of the model macro with the sequencer in d_cosim."""
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from . import operating
+from .measure import MeasureError, read_table
+
+MACRO_NODES = ("vdd", "0", "rfp", "rfn", "lop", "lon", "ifp", "ifn", "vcm", "iref", "pd", "fast")
+COSIM_TOP = "wake_cosim"
+POLARITIES = {"positive": 1.0, "negative": -1.0}
+
+
+def compile_sequencer(folder, sources):
+    """Compile the sequencer and its d_cosim wrapper with Icarus into folder."""
+    for source in sources:
+        if not Path(source).is_file():
+            raise MeasureError(f"{source}: no such Verilog source")
+    target = Path(folder) / f"{COSIM_TOP}.vvp"
+    command = ["iverilog", "-g2012", "-s", COSIM_TOP, "-o", str(target)] + [str(source) for source in sources]
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode != 0 or not target.is_file():
+        raise MeasureError(f"iverilog failed: {(done.stderr or done.stdout).strip()[:300]}")
+    return target
+
+
+def model_deck(template, header, model_lines):
+    """Template deck with its includes inlined and the corner's header and model instance added."""
+    body = operating.inline(template, set()).splitlines()
+    return "\n".join([body[0], f".include {header}", model_lines.rstrip()] + body[1:]) + "\n"
+
+
+def run_deck(folder, name, text):
+    """Run one deck in folder with ngspice and return its log; any error fails."""
+    folder = Path(folder)
+    (folder / name).write_text(text)
+    done = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / (Path(name).stem + ".log")).write_text(log)
+    errors = [line for line in log.splitlines() if line.lower().lstrip().startswith(("error", "fatal"))]
+    if done.returncode != 0 or errors:
+        raise MeasureError(f"ngspice failed on {folder / name}: {(errors or ['exit ' + str(done.returncode)])[0]}")
+    return log
+
+
+def printed_value(log, expression):
+    """Value of an expression that ngspice printed once as 'expression = number'."""
+    pattern = re.compile(r"^\s*" + re.escape(expression) + r"\s*=\s*(\S+)\s*$", re.IGNORECASE)
+    found = [match.group(1) for match in map(pattern.match, log.splitlines()) if match]
+    if len(found) != 1:
+        raise MeasureError(f"ngspice: {expression} printed {len(found)} times where once was expected")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise MeasureError(f"ngspice: {expression} is not a number: {found[0]!r}") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"ngspice: {expression} is not finite")
+    return value
+
+
+def crossing(t, v, level, direction, after=0.0):
+    """First time after `after` that v crosses level going 'rise' or 'fall', interpolated."""
+    if direction not in ("rise", "fall"):
+        raise MeasureError(f"crossing: direction is 'rise' or 'fall', not {direction!r}")
+    t, v = np.asarray(t, float), np.asarray(v, float)
+    above = v > level
+    edges = (~above[:-1] & above[1:]) if direction == "rise" else (above[:-1] & ~above[1:])
+    for index in np.nonzero(edges)[0]:
+        if t[index + 1] <= after:
+            continue
+        share = (level - v[index]) / (v[index + 1] - v[index])
+        found = t[index] + share * (t[index + 1] - t[index])
+        if found > after:
+            return float(found)
+    raise MeasureError(f"crossing: no {direction} through {level:.4g} after {after:.4g} s")
+
+
+def wake_times(table, vdd):
+    """pd release, fast rise and fall, and READY rise, from a wake.txt table."""
+    t, pd, fast, ready = table[:, 0], table[:, 3], table[:, 5], table[:, 7]
+    half = vdd / 2
+    release = crossing(t, pd, half, "fall")
+    rise = crossing(t, fast, half, "rise", release)
+    fall = crossing(t, fast, half, "fall", rise)
+    up = crossing(t, ready, half, "rise", release)
+    if up < fall:
+        raise MeasureError(f"READY rose at {up:.4g} s, before fast fell at {fall:.4g} s")
+    return {"release": release, "fast_rise": rise, "fast_fall": fall, "ready": up}
+
+
+def offset_at(table, time):
+    """Differential output voltage at a time, interpolated."""
+    t = table[:, 0]
+    if not t[0] <= time <= t[-1]:
+        raise MeasureError(f"offset: {time:.4g} s is outside the run")
+    return float(np.interp(time, t, table[:, 1]))
+
+
+def worse_polarity(errors):
+    """Name and value of the larger offset error in magnitude, from {polarity: error}."""
+    if not errors:
+        raise MeasureError("offset error: no polarity was run")
+    for name, error in errors.items():
+        if not math.isfinite(error):
+            raise MeasureError(f"offset error: {name} is not finite")
+    name = max(errors, key=lambda key: abs(errors[key]))
+    return name, abs(errors[name])
+
+
+def run_polarity(folder, parameters, sign, planted, decks, header):
+    """Transient and settled offset of one polarity; returns times (s) and offsets (V)."""
+    from . import model
+
+    folder.mkdir(parents=True, exist_ok=True)
+    planted_parameters = dict(parameters, vos=parameters.get("vos", 0.0) + sign * planted)
+    lines = model.instance_line("xdut", MACRO_NODES, planted_parameters)
+    run_deck(folder, "wake.sp", model_deck(decks[0], header, lines))
+    final_log = run_deck(folder, "wake_final.sp", model_deck(decks[1], header, lines))
+    table = read_table(folder / "wake.txt", 8)
+    return table, printed_value(final_log, "v(ifp)-v(ifn)")
