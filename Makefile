@@ -63,7 +63,17 @@ layout: setup
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/render.py -rd gds=build/gds/mixer_core.gds \
 		-rd png=doc/mixer_core_layout.png -rd width=600 -rd height=1200
 
-model-check wake datasheet:
+# wake bench at typ and its plot
+wake: layout
+	signoff sim $(CONFIG) wake --corner typ --out build/wake
+	$(PYTHON) tools/plot_wake.py build/wake/spec/wake/typ \
+		--label "model with the sequencer in d_cosim, typ, make wake at commit $$(git rev-parse --short HEAD)"
+
+# datasheet from the last sign-off run
+datasheet: setup
+	$(PYTHON) tools/datasheet.py
+
+model-check:
 	@echo "make $@: this part is not built yet (see signoff/pending)" >&2
 	@exit 1
 

@@ -1,5 +1,8 @@
 wake from power-down, model with the sequencer through d_cosim
 .include benches/include/model_macro.sp
+.param rfpeak=0
+vlop los_p 0 dc 1.05
+vlon los_n 0 dc 0.55
 
 * hold pd for 400 ns, then release it between two clock edges
 vpd pds 0 pwl(0 {vdd} 400n {vdd} 400.2n 0)

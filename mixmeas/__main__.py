@@ -1,5 +1,6 @@
 """Bench post-processing: python3 -m mixmeas BENCH [options], run in the bench's run folder."""
 import argparse
+import json
 import os
 import sys
 from pathlib import Path
@@ -143,6 +144,7 @@ def wake_up(args):
     from . import model
     (root / "model").mkdir(parents=True, exist_ok=True)
     parameters = model.extract(root / "model")
+    (root / "parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
     for name in ("t_loop", "f_pole", "bypass_ratio", "tau_bias"):
         if name not in parameters:
             raise MeasureError(f"model extraction gave no {name}")

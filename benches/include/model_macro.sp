@@ -7,17 +7,15 @@ iref vdd iref {iref}
 cloadp ifp 0 1p
 cloadn ifn 0 1p
 
-* RF: two 50 ohm sources at rest, 1 pF coupling
-vrfp rfs_p 0 0
-vrfn rfs_n 0 0
+* RF: two 50 ohm sources, 1 pF coupling
+vrfp rfs_p 0 dc 0 ac 0.5 sin(0 {rfpeak} 2.45g)
+vrfn rfs_n 0 dc 0 ac 0.5 180 sin(0 {-rfpeak} 2.45g)
 rrfp rfs_p rfc_p 50
 rrfn rfs_n rfc_n 50
 crfp rfc_p rfp 1p
 crfn rfc_n rfn 1p
 
-* LO held in one phase through 50 ohm
-vlop los_p 0 dc 1.05
-vlon los_n 0 dc 0.55
+* LO through 50 ohm
 rlop los_p lop 50
 rlon los_n lon 50
 
