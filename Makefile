@@ -81,7 +81,17 @@ flow: setup
 	$(PYTHON) flow/run.py --work build/flow/work --netlist build/flow/wake_sequencer.v
 	$(PYTHON) tools/netlist_spice.py build/flow/wake_sequencer.v build/flow/wake_sequencer.spice --ports clk pd fast ready
 
-model-check wake datasheet:
+# wake bench at typ and its plot
+wake: layout
+	signoff sim $(CONFIG) wake --corner typ --out build/wake
+	$(PYTHON) tools/plot_wake.py build/wake/spec/wake/typ \
+		--label "model with the sequencer in d_cosim, typ, make wake at commit $$(git rev-parse --short HEAD)"
+
+# datasheet from the last sign-off run
+datasheet: setup
+	$(PYTHON) tools/datasheet.py
+
+model-check:
 	@echo "make $@: this part is not built yet (see signoff/pending)" >&2
 	@exit 1
 
