@@ -5,7 +5,7 @@ CORNER ?= typ
 JOBS ?= 4
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
-BENCHES := mixer duty idd pdn cmwake offset headroom hpf noise p1db bypass cmfb_loop offset_loop lo_rail
+BENCHES := mixer duty idd pdn cmwake offset headroom hpf noise p1db bypass cmfb_loop offset_loop lo_rail model
 CROSSING ?=
 BENCH ?=
 
@@ -63,7 +63,13 @@ layout: setup
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -r layout/render.py -rd gds=build/gds/mixer_core.gds \
 		-rd png=doc/mixer_core_layout.png -rd width=600 -rd height=1200
 
-model-check wake datasheet:
+# model parameters, the model and the transistors at typ
+model-check: layout
+	mkdir -p build/model
+	openvaf model/mulnullmixer.va -o build/model/mulnullmixer.osdi
+	signoff sim $(CONFIG) model --corner typ --out build/model/typ -j 1
+
+wake datasheet:
 	@echo "make $@: this part is not built yet (see signoff/pending)" >&2
 	@exit 1
 

@@ -1,12 +1,13 @@
 """Bench post-processing: python3 -m mixmeas BENCH [options], run in the bench's run folder."""
 import argparse
+import json
 import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from . import operating
+from . import model, operating
 from .measure import (MeasureError, available_power_dbm, compression_point, db, dsb_noise_figure, highpass_corner,
                       mean_window, phase_margin, read_table, settle_time, tone, value_at, worst)
 
@@ -131,6 +132,25 @@ def step(args):
     report("step_uv", abs(after - before) * 1e6, 4)
 
 
+# model against the transistors
+MODEL_FIGURES = {"gm1": ("gm1_ms", 1e3), "r_out": ("r_out_kohm", 1e-3), "r_run": ("r_run_kohm", 1e-3),
+                 "c_out": ("c_out_ff", 1e15), "vos": ("vos_uv", 1e6), "eta": ("eta", 1.0),
+                 "lo_held": ("lo_held_mv", 1e3), "lo_soft": ("lo_soft_mv", 1e3), "lo_overlap": ("lo_overlap_mv", 1e3),
+                 "g_overlap": ("g_overlap_ms", 1e3), "t_loop": ("t_loop", 1.0), "r_filter": ("r_filter_mohm", 1e-6),
+                 "c_filter": ("c_filter_pf", 1e12), "f_pole": ("f_pole_hz", 1.0), "bypass_ratio": ("bypass_ratio", 1.0),
+                 "c_kick": ("c_kick_af", 1e18), "tau_bias": ("tau_bias_ns", 1e9), "idd": ("idd_ma", 1e3),
+                 "v_gate": ("v_gate_mv", 1e3)}
+
+
+def model_check(args):
+    parameters, figures = model.compare(folder(), args.mixer, args.hpf)
+    (folder() / "model_parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
+    for key, (name, scale) in MODEL_FIGURES.items():
+        report(name, parameters[key] * scale)
+    for name in ("model_corner_khz", "corner_khz", "model_gain_db", "gain_db", "gain_error_db"):
+        report(name, figures[name])
+
+
 def parser():
     main = argparse.ArgumentParser(prog="mixmeas")
     benches = main.add_subparsers(dest="bench", required=True)
@@ -183,6 +203,10 @@ def parser():
     command.add_argument("--rf", type=float, default=2.45e9)
     command.add_argument("--lo", type=float, default=2.44e9)
     command.set_defaults(run=compression)
+    command = benches.add_parser("model")
+    command.add_argument("--mixer", default="benches/mixer.sp")
+    command.add_argument("--hpf", default="benches/hpf.sp")
+    command.set_defaults(run=model_check)
     command = benches.add_parser("step")
     command.add_argument("--file", required=True)
     command.add_argument("--edge", type=float, required=True)

@@ -1,31 +1,380 @@
 """Verilog-A model of the macro and its parameters from block simulations."""
+import math
 import os
+import re
 import subprocess
 from pathlib import Path
 
-from .measure import MeasureError
+import numpy as np
 
-SOURCE = Path(__file__).resolve().parent.parent / "model" / "mulnullmixer.va"
+from . import operating
+from .measure import MeasureError, db, highpass_corner, mean_window, read_table, tone, value_at
+
+ROOT = Path(__file__).resolve().parent.parent
+SOURCE = ROOT / "model" / "mulnullmixer.va"
 PORTS = ("vdd", "vss", "rfp", "rfn", "lop", "lon", "ifp", "ifn", "vcm", "iref", "pd", "fast")
+PARAMETERS = ("gm1", "r_out", "c_out", "vos", "lo_held", "lo_soft", "lo_overlap", "g_overlap", "t_loop", "r_filter", "c_filter",
+              "bypass_ratio", "c_kick", "r_clear", "tau_bias", "idd", "r_iref", "v_gate", "r_gate", "c_gate", "v_soft")
+
+# bench conditions the extraction decks share with macro.sp
+HELD_LO = 1.05 - 0.55
+NEXT_STAGE_LOAD = 1e-12
+LO_FREQUENCY = 2.44e9
+RUNNING_TONES = ((2.48e9, 40e6), (2.52e9, 80e6))
+RUNNING_WINDOW = (10e-9, 35e-9)
+TEST_CURRENT = 5e-6
+RELEASE = 20e-9
+SETTLED = (200e-9, 250e-9)
+BYPASS_EDGE = 300e-9
+MIXER_WINDOW = (200e-9, 400e-9)
+
+# frequencies at which the small-signal figures are read
+GAIN_FREQUENCY = 100e3
+OUTPUT_FREQUENCY = 10e6
+LOOP_FREQUENCY = 1e3
+
+
+def environment():
+    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and netlist")
+    for path in (header, netlist):
+        if not Path(path).is_file():
+            raise MeasureError(f"{path}: no such file")
+    return header, netlist
+
+
+def header_parameter(header, name):
+    """A .param of the corner's header, such as vdd."""
+    found = re.search(rf"^\.param\s+{name}\s*=\s*(\S+)", Path(header).read_text(), re.MULTILINE | re.IGNORECASE)
+    if not found:
+        raise MeasureError(f"{header}: no .param {name}")
+    try:
+        return float(found.group(1))
+    except ValueError:
+        raise MeasureError(f"{header}: .param {name} is not a number") from None
+
+
+def transistor_deck(template, header, netlist):
+    """Deck text of a bench template with the corner's header and netlist in place of its own cells."""
+    defined = set(operating.read_subcircuits(netlist))
+    body = operating.inline(template, defined).splitlines()
+    return "\n".join([body[0], f".include {header}", f".include {netlist}"] + body[1:]) + "\n"
+
+
+def model_deck(template, header, parameters):
+    """Deck text of a bench template with the model in place of the macro instance xdut."""
+    defined = set()
+    for path in re.findall(r"^\.include\s+(\S+)", Path(template).read_text(), re.MULTILINE | re.IGNORECASE):
+        defined |= set(operating.read_subcircuits(operating.included(Path(template), path)))
+    body = operating.inline(template, defined).splitlines()
+    lines, replaced = [body[0], f".include {header}"], 0
+    for line in body[1:]:
+        words = line.lower().split()
+        if words and words[0] == "xdut":
+            lines.append(instance_line("xdut", words[1:-1], parameters))
+            replaced += 1
+        elif "xdut." not in line.lower():
+            lines.append(line)
+    if replaced != 1:
+        raise MeasureError(f"{template}: {replaced} instances named xdut where the model replaces one")
+    return "\n".join(lines) + "\n"
+
+
+def simulate(folder, name, text, timeout=1800):
+    """Run one deck in folder with ngspice and return its log; any error fails."""
+    folder = Path(folder)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    print(f"model: running {deck.name}", flush=True)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                              timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise MeasureError(f"ngspice: {deck.name} gave no result within {timeout} s") from None
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    errors = [line for line in log.splitlines() if line.lower().startswith(("error", "fatal"))]
+    if done.returncode != 0 or errors:
+        raise MeasureError(f"ngspice failed on {deck}: {(errors or ['exit ' + str(done.returncode)])[0]}")
+    return log
+
+
+def printed(log, name):
+    """A scalar that ngspice printed as 'name = value'."""
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", log, re.MULTILINE)
+    if len(found) != 1:
+        raise MeasureError(f"ngspice: {name} printed {len(found)} times where once was expected")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise MeasureError(f"ngspice: {name} is not a number: {found[0]!r}") from None
+
+
+def complex_at(f, h, freq, what):
+    return value_at(f, np.real(h), freq, what) + 1j * value_at(f, np.imag(h), freq, what)
+
+
+def complex_table(path, count):
+    """Complex responses written by wrdata, as the frequency and one array each."""
+    table = read_table(path, 3 * count)
+    return table[:, 0], [table[:, 1 + 3 * index] + 1j * table[:, 2 + 3 * index] for index in range(count)]
+
+
+def lowpass_corner(f, h):
+    """Frequency where |h| falls 3 dB below its value at the first point, log-interpolated."""
+    f, magnitude = np.asarray(f, dtype=float), np.abs(np.asarray(h))
+    if len(f) < 2 or len(f) != len(magnitude) or not np.all(np.isfinite(magnitude)) or not magnitude[0] > 0:
+        raise MeasureError("low-pass corner: no usable response")
+    level = magnitude[0] / math.sqrt(2)
+    below = np.nonzero(magnitude < level)[0]
+    if len(below) == 0:
+        raise MeasureError("low-pass corner: the response never falls 3 dB in the sweep")
+    index = below[0]
+    if index == 0 or magnitude[index - 1] <= magnitude[index]:
+        raise MeasureError("low-pass corner: the response is not falling at its corner")
+    share = math.log(magnitude[index - 1] / level) / math.log(magnitude[index - 1] / magnitude[index])
+    return math.exp(math.log(f[index - 1]) + share * math.log(f[index] / f[index - 1]))
+
+
+def output_resistance(f, impedance):
+    """R_out of one side from the output impedance below the output pole, LO held."""
+    resistance = abs(complex_at(f, impedance, GAIN_FREQUENCY, "output impedance"))
+    if not resistance > 0:
+        raise MeasureError("output impedance: no output resistance")
+    return resistance
+
+
+def fundamental(function, amplitude, points=4096):
+    """First Fourier sine coefficient of function(amplitude * sin(theta))."""
+    theta = (np.arange(points) + 0.5) * 2 * math.pi / points
+    return float(2 * np.mean(function(amplitude * np.sin(theta)) * np.sin(theta)))
+
+
+def commute(x, soft, overlap):
+    """The model's commutation function: a soft dead zone of half-width overlap."""
+    return 0.5 * (np.tanh((x - overlap) / soft) + np.tanh((x + overlap) / soft))
+
+
+def model_efficiency(held, soft, overlap):
+    """Commutation efficiency of the model for an LO of peak held, against a square wave's 4/pi."""
+    norm = commute(held, soft, overlap)
+    return fundamental(lambda x: commute(x, soft, overlap) / norm, held) / (4 / math.pi)
+
+
+def commutation_shape(eta, held=HELD_LO):
+    """Softness and overlap of the model's LO function for a commutation efficiency eta.
+
+    The softness stays at an eighth of the held LO and the dead zone widens for a low eta. Above
+    what that softness gives with no dead zone, the softness is narrowed instead.
+    """
+    if not 0 < eta < 1:
+        raise MeasureError(f"commutation efficiency {eta:.4g} is outside 0 to 1")
+    soft = held / 8
+    if eta >= model_efficiency(held, soft, 0.0):
+        low, high = held / 1000, soft
+        if eta >= model_efficiency(held, low, 0.0):
+            raise MeasureError(f"commutation efficiency {eta:.4g} is above what the model can give")
+        for _ in range(60):
+            middle = math.sqrt(low * high)
+            low, high = (middle, high) if model_efficiency(held, middle, 0.0) > eta else (low, middle)
+        return math.sqrt(low * high), 0.0
+    low, high = 0.0, 0.999 * held
+    if eta <= model_efficiency(held, soft, high):
+        raise MeasureError(f"commutation efficiency {eta:.4g} is below what the model can give")
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        low, high = (middle, high) if model_efficiency(held, soft, middle) > eta else (low, middle)
+    return soft, 0.5 * (low + high)
+
+
+def running_output(t, vin, vout, gm1, window=RUNNING_WINDOW, tones=RUNNING_TONES, current=TEST_CURRENT):
+    """Efficiency, resistance and capacitance of the output with the LO running and the offset loop open.
+
+    The outputs carry a differential test current, so the mean output gives R_run, which holds
+    the quad's overlap. The conversion at two IF frequencies, |G|^-2 = (1/R_run^2 + (w C)^2) / K^2,
+    then gives the current gain K = (2/pi) eta gm1 and the whole output capacitance C.
+    """
+    start, stop = window
+    r_run = mean_window(t, vout, start, stop) / (2 * current)
+    if not r_run > 0:
+        raise MeasureError(f"running output: the test current gives {r_run:.4g} Ohm")
+    inverse, omega = [], []
+    for rf, intermediate in tones:
+        gates = abs(tone(t, vin, rf, start, stop))
+        output = abs(tone(t, vout, intermediate, start, stop))
+        if not gates > 0 or not output > 0:
+            raise MeasureError(f"running output: no tone at {rf:.4g} Hz on the gates or at {intermediate:.4g} Hz out")
+        inverse.append((gates / output) ** 2)
+        omega.append(2 * math.pi * intermediate)
+    slope = (inverse[1] - inverse[0]) / (omega[1] ** 2 - omega[0] ** 2)
+    if slope < 0:
+        raise MeasureError("running output: the conversion rises with the IF frequency")
+    offset = (inverse[0] - omega[0] ** 2 * slope) * r_run ** 2
+    if not offset > 0:
+        raise MeasureError("running output: the two IF tones give no output resistance")
+    gain = 1 / math.sqrt(offset)
+    return gain / (2 / math.pi * gm1), r_run, math.sqrt(slope / offset)
+
+
+def overlap_conductance(r_out, r_run, soft, overlap, held=HELD_LO):
+    """Peak shunt of the model's quad overlap that turns R_out into R_run on average over the LO."""
+    norm = commute(held, soft, overlap)
+    theta = (np.arange(4096) + 0.5) * 2 * math.pi / 4096
+    share = float(np.mean(1 - (commute(held * np.sin(theta), soft, overlap) / norm) ** 2))
+    return (1 / r_run - 1 / r_out) / (2 * share)
+
+
+def rise_time_constant(t, x, edge, settled):
+    """Time from edge until x last rises through 63.2 % of its step, read before edge and over settled."""
+    t, x = np.asarray(t, dtype=float), np.asarray(x, dtype=float)
+    if len(t) < 2 or t[0] > edge - 5e-9 or t[-1] < settled[1]:
+        raise MeasureError("start-up: the run does not cover the edge and its settling")
+    before = mean_window(t, x, t[0], edge)
+    after = mean_window(t, x, *settled)
+    if not after > before:
+        raise MeasureError(f"start-up: the level falls from {before:.4g} to {after:.4g}")
+    level = before + (1 - math.exp(-1)) * (after - before)
+    below = np.nonzero((x < level) & (t >= edge) & (t < settled[0]))[0]
+    if len(below) == 0:
+        return 0.0
+    index = below[-1]
+    share = (level - x[index]) / (x[index + 1] - x[index])
+    return float(t[index] + share * (t[index + 1] - t[index]) - edge)
+
+
+def bypass_step(t, difference, edge=BYPASS_EDGE, span=5e-9, delay=20e-9):
+    """Signed change of the filter nodes' difference across the falling fast edge."""
+    before = mean_window(t, difference, edge - span, edge)
+    after = mean_window(t, difference, edge + delay, edge + delay + span)
+    return after - before
 
 
 def extract(folder):
     """Model parameters at the corner of the environment, by name, in SI units.
 
     Runs block simulations in folder through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so the core is
-    the one that signoff simulates (extracted under the models configuration). Keys: gm1 (S),
-    r_out (Ohm), c_out (F), eta, t_loop, r_filter (Ohm a side), c_filter (F, differential),
-    f_pole (Hz), bypass_ratio, c_kick (F), tau_bias (s), vos (V). Raises MeasureError when a
-    simulation fails or a figure cannot be read.
+    the one that signoff simulates (extracted under the models configuration). Keys are the
+    model's parameter names (PARAMETERS) less r_clear, r_iref, r_gate, c_gate and v_soft, plus
+    eta (the quad's commutation efficiency), r_run (Ohm, the output resistance of one side with
+    the LO running) and f_pole (Hz, the filter's own pole with fast low). Raises MeasureError
+    when a simulation fails or a figure cannot be read.
     """
-    raise MeasureError("model extraction is not written yet")
+    folder = Path(folder)
+    header, netlist = environment()
+    operating.spiceinit(folder)
+    vdd = header_parameter(header, "vdd")
+
+    # held LO, offset loop open at AC, filter alone
+    log = simulate(folder, "model_open", transistor_deck(ROOT / "benches/model_open.sp", header, netlist))
+    f, (gain,) = complex_table(folder / "model_gain.txt", 1)
+    held_gain = complex_at(f, gain, GAIN_FREQUENCY, "held gain")
+    f, (impedance,) = complex_table(folder / "model_impedance.txt", 1)
+    r_out = output_resistance(f, impedance)
+    f, (sense,) = complex_table(folder / "model_sense.txt", 1)
+    t_loop = -complex_at(f, sense, LOOP_FREQUENCY, "loop gain").real
+    f, (slow, fast) = complex_table(folder / "model_filter.txt", 2)
+    f_pole = lowpass_corner(f, slow)
+    bypass_ratio = lowpass_corner(f, fast) / f_pole
+    r_filter = 10e-3 / abs(printed(log, "filter_current"))
+    c_filter = 1 / (2 * math.pi * 2 * r_filter * f_pole)
+
+    # Norton transconductance: the held gain over R_out is the short-circuit output current
+    # The input offset gives the model the held residual of the transistors, whatever their polarity.
+    gm1 = abs(held_gain) / r_out
+    vos = printed(log, "output_offset") * (1 + t_loop) / abs(held_gain)
+    v_gate = printed(log, "v(rfp)")
+
+    # LO running, loop open, test current on the outputs
+    simulate(folder, "model_running", transistor_deck(ROOT / "benches/model_running.sp", header, netlist))
+    table = read_table(folder / "model_running.txt", 4)
+    eta, r_run, c_total = running_output(table[:, 0], table[:, 1], table[:, 3], gm1)
+    lo_soft, lo_overlap = commutation_shape(eta)
+    g_overlap = overlap_conductance(r_out, r_run, lo_soft, lo_overlap)
+    c_out = max(c_total - NEXT_STAGE_LOAD, 0.0)
+
+    # power-down release, then the falling fast edge once settled
+    simulate(folder, "model_startup", transistor_deck(ROOT / "benches/model_startup.sp", header, netlist))
+    table = read_table(folder / "model_startup.txt", 4)
+    tau_bias = rise_time_constant(table[:, 0], table[:, 1], RELEASE, SETTLED)
+    idd = mean_window(table[:, 0], table[:, 1], *SETTLED)
+    c_kick = bypass_step(table[:, 0], table[:, 3]) * c_filter / vdd
+
+    return {"gm1": gm1, "r_out": r_out, "c_out": c_out, "vos": vos, "eta": eta, "r_run": r_run, "lo_held": HELD_LO,
+            "lo_soft": lo_soft, "lo_overlap": lo_overlap, "g_overlap": g_overlap, "t_loop": t_loop,
+            "r_filter": r_filter, "c_filter": c_filter, "f_pole": f_pole, "bypass_ratio": bypass_ratio, "c_kick": c_kick,
+            "tau_bias": tau_bias, "idd": idd, "v_gate": v_gate}
 
 
 def instance_line(name, nodes, parameters):
-    """A .model card and an OSDI instance line (N<name>) of the model with the given parameters."""
-    raise MeasureError("model instance is not written yet")
+    """A .model card and an OSDI instance line (N<name>) of the model with the given parameters.
+
+    Keys that the model has no parameter for (eta, r_run, f_pole) are left out.
+    """
+    if len(nodes) != len(PORTS):
+        raise MeasureError(f"model instance {name}: {len(nodes)} nodes where the model has {len(PORTS)} ports")
+    values = []
+    for key in PARAMETERS:
+        if key in parameters:
+            value = float(parameters[key])
+            if not math.isfinite(value):
+                raise MeasureError(f"model instance {name}: {key} is not finite")
+            values.append(f"{key}={value:.6g}")
+    return (f".model {name}_model mulnullmixer " + " ".join(values) + "\n"
+            + f"N{name} " + " ".join(nodes) + f" {name}_model")
 
 
 def compile_model(folder):
     """Compile the Verilog-A model into folder with OpenVAF and return the .osdi path."""
-    raise MeasureError("model compilation is not written yet")
+    target = Path(folder).resolve() / "mulnullmixer.osdi"
+    done = subprocess.run(["openvaf", str(SOURCE), "-o", str(target)], capture_output=True, text=True)
+    if done.returncode != 0 or not target.is_file():
+        raise MeasureError(f"openvaf failed on {SOURCE}: {(done.stderr or done.stdout).strip()[:200]}")
+    return target
+
+
+def model_spiceinit(folder, osdi):
+    """The kit's device models and the compiled model, loaded in every deck of folder."""
+    operating.spiceinit(folder)
+    with open(Path(folder) / ".spiceinit", "a") as init:
+        init.write(f"osdi {osdi}\n")
+
+
+def conversion_gain_db(path, window=MIXER_WINDOW, rf=2.45e9, lo=LO_FREQUENCY):
+    """Conversion gain of a mixer bench record: IF at the output against the RF at the Gm gates."""
+    table = read_table(path, 4)
+    gates = abs(tone(table[:, 0], table[:, 1], rf, *window))
+    output = abs(tone(table[:, 2], table[:, 3], abs(rf - lo), *window))
+    if not gates > 0:
+        raise MeasureError(f"{path}: no RF at the gates")
+    return db(output / gates)
+
+
+def corner_khz(path, reference=1e6):
+    """High-pass corner of an hpf bench record, in kHz."""
+    f, (response,) = complex_table(path, 1)
+    return highpass_corner(f, response, reference) / 1e3
+
+
+def compare(folder, mixer, hpf):
+    """Extract the parameters, then run the model and the transistors in the mixer and hpf benches.
+
+    Returns the parameters and the figures, with gain_error_db the size of the gain difference.
+    """
+    folder = Path(folder)
+    header, netlist = environment()
+    parameters = extract(folder)
+    model_spiceinit(folder, compile_model(folder))
+    figures = {}
+    for name, template in (("mixer", mixer), ("hpf", hpf)):
+        simulate(folder, f"model_{name}", model_deck(template, header, parameters))
+        if name == "mixer":
+            figures["model_gain_db"] = conversion_gain_db(folder / "mixer.txt")
+        else:
+            figures["model_corner_khz"] = corner_khz(folder / "hpf.txt")
+    simulate(folder, "transistor_hpf", transistor_deck(hpf, header, netlist))
+    figures["corner_khz"] = corner_khz(folder / "hpf.txt")
+    simulate(folder, "transistor_mixer", transistor_deck(mixer, header, netlist))
+    figures["gain_db"] = conversion_gain_db(folder / "mixer.txt")
+    figures["gain_error_db"] = abs(figures["model_gain_db"] - figures["gain_db"])
+    return parameters, figures

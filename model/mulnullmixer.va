@@ -1,0 +1,100 @@
+// mulnullmixer behavioural model
+
+`include "disciplines.vams"
+
+module mulnullmixer(vdd, vss, rfp, rfn, lop, lon, ifp, ifn, vcm, iref, pd, fast);
+    inout vdd, vss, rfp, rfn, lop, lon, ifp, ifn, vcm, iref, pd, fast;
+    electrical vdd, vss, rfp, rfn, lop, lon, ifp, ifn, vcm, iref, pd, fast;
+    electrical fp, fn, bias;
+
+    // held-LO core
+    parameter real gm1 = 13e-3 from (0:inf);
+    parameter real r_out = 2.2e3 from (0:inf);
+    parameter real c_out = 0.5e-12 from [0:inf);
+    parameter real vos = 0.0;
+
+    // commutation by the quad
+    parameter real lo_held = 0.5 from (0:inf);
+    parameter real lo_soft = 0.0625 from (0:inf);
+    parameter real lo_overlap = 0.0 from [0:inf);
+    parameter real g_overlap = 0.0;
+
+    // offset loop
+    parameter real t_loop = 30.0;
+    parameter real r_filter = 3.3e6 from (0:inf);
+    parameter real c_filter = 48e-12 from (0:inf);
+    parameter real bypass_ratio = 20.0 from [1:inf);
+    parameter real c_kick = 0.0;
+    parameter real r_clear = 10e3 from (0:inf);
+
+    // bias and supply
+    parameter real tau_bias = 50e-9 from (0:inf);
+    parameter real idd = 4e-3 from [0:inf);
+    parameter real r_iref = 25e3 from (0:inf);
+
+    // input ports
+    parameter real v_gate = 0.5;
+    parameter real r_gate = 10e3 from (0:inf);
+    parameter real c_gate = 0.1e-12 from [0:inf);
+    parameter real v_soft = 0.05 from (0:inf);
+
+    real half, powered_down, bypassed, on;
+    real vin, commuted, i_signal, i_correct, g_filter;
+
+    // soft dead zone: the quad passes no current near the LO crossing
+    analog function real commute;
+        input x, soft, overlap;
+        real x, soft, overlap;
+        begin
+            commute = 0.5 * (tanh((x - overlap) / soft) + tanh((x + overlap) / soft));
+        end
+    endfunction
+
+    analog begin
+        // decode pd and fast
+        half = 0.5 * V(vdd, vss);
+        powered_down = 0.5 * (1.0 + tanh((V(pd, vss) - half) / v_soft));
+        bypassed = 0.5 * (1.0 + tanh((V(fast, vss) - half) / v_soft));
+
+        // bias start-up as a first-order lag
+        I(bias, vss) <+ V(bias, vss) - (1.0 - powered_down);
+        I(bias, vss) <+ tau_bias * ddt(V(bias, vss));
+        on = V(bias, vss);
+
+        // Gm current commutated by the LO, exactly gm1 * vin with the LO held
+        vin = V(rfp, rfn) + vos;
+        commuted = commute(V(lop, lon), lo_soft, lo_overlap) / commute(lo_held, lo_soft, lo_overlap);
+        i_signal = on * gm1 * vin * commuted;
+
+        // correction current from the filtered output
+        i_correct = on * t_loop / r_out * V(fp, fn);
+
+        // load each output to vcm
+        I(ifp, vss) <+ (V(ifp, vss) - V(vcm, vss)) / r_out - 0.5 * (i_signal - i_correct);
+        I(ifn, vss) <+ (V(ifn, vss) - V(vcm, vss)) / r_out + 0.5 * (i_signal - i_correct);
+        I(ifp, vss) <+ c_out * ddt(V(ifp, vss));
+        I(ifn, vss) <+ c_out * ddt(V(ifn, vss));
+
+        // quad overlap joins the outputs near each LO crossing
+        I(ifp, ifn) <+ on * g_overlap * (1.0 - commuted * commuted) * V(ifp, ifn);
+
+        // filter, fast shorts part of each resistor
+        g_filter = (1.0 + (bypass_ratio - 1.0) * bypassed) / r_filter;
+        I(ifp, fp) <+ g_filter * V(ifp, fp);
+        I(ifn, fn) <+ g_filter * V(ifn, fn);
+        I(fp, fn) <+ c_filter * ddt(V(fp, fn));
+
+        // charge of the bypass switches as fast moves
+        I(fp, fn) <+ c_kick * ddt(V(fast, vss));
+
+        // discharge the filter in power-down
+        I(fp, vcm) <+ powered_down / r_clear * V(fp, vcm);
+        I(fn, vcm) <+ powered_down / r_clear * V(fn, vcm);
+
+        // gate bias, bias input and supply
+        I(rfp, vss) <+ (V(rfp, vss) - v_gate) / r_gate + c_gate * ddt(V(rfp, vss));
+        I(rfn, vss) <+ (V(rfn, vss) - v_gate) / r_gate + c_gate * ddt(V(rfn, vss));
+        I(iref, vss) <+ V(iref, vss) / r_iref;
+        I(vdd, vss) <+ on * idd;
+    end
+endmodule
