@@ -23,6 +23,7 @@ LO_FREQUENCY = 2.44e9
 RUNNING_TONES = ((2.48e9, 40e6), (2.52e9, 80e6))
 RUNNING_WINDOW = (10e-9, 35e-9)
 TEST_CURRENT = 5e-6
+LEAST_RESISTANCE = 10.0
 RELEASE = 20e-9
 SETTLED = (200e-9, 250e-9)
 BYPASS_EDGE = 300e-9
@@ -197,7 +198,7 @@ def running_output(t, vin, vout, gm1, window=RUNNING_WINDOW, tones=RUNNING_TONES
     """
     start, stop = window
     r_run = mean_window(t, vout, start, stop) / (2 * current)
-    if not r_run > 0:
+    if not r_run > LEAST_RESISTANCE:
         raise MeasureError(f"running output: the test current gives {r_run:.4g} Ohm")
     inverse, omega = [], []
     for rf, intermediate in tones:

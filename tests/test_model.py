@@ -1,0 +1,176 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
+import model_synth  # noqa: E402
+import synth  # noqa: E402
+
+from mixmeas import MeasureError, read_table  # noqa: E402
+from mixmeas import model  # noqa: E402
+
+
+# filter pole
+def test_lowpass_corner_finds_the_pole():
+    f, (h,) = model.complex_table(model_synth.lowpass_case("pole.txt", 506.0), 1)
+    assert model.lowpass_corner(f, h) == pytest.approx(506.0, rel=0.01)
+    f, (h,) = model.complex_table(model_synth.lowpass_case("pole_gain.txt", 9.7e3, gain=-3.0), 1)
+    assert model.lowpass_corner(f, h) == pytest.approx(9.7e3, rel=0.01)
+
+
+def test_lowpass_corner_needs_a_falling_response():
+    f = np.logspace(0, 3, 31)
+    with pytest.raises(MeasureError):
+        model.lowpass_corner(f, np.ones(len(f)))
+    with pytest.raises(MeasureError):
+        model.lowpass_corner(f, np.full(len(f), np.nan))
+
+
+# output resistance
+def test_output_resistance_below_the_pole():
+    f = np.logspace(0, 8, 161)
+    impedance = 3.6e3 / (1 + 2j * math.pi * f * 3.6e3 * 2e-12)
+    assert model.output_resistance(f, impedance) == pytest.approx(3.6e3, rel=1e-3)
+
+
+# LO running
+def test_running_output_recovers_gain_resistance_and_capacitance():
+    gm1 = 15e-3
+    gain = 2 / math.pi * 0.9 * gm1
+    path = model_synth.running_case("running.txt", gain, 1.9e3, 1.7e-12)
+    table = read_table(path, 4)
+    eta, r_run, capacitance = model.running_output(table[:, 0], table[:, 1], table[:, 3], gm1)
+    assert eta == pytest.approx(0.9, rel=0.01)
+    assert r_run == pytest.approx(1.9e3, rel=0.01)
+    assert capacitance == pytest.approx(1.7e-12, rel=0.03)
+
+
+def test_running_output_without_test_current_fails():
+    table = read_table(model_synth.running_case("running_none.txt", 5e-3, 1.9e3, 1.7e-12, current=0.0), 4)
+    with pytest.raises(MeasureError):
+        model.running_output(table[:, 0], table[:, 1], table[:, 3], 15e-3)
+
+
+def test_running_output_without_rf_fails():
+    table = read_table(model_synth.running_case("running_dead.txt", 5e-3, 1.9e3, 1.7e-12), 4)
+    with pytest.raises(MeasureError):
+        model.running_output(table[:, 0], np.zeros(len(table)), table[:, 3], 15e-3)
+
+
+# LO function of the model
+@pytest.mark.parametrize("eta", [0.55, 0.85, 0.917, 0.99])
+def test_commutation_shape_gives_eta(eta):
+    soft, overlap = model.commutation_shape(eta)
+    assert model.model_efficiency(model.HELD_LO, soft, overlap) == pytest.approx(eta, abs=1e-6)
+    assert model.commute(model.HELD_LO, soft, overlap) / model.commute(model.HELD_LO, soft, overlap) == 1.0
+
+
+def test_commutation_shape_rejects_impossible_eta():
+    for eta in (0.0, 1.0, 1.2, -0.5):
+        with pytest.raises(MeasureError):
+            model.commutation_shape(eta)
+
+
+def test_square_and_sine_fundamentals():
+    assert model.fundamental(np.sign, 0.5) == pytest.approx(4 / math.pi, rel=1e-4)
+    assert model.fundamental(lambda x: x / 0.5, 0.5) == pytest.approx(1.0, rel=1e-6)
+
+
+def test_overlap_conductance():
+    soft, overlap = model.commutation_shape(0.9)
+    assert model.overlap_conductance(3.6e3, 3.6e3, soft, overlap) == 0.0
+    conductance = model.overlap_conductance(3.6e3, 1.8e3, soft, overlap)
+    theta = (np.arange(4096) + 0.5) * 2 * math.pi / 4096
+    shape = model.commute(0.5 * np.sin(theta), soft, overlap) / model.commute(0.5, soft, overlap)
+    mean = conductance * np.mean(1 - shape ** 2)
+    assert 1 / (1 / 3.6e3 + 2 * mean) == pytest.approx(1.8e3, rel=1e-6)
+
+
+# start-up and bypass step
+def test_rise_time_constant_and_step():
+    path = model_synth.startup_case("startup.txt", 30e-9, 20e-9, 0.1e-3, 4.5e-3, 40e-6, 300e-9)
+    table = read_table(path, 4)
+    assert model.rise_time_constant(table[:, 0], table[:, 1], 20e-9, model.SETTLED) == pytest.approx(30e-9, rel=0.02)
+    assert model.bypass_step(table[:, 0], table[:, 3]) == pytest.approx(40e-6, rel=0.02)
+    falling = read_table(model_synth.startup_case("startup_neg.txt", 60e-9, 20e-9, 0.1e-3, 4.5e-3, -40e-6, 300e-9), 4)
+    assert model.bypass_step(falling[:, 0], falling[:, 3]) == pytest.approx(-40e-6, rel=0.02)
+
+
+def test_rise_time_constant_rejects_a_fall_and_a_short_run():
+    table = read_table(model_synth.startup_case("startup_fall.txt", 60e-9, 20e-9, 4.5e-3, 0.1e-3, 0.0, 300e-9), 4)
+    with pytest.raises(MeasureError):
+        model.rise_time_constant(table[:, 0], table[:, 1], 20e-9, model.SETTLED)
+    short = read_table(model_synth.startup_case("startup_short.txt", 60e-9, 20e-9, 0.1e-3, 4.5e-3, 0.0, 300e-9,
+                                                stop=150e-9), 4)
+    with pytest.raises(MeasureError):
+        model.rise_time_constant(short[:, 0], short[:, 1], 20e-9, model.SETTLED)
+
+
+# figures of the benches
+def test_conversion_gain_of_a_mixer_record():
+    path = synth.mixer_case("model_tone.txt", gate_mv=2.0, if_mv=25.0, offset_mv=40.0, stop=400e-9)
+    assert model.conversion_gain_db(path) == pytest.approx(20 * math.log10(12.5), abs=0.01)
+
+
+def test_garbled_record_fails():
+    with pytest.raises(MeasureError):
+        model.conversion_gain_db(synth.garbled_case("model_garbled.txt"))
+    with pytest.raises(MeasureError):
+        model.corner_khz(Path("tests/cases/generated/no_such_file.txt"))
+
+
+# ngspice output
+def test_printed_scalars():
+    log = "filter_current = -3.03e-09\nv(rfp) = 3.8e-01\ntwice = 1\ntwice = 2\nbad = nan(ind)\n"
+    assert model.printed(log, "filter_current") == pytest.approx(-3.03e-9)
+    assert model.printed(log, "v(rfp)") == pytest.approx(0.38)
+    for name in ("missing", "twice", "bad"):
+        with pytest.raises(MeasureError):
+            model.printed(log, name)
+
+
+def test_header_parameter(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n.temp 85\n.param vdd=1.08\n.param vcm=0.6\n")
+    assert model.header_parameter(header, "vdd") == 1.08
+    with pytest.raises(MeasureError):
+        model.header_parameter(header, "iref")
+
+
+# model instance
+def test_instance_line():
+    text = model.instance_line("xdut", list(model.PORTS), {"gm1": 15e-3, "eta": 0.9, "t_loop": 38.8})
+    card, instance = text.splitlines()
+    assert card.startswith(".model xdut_model mulnullmixer ")
+    assert "gm1=0.015" in card and "t_loop=38.8" in card and "eta" not in card
+    assert instance == "Nxdut " + " ".join(model.PORTS) + " xdut_model"
+    with pytest.raises(MeasureError):
+        model.instance_line("xdut", list(model.PORTS)[:-1], {})
+    with pytest.raises(MeasureError):
+        model.instance_line("xdut", list(model.PORTS), {"gm1": math.nan})
+
+
+def test_model_deck_needs_one_macro(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.2\n")
+    deck = tmp_path / "bench.sp"
+    deck.write_text("bench title\nvsup vdd 0 1.2\n.end\n")
+    with pytest.raises(MeasureError):
+        model.model_deck(deck, header, {})
+    deck.write_text("bench title\nxdut " + " ".join(model.PORTS) + " mulnullmixer\nsave v(xdut.fp)\n.end\n")
+    text = model.model_deck(deck, header, {"gm1": 15e-3})
+    assert "Nxdut" in text and "xdut.fp" not in text and f".include {header}" in text
+
+
+def test_extraction_needs_the_corner(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(MeasureError):
+        model.extract(tmp_path)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "missing.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "missing.spice"))
+    with pytest.raises(MeasureError):
+        model.extract(tmp_path)
