@@ -16,11 +16,10 @@ xdut vdd 0 rfp rfn lop lon ifp ifn vcm iref pd fast cm cm rep rep fpf fnf fpf fp
 .option method=gear
 
 .control
-* drive the two gates at 2.48 and 2.52 GHz
-* Each tone is half differential, so the IF reads the output at 40 and 80 MHz against the gate
-* difference at its own tone, and every tone fills the 25 ns window with whole periods.
+* move the RF to 2.48 GHz
+* The 40 MHz IF, the LO and the RF then all fill the 25 ns window with whole periods.
 alter @vrfp[sin] = [ 0 1m 2.48g ]
-alter @vrfn[sin] = [ 0 1m 2.52g ]
+alter @vrfn[sin] = [ 0 -1m 2.48g ]
 save v(rfp) v(rfn) v(ifp) v(ifn)
 tran 10p 35n 0 10p
 let vin = v(rfp) - v(rfn)

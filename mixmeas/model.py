@@ -13,17 +13,21 @@ from .measure import MeasureError, db, highpass_corner, mean_window, read_table,
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "model" / "mulnullmixer.va"
 PORTS = ("vdd", "vss", "rfp", "rfn", "lop", "lon", "ifp", "ifn", "vcm", "iref", "pd", "fast")
-PARAMETERS = ("gm1", "r_out", "c_out", "vos", "lo_held", "lo_soft", "lo_overlap", "g_overlap", "t_loop", "r_filter", "c_filter",
+PARAMETERS = ("gm1", "r_out", "c_out", "vos", "lo_held", "lo_soft", "lo_overlap", "g_overlap", "lo_window", "tau_quad", "t_loop", "r_filter", "c_filter",
               "bypass_ratio", "c_kick", "r_clear", "tau_bias", "idd", "r_iref", "v_gate", "r_gate", "c_gate", "v_soft")
 
 # bench conditions the extraction decks share with macro.sp
 HELD_LO = 1.05 - 0.55
 NEXT_STAGE_LOAD = 1e-12
 LO_FREQUENCY = 2.44e9
-RUNNING_TONES = ((2.48e9, 40e6), (2.52e9, 80e6))
+RUNNING_RF = 2.48e9
 RUNNING_WINDOW = (10e-9, 35e-9)
 TEST_CURRENT = 5e-6
 LEAST_RESISTANCE = 10.0
+ETA_LIMIT = 1.05
+
+# LO span around each crossing over which the model's quad joins the outputs
+LO_WINDOW = 0.1
 RELEASE = 20e-9
 SETTLED = (200e-9, 250e-9)
 BYPASS_EDGE = 300e-9
@@ -166,20 +170,16 @@ def model_efficiency(held, soft, overlap):
 def commutation_shape(eta, held=HELD_LO):
     """Softness and overlap of the model's LO function for a commutation efficiency eta.
 
-    The softness stays at an eighth of the held LO and the dead zone widens for a low eta. Above
-    what that softness gives with no dead zone, the softness is narrowed instead.
+    The softness stays at an eighth of the held LO, and the dead zone widens for a low eta. An
+    eta above what that softness gives with no dead zone (0.9935) gets no dead zone: a sharper
+    edge would be sampled too coarsely by the 10 ps step of the mixer bench, and eta a little
+    above 1 is the error of taking the quad's overlap as a flat conductance.
     """
-    if not 0 < eta < 1:
-        raise MeasureError(f"commutation efficiency {eta:.4g} is outside 0 to 1")
+    if not 0 < eta < ETA_LIMIT:
+        raise MeasureError(f"commutation efficiency {eta:.4g} is outside 0 to {ETA_LIMIT}")
     soft = held / 8
     if eta >= model_efficiency(held, soft, 0.0):
-        low, high = held / 1000, soft
-        if eta >= model_efficiency(held, low, 0.0):
-            raise MeasureError(f"commutation efficiency {eta:.4g} is above what the model can give")
-        for _ in range(60):
-            middle = math.sqrt(low * high)
-            low, high = (middle, high) if model_efficiency(held, middle, 0.0) > eta else (low, middle)
-        return math.sqrt(low * high), 0.0
+        return soft, 0.0
     low, high = 0.0, 0.999 * held
     if eta <= model_efficiency(held, soft, high):
         raise MeasureError(f"commutation efficiency {eta:.4g} is below what the model can give")
@@ -189,40 +189,49 @@ def commutation_shape(eta, held=HELD_LO):
     return soft, 0.5 * (low + high)
 
 
-def running_output(t, vin, vout, gm1, window=RUNNING_WINDOW, tones=RUNNING_TONES, current=TEST_CURRENT):
-    """Efficiency, resistance and capacitance of the output with the LO running and the offset loop open.
+def running_output(t, vin, vout, window=RUNNING_WINDOW, rf=RUNNING_RF, lo=LO_FREQUENCY, current=TEST_CURRENT):
+    """R_run of one side and the conversion |vout / vin| with the LO running and the offset loop open.
 
     The outputs carry a differential test current, so the mean output gives R_run, which holds
-    the quad's overlap. The conversion at two IF frequencies, |G|^-2 = (1/R_run^2 + (w C)^2) / K^2,
-    then gives the current gain K = (2/pi) eta gm1 and the whole output capacitance C.
+    the quad's overlap. The conversion is read at the IF of the RF tone.
     """
     start, stop = window
     r_run = mean_window(t, vout, start, stop) / (2 * current)
     if not r_run > LEAST_RESISTANCE:
         raise MeasureError(f"running output: the test current gives {r_run:.4g} Ohm")
-    inverse, omega = [], []
-    for rf, intermediate in tones:
-        gates = abs(tone(t, vin, rf, start, stop))
-        output = abs(tone(t, vout, intermediate, start, stop))
-        if not gates > 0 or not output > 0:
-            raise MeasureError(f"running output: no tone at {rf:.4g} Hz on the gates or at {intermediate:.4g} Hz out")
-        inverse.append((gates / output) ** 2)
-        omega.append(2 * math.pi * intermediate)
-    slope = (inverse[1] - inverse[0]) / (omega[1] ** 2 - omega[0] ** 2)
-    if slope < 0:
-        raise MeasureError("running output: the conversion rises with the IF frequency")
-    offset = (inverse[0] - omega[0] ** 2 * slope) * r_run ** 2
-    if not offset > 0:
-        raise MeasureError("running output: the two IF tones give no output resistance")
-    gain = 1 / math.sqrt(offset)
-    return gain / (2 / math.pi * gm1), r_run, math.sqrt(slope / offset)
+    gates = abs(tone(t, vin, rf, start, stop))
+    output = abs(tone(t, vout, abs(rf - lo), start, stop))
+    if not gates > 0 or not output > 0:
+        raise MeasureError(f"running output: no tone at {rf:.4g} Hz on the gates or at its IF on the output")
+    return r_run, output / gates
 
 
-def overlap_conductance(r_out, r_run, soft, overlap, held=HELD_LO):
+def running_parameters(f, impedance, r_run, conversion, gm1, test=RUNNING_RF - LO_FREQUENCY, intermediate=10e6):
+    """Commutation efficiency and whole output capacitance of one side with the LO running.
+
+    The running output admittance is taken as the held one (impedance, one side, LO held) plus
+    the flat conductance of the quad's overlap that R_run shows. The current gain at the test IF
+    then gives eta, and the capacitance is the one that gives R_run the running admittance's size
+    at the IF of the mixer bench.
+    """
+    held = 1 / output_resistance(f, impedance)
+    overlap = 1 / r_run - held
+    at_test = 1 / complex_at(f, impedance, test, "output impedance") + overlap
+    at_intermediate = 1 / complex_at(f, impedance, intermediate, "output impedance") + overlap
+    eta = conversion * abs(at_test) / (2 / math.pi * gm1)
+    reactive = abs(at_intermediate) ** 2 - (1 / r_run) ** 2
+    return eta, math.sqrt(max(reactive, 0.0)) / (2 * math.pi * intermediate)
+
+
+def overlap_window(x, window=LO_WINDOW):
+    """Share of the model's overlap shunt that is on at differential LO x."""
+    return np.exp(-(x / window) ** 2)
+
+
+def overlap_conductance(r_out, r_run, held=HELD_LO, window=LO_WINDOW):
     """Peak shunt of the model's quad overlap that turns R_out into R_run on average over the LO."""
-    norm = commute(held, soft, overlap)
     theta = (np.arange(4096) + 0.5) * 2 * math.pi / 4096
-    share = float(np.mean(1 - (commute(held * np.sin(theta), soft, overlap) / norm) ** 2))
+    share = float(np.mean(overlap_window(held * np.sin(theta), window)))
     return (1 / r_run - 1 / r_out) / (2 * share)
 
 
@@ -270,8 +279,8 @@ def extract(folder):
     log = simulate(folder, "model_open", transistor_deck(ROOT / "benches/model_open.sp", header, netlist))
     f, (gain,) = complex_table(folder / "model_gain.txt", 1)
     held_gain = complex_at(f, gain, GAIN_FREQUENCY, "held gain")
-    f, (impedance,) = complex_table(folder / "model_impedance.txt", 1)
-    r_out = output_resistance(f, impedance)
+    f_impedance, (impedance,) = complex_table(folder / "model_impedance.txt", 1)
+    r_out = output_resistance(f_impedance, impedance)
     f, (sense,) = complex_table(folder / "model_sense.txt", 1)
     t_loop = -complex_at(f, sense, LOOP_FREQUENCY, "loop gain").real
     f, (slow, fast) = complex_table(folder / "model_filter.txt", 2)
@@ -289,9 +298,10 @@ def extract(folder):
     # LO running, loop open, test current on the outputs
     simulate(folder, "model_running", transistor_deck(ROOT / "benches/model_running.sp", header, netlist))
     table = read_table(folder / "model_running.txt", 4)
-    eta, r_run, c_total = running_output(table[:, 0], table[:, 1], table[:, 3], gm1)
+    r_run, conversion = running_output(table[:, 0], table[:, 1], table[:, 3])
+    eta, c_total = running_parameters(f_impedance, impedance, r_run, conversion, gm1)
     lo_soft, lo_overlap = commutation_shape(eta)
-    g_overlap = overlap_conductance(r_out, r_run, lo_soft, lo_overlap)
+    g_overlap = overlap_conductance(r_out, r_run)
     c_out = max(c_total - NEXT_STAGE_LOAD, 0.0)
 
     # power-down release, then the falling fast edge once settled
@@ -302,7 +312,7 @@ def extract(folder):
     c_kick = bypass_step(table[:, 0], table[:, 3]) * c_filter / vdd
 
     return {"gm1": gm1, "r_out": r_out, "c_out": c_out, "vos": vos, "eta": eta, "r_run": r_run, "lo_held": HELD_LO,
-            "lo_soft": lo_soft, "lo_overlap": lo_overlap, "g_overlap": g_overlap, "t_loop": t_loop,
+            "lo_soft": lo_soft, "lo_overlap": lo_overlap, "g_overlap": g_overlap, "lo_window": LO_WINDOW, "t_loop": t_loop,
             "r_filter": r_filter, "c_filter": c_filter, "f_pole": f_pole, "bypass_ratio": bypass_ratio, "c_kick": c_kick,
             "tau_bias": tau_bias, "idd": idd, "v_gate": v_gate}
 

@@ -5,7 +5,7 @@
 module mulnullmixer(vdd, vss, rfp, rfn, lop, lon, ifp, ifn, vcm, iref, pd, fast);
     inout vdd, vss, rfp, rfn, lop, lon, ifp, ifn, vcm, iref, pd, fast;
     electrical vdd, vss, rfp, rfn, lop, lon, ifp, ifn, vcm, iref, pd, fast;
-    electrical fp, fn, bias;
+    electrical fp, fn, bias, quad;
 
     // held-LO core
     parameter real gm1 = 13e-3 from (0:inf);
@@ -18,6 +18,8 @@ module mulnullmixer(vdd, vss, rfp, rfn, lop, lon, ifp, ifn, vcm, iref, pd, fast)
     parameter real lo_soft = 0.0625 from (0:inf);
     parameter real lo_overlap = 0.0 from [0:inf);
     parameter real g_overlap = 0.0;
+    parameter real lo_window = 0.1 from (0:inf);
+    parameter real tau_quad = 1e-12 from (0:inf);
 
     // offset loop
     parameter real t_loop = 30.0;
@@ -61,9 +63,15 @@ module mulnullmixer(vdd, vss, rfp, rfn, lop, lon, ifp, ifn, vcm, iref, pd, fast)
         I(bias, vss) <+ tau_bias * ddt(V(bias, vss));
         on = V(bias, vss);
 
-        // Gm current commutated by the LO, exactly gm1 * vin with the LO held
+        // commutate through a node of its own
+        // Its picosecond lag makes the time step follow the quad's edges, which a 10 ps step
+        // would otherwise sample too coarsely for the current's fundamental.
+        I(quad, vss) <+ V(quad, vss) - commute(V(lop, lon), lo_soft, lo_overlap) / commute(lo_held, lo_soft, lo_overlap);
+        I(quad, vss) <+ tau_quad * ddt(V(quad, vss));
+        commuted = V(quad, vss);
+
+        // Gm current, exactly gm1 * vin with the LO held
         vin = V(rfp, rfn) + vos;
-        commuted = commute(V(lop, lon), lo_soft, lo_overlap) / commute(lo_held, lo_soft, lo_overlap);
         i_signal = on * gm1 * vin * commuted;
 
         // correction current from the filtered output
@@ -76,7 +84,7 @@ module mulnullmixer(vdd, vss, rfp, rfn, lop, lon, ifp, ifn, vcm, iref, pd, fast)
         I(ifn, vss) <+ c_out * ddt(V(ifn, vss));
 
         // quad overlap joins the outputs near each LO crossing
-        I(ifp, ifn) <+ on * g_overlap * (1.0 - commuted * commuted) * V(ifp, ifn);
+        I(ifp, ifn) <+ on * g_overlap * exp(-pow(V(lop, lon) / lo_window, 2)) * V(ifp, ifn);
 
         // filter, fast shorts part of each resistor
         g_filter = (1.0 + (bypass_ratio - 1.0) * bypassed) / r_filter;

@@ -37,27 +37,31 @@ def test_output_resistance_below_the_pole():
 
 
 # LO running
-def test_running_output_recovers_gain_resistance_and_capacitance():
-    gm1 = 15e-3
-    gain = 2 / math.pi * 0.9 * gm1
-    path = model_synth.running_case("running.txt", gain, 1.9e3, 1.7e-12)
-    table = read_table(path, 4)
-    eta, r_run, capacitance = model.running_output(table[:, 0], table[:, 1], table[:, 3], gm1)
-    assert eta == pytest.approx(0.9, rel=0.01)
+def test_running_output_reads_resistance_and_conversion():
+    table = read_table(model_synth.running_case("running.txt", 13.7, 1.9e3), 4)
+    r_run, conversion = model.running_output(table[:, 0], table[:, 1], table[:, 3])
     assert r_run == pytest.approx(1.9e3, rel=0.01)
-    assert capacitance == pytest.approx(1.7e-12, rel=0.03)
+    assert conversion == pytest.approx(13.7, rel=0.01)
 
 
-def test_running_output_without_test_current_fails():
-    table = read_table(model_synth.running_case("running_none.txt", 5e-3, 1.9e3, 1.7e-12, current=0.0), 4)
+def test_running_output_without_test_current_or_rf_fails():
+    table = read_table(model_synth.running_case("running_none.txt", 13.7, 1.9e3, current=0.0), 4)
     with pytest.raises(MeasureError):
-        model.running_output(table[:, 0], table[:, 1], table[:, 3], 15e-3)
-
-
-def test_running_output_without_rf_fails():
-    table = read_table(model_synth.running_case("running_dead.txt", 5e-3, 1.9e3, 1.7e-12), 4)
+        model.running_output(table[:, 0], table[:, 1], table[:, 3])
+    table = read_table(model_synth.running_case("running_dead.txt", 13.7, 1.9e3), 4)
     with pytest.raises(MeasureError):
-        model.running_output(table[:, 0], np.zeros(len(table)), table[:, 3], 15e-3)
+        model.running_output(table[:, 0], np.zeros(len(table)), table[:, 3])
+
+
+def test_running_parameters_of_a_one_pole_output():
+    f = np.logspace(0, 9, 181)
+    r_out, r_run, capacitance, gm1, eta = 3.6e3, 1.9e3, 2e-12, 15e-3, 0.9
+    impedance = 1 / (1 / r_out + 2j * math.pi * f * capacitance)
+    running = abs(1 / r_run + 2j * math.pi * 40e6 * capacitance)
+    conversion = 2 / math.pi * eta * gm1 / running
+    found_eta, found_capacitance = model.running_parameters(f, impedance, r_run, conversion, gm1)
+    assert found_eta == pytest.approx(eta, rel=1e-3)
+    assert found_capacitance == pytest.approx(capacitance, rel=1e-3)
 
 
 # LO function of the model
@@ -65,11 +69,17 @@ def test_running_output_without_rf_fails():
 def test_commutation_shape_gives_eta(eta):
     soft, overlap = model.commutation_shape(eta)
     assert model.model_efficiency(model.HELD_LO, soft, overlap) == pytest.approx(eta, abs=1e-6)
-    assert model.commute(model.HELD_LO, soft, overlap) / model.commute(model.HELD_LO, soft, overlap) == 1.0
+    assert overlap > 0
+
+
+def test_commutation_shape_stops_at_its_sharpest():
+    for eta in (0.995, 1.001):
+        assert model.commutation_shape(eta) == (model.HELD_LO / 8, 0.0)
+    assert model.model_efficiency(model.HELD_LO, model.HELD_LO / 8, 0.0) == pytest.approx(0.9935, abs=1e-4)
 
 
 def test_commutation_shape_rejects_impossible_eta():
-    for eta in (0.0, 1.0, 1.2, -0.5):
+    for eta in (0.0, 1.06, -0.5, math.nan):
         with pytest.raises(MeasureError):
             model.commutation_shape(eta)
 
@@ -80,13 +90,12 @@ def test_square_and_sine_fundamentals():
 
 
 def test_overlap_conductance():
-    soft, overlap = model.commutation_shape(0.9)
-    assert model.overlap_conductance(3.6e3, 3.6e3, soft, overlap) == 0.0
-    conductance = model.overlap_conductance(3.6e3, 1.8e3, soft, overlap)
+    assert model.overlap_conductance(3.6e3, 3.6e3) == 0.0
+    conductance = model.overlap_conductance(3.6e3, 1.8e3)
     theta = (np.arange(4096) + 0.5) * 2 * math.pi / 4096
-    shape = model.commute(0.5 * np.sin(theta), soft, overlap) / model.commute(0.5, soft, overlap)
-    mean = conductance * np.mean(1 - shape ** 2)
+    mean = conductance * np.mean(np.exp(-(0.5 * np.sin(theta) / model.LO_WINDOW) ** 2))
     assert 1 / (1 / 3.6e3 + 2 * mean) == pytest.approx(1.8e3, rel=1e-6)
+    assert model.overlap_window(model.HELD_LO) < 1e-9
 
 
 # start-up and bypass step

@@ -8,14 +8,12 @@ from synth import times, write
 LO = 2.44e9
 
 
-def running_case(name, gain, r_run, capacitance, current=5e-6, stop=35e-9):
-    """Gate tones at 2.48 and 2.52 GHz and the output a one-pole network makes of them, with LO ripple."""
+def running_case(name, conversion, r_run, current=5e-6, stop=35e-9):
+    """Gate tone at 2.48 GHz, and the output's 40 MHz IF, test-current offset and LO ripple."""
     t = times(stop, 5e-12)
-    vin = 1e-3 * np.sin(2 * math.pi * 2.48e9 * t + 0.4) + 0.8e-3 * np.sin(2 * math.pi * 2.52e9 * t - 0.9)
-    vout = np.full(len(t), 2 * current * r_run) + 4e-3 * np.sin(2 * math.pi * LO * t)
-    for amplitude, intermediate in ((1e-3, 40e6), (0.8e-3, 80e6)):
-        admittance = abs(1 / r_run + 2j * math.pi * intermediate * capacitance)
-        vout += gain * amplitude / admittance * np.sin(2 * math.pi * intermediate * t + 1.2)
+    vin = 1e-3 * np.sin(2 * math.pi * 2.48e9 * t + 0.4)
+    vout = (2 * current * r_run + 4e-3 * np.sin(2 * math.pi * LO * t)
+            + conversion * 1e-3 * np.sin(2 * math.pi * 40e6 * t + 1.2))
     return write(name, [t, vin, t, vout])
 
 
