@@ -136,7 +136,8 @@ def step(args):
 MODEL_FIGURES = {"gm1": ("gm1_ms", 1e3), "r_out": ("r_out_kohm", 1e-3), "r_run": ("r_run_kohm", 1e-3),
                  "c_out": ("c_out_ff", 1e15), "vos": ("vos_uv", 1e6), "eta": ("eta", 1.0),
                  "lo_held": ("lo_held_mv", 1e3), "lo_soft": ("lo_soft_mv", 1e3), "lo_overlap": ("lo_overlap_mv", 1e3),
-                 "g_overlap": ("g_overlap_ms", 1e3), "t_loop": ("t_loop", 1.0), "r_filter": ("r_filter_mohm", 1e-6),
+                 "g_overlap": ("g_overlap_ms", 1e3), "lo_window": ("lo_window_mv", 1e3), "t_loop": ("t_loop", 1.0),
+                 "r_filter": ("r_filter_mohm", 1e-6),
                  "c_filter": ("c_filter_pf", 1e12), "f_pole": ("f_pole_hz", 1.0), "bypass_ratio": ("bypass_ratio", 1.0),
                  "c_kick": ("c_kick_af", 1e18), "tau_bias": ("tau_bias_ns", 1e9), "idd": ("idd_ma", 1e3),
                  "v_gate": ("v_gate_mv", 1e3)}

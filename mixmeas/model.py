@@ -13,13 +13,16 @@ from .measure import MeasureError, db, highpass_corner, mean_window, read_table,
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "model" / "mulnullmixer.va"
 PORTS = ("vdd", "vss", "rfp", "rfn", "lop", "lon", "ifp", "ifn", "vcm", "iref", "pd", "fast")
-PARAMETERS = ("gm1", "r_out", "c_out", "vos", "lo_held", "lo_soft", "lo_overlap", "g_overlap", "lo_window", "tau_quad", "t_loop", "r_filter", "c_filter",
-              "bypass_ratio", "c_kick", "r_clear", "tau_bias", "idd", "r_iref", "v_gate", "r_gate", "c_gate", "v_soft")
+PARAMETERS = ("gm1", "r_out", "c_out", "vos", "lo_held", "lo_soft", "lo_overlap", "g_overlap", "lo_window",
+              "tau_quad", "t_loop", "r_filter", "c_filter", "bypass_ratio", "c_kick", "r_clear", "tau_bias", "idd",
+              "r_iref", "v_gate", "r_gate", "c_gate", "v_soft")
 
 # bench conditions the extraction decks share with macro.sp
 HELD_LO = 1.05 - 0.55
 NEXT_STAGE_LOAD = 1e-12
 LO_FREQUENCY = 2.44e9
+
+# LO running: RF tone, Fourier window and output test current
 RUNNING_RF = 2.48e9
 RUNNING_WINDOW = (10e-9, 35e-9)
 TEST_CURRENT = 5e-6
@@ -28,6 +31,8 @@ ETA_LIMIT = 1.05
 
 # LO span around each crossing over which the model's quad joins the outputs
 LO_WINDOW = 0.1
+
+# start-up deck: pd release, settled supply, falling fast edge
 RELEASE = 20e-9
 SETTLED = (200e-9, 250e-9)
 BYPASS_EDGE = 300e-9
@@ -312,9 +317,9 @@ def extract(folder):
     c_kick = bypass_step(table[:, 0], table[:, 3]) * c_filter / vdd
 
     return {"gm1": gm1, "r_out": r_out, "c_out": c_out, "vos": vos, "eta": eta, "r_run": r_run, "lo_held": HELD_LO,
-            "lo_soft": lo_soft, "lo_overlap": lo_overlap, "g_overlap": g_overlap, "lo_window": LO_WINDOW, "t_loop": t_loop,
-            "r_filter": r_filter, "c_filter": c_filter, "f_pole": f_pole, "bypass_ratio": bypass_ratio, "c_kick": c_kick,
-            "tau_bias": tau_bias, "idd": idd, "v_gate": v_gate}
+            "lo_soft": lo_soft, "lo_overlap": lo_overlap, "g_overlap": g_overlap, "lo_window": LO_WINDOW,
+            "t_loop": t_loop, "r_filter": r_filter, "c_filter": c_filter, "f_pole": f_pole,
+            "bypass_ratio": bypass_ratio, "c_kick": c_kick, "tau_bias": tau_bias, "idd": idd, "v_gate": v_gate}
 
 
 def instance_line(name, nodes, parameters):
