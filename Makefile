@@ -5,7 +5,7 @@ CORNER ?= typ
 JOBS ?= 4
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
-BENCHES := mixer duty idd pdn cmwake offset headroom hpf noise p1db bypass cmfb_loop offset_loop lo_rail
+BENCHES := mixer duty idd pdn cmwake offset headroom hpf noise p1db bypass cmfb_loop offset_loop lo_rail model wake
 CROSSING ?=
 BENCH ?=
 
@@ -91,9 +91,12 @@ wake: layout
 datasheet: setup
 	$(PYTHON) tools/datasheet.py
 
-model-check:
-	@echo "make $@: this part is not built yet (see signoff/pending)" >&2
-	@exit 1
+
+# model parameters, the model and the transistors at typ
+model-check: layout
+	mkdir -p build/model
+	openvaf model/mulnullmixer.va -o build/model/mulnullmixer.osdi
+	signoff sim $(CONFIG) model --corner typ --out build/model/typ -j 1
 
 clean:
 	rm -rf build
