@@ -16,7 +16,7 @@ xdut vdd 0 rfp rfn lop lon ifp ifn vcm iref pd fast mulnullmixer
 
 .control
 save v(xdut.fp) v(xdut.fn)
-tran 10p 100n 0 20p
+tran 10p 76n 0 20p
 let filter = v(xdut.fp) - v(xdut.fn)
 wrdata bypass.txt filter
 .endc

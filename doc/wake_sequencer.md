@@ -12,10 +12,10 @@ The wake-up sequencer (`rtl/wake_sequencer.sv`) brings the macro back from power
 | Parameter | Default | Meaning |
 |---|---|---|
 | N_BIAS | 8 | clocks from the synchroniser to the rising edge of fast |
-| N_FAST | 108 | clocks for which fast is high |
+| N_FAST | 176 | clocks for which fast is high |
 | N_GUARD | 20 | clocks from the falling edge of fast to ready |
 
-Counted in rising clock edges after pd falls, fast rises on edge N_BIAS + 2, falls on edge N_BIAS + N_FAST + 2, and ready rises on edge N_BIAS + N_FAST + N_GUARD + 2. The defaults are placeholders (0.2, 2.7 and 0.5 us). The counts that the wake-up rows need are chosen with the model at the slowest corner.
+Counted in rising clock edges after pd falls, fast rises on edge N_BIAS + 2, falls on edge N_BIAS + N_FAST + 2, and ready rises on edge N_BIAS + N_FAST + N_GUARD + 2. The counts were chosen with the model at slow_cold, where the offset settles last (the filter pole is lowest there, so the fast time constant is 0.74 us against 0.41 us at typ). N_BIAS = 8 (200 ns) covers the common-mode settling of 165 ns at worst and the model's bias lag of 71 ns. N_FAST = 176 (4.4 us) is about 6 fast time constants at slow_cold. With 108 clocks, the plan's figure, the offset at READY was 7.8 mV from its final value at slow_cold against the 3 mV row. N_GUARD = 20 (0.5 us) is more than 10 time constants of the injection mirrors' gate-line filter, so the output has settled after fast falls. READY then comes 5.13 us after pd falls at every corner.
 
 ## Power-down and clock gating
 
