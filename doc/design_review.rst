@@ -56,8 +56,9 @@ table says so and names the part that will.
      - The step is budgeted at 3 mV over T_max, about 50 uV, with minimum
        matched bypass switches and dummies.
      - ``bypass`` bench, own row ``bypass_step`` (50 uV) at every corner with
-       30 mismatch samples. The model that would carry the step into
-       wake_settled is not built yet.
+       30 mismatch samples. The model takes its bypass charge from a
+       transistor run of the falling fast edge at each corner, and the
+       ``wake`` bench carries it into wake_settled.
    * - R5
      - In power-down nothing drives the injection mirror gate line, so the
        mirrors leak 4 to 11 uA, and a single end sample of i(vdd) is swamped
@@ -74,8 +75,11 @@ table says so and names the part that will.
      - major
      - pd clears the sequencer asynchronously and its release passes through
        two flops.
-     - Nothing yet. The wake-up sequencer and its self-checking testbench
-       (sequencer_bench) will cover it.
+     - ``sequencer`` bench (sequencer_bench): 10 ns pd pulses during the bias
+       count, before READY and after READY, pd during fast and the clock
+       stopped during fast, against the testbench's own reference. The
+       planted fault ``async_clear_lost`` removes the asynchronous clear and
+       must be caught by it.
    * - R7
      - Sense pair and mirror noise, multiplied by the mirror ratio, reaches
        the IF unfiltered and lifts the noise figure to 17 to 19 dB.
@@ -129,9 +133,12 @@ table says so and names the part that will.
        and clock buffers switch more than 100 fF per cycle, over 5 uA at
        fast_hot, while the power-down bench measures only the analog blocks.
      - major
-     - The sequencer gates its clock while pd is high, and its standard-cell
-       netlist with the clock toggling will be part of the pdn bench.
-     - Nothing yet. Listed in signoff/pending until the sequencer is built.
+     - An OR gate holds the sequencer's clock high ahead of its clock gate
+       while pd is high, so no flop and no clock-gate inverter toggles.
+     - ``pdn`` bench (pd_current): the routed sequencer on the kit's
+       standard-cell SPICE, fed from the macro's supply with clk toggling at
+       40 MHz. The ``sequencer`` bench also checks that no gated clock edge
+       reaches the flops while pd is high.
    * - D1
      - Conversion gain at fast_hot_low was 18.83 dB on the schematic, with no
        wire estimate on the Gm drain nodes or the quad gate lines. The
