@@ -91,3 +91,33 @@ The quad_drain_swap patch stopped applying once the lines around the quad row ch
 
 ## Offset loop testbench operating point at slow_cold
 With the bypass on, the offset loop testbench's operating point at slow_cold failed gmin and source stepping within ngspice's default 100 direct iterations and came from the transient fallback, which read the loop's DC gain 0.3 % high. The testbench now allows 1000 iterations (`itl1`), and source stepping completes at slow_cold. The other three corners converge by gmin stepping (`signoff sim` of offset_loop at each corner).
+
+## Clock gate switching in power-down
+With the kit's latch clock gate alone (enable low in power-down), pd_current at fast_hot rose from 0.76 to 1.89 uA and at typ to 0.70 uA, because the gate's own clock inverters still toggle at 40 MHz. An OR gate now holds the clock high ahead of the gate while pd is high, which gave 1.21 uA at fast_hot and 0.25 uA at typ (`signoff sim` of pdn). Holding the clock low instead made fast rise one edge early, because the first gated edge after pd fell could come from the release itself.
+
+## Power-down testbench run time with the sequencer
+The routed sequencer adds about 1000 transistors, and the pdn run at fast_hot went from 6.5 to 22 minutes. KLU was about 15 % faster. The transient now ends at 300 ns, because the supply current is settled within 0.3 % from 150 ns on.
+
+## Sequencer power grid
+The flow stopped with PDN-0185 at 30 % utilisation, because the core was too narrow for the platform's TopMetal2 straps. The die is fixed at 130 by 130 um with a 95 um core.
+
+## OpenROAD report commands
+`sta::max_fanout_violation_count` crashed with signal 11, and `sta::worst_slack_corner` does not exist in the installed OpenROAD. The flow script counts fanout violators from `report_check_types -max_fanout -violators` and reads the slack with `sta::worst_slack -corner`.
+
+## Icarus start-up of pd
+A pd set high in its declaration gives no rising edge, so the flops with an asynchronous clear stayed unknown until the first pulse. The testbenches drive pd high as an edge at time zero.
+
+## Model gain with the quad's overlap
+The switching efficiency taken with the IF outputs held by voltage sources (0.88) gave a model gain 4 dB above the transistors, because the quad joins ifp and ifn near each LO crossing and so halves the output resistance with the LO running (3.67 kOhm held, 1.92 kOhm running at typ). The model now has an LO-windowed shunt between the outputs, whose conductance comes from a test current with the LO running.
+
+## Single-pole output fit
+A single output pole fitted from 40 and 80 MHz tones left 0.45 dB of error at 10 MHz and an efficiency above 1, because the injection mirrors' gate line adds a pole at 3 to 5 MHz. The model takes the held .ac admittance plus the overlap conductance, reads the efficiency at 40 MHz and sets the output capacitance to match at 10 MHz.
+
+## Model time step at sharp LO edges
+With a sharp commutation function the model's gain at a 10 ps step was 0.12 to 0.5 dB off its value at 2 ps. The commutation now goes through its own node with a 1 ps lag, so the time step follows the quad's edges, and its softness never falls below an eighth of the held level. Tying the shunt to the commutation function broke when it became sharp (19.6 dB), so the shunt has its own Gaussian LO window.
+
+## Sequencer counts at slow_cold
+With fast held for 108 clocks, the plan's count, the offset at READY was 7.8 mV from its final value at slow_cold (wake bench, model with the sequencer) against the 3 mV row, because the model's fast time constant there is 0.74 us and not the 0.56 us of the plan. N_FAST is now 176, which gave 0.82 mV and READY at 5.13 us at slow_cold.
+
+## Small offset error read as a missing prefix
+signoff took a correct wake offset error of 0.038 mV at fast_hot for a figure without its unit's prefix. The wake bench lists offset_error_mv in as_printed.
