@@ -19,11 +19,12 @@ cready ready 0 10f
 xdut vdd 0 rfp rfn lop lon ifp ifn vcm iref pd fast mulnullmixer
 
 * End at 300 ns, because the supply current is settled within 0.3 % from 150 ns on and the sequencer makes every step costly.
+* Take at most 20 ps steps, half the run of 10 ps, which read 1.2246 against 1.2248 uA at fast_hot.
 .option method=gear
 .control
 set num_threads=1
 save i(vsup)
-tran 10p 300n 0 10p
+tran 10p 300n 0 20p
 let isup = i(vsup)
 wrdata pdn.txt isup
 .endc
