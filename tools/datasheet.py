@@ -163,6 +163,43 @@ def plot_hpf(folder, corners, out):
     plt.close(figure)
 
 
+def plot_gain_if(folder, work, out, corner="typ"):
+    """Conversion gain of the model against IF frequency at one corner of the sign-off run."""
+    from mixmeas import model
+
+    run = folder / corner
+    parameters = json.loads(need(run / "model_parameters.json").read_text())
+    found = re.findall(r"^model_gain_db\s*=\s*(\S+)", need(run / "command.log").read_text(), re.MULTILINE)
+    if len(found) != 1:
+        raise DatasheetError(f"{run / 'command.log'}: model_gain_db printed {len(found)} times")
+    running_db = float(found[0])
+
+    # run the model in the hpf testbench with the run's parameters and header
+    work.mkdir(parents=True, exist_ok=True)
+    model.model_spiceinit(work, model.compile_model(work))
+    deck = model.model_deck(ROOT / "benches" / "hpf.sp", need(run / "header.spice"), parameters)
+    model.simulate(work, "gain_if", deck.replace("ac dec 20 1 100meg", "ac dec 20 1k 100meg"))
+    table = read_table(need(work / "hpf.txt"), 3)
+    frequency, response = table[:, 0], np.abs(table[:, 1] + 1j * table[:, 2])
+
+    # scale the held response to the model's own running gain at 10 MHz
+    held_db = 20 * np.log10(np.interp(np.log10(10e6), np.log10(frequency), response))
+    gain = 20 * np.log10(response) + running_db - held_db
+    figure, axis = plt.subplots(figsize=(6.0, 3.2))
+    axis.semilogx(frequency, gain)
+    axis.axhline(18, color="red", linewidth=1, label="limit at 10 MHz, 18 dB")
+    axis.plot([10e6], [running_db], "o", label=f"{running_db:.2f} dB at 10 MHz")
+    axis.set_xlabel("IF frequency (Hz)")
+    axis.set_ylabel("conversion gain (dB)")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=8)
+    figure.text(0.01, 0.01, f"model at {corner}, sign-off run's parameters, held-LO response\n"
+                "scaled to the model's LO-running gain at 10 MHz", fontsize=7)
+    figure.tight_layout(rect=(0, 0.08, 1, 1))
+    figure.savefig(out, dpi=90)
+    plt.close(figure)
+
+
 def plot_offsets(values, corners, out):
     figure, axis = plt.subplots(figsize=(6.0, 3.0))
     for index, corner in enumerate(corners):
@@ -253,6 +290,7 @@ def build(root, signoff, doc):
     print("datasheet: plots", flush=True)
     plot_hpf(run / "spec" / "hpf", corners, doc / "datasheet_hpf.png")
     plot_offsets(values, corners, doc / "datasheet_offsets.png")
+    plot_gain_if(run / "spec" / "model", root / "build" / "datasheet", doc / "datasheet_gain_if.png")
 
     # text
     print("datasheet: text", flush=True)
@@ -305,6 +343,14 @@ def build(root, signoff, doc):
         f"The drawn core alone (configuration {core_report.get('name', CORE)}, verdict {core_report.get('verdict')}) "
         "gives a conversion gain of " + ", ".join(f"{number(value)} dB at {corner}" for corner, (value, _) in core_gain.items())
         + " on the extracted core.",
+        "",
+        "### Conversion gain against IF frequency",
+        "",
+        "The curve comes from the model at typ, with the parameters that the sign-off run's model bench took "
+        "from the extracted core: the model's baseband response with the LO held, scaled to its own gain with "
+        "the LO running at 10 MHz. Below about 100 kHz the offset loop's high-pass sets the response.",
+        "",
+        "![conversion gain against IF frequency](datasheet_gain_if.png)",
         "",
         "### Baseband response",
         "",
