@@ -10,9 +10,6 @@ vfast fasts 0 0
 vbreakp fps fpf dc 0 ac 0.5
 vbreakn fns fnf dc 0 ac 0.5 180
 xdut vdd 0 rfp rfn lop lon ifp ifn vcm iref pd fast cm cm rep rep fpf fnf fps fns mulnullmixer_open
-* With the bypass on, gmin stepping fails at slow_cold from ngspice's default 100 direct
-* iterations; more of them let the operating point converge without the transient fallback.
-.option itl1=1000
 .control
 ac dec 20 10m 1g
 let loop = -(v(fpf) - v(fnf)) / (v(fps) - v(fns))

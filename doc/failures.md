@@ -90,7 +90,7 @@ Listing bias, lo_buffer and offset_filter in signoff/mixer_core.toml with an emp
 The quad_drain_swap patch stopped applying once the lines around the quad row changed. It was regenerated; any edit near the quad row needs the same.
 
 ## Offset loop testbench operating point at slow_cold
-With the bypass on, the offset loop testbench's operating point at slow_cold failed gmin and source stepping within ngspice's default 100 direct iterations and came from the transient fallback, which read the loop's DC gain 0.3 % high. The testbench now allows 1000 iterations (`itl1`), and source stepping completes at slow_cold. The other three corners converge by gmin stepping (`signoff sim` of offset_loop at each corner).
+With the bypass on, the offset loop testbench's operating point at slow_cold fails gmin and source stepping within ngspice's default 100 direct iterations and comes from the transient fallback, which signoff notes. Allowing 1000 iterations (`itl1`) let source stepping complete, but in the CI run of 5261ac6 the reversed_injection fault's bypass-on operating point then settled in a latched state with a loop gain below one, so offset_loop_stability gave no value at slow_cold and the fault was no longer caught. The iteration limit was taken out again, and the note stays.
 
 ## Clock gate switching in power-down
 With the kit's latch clock gate alone (enable low in power-down), pd_current at fast_hot rose from 0.76 to 1.89 uA and at typ to 0.70 uA, because the gate's own clock inverters still toggle at 40 MHz. An OR gate now holds the clock high ahead of the gate while pd is high, which gave 1.21 uA at fast_hot and 0.25 uA at typ (`signoff sim` of pdn). Holding the clock low instead made fast rise one edge early, because the first gated edge after pd fell could come from the release itself.
