@@ -1,6 +1,6 @@
 # mulnullmixer
 
-mulnullmixer is a hard macro for the receive path of a duty-cycled 2.4 GHz FMCW radar on IHP SG13G2, built from sg13_lv devices on 1.2 V (1.08 to 1.32 V, -40 to 85 C). It is a double-balanced Gilbert down-converter whose differential output offset is nulled by a feedback loop: an rhigh and cap_cmim low-pass senses the IF output, and a sense pair with PMOS mirrors injects a correcting current into the outputs. The macro powers down between chirp frames and comes back within a defined wake-up time.
+mulnullmixer is a hard macro for the receive path of a duty-cycled 2.4 GHz FMCW radar on IHP SG13G2, built from sg13_lv devices on 1.2 V (1.08 to 1.32 V, -40 to 85 C). It is a double-balanced Gilbert down-converter whose differential output offset is nulled by a feedback loop: an rhigh and cap_cmim low-pass senses the IF output, and a sense pair with PMOS mirrors injects a correcting current into the outputs. The macro powers down between chirp frames, and a small wake-up sequencer brings it back, bypassing most of the filter resistance while the offset settles, before it raises ready.
 
 ```
  lop/lon ---> lo_buffer (CML from vdd, level shift to the quad gates, servo from a quad+Gm replica) ---> quad gates
@@ -10,15 +10,16 @@ mulnullmixer is a hard macro for the receive path of a duty-cycled 2.4 GHz FMCW 
                    offset_sense (M10/M11, P7/P8 -> P5/P6) <-- fp/fn --+-- offset_filter
                                                                        (rhigh, cap_cmim, fast bypass)
  iref, pd --> bias (mirrors, power-down rails pdi/pdb) --> every block
+ clk, pd ---> wake_sequencer (SystemVerilog) --> fast, ready
 ```
 
-The core (gm_quad, load_cmfb and offset_sense, as the one cell mixer_core) is drawn by `layout/mixer_core.py` and extracted in every sign-off run. The low-pass filter, the LO buffer and the bias stay schematic. The Verilog-A model, the wake-up sequencer and the datasheet are not built yet and are listed in `signoff/pending`.
+The core (gm_quad, load_cmfb and offset_sense, as the one cell mixer_core) is drawn by `layout/mixer_core.py` and extracted in every sign-off run. The low-pass filter, the LO buffer and the bias stay schematic. `model/mulnullmixer.va` is a continuous Verilog-A model of the macro, whose parameters are taken from block simulations at each corner, and `rtl/wake_sequencer.sv` is the sequencer, which goes through the kit's OpenROAD flow. `doc/datasheet.md` is generated from a sign-off run by `make datasheet`.
 
 ![mixer_core layout](doc/mixer_core_layout.png)
 
 ## Results
 
-Figures from `signoff run signoff/mulnullmixer.toml` in the CI run (`.ci/run`, empty HOME, 31.7 minutes on 8 cores) of commit 25f2084 on a clean clone. Every transistor row is judged with mixer_core extracted from its layout (capacitance only) and the other blocks as schematics with estimated wire loads. signoff's own table says "on the schematic" for every row of a models configuration; the core in these runs is the extracted one. In that run signoff/mixer_core.toml ended SIGNOFF PASS (DRC, LVS, extraction, conversion_gain at four corners, the layout fault caught). signoff/mulnullmixer.toml ended SIGNOFF FAIL, because its two planted faults could not be applied (see below); its spec check was OPEN with only the rows of unbuilt parts failing.
+Figures from `signoff run` in the CI run (`.ci/run`, empty HOME, on a clean clone, 8 cores) of commit ba797f5, which took 32.2 minutes against the aim of 30. Transistor rows are judged with mixer_core extracted from its layout (capacitance only) and the other blocks as schematics with estimated wire loads. signoff's own table says "on the schematic" for every row of a models configuration; the core in these runs is the extracted one. signoff/mixer_core.toml ended SIGNOFF PASS (DRC, LVS, extraction and conversion_gain at four corners, the layout fault caught) and signoff/mulnullmixer.toml ended SIGNOFF OPEN: every row passed, and the only open item is the reversed-injection fault aimed at hp_corner. `doc/datasheet.md` gives every row at every corner from the same run.
 
 | Row | Figure | Limit | Worst | At | From |
 |---|---|---|---|---|---|
@@ -27,32 +28,63 @@ Figures from `signoff run signoff/mulnullmixer.toml` in the CI run (`.ci/run`, e
 | residual_offset | offset.offset_mv | <= 5 mV | 2.41 mV | fast_hot_low, worst of 30 draws at each of four corners | extracted core |
 | hp_corner | hpf.corner_khz | <= 50 kHz | 30.0 kHz | fast_hot | extracted core |
 | supply_current | idd.idd_ma | <= 6 mA | 4.34 mA | typ | extracted core |
-| pd_current | pdn.idd_ua | <= 2 uA | 0.76 uA | fast_hot | extracted core |
+| pd_current | pdn.idd_ua | <= 2 uA | 1.22 uA | fast_hot | extracted core, routed sequencer on the kit's cell SPICE |
 | cm_settle | cmwake.settle_ns | <= 200 ns | 165 ns | slow_cold | extracted core |
 | cmfb_stability | cmfb_loop.pm_deg | >= 45 deg | 57.5 deg | slow_cold | extracted core |
 | offset_loop_stability | offset_loop.pm_deg | >= 45 deg | 84.6 deg | fast_hot | extracted core |
 | lo_rail_stability (quad gate servo) | lo_rail.pm_deg | >= 45 deg | 65.0 deg | fast_hot | extracted core |
+| model_gain | model.gain_error_db | <= 1 dB | 0.13 dB | fast_hot_low | model against the extracted core |
+| wake_ready | wake.ready_us | <= 10 us | 5.13 us | every corner | model with the sequencer in d_cosim |
+| wake_settled | wake.offset_error_mv | <= 3 mV | 0.82 mV | slow_cold | model with the sequencer in d_cosim |
+| sequencer_bench | sequencer.errors | 0 | 0 | | RTL in Icarus |
+| sequencer_reset | reset.unknown_outputs | 0 | 0 | | RTL in Icarus |
+| flow_setup | flow.setup_slack_ns | >= 0 ns | 18.67 ns | slow and fast Liberty, 5 % derate | routed and extracted sequencer |
+| flow_hold | flow.hold_slack_ns | >= 0 ns | 0.124 ns | slow and fast Liberty, 5 % derate | routed and extracted sequencer |
+| flow_violations | flow.violations | 0 | 0 | | routed sequencer |
 | headroom (own row) | headroom.margin_mv | >= 50 mV | 53.4 mV | fast_hot_low | extracted core |
 | bypass_step (own row) | bypass.step_uv | <= 50 uV | 1.21 uV | typ, sample 7 of 30 | extracted core |
 | input_p1db (stretch) | p1db.ip1db_dbm | >= -25 dBm | -23.3 dBm | typ | extracted core |
 | noise_figure (stretch) | noise.nf_dsb_db | <= 14 dB | 15.5 dB, missed | fast_hot | extracted core, .noise estimate |
-| wake_ready, wake_settled, model_gain, sequencer_*, flow_* | | | not built | | |
 
 signoff draws the same 30 seeds at every corner, so the residual offset is the worst of 30 mismatch draws seen at each of four corners. With the core as a schematic and its wire estimates (`make schematic-gain CORNER=fast_hot_low`) the conversion gain at fast_hot_low was 21.95 dB in `signoff sim` at commit ce9245c, and over 30 mismatch samples on the schematic at commit 79f3146 it ranged from 21.83 to 22.42 dB (mean 22.14, sigma 0.14 dB). The mixer testbench also prints the Gm drain minimum with the LO running (0.16 V at slow_cold against M1's vdsat of 0.11 V).
 
 The noise figure is an estimate from `.noise` with the LO held, because ngspice has no periodic noise analysis. It refers the held-LO output noise at 10 MHz to the Gm gates, less the share of the two 50 Ohm source resistors, compares it with the source noise that reaches the gates at 2.45 GHz, taken at 290 K, and adds pi^2/8 for the switching quad.
 
-The bypass testbench takes its operating point with fast low and raises fast at the start of the transient. In the CI run the offset_loop testbench printed a note that one operating point converged only by ngspice's transient fallback; it is not yet mended.
+The offset_loop testbench's operating point with the bypass on converges at slow_cold only through ngspice's transient fallback, and signoff prints a note for it. A higher iteration limit removed the note but made the reversed-injection fault unmeasurable at slow_cold (see `doc/failures.md`).
+
+## Model
+
+`model/mulnullmixer.va` has the macro's ports, so a testbench can hold the model or the transistors. The Gm current is gm1 times the differential RF (plus an input offset vos) times a smooth commutation function of the LO, normalised to exactly 1 with the LO held, so the held DC gain is gm1 * R_out and the running gain follows (2/pi) * gm1 * R_out * eta. An LO-windowed shunt between the outputs stands for the quad's overlap, which lowers the output resistance with the LO running. The offset loop is the filter's integrator (R per side, C_d, loop gain T, the bypass ratio set by fast, and a charge c_kick * d v(fast)/dt when fast moves), pd ties the filter nodes to vcm, and the bias starts as a first-order lag. The model has no events, so OpenVAF compiles it correctly.
+
+The `model` testbench (`python3 -m mixmeas model`) takes every parameter from block simulations of the extracted core and the schematic blocks at its corner: gm1 and R_out from a held-LO .ac with the loop open, the overlap and eta from a short run with the LO running and a test current on the outputs, T, f_p and the bypass ratio from the loop and the filter alone, and the start-up lag and bypass charge from a pd release with a fast pulse. It then runs the model and the transistors in the mixer and hpf testbenches. The transistors' conversion gain is not an input of the model. At typ the model gives 25.13 dB against 25.21 dB and a high-pass corner of 20.06 kHz against 20.11 kHz (`make model-check`).
+
+## Wake-up
+
+After pd falls, `rtl/wake_sequencer.sv` releases pd through two flops, counts N_BIAS clocks, holds fast high for N_FAST clocks, waits N_GUARD clocks and raises ready. pd clears the counter, fast and ready asynchronously, and an OR gate holds the clock high ahead of the clock gate in power-down, so no flop toggles there. `doc/wake_sequencer.md` describes the logic, its testbenches and its flow.
+
+| Count | Clocks at 40 MHz | Reason |
+|---|---|---|
+| N_BIAS | 8 (200 ns) | covers the output common-mode settling (165 ns at slow_cold) and the bias start-up lag (71 ns at slow_cold) |
+| N_FAST | 176 (4.4 us) | about 6 fast time constants at slow_cold, where the offset settles last (0.74 us, against 0.41 us at typ); 108 clocks left 7.8 mV at READY there |
+| N_GUARD | 20 (0.5 us) | more than 10 time constants of the injection mirrors' gate-line filter after fast falls |
+
+The `wake` testbench runs the model, with its parameters extracted at the corner, and the sequencer in Icarus through ngspice's d_cosim, from a discharged filter capacitor and with a planted input offset of +5 and -5 mV (about 4 sigma of the input-referred offset). `make wake` runs it at typ and draws `doc/wake.png`.
+
+![wake-up](doc/wake.png)
 
 ## Planted faults
 
-`tests/faults/reversed_injection.patch` swaps the injection mirrors onto the wrong outputs, in the schematic and in the layout script alike, so the offset loop has positive feedback, and its fault rebuilds the layout. In the CI run of 25f2084 the older patch, which changed only the schematic, no longer applied, so both of its faults were errors. The patch was then remade; on a patched copy offset_loop_stability reads -103.6 degrees at typ (`signoff sim`), but the whole faults check has not been rerun since. Aimed at hp_corner it is not caught: the `.ac` response has its pole in the right half plane, `hpf` stops with an error on such a pole, and signoff counts a row with no value as a crash, never as a catch. This miss is listed in `signoff/pending`.
+| Fault | Slip | Caught by |
+|---|---|---|
+| `tests/faults/quad_drain_swap.patch` | one quad drain of the drawn core strapped to the wrong output | LVS of signoff/mixer_core.toml |
+| `tests/faults/reversed_injection.patch` | the injection mirrors on the wrong outputs, in the schematic and the layout script, so the offset loop has positive feedback | offset_loop_stability (reversed_injection_margin); not by hp_corner, see below |
+| `tests/faults/filter_cap_half.patch` | the filter capacitor drawn at half its value, which moves the model's f_p | hp_corner (59.7 kHz at fast_hot on a patched copy) |
+| `tests/faults/async_clear_lost.patch` | pd's asynchronous clear lost on the sequencer's output flops | sequencer_bench (19 errors on a patched copy) |
 
-`tests/faults/quad_drain_swap.patch` straps one quad drain of the drawn core to the wrong output. signoff/mixer_core.toml catches it by LVS (caught in the CI run of 25f2084).
-
+Aimed at hp_corner, the reversed injection is not caught. The `.ac` response has its pole in the right half plane, `hpf` stops with an error on such a pole, and signoff counts a row with no value as a crash, never as a catch. This miss is listed in `signoff/pending`.
 ## Setup
 
-You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 and the `signoff` tool on `PATH`. The project needs `signoff` for its sign-off. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+You need the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with its XSPICE code models, OpenVAF, Icarus Verilog, KLayout, the OpenROAD flow scripts under `$FLOW_HOME` and the `signoff` tool on `PATH`. The project needs `signoff` for its sign-off. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ```
 make setup
@@ -65,9 +97,13 @@ make tables
 
 ```
 make sim CORNER=typ
+make layout
+make model-check
+make wake
+make datasheet
 ```
 
-This runs every testbench at one corner through `signoff sim` and prints its figures. `CORNER` is one of typ, slow_cold, fast_hot and fast_hot_low. `make sim` and `make signoff` draw the core first. `make signoff` runs the whole sign-off over all corners and mismatch samples, which took about 30 minutes on 8 cores.
+`make sim` runs every testbench at one corner through `signoff sim` and prints its figures. `CORNER` is one of typ, slow_cold, fast_hot and fast_hot_low. `make layout` draws the core into build/gds/mixer_core.gds and doc/mixer_core_layout.png, and `make sim` and `make signoff` draw it first. `make model-check` compiles the model and runs the model testbench at typ. `make wake` runs the wake testbench at typ and draws doc/wake.png. `make datasheet` writes doc/datasheet.md and its plots from the last sign-off run in build/signoff/, and stops with an error when an input is missing. `make flow` runs the sequencer through the OpenROAD flow and writes its routed netlist and that netlist on the kit's cell SPICE into build/flow/, which the pdn testbench includes, and `make logic` runs the sequencer's Icarus testbenches. `make signoff` runs the whole sign-off over all corners and mismatch samples.
 
 ## Testing
 
@@ -75,7 +111,7 @@ This runs every testbench at one corner through `signoff sim` and prints its fig
 make test
 ```
 
-This runs the tests of the measurement package `mixmeas` on synthetic signals that the tests write under `tests/cases/generated/`.
+This runs the tests of the measurement package `mixmeas`, the model extraction, the wake testbench's measurements, the logic scripts and the datasheet generator on synthetic inputs that the tests write under `tests/cases/generated/` or that are kept in `tests/cases/`.
 
 ## Crossings
 
@@ -92,12 +128,14 @@ make gain-spread
 |---|---|
 | `cells/` | one subcircuit a file: gm_quad, load_cmfb, offset_sense, offset_filter, lo_buffer, bias, mixer_core and mulnullmixer |
 | `cells/wires/` | estimated wire loads, kept apart from the blocks |
-| `benches/` | the testbenches of the specification rows; `benches/blocks/` holds block testbenches with ideal stand-ins, run with `signoff sim benches/blocks/blocks.toml BENCH` |
-| `mixmeas/` | measurements used by the testbenches' post-processing: tone amplitude, high-pass corner, settling time, phase margin and mean current |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tools/` | the table sweeps, the gm/ID plot and the crossing runs |
+| `layout/` | the layout script of the core, the PCell loader and the snapshot |
+| `model/` | the Verilog-A model |
+| `rtl/` | the wake-up sequencer |
+| `flow/` | the sequencer's OpenROAD flow script, configuration and constraints |
+| `benches/` | the testbenches of the specification rows; `benches/logic/` holds the sequencer's Icarus testbenches, `benches/wake/` the d_cosim wrapper, and `benches/blocks/` block testbenches with ideal stand-ins, run with `signoff sim benches/blocks/blocks.toml BENCH` |
+| `mixmeas/` | measurements of the testbenches, the held-LO operating points, the model extraction and the wake run |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `tools/` | the table sweeps, the gm/ID plot, the crossing runs, the logic runner, the netlist converter, the wake plot and the datasheet generator |
 | `crossings/` | the configurations of the crossing and gain-spread runs, outside CI |
-| `tests/` | measurement tests and planted faults |
-| `doc/` | design review, design failures and plots |
-
-`make layout` writes build/gds/mixer_core.gds and doc/mixer_core_layout.png. `make model-check`, `make wake` and `make datasheet` stop with an error until those parts are built.
+| `tests/` | tests, test inputs and planted faults |
+| `doc/` | datasheet, design review, design failures, sequencer guide, crossings and plots |
