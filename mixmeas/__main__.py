@@ -161,9 +161,7 @@ def wake_up(args):
         run = root / polarity
         run.mkdir(parents=True, exist_ok=True)
         (run / f"{wake.COSIM_TOP}.vvp").write_bytes((root / f"{wake.COSIM_TOP}.vvp").read_bytes())
-        operating.spiceinit(run)
-        with open(run / ".spiceinit", "a") as init:
-            init.write(f"osdi {osdi}\n")
+        model.model_spiceinit(run, osdi)
         print(f"wake: {polarity} offset of {args.offset * 1e3:g} mV at the Gm gates", flush=True)
         table, final = wake.run_polarity(run, parameters, sign, args.offset, (args.deck, args.final), header)
         times = wake.wake_times(table, vdd)

@@ -104,7 +104,7 @@ def simulate(folder, name, text, timeout=1800):
         raise MeasureError(f"ngspice: {deck.name} gave no result within {timeout} s") from None
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    errors = [line for line in log.splitlines() if line.lower().startswith(("error", "fatal"))]
+    errors = [line for line in log.splitlines() if line.lower().lstrip().startswith(("error", "fatal"))]
     if done.returncode != 0 or errors:
         raise MeasureError(f"ngspice failed on {deck}: {(errors or ['exit ' + str(done.returncode)])[0]}")
     return log

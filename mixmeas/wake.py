@@ -1,13 +1,12 @@
 """Wake-up of the model macro with the sequencer in d_cosim."""
 import math
-import os
 import re
 import subprocess
 from pathlib import Path
 
 import numpy as np
 
-from . import operating
+from . import model, operating
 from .measure import MeasureError, read_table
 
 MACRO_NODES = ("vdd", "0", "rfp", "rfn", "lop", "lon", "ifp", "ifn", "vcm", "iref", "pd", "fast")
@@ -32,19 +31,6 @@ def model_deck(template, header, model_lines):
     """Template deck with its includes inlined and the corner's header and model instance added."""
     body = operating.inline(template, set()).splitlines()
     return "\n".join([body[0], f".include {header}", model_lines.rstrip()] + body[1:]) + "\n"
-
-
-def run_deck(folder, name, text):
-    """Run one deck in folder with ngspice and return its log; any error fails."""
-    folder = Path(folder)
-    (folder / name).write_text(text)
-    done = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / (Path(name).stem + ".log")).write_text(log)
-    errors = [line for line in log.splitlines() if line.lower().lstrip().startswith(("error", "fatal"))]
-    if done.returncode != 0 or errors:
-        raise MeasureError(f"ngspice failed on {folder / name}: {(errors or ['exit ' + str(done.returncode)])[0]}")
-    return log
 
 
 def printed_value(log, expression):
@@ -113,12 +99,10 @@ def worse_polarity(errors):
 
 def run_polarity(folder, parameters, sign, planted, decks, header):
     """Transient and settled offset of one polarity; returns times (s) and offsets (V)."""
-    from . import model
-
     folder.mkdir(parents=True, exist_ok=True)
     planted_parameters = dict(parameters, vos=parameters.get("vos", 0.0) + sign * planted)
     lines = model.instance_line("xdut", MACRO_NODES, planted_parameters)
-    run_deck(folder, "wake.sp", model_deck(decks[0], header, lines))
-    final_log = run_deck(folder, "wake_final.sp", model_deck(decks[1], header, lines))
+    model.simulate(folder, "wake", model_deck(decks[0], header, lines))
+    final_log = model.simulate(folder, "wake_final", model_deck(decks[1], header, lines))
     table = read_table(folder / "wake.txt", 8)
     return table, printed_value(final_log, "v(ifp)-v(ifn)")

@@ -20,7 +20,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from mixmeas import MeasureError, read_table  # noqa: E402
+from mixmeas import MeasureError, model, read_table  # noqa: E402
 CONFIG = "mulnullmixer"
 CORE = "mixer_core"
 
@@ -165,8 +165,6 @@ def plot_hpf(folder, corners, out):
 
 def plot_gain_if(folder, work, out, corner="typ"):
     """Conversion gain of the model against IF frequency at one corner of the sign-off run."""
-    from mixmeas import model
-
     run = folder / corner
     parameters = json.loads(need(run / "model_parameters.json").read_text())
     found = re.findall(r"^model_gain_db\s*=\s*(\S+)", need(run / "command.log").read_text(), re.MULTILINE)
