@@ -56,7 +56,7 @@ The offset_loop testbench's operating point with the bypass on converges at slow
 
 `model/mulnullmixer.va` has the macro's ports, so a testbench can hold the model or the transistors. The Gm current is gm1 times the differential RF (plus an input offset vos) times a smooth commutation function of the LO, normalised to exactly 1 with the LO held, so the held DC gain is gm1 * R_out and the running gain follows (2/pi) * gm1 * R_out * eta. An LO-windowed shunt between the outputs stands for the quad's overlap, which lowers the output resistance with the LO running. The offset loop is the filter's integrator (R per side, C_d, loop gain T, the bypass ratio set by fast, and a charge c_kick * d v(fast)/dt when fast moves), pd ties the filter nodes to vcm, and the bias starts as a first-order lag. The model has no events, so OpenVAF compiles it correctly.
 
-The `model` testbench (`python3 -m mixmeas model`) takes every parameter from block simulations of the extracted core and the schematic blocks at its corner: gm1 and R_out from a held-LO .ac with the loop open, the overlap and eta from a short run with the LO running and a test current on the outputs, T, f_p and the bypass ratio from the loop and the filter alone, and the start-up lag and bypass charge from a pd release with a fast pulse. It then runs the model and the transistors in the mixer and hpf testbenches. The transistors' conversion gain is not an input of the model. At typ the model gives 25.13 dB against 25.21 dB and a high-pass corner of 20.06 kHz against 20.11 kHz (`make model-check`).
+The `model` testbench (`python3 -m mixmeas model`) takes every parameter from block simulations of the extracted core and the schematic blocks at its corner: gm1 and R_out from a held-LO .ac with the loop open, the overlap and eta from a short run with the LO running and a test current on the outputs, T, f_p and the bypass ratio from the loop and the filter alone, and the start-up lag and bypass charge from a pd release with a fast pulse. It then runs the model and the transistors in the mixer and hpf testbenches. The transistors' conversion gain is not an input of the model. In the model bench at typ of the CI run of ba797f5 the model gives 25.13 dB against the extracted core's 25.21 dB, and a high-pass corner of 20.06 kHz against 20.11 kHz. `make model-check` runs the same bench at typ.
 
 ## Wake-up
 
@@ -76,10 +76,10 @@ The `wake` testbench runs the model, with its parameters extracted at the corner
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| `tests/faults/quad_drain_swap.patch` | one quad drain of the drawn core strapped to the wrong output | LVS of signoff/mixer_core.toml |
-| `tests/faults/reversed_injection.patch` | the injection mirrors on the wrong outputs, in the schematic and the layout script, so the offset loop has positive feedback | offset_loop_stability (reversed_injection_margin); not by hp_corner, see below |
-| `tests/faults/filter_cap_half.patch` | the filter capacitor drawn at half its value, which moves the model's f_p | hp_corner (59.7 kHz at fast_hot on a patched copy) |
-| `tests/faults/async_clear_lost.patch` | pd's asynchronous clear lost on the sequencer's output flops | sequencer_bench (19 errors on a patched copy) |
+| `tests/faults/quad_drain_swap.patch` | one quad drain of the drawn core strapped to the wrong output | LVS of signoff/mixer_core.toml, caught in the CI run of ba797f5 |
+| `tests/faults/reversed_injection.patch` | the injection mirrors on the wrong outputs, in the schematic and the layout script, so the offset loop has positive feedback | offset_loop_stability (reversed_injection_margin), caught in the CI run of ba797f5; not by hp_corner, see below |
+| `tests/faults/filter_cap_half.patch` | the filter capacitor drawn at half its value, which moves the model's f_p | hp_corner, caught in the CI run of ba797f5 (59.7 kHz at fast_hot in `signoff sim` of hpf on a patched copy, extracted core) |
+| `tests/faults/async_clear_lost.patch` | pd's asynchronous clear lost on the sequencer's output flops | sequencer_bench, caught in the CI run of ba797f5 (19 errors in `signoff sim` of sequencer on a patched copy, RTL in Icarus) |
 
 Aimed at hp_corner, the reversed injection is not caught. The `.ac` response has its pole in the right half plane, `hpf` stops with an error on such a pole, and signoff counts a row with no value as a crash, never as a catch. This miss is listed in `signoff/pending`.
 ## Setup

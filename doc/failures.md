@@ -121,3 +121,6 @@ With fast held for 108 clocks, the plan's count, the offset at READY was 7.8 mV 
 
 ## Small offset error read as a missing prefix
 signoff took a correct wake offset error of 0.038 mV at fast_hot for a figure without its unit's prefix. The wake bench lists offset_error_mv in as_printed.
+
+## Sign-off time over 30 minutes
+With the model, wake, sequencer and flow benches added, the CI run of ba797f5 took 32.2 minutes on 8 cores against the 30-minute aim. The last runs to finish are duty and p1db (about 14 minutes each under the load of both configurations), which start about 13 minutes into the spec check because the row order queues them behind pdn (up to 16 minutes at slow_cold), the mixer transients and cmwake. Running the two configurations side by side, four p1db steps instead of eight, 20 ps steps in pdn and a bypass transient that ends after its last window were not enough. This is not mended yet.
