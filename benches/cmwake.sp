@@ -7,10 +7,13 @@ iref vdd iref pulse(0 {iref} 20n 200p 200p 10 20)
 vpd pds 0 pulse({vdd} 0 20n 200p 200p 10 20)
 vfast fasts 0 0
 xdut vdd 0 rfp rfn lop lon ifp ifn vcm iref pd fast mulnullmixer
+* End at 320 ns, 120 ns past the 200 ns row from release: at slow_cold, the slowest corner, the
+* error stays within 9.5 mV (LO ripple included) from 250 ns on and its mean moves by 0.1 mV from
+* 300 to 400 ns, against the 20 mV band.
 .option method=gear
 .control
 save v(ifp) v(ifn) v(vcm)
-tran 10p 420n 0 10p
+tran 10p 320n 0 10p
 let cmerror = (v(ifp) + v(ifn)) / 2 - v(vcm)
 wrdata cmwake.txt cmerror
 .endc

@@ -7,10 +7,11 @@ iref vdd iref {iref}
 vpd pds 0 0
 vfast fasts 0 0
 xdut vdd 0 rfp rfn lop lon ifp ifn vcm iref pd fast mulnullmixer
+* Mean over 50-150 ns: 4.3354 mA at typical against 4.3353 mA over 50-250 ns.
 .option method=gear
 .control
 save i(vsup)
-tran 10p 250n 0 10p
+tran 10p 150n 0 10p
 let isup = i(vsup)
 wrdata idd.txt isup
 .endc

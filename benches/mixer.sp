@@ -7,13 +7,15 @@ iref vdd iref {iref}
 vpd pds 0 0
 vfast fasts 0 0
 xdut vdd 0 rfp rfn lop lon ifp ifn vcm iref pd fast mulnullmixer
+* One IF period from 100 ns: the gain read over 50-150, 100-200 and 200-400 ns of a 400 ns run
+* at slow_cold agreed within 0.01 dB, so the run ends at 200 ns.
 .option method=gear
 .control
 save v(rfp) v(rfn) v(ifp) v(ifn) v(xdut.xopen.xcore.tailp) v(xdut.xopen.xcore.tailn)
-tran 10p 400n 0 10p
-meas tran tailp_min_v min v(xdut.xopen.xcore.tailp) from=200n to=400n
-meas tran tailn_min_v min v(xdut.xopen.xcore.tailn) from=200n to=400n
-meas tran tailp_mean_v avg v(xdut.xopen.xcore.tailp) from=200n to=400n
+tran 10p 200n 0 10p
+meas tran tailp_min_v min v(xdut.xopen.xcore.tailp) from=100n to=200n
+meas tran tailn_min_v min v(xdut.xopen.xcore.tailn) from=100n to=200n
+meas tran tailp_mean_v avg v(xdut.xopen.xcore.tailp) from=100n to=200n
 let vin = v(rfp) - v(rfn)
 let vout = v(ifp) - v(ifn)
 wrdata mixer.txt vin vout

@@ -3,11 +3,11 @@ pdn power-down current entered from operation, LO running, sequencer clocked
 .include build/flow/wake_sequencer.spice
 .param rfpeak=0
 
-* LO running, iref and pd switched at 50 ns
+* LO running from the operating point, iref and pd switched at 25 ns
 vlop los_p 0 sin(0.8 0.25 2.44g)
 vlon los_n 0 sin(0.8 -0.25 2.44g)
-iref vdd iref pulse({iref} 0 50n 200p 200p 10 20)
-vpd pds 0 pulse(0 {vdd} 50n 200p 200p 10 20)
+iref vdd iref pulse({iref} 0 25n 200p 200p 10 20)
+vpd pds 0 pulse(0 {vdd} 25n 200p 200p 10 20)
 
 * routed sequencer on the macro's supply, clocked at 40 MHz through 1 kOhm
 vclk clks 0 pulse(0 {vdd} 5n 200p 200p 12.3n 25n)
@@ -18,13 +18,18 @@ cready ready 0 10f
 
 xdut vdd 0 rfp rfn lop lon ifp ifn vcm iref pd fast mulnullmixer
 
-* End at 300 ns, because the supply current is settled within 0.3 % from 150 ns on and the sequencer makes every step costly.
-* Take at most 20 ps steps, half the run of 10 ps, which read 1.2246 against 1.2248 uA at fast_hot.
+* The mean is taken over the last two clock periods, 125 to 175 ns after pd rises. With pd at 50 ns
+* and a 300 ns run, fast_hot (the worst corner) read 1.2246 uA over that span and 1.2248 uA over the
+* last 100 ns; this 200 ns run read 1.2233 uA. At slow_cold the leakage is still falling there
+* (0.165 uA over that span of the 300 ns run, 0.150 uA over its last 100 ns), so the figure there
+* is an upper bound.
+* Take at most 20 ps steps, half the run of 10 ps, which read 1.2246 against 1.2248 uA at fast_hot;
+* 50 ps read 1.2369 uA.
 .option method=gear
 .control
 set num_threads=1
 save i(vsup)
-tran 10p 300n 0 20p
+tran 10p 200n 0 20p
 let isup = i(vsup)
 wrdata pdn.txt isup
 .endc

@@ -36,7 +36,7 @@ LO_WINDOW = 0.1
 RELEASE = 20e-9
 SETTLED = (200e-9, 250e-9)
 BYPASS_EDGE = 300e-9
-MIXER_WINDOW = (200e-9, 400e-9)
+MIXER_WINDOW = (100e-9, 200e-9)
 
 # frequencies at which the small-signal figures are read
 GAIN_FREQUENCY = 100e3
