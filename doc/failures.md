@@ -66,7 +66,7 @@ The offset testbench summed the currents of P1 and P6 by their schematic instanc
 The first drawn core used fewer, wider fingers than the schematic (16 um against 4 um for the sense pair and the injection mirrors, 8 um against 4 um for the Gm pair) to shorten the extracted netlist. LVS matched, because it merges parallel fingers, but the wider sense fingers had a 28 mV lower Vgs and left the sense pair with 21 mV over vdsat at fast_hot_low. The schematic now uses the drawn fingers, and the sense pair is half as wide at L 2 um, which gives 53 mV there with the same gate area.
 
 ## Sense pair headroom at slow transistors and 85 C
-At ss, 1.08 V and 85 C (a crossing outside CI) the sense pair keeps 35 mV over vdsat. Raising its Vgs with L 4 um gave 41 mV, because PSP's vdsat rose almost as much as Vgs, and it lowered the sense pair's gm, so the offset loop gain fell from 39 to 32 at typ and the worst residual offset at fast_hot_low rose from 3.0 to 4.7 mV. The sense pair stays at L 2 um and the crossing is listed in signoff/pending.
+At ss, 1.08 V and 85 C (a crossing outside CI) the sense pair keeps 35 mV over vdsat. Raising its Vgs with L 4 um gave 41 mV, because PSP's vdsat rose almost as much as Vgs, and it lowered the sense pair's gm, so the offset loop gain fell from 39 to 32 at typ and the worst residual offset at fast_hot_low rose from 3.0 to 4.7 mV. A third attempt halved the sense pair's width at L 2 um (four 16 um units a side in schematic and layout, on a copy of 561fce8), which raises its Vgs: in `signoff sim crossings/crossings.toml headroom` the slow_hot_low margin rose from 34.8 to 42.0 mV, but the CMFB amplifier's input pair then set the margin at both crossings, and at fast_wcs_low it fell from 41.4 to 37.7 mV, because the injection current, and with it the CMFB's operating point, moved; it would also have raised the sense pair's offset by the square root of two. The locked corners gave 54.7 mV at fast_hot_low and more elsewhere. It was not taken. The sense pair stays at 32 um units and L 2 um and both crossings are listed in signoff/pending.
 
 ## Noise figure at the corner's temperature
 The noise estimate took the source noise at the corner's temperature (358 K at fast_hot) and fell back silently to 27 C when the temperature was missing. The source noise is now taken at 290 K, and the source resistors' own share is taken from ngspice's noise summary instead of being computed from a temperature. The fast_hot estimate moved from 13.90 to 14.78 dB on the first cut.
@@ -120,7 +120,7 @@ With a sharp commutation function the model's gain at a 10 ps step was 0.12 to 0
 With fast held for 108 clocks, the plan's count, the offset at READY was 7.8 mV from its final value at slow_cold (wake bench, model with the sequencer) against the 3 mV row, because the model's fast time constant there is 0.74 us and not the 0.56 us of the plan. N_FAST is now 176, which gave 0.82 mV and READY at 5.13 us at slow_cold.
 
 ## Small offset error read as a missing prefix
-signoff took a correct wake offset error of 0.038 mV at fast_hot for a figure without its unit's prefix. The wake bench lists offset_error_mv in as_printed.
+signoff took a correct wake offset error of 0.038 mV at fast_hot for a figure without its unit's prefix. The wake bench lists offset_error_mv in as_printed. The bypass step was refused the same way in nominal runs at the crossings (6e-6 to 5e-4 uV) and in two samples at slow_cold (0.01 and 0.037 uV); the bypass bench now lists step_uv in as_printed, in the project's configuration and in the crossings'.
 
 ## Sign-off time over 30 minutes
 With the model, wake, sequencer and flow benches added, the CI run of ba797f5 took 32.2 minutes on 8 cores against the 30-minute aim. The last runs to finish are duty and p1db (about 14 minutes each under the load of both configurations), which start about 13 minutes into the spec check because the row order queues them behind pdn (up to 16 minutes at slow_cold), the mixer transients and cmwake. Running the two configurations side by side, four p1db steps instead of eight, 20 ps steps in pdn and a bypass transient that ends after its last window were not enough. Single-bench `signoff sim` runs with eight runs at once showed that the transients ran long past the point where their figures settle: a 400 ns mixer run took 287 s at slow_cold, pdn 810 s at slow_cold, duty 765 s, p1db 841 s, and each of the 120 bypass samples about 20 s. The gain read over one IF period from 50, 100 or 200 ns of the mixer run agreed within 0.01 dB, duty's over 0.3-0.4 and 0.7-1.2 us within 0.002 dB, and p1db's from 50 ns of each step within 0.01 dB. The mixer run now ends at 200 ns (window 100-200 ns, also in the model bench), duty at 0.8 us (0.7-0.8 us), idd at 150 ns, cmwake at 320 ns, each p1db step at 150 ns (50-150 ns), pdn switches at 25 ns and ends at 200 ns (1.2233 against 1.2248 uA at fast_hot), and the bypass edge falls at 25 ns and the run ends at 51 ns (the same steps within 0.001 uV at typ). The time step stays at 10 ps where a gain is read: 15 and 20 ps lowered the mixer gain at typ by 0.06 and 0.15 dB. Coarser steps were also tried in pdn (50 ps read 1 % high) and bypass (50 ps read 25 % low) and not taken.
