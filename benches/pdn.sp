@@ -25,6 +25,13 @@ xdut vdd 0 rfp rfn lop lon ifp ifn vcm iref pd fast mulnullmixer
 * is an upper bound.
 * Take at most 20 ps steps, half the run of 10 ps, which read 1.2246 against 1.2248 uA at fast_hot;
 * 50 ps read 1.2369 uA.
+* Start the operating point from fast low and the outputs and filter nodes at vcm, written as 0.6 V
+* (vcm at every corner), because with {vcm} in the nodeset gmin stepping failed at slow_cold again.
+* Without nodesets, gmin stepping failed at the cold ss corners: slow_cold converged only by source
+* stepping, and ss, 1.32 V, -40 C with bcs passives (a crossing) not at all. With them, the operating
+* point converged by gmin stepping at the four corners and all eight crossings, with the same supply
+* current.
+.nodeset v(fasts)=0 v(fast)=0 v(ifp)=0.6 v(ifn)=0.6 v(xdut.fp)=0.6 v(xdut.fn)=0.6
 .option method=gear
 .control
 set num_threads=1
