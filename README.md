@@ -46,7 +46,7 @@ Figures from `signoff run` in the CI run (`.ci/run`, empty HOME, on a clean clon
 | input_p1db (stretch) | p1db.ip1db_dbm | >= -25 dBm | -23.3 dBm | typ | extracted core |
 | noise_figure (stretch) | noise.nf_dsb_db | <= 14 dB | 15.5 dB, missed | fast_hot | extracted core, .noise estimate |
 
-signoff draws the same 30 seeds at every corner, so the residual offset is the worst of 30 mismatch draws seen at each of four corners. With the core as a schematic and its wire estimates (`make schematic-gain CORNER=fast_hot_low`) the conversion gain at fast_hot_low was 21.95 dB in `signoff sim` at commit ce9245c, and over 30 mismatch samples on the schematic at commit 79f3146 it ranged from 21.83 to 22.42 dB (mean 22.14, sigma 0.14 dB). The mixer testbench also prints the Gm drain minimum with the LO running (0.16 V at slow_cold against M1's vdsat of 0.11 V).
+signoff draws the same 30 seeds at every corner, so the residual offset is the worst of 30 mismatch draws seen at each of four corners. With the core as a schematic and its wire estimates (`make schematic-gain CORNER=fast_hot_low`) the conversion gain at fast_hot_low was 21.95 dB in `signoff sim` at commit ce9245c, and over 30 mismatch samples on the schematic (`make gain-spread`, at commit 6e06f64, recorded in `doc/crossings.md`) it ranged from 21.66 to 22.20 dB (mean 21.92, sigma 0.14 dB). The mixer testbench also prints the Gm drain minimum with the LO running (0.16 V at slow_cold against M1's vdsat of 0.11 V).
 
 The noise figure is an estimate from `.noise` with the LO held, because ngspice has no periodic noise analysis. It refers the held-LO output noise at 10 MHz to the Gm gates, less the share of the two 50 Ohm source resistors, compares it with the source noise that reaches the gates at 2.45 GHz, taken at 290 K, and adds pi^2/8 for the switching quad.
 

@@ -21,35 +21,35 @@ The crossing is ss, 1.08 V, 85 C, wcs passives.
 
 | Figure | Value | Limit | Met | Run |
 |---|---|---|---|---|
-| mixer.tailp_min_v | 0.16284 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_hot_low --out build/crossings/runs/slow_hot_low/mixer -j 1 --samples 0` at cca597cb26 |
-| mixer.tailn_min_v | 0.16294 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_hot_low --out build/crossings/runs/slow_hot_low/mixer -j 1 --samples 0` at cca597cb26 |
-| mixer.tailp_mean_v | 0.20856 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_hot_low --out build/crossings/runs/slow_hot_low/mixer -j 1 --samples 0` at cca597cb26 |
-| mixer.gate_mv | 1.1122 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_hot_low --out build/crossings/runs/slow_hot_low/mixer -j 1 --samples 0` at cca597cb26 |
-| mixer.if_mv | 16.578 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_hot_low --out build/crossings/runs/slow_hot_low/mixer -j 1 --samples 0` at cca597cb26 |
-| mixer.gain_db | 23.467 | >= 18 dB | met on the schematic | `signoff sim crossings/crossings.toml mixer --corner slow_hot_low --out build/crossings/runs/slow_hot_low/mixer -j 1 --samples 0` at cca597cb26 |
-| offset.offset_phase1_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_hot_low --out build/crossings/runs/slow_hot_low/offset -j 1 --samples 0` at d71c209277 |
-| offset.offset_phase2_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_hot_low --out build/crossings/runs/slow_hot_low/offset -j 1 --samples 0` at d71c209277 |
-| offset.offset_mv | 0 | <= 5 mV | met on the schematic | `signoff sim crossings/crossings.toml offset --corner slow_hot_low --out build/crossings/runs/slow_hot_low/offset -j 1 --samples 0` at d71c209277 |
-| offset.load_share_pct | 47.44 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_hot_low --out build/crossings/runs/slow_hot_low/offset -j 1 --samples 0` at d71c209277 |
-| headroom.margin_core_mv | 34.75 |  |  | `signoff sim crossings/crossings.toml headroom --corner slow_hot_low --out build/crossings/runs/slow_hot_low/headroom -j 1 --samples 0` at d71c209277 |
-| headroom.margin_lo_mv | 75.69 |  |  | `signoff sim crossings/crossings.toml headroom --corner slow_hot_low --out build/crossings/runs/slow_hot_low/headroom -j 1 --samples 0` at d71c209277 |
-| headroom.margin_mv | 34.75 | >= 50 mV | missed on the schematic | `signoff sim crossings/crossings.toml headroom --corner slow_hot_low --out build/crossings/runs/slow_hot_low/headroom -j 1 --samples 0` at d71c209277 |
-| hpf.band_gain_db | 33.78 |  |  | `signoff sim crossings/crossings.toml hpf --corner slow_hot_low --out build/crossings/runs/slow_hot_low/hpf -j 1 --samples 0` at d71c209277 |
-| hpf.corner_khz | 12.852 | <= 50 kHz | met on the schematic | `signoff sim crossings/crossings.toml hpf --corner slow_hot_low --out build/crossings/runs/slow_hot_low/hpf -j 1 --samples 0` at d71c209277 |
-| pdn.idd_ua | 0.16125 | <= 2 uA | met on the schematic | `signoff sim crossings/crossings.toml pdn --corner slow_hot_low --out build/crossings/runs/slow_hot_low/pdn -j 1 --samples 0` at cca597cb26 |
-| cmwake.settle_ns | 173.52 | <= 200 ns | met on the schematic | `signoff sim crossings/crossings.toml cmwake --corner slow_hot_low --out build/crossings/runs/slow_hot_low/cmwake -j 1 --samples 0` at cca597cb26 |
-| cmfb_loop.pm_cmfb_deg | 62.39 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_hot_low --out build/crossings/runs/slow_hot_low/cmfb_loop -j 1 --samples 0` at cca597cb26 |
-| cmfb_loop.dc_gain_cmfb | 1155 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_hot_low --out build/crossings/runs/slow_hot_low/cmfb_loop -j 1 --samples 0` at cca597cb26 |
-| cmfb_loop.pm_deg | 62.39 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_hot_low --out build/crossings/runs/slow_hot_low/cmfb_loop -j 1 --samples 0` at cca597cb26 |
-| offset_loop.pm_bypass_off_deg | 92.29 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_hot_low --out build/crossings/runs/slow_hot_low/offset_loop -j 1 --samples 0` at cca597cb26 |
-| offset_loop.dc_gain_bypass_off | 29.32 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_hot_low --out build/crossings/runs/slow_hot_low/offset_loop -j 1 --samples 0` at cca597cb26 |
-| offset_loop.pm_bypass_on_deg | 89.34 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_hot_low --out build/crossings/runs/slow_hot_low/offset_loop -j 1 --samples 0` at cca597cb26 |
-| offset_loop.dc_gain_bypass_on | 29.32 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_hot_low --out build/crossings/runs/slow_hot_low/offset_loop -j 1 --samples 0` at cca597cb26 |
-| offset_loop.pm_deg | 89.34 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml offset_loop --corner slow_hot_low --out build/crossings/runs/slow_hot_low/offset_loop -j 1 --samples 0` at cca597cb26 |
-| lo_rail.pm_rail_deg | 84.39 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner slow_hot_low --out build/crossings/runs/slow_hot_low/lo_rail -j 1 --samples 0` at cca597cb26 |
-| lo_rail.dc_gain_rail | 10.43 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner slow_hot_low --out build/crossings/runs/slow_hot_low/lo_rail -j 1 --samples 0` at cca597cb26 |
-| lo_rail.pm_deg | 84.39 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml lo_rail --corner slow_hot_low --out build/crossings/runs/slow_hot_low/lo_rail -j 1 --samples 0` at cca597cb26 |
-| bypass | failed | | | `signoff sim crossings/crossings.toml bypass --corner slow_hot_low --out build/crossings/runs/slow_hot_low/bypass -j 1 --samples 0` at cca597cb26 |
+| mixer.tailp_min_v | 0.16285 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_hot_low --out build/crossings/runs/slow_hot_low/mixer -j 1 --samples 0` at cdd5970bf3 |
+| mixer.tailn_min_v | 0.16294 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_hot_low --out build/crossings/runs/slow_hot_low/mixer -j 1 --samples 0` at cdd5970bf3 |
+| mixer.tailp_mean_v | 0.20857 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_hot_low --out build/crossings/runs/slow_hot_low/mixer -j 1 --samples 0` at cdd5970bf3 |
+| mixer.gate_mv | 1.1122 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_hot_low --out build/crossings/runs/slow_hot_low/mixer -j 1 --samples 0` at cdd5970bf3 |
+| mixer.if_mv | 16.581 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_hot_low --out build/crossings/runs/slow_hot_low/mixer -j 1 --samples 0` at cdd5970bf3 |
+| mixer.gain_db | 23.469 | >= 18 dB | met on the schematic | `signoff sim crossings/crossings.toml mixer --corner slow_hot_low --out build/crossings/runs/slow_hot_low/mixer -j 1 --samples 0` at cdd5970bf3 |
+| offset.offset_phase1_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_hot_low --out build/crossings/runs/slow_hot_low/offset -j 1 --samples 0` at cdd5970bf3 |
+| offset.offset_phase2_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_hot_low --out build/crossings/runs/slow_hot_low/offset -j 1 --samples 0` at cdd5970bf3 |
+| offset.offset_mv | 0 | <= 5 mV | met on the schematic | `signoff sim crossings/crossings.toml offset --corner slow_hot_low --out build/crossings/runs/slow_hot_low/offset -j 1 --samples 0` at cdd5970bf3 |
+| offset.load_share_pct | 47.44 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_hot_low --out build/crossings/runs/slow_hot_low/offset -j 1 --samples 0` at cdd5970bf3 |
+| headroom.margin_core_mv | 34.75 |  |  | `signoff sim crossings/crossings.toml headroom --corner slow_hot_low --out build/crossings/runs/slow_hot_low/headroom -j 1 --samples 0` at cdd5970bf3 |
+| headroom.margin_lo_mv | 75.69 |  |  | `signoff sim crossings/crossings.toml headroom --corner slow_hot_low --out build/crossings/runs/slow_hot_low/headroom -j 1 --samples 0` at cdd5970bf3 |
+| headroom.margin_mv | 34.75 | >= 50 mV | missed on the schematic | `signoff sim crossings/crossings.toml headroom --corner slow_hot_low --out build/crossings/runs/slow_hot_low/headroom -j 1 --samples 0` at cdd5970bf3 |
+| hpf.band_gain_db | 33.78 |  |  | `signoff sim crossings/crossings.toml hpf --corner slow_hot_low --out build/crossings/runs/slow_hot_low/hpf -j 1 --samples 0` at cdd5970bf3 |
+| hpf.corner_khz | 12.852 | <= 50 kHz | met on the schematic | `signoff sim crossings/crossings.toml hpf --corner slow_hot_low --out build/crossings/runs/slow_hot_low/hpf -j 1 --samples 0` at cdd5970bf3 |
+| pdn.idd_ua | 0.19625 | <= 2 uA | met on the schematic | `signoff sim crossings/crossings.toml pdn --corner slow_hot_low --out build/crossings/runs/slow_hot_low/pdn -j 1 --samples 0` at 6e06f64125 |
+| cmwake.settle_ns | 173.52 | <= 200 ns | met on the schematic | `signoff sim crossings/crossings.toml cmwake --corner slow_hot_low --out build/crossings/runs/slow_hot_low/cmwake -j 1 --samples 0` at cdd5970bf3 |
+| cmfb_loop.pm_cmfb_deg | 62.39 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_hot_low --out build/crossings/runs/slow_hot_low/cmfb_loop -j 1 --samples 0` at cdd5970bf3 |
+| cmfb_loop.dc_gain_cmfb | 1155 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_hot_low --out build/crossings/runs/slow_hot_low/cmfb_loop -j 1 --samples 0` at cdd5970bf3 |
+| cmfb_loop.pm_deg | 62.39 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_hot_low --out build/crossings/runs/slow_hot_low/cmfb_loop -j 1 --samples 0` at cdd5970bf3 |
+| offset_loop.pm_bypass_off_deg | 92.29 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_hot_low --out build/crossings/runs/slow_hot_low/offset_loop -j 1 --samples 0` at cdd5970bf3 |
+| offset_loop.dc_gain_bypass_off | 29.32 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_hot_low --out build/crossings/runs/slow_hot_low/offset_loop -j 1 --samples 0` at cdd5970bf3 |
+| offset_loop.pm_bypass_on_deg | 89.34 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_hot_low --out build/crossings/runs/slow_hot_low/offset_loop -j 1 --samples 0` at cdd5970bf3 |
+| offset_loop.dc_gain_bypass_on | 29.32 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_hot_low --out build/crossings/runs/slow_hot_low/offset_loop -j 1 --samples 0` at cdd5970bf3 |
+| offset_loop.pm_deg | 89.34 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml offset_loop --corner slow_hot_low --out build/crossings/runs/slow_hot_low/offset_loop -j 1 --samples 0` at cdd5970bf3 |
+| lo_rail.pm_rail_deg | 84.39 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner slow_hot_low --out build/crossings/runs/slow_hot_low/lo_rail -j 1 --samples 0` at cdd5970bf3 |
+| lo_rail.dc_gain_rail | 10.43 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner slow_hot_low --out build/crossings/runs/slow_hot_low/lo_rail -j 1 --samples 0` at cdd5970bf3 |
+| lo_rail.pm_deg | 84.39 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml lo_rail --corner slow_hot_low --out build/crossings/runs/slow_hot_low/lo_rail -j 1 --samples 0` at cdd5970bf3 |
+| bypass.step_uv | 2.871e-05 | <= 50 uV | met on the schematic | `signoff sim crossings/crossings.toml bypass --corner slow_hot_low --out build/crossings/runs/slow_hot_low/bypass -j 1 --samples 0` at cdd5970bf3 |
 
 ## slow_hot_high
 
@@ -57,35 +57,35 @@ The crossing is ss, 1.32 V, 85 C, wcs passives.
 
 | Figure | Value | Limit | Met | Run |
 |---|---|---|---|---|
-| mixer.tailp_min_v | 0.17627 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_hot_high --out build/crossings/runs/slow_hot_high/mixer -j 1 --samples 0` at cca597cb26 |
-| mixer.tailn_min_v | 0.17637 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_hot_high --out build/crossings/runs/slow_hot_high/mixer -j 1 --samples 0` at cca597cb26 |
-| mixer.tailp_mean_v | 0.22742 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_hot_high --out build/crossings/runs/slow_hot_high/mixer -j 1 --samples 0` at cca597cb26 |
-| mixer.gate_mv | 1.0989 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_hot_high --out build/crossings/runs/slow_hot_high/mixer -j 1 --samples 0` at cca597cb26 |
-| mixer.if_mv | 18.619 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_hot_high --out build/crossings/runs/slow_hot_high/mixer -j 1 --samples 0` at cca597cb26 |
-| mixer.gain_db | 24.58 | >= 18 dB | met on the schematic | `signoff sim crossings/crossings.toml mixer --corner slow_hot_high --out build/crossings/runs/slow_hot_high/mixer -j 1 --samples 0` at cca597cb26 |
-| offset.offset_phase1_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_hot_high --out build/crossings/runs/slow_hot_high/offset -j 1 --samples 0` at cca597cb26 |
-| offset.offset_phase2_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_hot_high --out build/crossings/runs/slow_hot_high/offset -j 1 --samples 0` at cca597cb26 |
-| offset.offset_mv | 0 | <= 5 mV | met on the schematic | `signoff sim crossings/crossings.toml offset --corner slow_hot_high --out build/crossings/runs/slow_hot_high/offset -j 1 --samples 0` at cca597cb26 |
-| offset.load_share_pct | 47.18 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_hot_high --out build/crossings/runs/slow_hot_high/offset -j 1 --samples 0` at cca597cb26 |
-| headroom.margin_core_mv | 58.25 |  |  | `signoff sim crossings/crossings.toml headroom --corner slow_hot_high --out build/crossings/runs/slow_hot_high/headroom -j 1 --samples 0` at cca597cb26 |
-| headroom.margin_lo_mv | 85.88 |  |  | `signoff sim crossings/crossings.toml headroom --corner slow_hot_high --out build/crossings/runs/slow_hot_high/headroom -j 1 --samples 0` at cca597cb26 |
-| headroom.margin_mv | 58.25 | >= 50 mV | met on the schematic | `signoff sim crossings/crossings.toml headroom --corner slow_hot_high --out build/crossings/runs/slow_hot_high/headroom -j 1 --samples 0` at cca597cb26 |
-| hpf.band_gain_db | 35.249 |  |  | `signoff sim crossings/crossings.toml hpf --corner slow_hot_high --out build/crossings/runs/slow_hot_high/hpf -j 1 --samples 0` at cca597cb26 |
-| hpf.corner_khz | 15.613 | <= 50 kHz | met on the schematic | `signoff sim crossings/crossings.toml hpf --corner slow_hot_high --out build/crossings/runs/slow_hot_high/hpf -j 1 --samples 0` at cca597cb26 |
-| pdn.idd_ua | 0.24433 | <= 2 uA | met on the schematic | `signoff sim crossings/crossings.toml pdn --corner slow_hot_high --out build/crossings/runs/slow_hot_high/pdn -j 1 --samples 0` at cca597cb26 |
-| cmwake.settle_ns | 171.88 | <= 200 ns | met on the schematic | `signoff sim crossings/crossings.toml cmwake --corner slow_hot_high --out build/crossings/runs/slow_hot_high/cmwake -j 1 --samples 0` at cca597cb26 |
-| cmfb_loop.pm_cmfb_deg | 61.17 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_hot_high --out build/crossings/runs/slow_hot_high/cmfb_loop -j 1 --samples 0` at cca597cb26 |
-| cmfb_loop.dc_gain_cmfb | 712.5 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_hot_high --out build/crossings/runs/slow_hot_high/cmfb_loop -j 1 --samples 0` at cca597cb26 |
-| cmfb_loop.pm_deg | 61.17 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_hot_high --out build/crossings/runs/slow_hot_high/cmfb_loop -j 1 --samples 0` at cca597cb26 |
-| offset_loop.pm_bypass_off_deg | 91.83 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_hot_high --out build/crossings/runs/slow_hot_high/offset_loop -j 1 --samples 0` at cca597cb26 |
-| offset_loop.dc_gain_bypass_off | 35.53 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_hot_high --out build/crossings/runs/slow_hot_high/offset_loop -j 1 --samples 0` at cca597cb26 |
-| offset_loop.pm_bypass_on_deg | 88.04 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_hot_high --out build/crossings/runs/slow_hot_high/offset_loop -j 1 --samples 0` at cca597cb26 |
-| offset_loop.dc_gain_bypass_on | 35.53 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_hot_high --out build/crossings/runs/slow_hot_high/offset_loop -j 1 --samples 0` at cca597cb26 |
-| offset_loop.pm_deg | 88.04 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml offset_loop --corner slow_hot_high --out build/crossings/runs/slow_hot_high/offset_loop -j 1 --samples 0` at cca597cb26 |
-| lo_rail.pm_rail_deg | 68.87 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner slow_hot_high --out build/crossings/runs/slow_hot_high/lo_rail -j 1 --samples 0` at cca597cb26 |
-| lo_rail.dc_gain_rail | 25.35 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner slow_hot_high --out build/crossings/runs/slow_hot_high/lo_rail -j 1 --samples 0` at cca597cb26 |
-| lo_rail.pm_deg | 68.87 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml lo_rail --corner slow_hot_high --out build/crossings/runs/slow_hot_high/lo_rail -j 1 --samples 0` at cca597cb26 |
-| bypass | failed | | | `signoff sim crossings/crossings.toml bypass --corner slow_hot_high --out build/crossings/runs/slow_hot_high/bypass -j 1 --samples 0` at cca597cb26 |
+| mixer.tailp_min_v | 0.17627 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_hot_high --out build/crossings/runs/slow_hot_high/mixer -j 1 --samples 0` at cdd5970bf3 |
+| mixer.tailn_min_v | 0.17637 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_hot_high --out build/crossings/runs/slow_hot_high/mixer -j 1 --samples 0` at cdd5970bf3 |
+| mixer.tailp_mean_v | 0.22742 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_hot_high --out build/crossings/runs/slow_hot_high/mixer -j 1 --samples 0` at cdd5970bf3 |
+| mixer.gate_mv | 1.0989 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_hot_high --out build/crossings/runs/slow_hot_high/mixer -j 1 --samples 0` at cdd5970bf3 |
+| mixer.if_mv | 18.624 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_hot_high --out build/crossings/runs/slow_hot_high/mixer -j 1 --samples 0` at cdd5970bf3 |
+| mixer.gain_db | 24.582 | >= 18 dB | met on the schematic | `signoff sim crossings/crossings.toml mixer --corner slow_hot_high --out build/crossings/runs/slow_hot_high/mixer -j 1 --samples 0` at cdd5970bf3 |
+| offset.offset_phase1_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_hot_high --out build/crossings/runs/slow_hot_high/offset -j 1 --samples 0` at cdd5970bf3 |
+| offset.offset_phase2_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_hot_high --out build/crossings/runs/slow_hot_high/offset -j 1 --samples 0` at cdd5970bf3 |
+| offset.offset_mv | 0 | <= 5 mV | met on the schematic | `signoff sim crossings/crossings.toml offset --corner slow_hot_high --out build/crossings/runs/slow_hot_high/offset -j 1 --samples 0` at cdd5970bf3 |
+| offset.load_share_pct | 47.18 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_hot_high --out build/crossings/runs/slow_hot_high/offset -j 1 --samples 0` at cdd5970bf3 |
+| headroom.margin_core_mv | 58.25 |  |  | `signoff sim crossings/crossings.toml headroom --corner slow_hot_high --out build/crossings/runs/slow_hot_high/headroom -j 1 --samples 0` at cdd5970bf3 |
+| headroom.margin_lo_mv | 85.88 |  |  | `signoff sim crossings/crossings.toml headroom --corner slow_hot_high --out build/crossings/runs/slow_hot_high/headroom -j 1 --samples 0` at cdd5970bf3 |
+| headroom.margin_mv | 58.25 | >= 50 mV | met on the schematic | `signoff sim crossings/crossings.toml headroom --corner slow_hot_high --out build/crossings/runs/slow_hot_high/headroom -j 1 --samples 0` at cdd5970bf3 |
+| hpf.band_gain_db | 35.249 |  |  | `signoff sim crossings/crossings.toml hpf --corner slow_hot_high --out build/crossings/runs/slow_hot_high/hpf -j 1 --samples 0` at cdd5970bf3 |
+| hpf.corner_khz | 15.613 | <= 50 kHz | met on the schematic | `signoff sim crossings/crossings.toml hpf --corner slow_hot_high --out build/crossings/runs/slow_hot_high/hpf -j 1 --samples 0` at cdd5970bf3 |
+| pdn.idd_ua | 0.30283 | <= 2 uA | met on the schematic | `signoff sim crossings/crossings.toml pdn --corner slow_hot_high --out build/crossings/runs/slow_hot_high/pdn -j 1 --samples 0` at 6e06f64125 |
+| cmwake.settle_ns | 171.88 | <= 200 ns | met on the schematic | `signoff sim crossings/crossings.toml cmwake --corner slow_hot_high --out build/crossings/runs/slow_hot_high/cmwake -j 1 --samples 0` at cdd5970bf3 |
+| cmfb_loop.pm_cmfb_deg | 61.17 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_hot_high --out build/crossings/runs/slow_hot_high/cmfb_loop -j 1 --samples 0` at cdd5970bf3 |
+| cmfb_loop.dc_gain_cmfb | 712.5 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_hot_high --out build/crossings/runs/slow_hot_high/cmfb_loop -j 1 --samples 0` at cdd5970bf3 |
+| cmfb_loop.pm_deg | 61.17 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_hot_high --out build/crossings/runs/slow_hot_high/cmfb_loop -j 1 --samples 0` at cdd5970bf3 |
+| offset_loop.pm_bypass_off_deg | 91.83 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_hot_high --out build/crossings/runs/slow_hot_high/offset_loop -j 1 --samples 0` at cdd5970bf3 |
+| offset_loop.dc_gain_bypass_off | 35.53 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_hot_high --out build/crossings/runs/slow_hot_high/offset_loop -j 1 --samples 0` at cdd5970bf3 |
+| offset_loop.pm_bypass_on_deg | 88.04 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_hot_high --out build/crossings/runs/slow_hot_high/offset_loop -j 1 --samples 0` at cdd5970bf3 |
+| offset_loop.dc_gain_bypass_on | 35.53 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_hot_high --out build/crossings/runs/slow_hot_high/offset_loop -j 1 --samples 0` at cdd5970bf3 |
+| offset_loop.pm_deg | 88.04 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml offset_loop --corner slow_hot_high --out build/crossings/runs/slow_hot_high/offset_loop -j 1 --samples 0` at cdd5970bf3 |
+| lo_rail.pm_rail_deg | 68.87 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner slow_hot_high --out build/crossings/runs/slow_hot_high/lo_rail -j 1 --samples 0` at cdd5970bf3 |
+| lo_rail.dc_gain_rail | 25.35 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner slow_hot_high --out build/crossings/runs/slow_hot_high/lo_rail -j 1 --samples 0` at cdd5970bf3 |
+| lo_rail.pm_deg | 68.87 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml lo_rail --corner slow_hot_high --out build/crossings/runs/slow_hot_high/lo_rail -j 1 --samples 0` at cdd5970bf3 |
+| bypass.step_uv | 0.0003847 | <= 50 uV | met on the schematic | `signoff sim crossings/crossings.toml bypass --corner slow_hot_high --out build/crossings/runs/slow_hot_high/bypass -j 1 --samples 0` at cdd5970bf3 |
 
 ## fast_cold_low
 
@@ -93,35 +93,35 @@ The crossing is ff, 1.08 V, -40 C, bcs passives.
 
 | Figure | Value | Limit | Met | Run |
 |---|---|---|---|---|
-| mixer.tailp_min_v | 0.13654 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_cold_low --out build/crossings/runs/fast_cold_low/mixer -j 1 --samples 0` at cca597cb26 |
-| mixer.tailn_min_v | 0.13662 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_cold_low --out build/crossings/runs/fast_cold_low/mixer -j 1 --samples 0` at cca597cb26 |
-| mixer.tailp_mean_v | 0.1822 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_cold_low --out build/crossings/runs/fast_cold_low/mixer -j 1 --samples 0` at cca597cb26 |
-| mixer.gate_mv | 1.0377 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_cold_low --out build/crossings/runs/fast_cold_low/mixer -j 1 --samples 0` at cca597cb26 |
-| mixer.if_mv | 20.466 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_cold_low --out build/crossings/runs/fast_cold_low/mixer -j 1 --samples 0` at cca597cb26 |
-| mixer.gain_db | 25.899 | >= 18 dB | met on the schematic | `signoff sim crossings/crossings.toml mixer --corner fast_cold_low --out build/crossings/runs/fast_cold_low/mixer -j 1 --samples 0` at cca597cb26 |
-| offset.offset_phase1_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_cold_low --out build/crossings/runs/fast_cold_low/offset -j 1 --samples 0` at cca597cb26 |
-| offset.offset_phase2_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_cold_low --out build/crossings/runs/fast_cold_low/offset -j 1 --samples 0` at cca597cb26 |
-| offset.offset_mv | 0 | <= 5 mV | met on the schematic | `signoff sim crossings/crossings.toml offset --corner fast_cold_low --out build/crossings/runs/fast_cold_low/offset -j 1 --samples 0` at cca597cb26 |
-| offset.load_share_pct | 44.5 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_cold_low --out build/crossings/runs/fast_cold_low/offset -j 1 --samples 0` at cca597cb26 |
-| headroom.margin_core_mv | 108.9 |  |  | `signoff sim crossings/crossings.toml headroom --corner fast_cold_low --out build/crossings/runs/fast_cold_low/headroom -j 1 --samples 0` at cca597cb26 |
-| headroom.margin_lo_mv | 158.9 |  |  | `signoff sim crossings/crossings.toml headroom --corner fast_cold_low --out build/crossings/runs/fast_cold_low/headroom -j 1 --samples 0` at cca597cb26 |
-| headroom.margin_mv | 108.9 | >= 50 mV | met on the schematic | `signoff sim crossings/crossings.toml headroom --corner fast_cold_low --out build/crossings/runs/fast_cold_low/headroom -j 1 --samples 0` at cca597cb26 |
-| hpf.band_gain_db | 35.374 |  |  | `signoff sim crossings/crossings.toml hpf --corner fast_cold_low --out build/crossings/runs/fast_cold_low/hpf -j 1 --samples 0` at cca597cb26 |
-| hpf.corner_khz | 27.637 | <= 50 kHz | met on the schematic | `signoff sim crossings/crossings.toml hpf --corner fast_cold_low --out build/crossings/runs/fast_cold_low/hpf -j 1 --samples 0` at cca597cb26 |
-| pdn.idd_ua | 0.19524 | <= 2 uA | met on the schematic | `signoff sim crossings/crossings.toml pdn --corner fast_cold_low --out build/crossings/runs/fast_cold_low/pdn -j 1 --samples 0` at cca597cb26 |
-| cmwake.settle_ns | 133.76 | <= 200 ns | met on the schematic | `signoff sim crossings/crossings.toml cmwake --corner fast_cold_low --out build/crossings/runs/fast_cold_low/cmwake -j 1 --samples 0` at cca597cb26 |
-| cmfb_loop.pm_cmfb_deg | 54.89 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_cold_low --out build/crossings/runs/fast_cold_low/cmfb_loop -j 1 --samples 0` at cca597cb26 |
-| cmfb_loop.dc_gain_cmfb | 841.3 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_cold_low --out build/crossings/runs/fast_cold_low/cmfb_loop -j 1 --samples 0` at cca597cb26 |
-| cmfb_loop.pm_deg | 54.89 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_cold_low --out build/crossings/runs/fast_cold_low/cmfb_loop -j 1 --samples 0` at cca597cb26 |
-| offset_loop.pm_bypass_off_deg | 91.53 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_cold_low --out build/crossings/runs/fast_cold_low/offset_loop -j 1 --samples 0` at cca597cb26 |
-| offset_loop.dc_gain_bypass_off | 42.49 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_cold_low --out build/crossings/runs/fast_cold_low/offset_loop -j 1 --samples 0` at cca597cb26 |
-| offset_loop.pm_bypass_on_deg | 85.01 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_cold_low --out build/crossings/runs/fast_cold_low/offset_loop -j 1 --samples 0` at cca597cb26 |
-| offset_loop.dc_gain_bypass_on | 42.49 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_cold_low --out build/crossings/runs/fast_cold_low/offset_loop -j 1 --samples 0` at cca597cb26 |
-| offset_loop.pm_deg | 85.01 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml offset_loop --corner fast_cold_low --out build/crossings/runs/fast_cold_low/offset_loop -j 1 --samples 0` at cca597cb26 |
-| lo_rail.pm_rail_deg | 63.63 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner fast_cold_low --out build/crossings/runs/fast_cold_low/lo_rail -j 1 --samples 0` at cca597cb26 |
-| lo_rail.dc_gain_rail | 26.91 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner fast_cold_low --out build/crossings/runs/fast_cold_low/lo_rail -j 1 --samples 0` at cca597cb26 |
-| lo_rail.pm_deg | 63.63 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml lo_rail --corner fast_cold_low --out build/crossings/runs/fast_cold_low/lo_rail -j 1 --samples 0` at cca597cb26 |
-| bypass | failed | | | `signoff sim crossings/crossings.toml bypass --corner fast_cold_low --out build/crossings/runs/fast_cold_low/bypass -j 1 --samples 0` at cca597cb26 |
+| mixer.tailp_min_v | 0.13654 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_cold_low --out build/crossings/runs/fast_cold_low/mixer -j 1 --samples 0` at cdd5970bf3 |
+| mixer.tailn_min_v | 0.13662 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_cold_low --out build/crossings/runs/fast_cold_low/mixer -j 1 --samples 0` at cdd5970bf3 |
+| mixer.tailp_mean_v | 0.1822 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_cold_low --out build/crossings/runs/fast_cold_low/mixer -j 1 --samples 0` at cdd5970bf3 |
+| mixer.gate_mv | 1.0377 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_cold_low --out build/crossings/runs/fast_cold_low/mixer -j 1 --samples 0` at cdd5970bf3 |
+| mixer.if_mv | 20.465 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_cold_low --out build/crossings/runs/fast_cold_low/mixer -j 1 --samples 0` at cdd5970bf3 |
+| mixer.gain_db | 25.899 | >= 18 dB | met on the schematic | `signoff sim crossings/crossings.toml mixer --corner fast_cold_low --out build/crossings/runs/fast_cold_low/mixer -j 1 --samples 0` at cdd5970bf3 |
+| offset.offset_phase1_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_cold_low --out build/crossings/runs/fast_cold_low/offset -j 1 --samples 0` at cdd5970bf3 |
+| offset.offset_phase2_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_cold_low --out build/crossings/runs/fast_cold_low/offset -j 1 --samples 0` at cdd5970bf3 |
+| offset.offset_mv | 0 | <= 5 mV | met on the schematic | `signoff sim crossings/crossings.toml offset --corner fast_cold_low --out build/crossings/runs/fast_cold_low/offset -j 1 --samples 0` at cdd5970bf3 |
+| offset.load_share_pct | 44.5 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_cold_low --out build/crossings/runs/fast_cold_low/offset -j 1 --samples 0` at cdd5970bf3 |
+| headroom.margin_core_mv | 108.9 |  |  | `signoff sim crossings/crossings.toml headroom --corner fast_cold_low --out build/crossings/runs/fast_cold_low/headroom -j 1 --samples 0` at cdd5970bf3 |
+| headroom.margin_lo_mv | 158.9 |  |  | `signoff sim crossings/crossings.toml headroom --corner fast_cold_low --out build/crossings/runs/fast_cold_low/headroom -j 1 --samples 0` at cdd5970bf3 |
+| headroom.margin_mv | 108.9 | >= 50 mV | met on the schematic | `signoff sim crossings/crossings.toml headroom --corner fast_cold_low --out build/crossings/runs/fast_cold_low/headroom -j 1 --samples 0` at cdd5970bf3 |
+| hpf.band_gain_db | 35.374 |  |  | `signoff sim crossings/crossings.toml hpf --corner fast_cold_low --out build/crossings/runs/fast_cold_low/hpf -j 1 --samples 0` at cdd5970bf3 |
+| hpf.corner_khz | 27.637 | <= 50 kHz | met on the schematic | `signoff sim crossings/crossings.toml hpf --corner fast_cold_low --out build/crossings/runs/fast_cold_low/hpf -j 1 --samples 0` at cdd5970bf3 |
+| pdn.idd_ua | 0.2433 | <= 2 uA | met on the schematic | `signoff sim crossings/crossings.toml pdn --corner fast_cold_low --out build/crossings/runs/fast_cold_low/pdn -j 1 --samples 0` at 6e06f64125 |
+| cmwake.settle_ns | 133.76 | <= 200 ns | met on the schematic | `signoff sim crossings/crossings.toml cmwake --corner fast_cold_low --out build/crossings/runs/fast_cold_low/cmwake -j 1 --samples 0` at cdd5970bf3 |
+| cmfb_loop.pm_cmfb_deg | 54.89 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_cold_low --out build/crossings/runs/fast_cold_low/cmfb_loop -j 1 --samples 0` at cdd5970bf3 |
+| cmfb_loop.dc_gain_cmfb | 841.3 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_cold_low --out build/crossings/runs/fast_cold_low/cmfb_loop -j 1 --samples 0` at cdd5970bf3 |
+| cmfb_loop.pm_deg | 54.89 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_cold_low --out build/crossings/runs/fast_cold_low/cmfb_loop -j 1 --samples 0` at cdd5970bf3 |
+| offset_loop.pm_bypass_off_deg | 91.53 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_cold_low --out build/crossings/runs/fast_cold_low/offset_loop -j 1 --samples 0` at cdd5970bf3 |
+| offset_loop.dc_gain_bypass_off | 42.49 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_cold_low --out build/crossings/runs/fast_cold_low/offset_loop -j 1 --samples 0` at cdd5970bf3 |
+| offset_loop.pm_bypass_on_deg | 85.01 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_cold_low --out build/crossings/runs/fast_cold_low/offset_loop -j 1 --samples 0` at cdd5970bf3 |
+| offset_loop.dc_gain_bypass_on | 42.49 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_cold_low --out build/crossings/runs/fast_cold_low/offset_loop -j 1 --samples 0` at cdd5970bf3 |
+| offset_loop.pm_deg | 85.01 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml offset_loop --corner fast_cold_low --out build/crossings/runs/fast_cold_low/offset_loop -j 1 --samples 0` at cdd5970bf3 |
+| lo_rail.pm_rail_deg | 63.63 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner fast_cold_low --out build/crossings/runs/fast_cold_low/lo_rail -j 1 --samples 0` at cdd5970bf3 |
+| lo_rail.dc_gain_rail | 26.91 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner fast_cold_low --out build/crossings/runs/fast_cold_low/lo_rail -j 1 --samples 0` at cdd5970bf3 |
+| lo_rail.pm_deg | 63.63 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml lo_rail --corner fast_cold_low --out build/crossings/runs/fast_cold_low/lo_rail -j 1 --samples 0` at cdd5970bf3 |
+| bypass.step_uv | 5.79e-05 | <= 50 uV | met on the schematic | `signoff sim crossings/crossings.toml bypass --corner fast_cold_low --out build/crossings/runs/fast_cold_low/bypass -j 1 --samples 0` at cdd5970bf3 |
 
 ## fast_cold_high
 
@@ -129,35 +129,35 @@ The crossing is ff, 1.32 V, -40 C, bcs passives.
 
 | Figure | Value | Limit | Met | Run |
 |---|---|---|---|---|
-| mixer.tailp_min_v | 0.14723 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_cold_high --out build/crossings/runs/fast_cold_high/mixer -j 1 --samples 0` at cca597cb26 |
-| mixer.tailn_min_v | 0.14731 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_cold_high --out build/crossings/runs/fast_cold_high/mixer -j 1 --samples 0` at cca597cb26 |
-| mixer.tailp_mean_v | 0.1983 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_cold_high --out build/crossings/runs/fast_cold_high/mixer -j 1 --samples 0` at cca597cb26 |
-| mixer.gate_mv | 1.0245 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_cold_high --out build/crossings/runs/fast_cold_high/mixer -j 1 --samples 0` at cca597cb26 |
-| mixer.if_mv | 23.387 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_cold_high --out build/crossings/runs/fast_cold_high/mixer -j 1 --samples 0` at cca597cb26 |
-| mixer.gain_db | 27.17 | >= 18 dB | met on the schematic | `signoff sim crossings/crossings.toml mixer --corner fast_cold_high --out build/crossings/runs/fast_cold_high/mixer -j 1 --samples 0` at cca597cb26 |
-| offset.offset_phase1_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_cold_high --out build/crossings/runs/fast_cold_high/offset -j 1 --samples 0` at cca597cb26 |
-| offset.offset_phase2_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_cold_high --out build/crossings/runs/fast_cold_high/offset -j 1 --samples 0` at cca597cb26 |
-| offset.offset_mv | 0 | <= 5 mV | met on the schematic | `signoff sim crossings/crossings.toml offset --corner fast_cold_high --out build/crossings/runs/fast_cold_high/offset -j 1 --samples 0` at cca597cb26 |
-| offset.load_share_pct | 44.17 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_cold_high --out build/crossings/runs/fast_cold_high/offset -j 1 --samples 0` at cca597cb26 |
-| headroom.margin_core_mv | 122.3 |  |  | `signoff sim crossings/crossings.toml headroom --corner fast_cold_high --out build/crossings/runs/fast_cold_high/headroom -j 1 --samples 0` at cca597cb26 |
-| headroom.margin_lo_mv | 183.5 |  |  | `signoff sim crossings/crossings.toml headroom --corner fast_cold_high --out build/crossings/runs/fast_cold_high/headroom -j 1 --samples 0` at cca597cb26 |
-| headroom.margin_mv | 122.3 | >= 50 mV | met on the schematic | `signoff sim crossings/crossings.toml headroom --corner fast_cold_high --out build/crossings/runs/fast_cold_high/headroom -j 1 --samples 0` at cca597cb26 |
-| hpf.band_gain_db | 36.958 |  |  | `signoff sim crossings/crossings.toml hpf --corner fast_cold_high --out build/crossings/runs/fast_cold_high/hpf -j 1 --samples 0` at cca597cb26 |
-| hpf.corner_khz | 34.179 | <= 50 kHz | met on the schematic | `signoff sim crossings/crossings.toml hpf --corner fast_cold_high --out build/crossings/runs/fast_cold_high/hpf -j 1 --samples 0` at cca597cb26 |
-| pdn.idd_ua | 0.25735 | <= 2 uA | met on the schematic | `signoff sim crossings/crossings.toml pdn --corner fast_cold_high --out build/crossings/runs/fast_cold_high/pdn -j 1 --samples 0` at cca597cb26 |
-| cmwake.settle_ns | 128.02 | <= 200 ns | met on the schematic | `signoff sim crossings/crossings.toml cmwake --corner fast_cold_high --out build/crossings/runs/fast_cold_high/cmwake -j 1 --samples 0` at cca597cb26 |
-| cmfb_loop.pm_cmfb_deg | 52.96 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_cold_high --out build/crossings/runs/fast_cold_high/cmfb_loop -j 1 --samples 0` at cca597cb26 |
-| cmfb_loop.dc_gain_cmfb | 689.3 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_cold_high --out build/crossings/runs/fast_cold_high/cmfb_loop -j 1 --samples 0` at cca597cb26 |
-| cmfb_loop.pm_deg | 52.96 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_cold_high --out build/crossings/runs/fast_cold_high/cmfb_loop -j 1 --samples 0` at cca597cb26 |
-| offset_loop.pm_bypass_off_deg | 91.05 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_cold_high --out build/crossings/runs/fast_cold_high/offset_loop -j 1 --samples 0` at cca597cb26 |
-| offset_loop.dc_gain_bypass_off | 52.44 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_cold_high --out build/crossings/runs/fast_cold_high/offset_loop -j 1 --samples 0` at cca597cb26 |
-| offset_loop.pm_bypass_on_deg | 82.72 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_cold_high --out build/crossings/runs/fast_cold_high/offset_loop -j 1 --samples 0` at cca597cb26 |
-| offset_loop.dc_gain_bypass_on | 52.45 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_cold_high --out build/crossings/runs/fast_cold_high/offset_loop -j 1 --samples 0` at cca597cb26 |
-| offset_loop.pm_deg | 82.72 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml offset_loop --corner fast_cold_high --out build/crossings/runs/fast_cold_high/offset_loop -j 1 --samples 0` at cca597cb26 |
-| lo_rail.pm_rail_deg | 51.77 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner fast_cold_high --out build/crossings/runs/fast_cold_high/lo_rail -j 1 --samples 0` at cca597cb26 |
-| lo_rail.dc_gain_rail | 42.15 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner fast_cold_high --out build/crossings/runs/fast_cold_high/lo_rail -j 1 --samples 0` at cca597cb26 |
-| lo_rail.pm_deg | 51.77 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml lo_rail --corner fast_cold_high --out build/crossings/runs/fast_cold_high/lo_rail -j 1 --samples 0` at cca597cb26 |
-| bypass | failed | | | `signoff sim crossings/crossings.toml bypass --corner fast_cold_high --out build/crossings/runs/fast_cold_high/bypass -j 1 --samples 0` at cca597cb26 |
+| mixer.tailp_min_v | 0.14723 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_cold_high --out build/crossings/runs/fast_cold_high/mixer -j 1 --samples 0` at cdd5970bf3 |
+| mixer.tailn_min_v | 0.14731 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_cold_high --out build/crossings/runs/fast_cold_high/mixer -j 1 --samples 0` at cdd5970bf3 |
+| mixer.tailp_mean_v | 0.1983 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_cold_high --out build/crossings/runs/fast_cold_high/mixer -j 1 --samples 0` at cdd5970bf3 |
+| mixer.gate_mv | 1.0245 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_cold_high --out build/crossings/runs/fast_cold_high/mixer -j 1 --samples 0` at cdd5970bf3 |
+| mixer.if_mv | 23.387 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_cold_high --out build/crossings/runs/fast_cold_high/mixer -j 1 --samples 0` at cdd5970bf3 |
+| mixer.gain_db | 27.17 | >= 18 dB | met on the schematic | `signoff sim crossings/crossings.toml mixer --corner fast_cold_high --out build/crossings/runs/fast_cold_high/mixer -j 1 --samples 0` at cdd5970bf3 |
+| offset.offset_phase1_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_cold_high --out build/crossings/runs/fast_cold_high/offset -j 1 --samples 0` at cdd5970bf3 |
+| offset.offset_phase2_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_cold_high --out build/crossings/runs/fast_cold_high/offset -j 1 --samples 0` at cdd5970bf3 |
+| offset.offset_mv | 0 | <= 5 mV | met on the schematic | `signoff sim crossings/crossings.toml offset --corner fast_cold_high --out build/crossings/runs/fast_cold_high/offset -j 1 --samples 0` at cdd5970bf3 |
+| offset.load_share_pct | 44.17 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_cold_high --out build/crossings/runs/fast_cold_high/offset -j 1 --samples 0` at cdd5970bf3 |
+| headroom.margin_core_mv | 122.3 |  |  | `signoff sim crossings/crossings.toml headroom --corner fast_cold_high --out build/crossings/runs/fast_cold_high/headroom -j 1 --samples 0` at cdd5970bf3 |
+| headroom.margin_lo_mv | 183.5 |  |  | `signoff sim crossings/crossings.toml headroom --corner fast_cold_high --out build/crossings/runs/fast_cold_high/headroom -j 1 --samples 0` at cdd5970bf3 |
+| headroom.margin_mv | 122.3 | >= 50 mV | met on the schematic | `signoff sim crossings/crossings.toml headroom --corner fast_cold_high --out build/crossings/runs/fast_cold_high/headroom -j 1 --samples 0` at cdd5970bf3 |
+| hpf.band_gain_db | 36.958 |  |  | `signoff sim crossings/crossings.toml hpf --corner fast_cold_high --out build/crossings/runs/fast_cold_high/hpf -j 1 --samples 0` at cdd5970bf3 |
+| hpf.corner_khz | 34.179 | <= 50 kHz | met on the schematic | `signoff sim crossings/crossings.toml hpf --corner fast_cold_high --out build/crossings/runs/fast_cold_high/hpf -j 1 --samples 0` at cdd5970bf3 |
+| pdn.idd_ua | 0.32513 | <= 2 uA | met on the schematic | `signoff sim crossings/crossings.toml pdn --corner fast_cold_high --out build/crossings/runs/fast_cold_high/pdn -j 1 --samples 0` at 6e06f64125 |
+| cmwake.settle_ns | 128.02 | <= 200 ns | met on the schematic | `signoff sim crossings/crossings.toml cmwake --corner fast_cold_high --out build/crossings/runs/fast_cold_high/cmwake -j 1 --samples 0` at cdd5970bf3 |
+| cmfb_loop.pm_cmfb_deg | 52.96 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_cold_high --out build/crossings/runs/fast_cold_high/cmfb_loop -j 1 --samples 0` at cdd5970bf3 |
+| cmfb_loop.dc_gain_cmfb | 689.3 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_cold_high --out build/crossings/runs/fast_cold_high/cmfb_loop -j 1 --samples 0` at cdd5970bf3 |
+| cmfb_loop.pm_deg | 52.96 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_cold_high --out build/crossings/runs/fast_cold_high/cmfb_loop -j 1 --samples 0` at cdd5970bf3 |
+| offset_loop.pm_bypass_off_deg | 91.05 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_cold_high --out build/crossings/runs/fast_cold_high/offset_loop -j 1 --samples 0` at cdd5970bf3 |
+| offset_loop.dc_gain_bypass_off | 52.44 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_cold_high --out build/crossings/runs/fast_cold_high/offset_loop -j 1 --samples 0` at cdd5970bf3 |
+| offset_loop.pm_bypass_on_deg | 82.72 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_cold_high --out build/crossings/runs/fast_cold_high/offset_loop -j 1 --samples 0` at cdd5970bf3 |
+| offset_loop.dc_gain_bypass_on | 52.45 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_cold_high --out build/crossings/runs/fast_cold_high/offset_loop -j 1 --samples 0` at cdd5970bf3 |
+| offset_loop.pm_deg | 82.72 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml offset_loop --corner fast_cold_high --out build/crossings/runs/fast_cold_high/offset_loop -j 1 --samples 0` at cdd5970bf3 |
+| lo_rail.pm_rail_deg | 51.77 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner fast_cold_high --out build/crossings/runs/fast_cold_high/lo_rail -j 1 --samples 0` at cdd5970bf3 |
+| lo_rail.dc_gain_rail | 42.15 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner fast_cold_high --out build/crossings/runs/fast_cold_high/lo_rail -j 1 --samples 0` at cdd5970bf3 |
+| lo_rail.pm_deg | 51.77 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml lo_rail --corner fast_cold_high --out build/crossings/runs/fast_cold_high/lo_rail -j 1 --samples 0` at cdd5970bf3 |
+| bypass.step_uv | 0.0005516 | <= 50 uV | met on the schematic | `signoff sim crossings/crossings.toml bypass --corner fast_cold_high --out build/crossings/runs/fast_cold_high/bypass -j 1 --samples 0` at cdd5970bf3 |
 
 ## slow_bcs_low
 
@@ -165,35 +165,35 @@ The crossing is ss, 1.08 V, -40 C, bcs passives.
 
 | Figure | Value | Limit | Met | Run |
 |---|---|---|---|---|
-| mixer.tailp_min_v | 0.1357 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/mixer -j 1 --samples 0` at cca597cb26 |
-| mixer.tailn_min_v | 0.13577 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/mixer -j 1 --samples 0` at cca597cb26 |
-| mixer.tailp_mean_v | 0.17131 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/mixer -j 1 --samples 0` at cca597cb26 |
-| mixer.gate_mv | 1.0728 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/mixer -j 1 --samples 0` at cca597cb26 |
-| mixer.if_mv | 20.426 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/mixer -j 1 --samples 0` at cca597cb26 |
-| mixer.gain_db | 25.593 | >= 18 dB | met on the schematic | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/mixer -j 1 --samples 0` at cca597cb26 |
-| offset.offset_phase1_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/offset -j 1 --samples 0` at cca597cb26 |
-| offset.offset_phase2_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/offset -j 1 --samples 0` at cca597cb26 |
-| offset.offset_mv | 0 | <= 5 mV | met on the schematic | `signoff sim crossings/crossings.toml offset --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/offset -j 1 --samples 0` at cca597cb26 |
-| offset.load_share_pct | 43.44 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/offset -j 1 --samples 0` at cca597cb26 |
-| headroom.margin_core_mv | 62.63 |  |  | `signoff sim crossings/crossings.toml headroom --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/headroom -j 1 --samples 0` at cca597cb26 |
-| headroom.margin_lo_mv | 116.2 |  |  | `signoff sim crossings/crossings.toml headroom --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/headroom -j 1 --samples 0` at cca597cb26 |
-| headroom.margin_mv | 62.63 | >= 50 mV | met on the schematic | `signoff sim crossings/crossings.toml headroom --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/headroom -j 1 --samples 0` at cca597cb26 |
-| hpf.band_gain_db | 35.096 |  |  | `signoff sim crossings/crossings.toml hpf --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/hpf -j 1 --samples 0` at cca597cb26 |
-| hpf.corner_khz | 26.599 | <= 50 kHz | met on the schematic | `signoff sim crossings/crossings.toml hpf --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/hpf -j 1 --samples 0` at cca597cb26 |
-| pdn.idd_ua | 0.19101 | <= 2 uA | met on the schematic | `signoff sim crossings/crossings.toml pdn --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/pdn -j 1 --samples 0` at cca597cb26 |
-| cmwake.settle_ns | 154.66 | <= 200 ns | met on the schematic | `signoff sim crossings/crossings.toml cmwake --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/cmwake -j 1 --samples 0` at cca597cb26 |
-| cmfb_loop.pm_cmfb_deg | 56.63 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/cmfb_loop -j 1 --samples 0` at cca597cb26 |
-| cmfb_loop.dc_gain_cmfb | 641.9 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/cmfb_loop -j 1 --samples 0` at cca597cb26 |
-| cmfb_loop.pm_deg | 56.63 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/cmfb_loop -j 1 --samples 0` at cca597cb26 |
-| offset_loop.pm_bypass_off_deg | 91.57 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/offset_loop -j 1 --samples 0` at cca597cb26 |
-| offset_loop.dc_gain_bypass_off | 40.69 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/offset_loop -j 1 --samples 0` at cca597cb26 |
-| offset_loop.pm_bypass_on_deg | 87.3 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/offset_loop -j 1 --samples 0` at cca597cb26 |
-| offset_loop.dc_gain_bypass_on | 40.69 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/offset_loop -j 1 --samples 0` at cca597cb26 |
-| offset_loop.pm_deg | 87.3 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml offset_loop --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/offset_loop -j 1 --samples 0` at cca597cb26 |
-| lo_rail.pm_rail_deg | 70.59 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/lo_rail -j 1 --samples 0` at cca597cb26 |
-| lo_rail.dc_gain_rail | 21.55 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/lo_rail -j 1 --samples 0` at cca597cb26 |
-| lo_rail.pm_deg | 70.59 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml lo_rail --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/lo_rail -j 1 --samples 0` at cca597cb26 |
-| bypass | failed | | | `signoff sim crossings/crossings.toml bypass --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/bypass -j 1 --samples 0` at cca597cb26 |
+| mixer.tailp_min_v | 0.13569 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/mixer -j 1 --samples 0` at cdd5970bf3 |
+| mixer.tailn_min_v | 0.13577 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/mixer -j 1 --samples 0` at cdd5970bf3 |
+| mixer.tailp_mean_v | 0.17131 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/mixer -j 1 --samples 0` at cdd5970bf3 |
+| mixer.gate_mv | 1.0728 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/mixer -j 1 --samples 0` at cdd5970bf3 |
+| mixer.if_mv | 20.425 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/mixer -j 1 --samples 0` at cdd5970bf3 |
+| mixer.gain_db | 25.593 | >= 18 dB | met on the schematic | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/mixer -j 1 --samples 0` at cdd5970bf3 |
+| offset.offset_phase1_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/offset -j 1 --samples 0` at cdd5970bf3 |
+| offset.offset_phase2_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/offset -j 1 --samples 0` at cdd5970bf3 |
+| offset.offset_mv | 0 | <= 5 mV | met on the schematic | `signoff sim crossings/crossings.toml offset --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/offset -j 1 --samples 0` at cdd5970bf3 |
+| offset.load_share_pct | 43.44 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/offset -j 1 --samples 0` at cdd5970bf3 |
+| headroom.margin_core_mv | 62.63 |  |  | `signoff sim crossings/crossings.toml headroom --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/headroom -j 1 --samples 0` at cdd5970bf3 |
+| headroom.margin_lo_mv | 116.2 |  |  | `signoff sim crossings/crossings.toml headroom --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/headroom -j 1 --samples 0` at cdd5970bf3 |
+| headroom.margin_mv | 62.63 | >= 50 mV | met on the schematic | `signoff sim crossings/crossings.toml headroom --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/headroom -j 1 --samples 0` at cdd5970bf3 |
+| hpf.band_gain_db | 35.096 |  |  | `signoff sim crossings/crossings.toml hpf --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/hpf -j 1 --samples 0` at cdd5970bf3 |
+| hpf.corner_khz | 26.599 | <= 50 kHz | met on the schematic | `signoff sim crossings/crossings.toml hpf --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/hpf -j 1 --samples 0` at cdd5970bf3 |
+| pdn.idd_ua | 0.21942 | <= 2 uA | met on the schematic | `signoff sim crossings/crossings.toml pdn --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/pdn -j 1 --samples 0` at 6e06f64125 |
+| cmwake.settle_ns | 154.66 | <= 200 ns | met on the schematic | `signoff sim crossings/crossings.toml cmwake --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/cmwake -j 1 --samples 0` at cdd5970bf3 |
+| cmfb_loop.pm_cmfb_deg | 56.63 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/cmfb_loop -j 1 --samples 0` at cdd5970bf3 |
+| cmfb_loop.dc_gain_cmfb | 641.9 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/cmfb_loop -j 1 --samples 0` at cdd5970bf3 |
+| cmfb_loop.pm_deg | 56.63 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/cmfb_loop -j 1 --samples 0` at cdd5970bf3 |
+| offset_loop.pm_bypass_off_deg | 91.57 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/offset_loop -j 1 --samples 0` at cdd5970bf3 |
+| offset_loop.dc_gain_bypass_off | 40.69 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/offset_loop -j 1 --samples 0` at cdd5970bf3 |
+| offset_loop.pm_bypass_on_deg | 87.3 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/offset_loop -j 1 --samples 0` at cdd5970bf3 |
+| offset_loop.dc_gain_bypass_on | 40.69 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/offset_loop -j 1 --samples 0` at cdd5970bf3 |
+| offset_loop.pm_deg | 87.3 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml offset_loop --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/offset_loop -j 1 --samples 0` at cdd5970bf3 |
+| lo_rail.pm_rail_deg | 70.59 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/lo_rail -j 1 --samples 0` at cdd5970bf3 |
+| lo_rail.dc_gain_rail | 21.55 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/lo_rail -j 1 --samples 0` at cdd5970bf3 |
+| lo_rail.pm_deg | 70.59 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml lo_rail --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/lo_rail -j 1 --samples 0` at cdd5970bf3 |
+| bypass.step_uv | 4.379e-07 | <= 50 uV | met on the schematic | `signoff sim crossings/crossings.toml bypass --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/bypass -j 1 --samples 0` at cdd5970bf3 |
 
 ## slow_bcs_high
 
@@ -201,35 +201,35 @@ The crossing is ss, 1.32 V, -40 C, bcs passives.
 
 | Figure | Value | Limit | Met | Run |
 |---|---|---|---|---|
-| mixer.tailp_min_v | 0.14789 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/mixer -j 1 --samples 0` at cca597cb26 |
-| mixer.tailn_min_v | 0.14796 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/mixer -j 1 --samples 0` at cca597cb26 |
-| mixer.tailp_mean_v | 0.18854 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/mixer -j 1 --samples 0` at cca597cb26 |
-| mixer.gate_mv | 1.0595 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/mixer -j 1 --samples 0` at cca597cb26 |
-| mixer.if_mv | 23.372 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/mixer -j 1 --samples 0` at cca597cb26 |
-| mixer.gain_db | 26.872 | >= 18 dB | met on the schematic | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/mixer -j 1 --samples 0` at cca597cb26 |
-| offset.offset_phase1_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/offset -j 1 --samples 0` at cca597cb26 |
-| offset.offset_phase2_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/offset -j 1 --samples 0` at cca597cb26 |
-| offset.offset_mv | 0 | <= 5 mV | met on the schematic | `signoff sim crossings/crossings.toml offset --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/offset -j 1 --samples 0` at cca597cb26 |
-| offset.load_share_pct | 43.3 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/offset -j 1 --samples 0` at cca597cb26 |
-| headroom.margin_core_mv | 65.6 |  |  | `signoff sim crossings/crossings.toml headroom --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/headroom -j 1 --samples 0` at cca597cb26 |
-| headroom.margin_lo_mv | 117.5 |  |  | `signoff sim crossings/crossings.toml headroom --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/headroom -j 1 --samples 0` at cca597cb26 |
-| headroom.margin_mv | 65.6 | >= 50 mV | met on the schematic | `signoff sim crossings/crossings.toml headroom --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/headroom -j 1 --samples 0` at cca597cb26 |
-| hpf.band_gain_db | 36.635 |  |  | `signoff sim crossings/crossings.toml hpf --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/hpf -j 1 --samples 0` at cca597cb26 |
-| hpf.corner_khz | 32.617 | <= 50 kHz | met on the schematic | `signoff sim crossings/crossings.toml hpf --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/hpf -j 1 --samples 0` at cca597cb26 |
-| pdn.idd_ua | 0.25879 | <= 2 uA | met on the schematic | `signoff sim crossings/crossings.toml pdn --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/pdn -j 1 --samples 0` at cca597cb26 |
-| cmwake.settle_ns | 147.7 | <= 200 ns | met on the schematic | `signoff sim crossings/crossings.toml cmwake --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/cmwake -j 1 --samples 0` at cca597cb26 |
-| cmfb_loop.pm_cmfb_deg | 54.93 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/cmfb_loop -j 1 --samples 0` at cca597cb26 |
-| cmfb_loop.dc_gain_cmfb | 576 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/cmfb_loop -j 1 --samples 0` at cca597cb26 |
-| cmfb_loop.pm_deg | 54.93 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/cmfb_loop -j 1 --samples 0` at cca597cb26 |
-| offset_loop.pm_bypass_off_deg | 91.11 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/offset_loop -j 1 --samples 0` at cca597cb26 |
-| offset_loop.dc_gain_bypass_off | 49.87 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/offset_loop -j 1 --samples 0` at cca597cb26 |
-| offset_loop.pm_bypass_on_deg | 83.66 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/offset_loop -j 1 --samples 0` at cca597cb26 |
-| offset_loop.dc_gain_bypass_on | 49.87 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/offset_loop -j 1 --samples 0` at cca597cb26 |
-| offset_loop.pm_deg | 83.66 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml offset_loop --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/offset_loop -j 1 --samples 0` at cca597cb26 |
-| lo_rail.pm_rail_deg | 55.81 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/lo_rail -j 1 --samples 0` at cca597cb26 |
-| lo_rail.dc_gain_rail | 39.68 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/lo_rail -j 1 --samples 0` at cca597cb26 |
-| lo_rail.pm_deg | 55.81 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml lo_rail --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/lo_rail -j 1 --samples 0` at cca597cb26 |
-| bypass | failed | | | `signoff sim crossings/crossings.toml bypass --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/bypass -j 1 --samples 0` at cca597cb26 |
+| mixer.tailp_min_v | 0.14788 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/mixer -j 1 --samples 0` at cdd5970bf3 |
+| mixer.tailn_min_v | 0.14796 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/mixer -j 1 --samples 0` at cdd5970bf3 |
+| mixer.tailp_mean_v | 0.18854 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/mixer -j 1 --samples 0` at cdd5970bf3 |
+| mixer.gate_mv | 1.0595 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/mixer -j 1 --samples 0` at cdd5970bf3 |
+| mixer.if_mv | 23.372 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/mixer -j 1 --samples 0` at cdd5970bf3 |
+| mixer.gain_db | 26.872 | >= 18 dB | met on the schematic | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/mixer -j 1 --samples 0` at cdd5970bf3 |
+| offset.offset_phase1_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/offset -j 1 --samples 0` at cdd5970bf3 |
+| offset.offset_phase2_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/offset -j 1 --samples 0` at cdd5970bf3 |
+| offset.offset_mv | 0 | <= 5 mV | met on the schematic | `signoff sim crossings/crossings.toml offset --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/offset -j 1 --samples 0` at cdd5970bf3 |
+| offset.load_share_pct | 43.3 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/offset -j 1 --samples 0` at cdd5970bf3 |
+| headroom.margin_core_mv | 65.6 |  |  | `signoff sim crossings/crossings.toml headroom --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/headroom -j 1 --samples 0` at cdd5970bf3 |
+| headroom.margin_lo_mv | 117.5 |  |  | `signoff sim crossings/crossings.toml headroom --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/headroom -j 1 --samples 0` at cdd5970bf3 |
+| headroom.margin_mv | 65.6 | >= 50 mV | met on the schematic | `signoff sim crossings/crossings.toml headroom --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/headroom -j 1 --samples 0` at cdd5970bf3 |
+| hpf.band_gain_db | 36.635 |  |  | `signoff sim crossings/crossings.toml hpf --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/hpf -j 1 --samples 0` at cdd5970bf3 |
+| hpf.corner_khz | 32.617 | <= 50 kHz | met on the schematic | `signoff sim crossings/crossings.toml hpf --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/hpf -j 1 --samples 0` at cdd5970bf3 |
+| pdn.idd_ua | 0.29398 | <= 2 uA | met on the schematic | `signoff sim crossings/crossings.toml pdn --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/pdn -j 1 --samples 0` at 6e06f64125 |
+| cmwake.settle_ns | 147.7 | <= 200 ns | met on the schematic | `signoff sim crossings/crossings.toml cmwake --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/cmwake -j 1 --samples 0` at cdd5970bf3 |
+| cmfb_loop.pm_cmfb_deg | 54.93 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/cmfb_loop -j 1 --samples 0` at cdd5970bf3 |
+| cmfb_loop.dc_gain_cmfb | 576 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/cmfb_loop -j 1 --samples 0` at cdd5970bf3 |
+| cmfb_loop.pm_deg | 54.93 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/cmfb_loop -j 1 --samples 0` at cdd5970bf3 |
+| offset_loop.pm_bypass_off_deg | 91.11 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/offset_loop -j 1 --samples 0` at cdd5970bf3 |
+| offset_loop.dc_gain_bypass_off | 49.87 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/offset_loop -j 1 --samples 0` at cdd5970bf3 |
+| offset_loop.pm_bypass_on_deg | 83.66 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/offset_loop -j 1 --samples 0` at cdd5970bf3 |
+| offset_loop.dc_gain_bypass_on | 49.87 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/offset_loop -j 1 --samples 0` at cdd5970bf3 |
+| offset_loop.pm_deg | 83.66 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml offset_loop --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/offset_loop -j 1 --samples 0` at cdd5970bf3 |
+| lo_rail.pm_rail_deg | 55.81 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/lo_rail -j 1 --samples 0` at cdd5970bf3 |
+| lo_rail.dc_gain_rail | 39.68 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/lo_rail -j 1 --samples 0` at cdd5970bf3 |
+| lo_rail.pm_deg | 55.81 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml lo_rail --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/lo_rail -j 1 --samples 0` at cdd5970bf3 |
+| bypass.step_uv | 0.0004587 | <= 50 uV | met on the schematic | `signoff sim crossings/crossings.toml bypass --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/bypass -j 1 --samples 0` at cdd5970bf3 |
 
 ## fast_wcs_low
 
@@ -237,35 +237,35 @@ The crossing is ff, 1.08 V, 85 C, wcs passives.
 
 | Figure | Value | Limit | Met | Run |
 |---|---|---|---|---|
-| mixer.tailp_min_v | 0.15974 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/mixer -j 1 --samples 0` at cca597cb26 |
-| mixer.tailn_min_v | 0.15985 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/mixer -j 1 --samples 0` at cca597cb26 |
-| mixer.tailp_mean_v | 0.21726 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/mixer -j 1 --samples 0` at cca597cb26 |
-| mixer.gate_mv | 1.0758 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/mixer -j 1 --samples 0` at cca597cb26 |
-| mixer.if_mv | 16.554 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/mixer -j 1 --samples 0` at cca597cb26 |
-| mixer.gain_db | 23.744 | >= 18 dB | met on the schematic | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/mixer -j 1 --samples 0` at cca597cb26 |
-| offset.offset_phase1_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/offset -j 1 --samples 0` at cca597cb26 |
-| offset.offset_phase2_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/offset -j 1 --samples 0` at cca597cb26 |
-| offset.offset_mv | 0 | <= 5 mV | met on the schematic | `signoff sim crossings/crossings.toml offset --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/offset -j 1 --samples 0` at cca597cb26 |
-| offset.load_share_pct | 49.24 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/offset -j 1 --samples 0` at cca597cb26 |
-| headroom.margin_core_mv | 41.36 |  |  | `signoff sim crossings/crossings.toml headroom --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/headroom -j 1 --samples 0` at cca597cb26 |
-| headroom.margin_lo_mv | 76.25 |  |  | `signoff sim crossings/crossings.toml headroom --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/headroom -j 1 --samples 0` at cca597cb26 |
-| headroom.margin_mv | 41.36 | >= 50 mV | missed on the schematic | `signoff sim crossings/crossings.toml headroom --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/headroom -j 1 --samples 0` at cca597cb26 |
-| hpf.band_gain_db | 33.82 |  |  | `signoff sim crossings/crossings.toml hpf --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/hpf -j 1 --samples 0` at cca597cb26 |
-| hpf.corner_khz | 12.843 | <= 50 kHz | met on the schematic | `signoff sim crossings/crossings.toml hpf --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/hpf -j 1 --samples 0` at cca597cb26 |
-| pdn.idd_ua | 0.53603 | <= 2 uA | met on the schematic | `signoff sim crossings/crossings.toml pdn --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/pdn -j 1 --samples 0` at cca597cb26 |
-| cmwake.settle_ns | 163.48 | <= 200 ns | met on the schematic | `signoff sim crossings/crossings.toml cmwake --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/cmwake -j 1 --samples 0` at cca597cb26 |
-| cmfb_loop.pm_cmfb_deg | 61.17 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/cmfb_loop -j 1 --samples 0` at cca597cb26 |
-| cmfb_loop.dc_gain_cmfb | 5004 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/cmfb_loop -j 1 --samples 0` at cca597cb26 |
-| cmfb_loop.pm_deg | 61.17 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/cmfb_loop -j 1 --samples 0` at cca597cb26 |
-| offset_loop.pm_bypass_off_deg | 92.32 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/offset_loop -j 1 --samples 0` at cca597cb26 |
-| offset_loop.dc_gain_bypass_off | 29.42 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/offset_loop -j 1 --samples 0` at cca597cb26 |
-| offset_loop.pm_bypass_on_deg | 89 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/offset_loop -j 1 --samples 0` at cca597cb26 |
-| offset_loop.dc_gain_bypass_on | 29.42 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/offset_loop -j 1 --samples 0` at cca597cb26 |
-| offset_loop.pm_deg | 89 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml offset_loop --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/offset_loop -j 1 --samples 0` at cca597cb26 |
-| lo_rail.pm_rail_deg | 76.28 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/lo_rail -j 1 --samples 0` at cca597cb26 |
-| lo_rail.dc_gain_rail | 15.87 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/lo_rail -j 1 --samples 0` at cca597cb26 |
-| lo_rail.pm_deg | 76.28 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml lo_rail --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/lo_rail -j 1 --samples 0` at cca597cb26 |
-| bypass | failed | | | `signoff sim crossings/crossings.toml bypass --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/bypass -j 1 --samples 0` at cca597cb26 |
+| mixer.tailp_min_v | 0.15975 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/mixer -j 1 --samples 0` at cdd5970bf3 |
+| mixer.tailn_min_v | 0.15985 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/mixer -j 1 --samples 0` at cdd5970bf3 |
+| mixer.tailp_mean_v | 0.21726 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/mixer -j 1 --samples 0` at cdd5970bf3 |
+| mixer.gate_mv | 1.0758 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/mixer -j 1 --samples 0` at cdd5970bf3 |
+| mixer.if_mv | 16.557 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/mixer -j 1 --samples 0` at cdd5970bf3 |
+| mixer.gain_db | 23.745 | >= 18 dB | met on the schematic | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/mixer -j 1 --samples 0` at cdd5970bf3 |
+| offset.offset_phase1_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/offset -j 1 --samples 0` at cdd5970bf3 |
+| offset.offset_phase2_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/offset -j 1 --samples 0` at cdd5970bf3 |
+| offset.offset_mv | 0 | <= 5 mV | met on the schematic | `signoff sim crossings/crossings.toml offset --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/offset -j 1 --samples 0` at cdd5970bf3 |
+| offset.load_share_pct | 49.24 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/offset -j 1 --samples 0` at cdd5970bf3 |
+| headroom.margin_core_mv | 41.36 |  |  | `signoff sim crossings/crossings.toml headroom --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/headroom -j 1 --samples 0` at cdd5970bf3 |
+| headroom.margin_lo_mv | 76.25 |  |  | `signoff sim crossings/crossings.toml headroom --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/headroom -j 1 --samples 0` at cdd5970bf3 |
+| headroom.margin_mv | 41.36 | >= 50 mV | missed on the schematic | `signoff sim crossings/crossings.toml headroom --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/headroom -j 1 --samples 0` at cdd5970bf3 |
+| hpf.band_gain_db | 33.82 |  |  | `signoff sim crossings/crossings.toml hpf --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/hpf -j 1 --samples 0` at cdd5970bf3 |
+| hpf.corner_khz | 12.843 | <= 50 kHz | met on the schematic | `signoff sim crossings/crossings.toml hpf --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/hpf -j 1 --samples 0` at cdd5970bf3 |
+| pdn.idd_ua | 0.85412 | <= 2 uA | met on the schematic | `signoff sim crossings/crossings.toml pdn --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/pdn -j 1 --samples 0` at 6e06f64125 |
+| cmwake.settle_ns | 163.48 | <= 200 ns | met on the schematic | `signoff sim crossings/crossings.toml cmwake --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/cmwake -j 1 --samples 0` at cdd5970bf3 |
+| cmfb_loop.pm_cmfb_deg | 61.17 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/cmfb_loop -j 1 --samples 0` at cdd5970bf3 |
+| cmfb_loop.dc_gain_cmfb | 5004 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/cmfb_loop -j 1 --samples 0` at cdd5970bf3 |
+| cmfb_loop.pm_deg | 61.17 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/cmfb_loop -j 1 --samples 0` at cdd5970bf3 |
+| offset_loop.pm_bypass_off_deg | 92.32 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/offset_loop -j 1 --samples 0` at cdd5970bf3 |
+| offset_loop.dc_gain_bypass_off | 29.42 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/offset_loop -j 1 --samples 0` at cdd5970bf3 |
+| offset_loop.pm_bypass_on_deg | 89 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/offset_loop -j 1 --samples 0` at cdd5970bf3 |
+| offset_loop.dc_gain_bypass_on | 29.42 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/offset_loop -j 1 --samples 0` at cdd5970bf3 |
+| offset_loop.pm_deg | 89 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml offset_loop --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/offset_loop -j 1 --samples 0` at cdd5970bf3 |
+| lo_rail.pm_rail_deg | 76.28 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/lo_rail -j 1 --samples 0` at cdd5970bf3 |
+| lo_rail.dc_gain_rail | 15.87 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/lo_rail -j 1 --samples 0` at cdd5970bf3 |
+| lo_rail.pm_deg | 76.28 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml lo_rail --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/lo_rail -j 1 --samples 0` at cdd5970bf3 |
+| bypass.step_uv | 0.0001143 | <= 50 uV | met on the schematic | `signoff sim crossings/crossings.toml bypass --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/bypass -j 1 --samples 0` at cdd5970bf3 |
 
 ## fast_wcs_high
 
@@ -273,58 +273,52 @@ The crossing is ff, 1.32 V, 85 C, wcs passives.
 
 | Figure | Value | Limit | Met | Run |
 |---|---|---|---|---|
-| mixer.tailp_min_v | 0.17172 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/mixer -j 1 --samples 0` at cca597cb26 |
-| mixer.tailn_min_v | 0.17182 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/mixer -j 1 --samples 0` at cca597cb26 |
-| mixer.tailp_mean_v | 0.23464 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/mixer -j 1 --samples 0` at cca597cb26 |
-| mixer.gate_mv | 1.0619 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/mixer -j 1 --samples 0` at cca597cb26 |
-| mixer.if_mv | 18.553 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/mixer -j 1 --samples 0` at cca597cb26 |
-| mixer.gain_db | 24.846 | >= 18 dB | met on the schematic | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/mixer -j 1 --samples 0` at cca597cb26 |
-| offset.offset_phase1_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/offset -j 1 --samples 0` at cca597cb26 |
-| offset.offset_phase2_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/offset -j 1 --samples 0` at cca597cb26 |
-| offset.offset_mv | 0 | <= 5 mV | met on the schematic | `signoff sim crossings/crossings.toml offset --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/offset -j 1 --samples 0` at cca597cb26 |
-| offset.load_share_pct | 48.8 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/offset -j 1 --samples 0` at cca597cb26 |
-| headroom.margin_core_mv | 64.24 |  |  | `signoff sim crossings/crossings.toml headroom --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/headroom -j 1 --samples 0` at cca597cb26 |
-| headroom.margin_lo_mv | 74.24 |  |  | `signoff sim crossings/crossings.toml headroom --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/headroom -j 1 --samples 0` at cca597cb26 |
-| headroom.margin_mv | 64.24 | >= 50 mV | met on the schematic | `signoff sim crossings/crossings.toml headroom --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/headroom -j 1 --samples 0` at cca597cb26 |
-| hpf.band_gain_db | 35.304 |  |  | `signoff sim crossings/crossings.toml hpf --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/hpf -j 1 --samples 0` at cca597cb26 |
-| hpf.corner_khz | 15.634 | <= 50 kHz | met on the schematic | `signoff sim crossings/crossings.toml hpf --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/hpf -j 1 --samples 0` at cca597cb26 |
-| pdn.idd_ua | 0.66478 | <= 2 uA | met on the schematic | `signoff sim crossings/crossings.toml pdn --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/pdn -j 1 --samples 0` at cca597cb26 |
-| cmwake.settle_ns | 163.48 | <= 200 ns | met on the schematic | `signoff sim crossings/crossings.toml cmwake --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/cmwake -j 1 --samples 0` at cca597cb26 |
-| cmfb_loop.pm_cmfb_deg | 59.79 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/cmfb_loop -j 1 --samples 0` at cca597cb26 |
-| cmfb_loop.dc_gain_cmfb | 1166 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/cmfb_loop -j 1 --samples 0` at cca597cb26 |
-| cmfb_loop.pm_deg | 59.79 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/cmfb_loop -j 1 --samples 0` at cca597cb26 |
-| offset_loop.pm_bypass_off_deg | 91.86 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/offset_loop -j 1 --samples 0` at cca597cb26 |
-| offset_loop.dc_gain_bypass_off | 35.71 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/offset_loop -j 1 --samples 0` at cca597cb26 |
-| offset_loop.pm_bypass_on_deg | 87.85 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/offset_loop -j 1 --samples 0` at cca597cb26 |
-| offset_loop.dc_gain_bypass_on | 35.71 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/offset_loop -j 1 --samples 0` at cca597cb26 |
-| offset_loop.pm_deg | 87.85 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml offset_loop --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/offset_loop -j 1 --samples 0` at cca597cb26 |
-| lo_rail.pm_rail_deg | 64.52 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/lo_rail -j 1 --samples 0` at cca597cb26 |
-| lo_rail.dc_gain_rail | 28.6 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/lo_rail -j 1 --samples 0` at cca597cb26 |
-| lo_rail.pm_deg | 64.52 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml lo_rail --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/lo_rail -j 1 --samples 0` at cca597cb26 |
-| bypass | failed | | | `signoff sim crossings/crossings.toml bypass --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/bypass -j 1 --samples 0` at cca597cb26 |
+| mixer.tailp_min_v | 0.17172 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/mixer -j 1 --samples 0` at cdd5970bf3 |
+| mixer.tailn_min_v | 0.17182 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/mixer -j 1 --samples 0` at cdd5970bf3 |
+| mixer.tailp_mean_v | 0.23464 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/mixer -j 1 --samples 0` at cdd5970bf3 |
+| mixer.gate_mv | 1.0619 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/mixer -j 1 --samples 0` at cdd5970bf3 |
+| mixer.if_mv | 18.558 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/mixer -j 1 --samples 0` at cdd5970bf3 |
+| mixer.gain_db | 24.849 | >= 18 dB | met on the schematic | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/mixer -j 1 --samples 0` at cdd5970bf3 |
+| offset.offset_phase1_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/offset -j 1 --samples 0` at cdd5970bf3 |
+| offset.offset_phase2_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/offset -j 1 --samples 0` at cdd5970bf3 |
+| offset.offset_mv | 0 | <= 5 mV | met on the schematic | `signoff sim crossings/crossings.toml offset --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/offset -j 1 --samples 0` at cdd5970bf3 |
+| offset.load_share_pct | 48.8 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/offset -j 1 --samples 0` at cdd5970bf3 |
+| headroom.margin_core_mv | 64.24 |  |  | `signoff sim crossings/crossings.toml headroom --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/headroom -j 1 --samples 0` at cdd5970bf3 |
+| headroom.margin_lo_mv | 74.24 |  |  | `signoff sim crossings/crossings.toml headroom --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/headroom -j 1 --samples 0` at cdd5970bf3 |
+| headroom.margin_mv | 64.24 | >= 50 mV | met on the schematic | `signoff sim crossings/crossings.toml headroom --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/headroom -j 1 --samples 0` at cdd5970bf3 |
+| hpf.band_gain_db | 35.304 |  |  | `signoff sim crossings/crossings.toml hpf --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/hpf -j 1 --samples 0` at cdd5970bf3 |
+| hpf.corner_khz | 15.634 | <= 50 kHz | met on the schematic | `signoff sim crossings/crossings.toml hpf --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/hpf -j 1 --samples 0` at cdd5970bf3 |
+| pdn.idd_ua | 1.1227 | <= 2 uA | met on the schematic | `signoff sim crossings/crossings.toml pdn --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/pdn -j 1 --samples 0` at 6e06f64125 |
+| cmwake.settle_ns | 163.48 | <= 200 ns | met on the schematic | `signoff sim crossings/crossings.toml cmwake --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/cmwake -j 1 --samples 0` at cdd5970bf3 |
+| cmfb_loop.pm_cmfb_deg | 59.79 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/cmfb_loop -j 1 --samples 0` at cdd5970bf3 |
+| cmfb_loop.dc_gain_cmfb | 1166 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/cmfb_loop -j 1 --samples 0` at cdd5970bf3 |
+| cmfb_loop.pm_deg | 59.79 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/cmfb_loop -j 1 --samples 0` at cdd5970bf3 |
+| offset_loop.pm_bypass_off_deg | 91.86 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/offset_loop -j 1 --samples 0` at cdd5970bf3 |
+| offset_loop.dc_gain_bypass_off | 35.71 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/offset_loop -j 1 --samples 0` at cdd5970bf3 |
+| offset_loop.pm_bypass_on_deg | 87.85 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/offset_loop -j 1 --samples 0` at cdd5970bf3 |
+| offset_loop.dc_gain_bypass_on | 35.71 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/offset_loop -j 1 --samples 0` at cdd5970bf3 |
+| offset_loop.pm_deg | 87.85 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml offset_loop --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/offset_loop -j 1 --samples 0` at cdd5970bf3 |
+| lo_rail.pm_rail_deg | 64.52 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/lo_rail -j 1 --samples 0` at cdd5970bf3 |
+| lo_rail.dc_gain_rail | 28.6 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/lo_rail -j 1 --samples 0` at cdd5970bf3 |
+| lo_rail.pm_deg | 64.52 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml lo_rail --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/lo_rail -j 1 --samples 0` at cdd5970bf3 |
+| bypass.step_uv | 0.0004218 | <= 50 uV | met on the schematic | `signoff sim crossings/crossings.toml bypass --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/bypass -j 1 --samples 0` at cdd5970bf3 |
 
 ## Gain spread at fast_hot_low
 
-The spread run has not been made yet (`make gain-spread`).
+mixer.gain_db over 30 fixed-seed mismatch samples at fast_hot_low (the schematic with estimated wire loads), from `signoff sim crossings/gain_spread.toml mixer --corner fast_hot_low --out build/crossings/spread/fast_hot_low/mixer -j 4 --samples 30` at 6e06f64125. signoff judged the row gain_sampled (>= 18 dB, every sample) as met on the schematic.
+
+| Statistic | Value |
+|---|---|
+| least | 21.66 dB |
+| mean | 21.92 dB |
+| greatest | 22.2 dB |
+| sigma (n - 1) | 0.137 dB |
+
+The lowest sample is fast_hot_low sample 27.
 
 ## Open items
-
-Failed runs:
-
-- bypass at slow_hot_low: exit status 1
-- bypass at slow_hot_high: exit status 1
-- bypass at fast_cold_low: exit status 1
-- bypass at fast_cold_high: exit status 1
-- bypass at slow_bcs_low: exit status 1
-- bypass at slow_bcs_high: exit status 1
-- bypass at fast_wcs_low: exit status 1
-- bypass at fast_wcs_high: exit status 1
 
 Missed rows:
 
 - headroom.margin_mv = 34.75 at slow_hot_low (missed on the schematic)
 - headroom.margin_mv = 41.36 at fast_wcs_low (missed on the schematic)
-
-Runs not made:
-
-- gain spread
