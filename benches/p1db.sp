@@ -9,7 +9,7 @@ vfast fasts 0 0
 xdut vdd 0 rfp rfn lop lon ifp ifn vcm iref pd fast mulnullmixer
 .option method=gear
 * 2 mV is the small-signal reference; 20, 35 and 50 mV bracket the 1 dB point
-* (-23.3 dBm at typical); each step is a 150 ns transient, so steps are few.
+* (-23.24 dBm at typical in the CI run of 9e0c1a0); each step is a 150 ns transient, so steps are few.
 * Gains are read over one IF period from 50 ns: at slow_cold, windows of 50-150, 100-200 and
 * 200-300 ns of 300 ns steps gave -25.67, -25.68 and -25.68 dBm.
 .control

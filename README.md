@@ -19,7 +19,7 @@ The core (gm_quad, load_cmfb and offset_sense, as the one cell mixer_core) is dr
 
 ## Results
 
-Figures from `signoff run` in the CI run (`.ci/run`, empty HOME, on a clean clone, 8 cores) of commit ba797f5, which took 32.2 minutes against the aim of 30. Transistor rows are judged with mixer_core extracted from its layout (capacitance only) and the other blocks as schematics with estimated wire loads. signoff's own table says "on the schematic" for every row of a models configuration; the core in these runs is the extracted one. signoff/mixer_core.toml ended SIGNOFF PASS (DRC, LVS, extraction and conversion_gain at four corners, the layout fault caught) and signoff/mulnullmixer.toml ended SIGNOFF OPEN: every row passed, and the only open item is the reversed-injection fault aimed at hp_corner. `doc/datasheet.md` gives every row at every corner from the same run.
+Figures from `signoff run` in the CI run (`.ci/run`, empty HOME, on a clean clone, 8 cores) of commit 9e0c1a0, which took 15.9 minutes against the aim of 30. Transistor rows are judged with mixer_core extracted from its layout (capacitance only) and the other blocks as schematics with estimated wire loads. signoff's own table says "on the schematic" for every row of a models configuration; the core in these runs is the extracted one. signoff/mixer_core.toml ended SIGNOFF PASS (DRC, LVS, extraction and conversion_gain at four corners, the layout fault caught) and signoff/mulnullmixer.toml ended SIGNOFF OPEN: every row passed, and the only open item is the reversed-injection fault aimed at hp_corner. `doc/datasheet.md` gives every row at every corner from the same run.
 
 | Row | Figure | Limit | Worst | At | From |
 |---|---|---|---|---|---|
@@ -42,8 +42,8 @@ Figures from `signoff run` in the CI run (`.ci/run`, empty HOME, on a clean clon
 | flow_hold | flow.hold_slack_ns | >= 0 ns | 0.124 ns | slow and fast Liberty, 5 % derate | routed and extracted sequencer |
 | flow_violations | flow.violations | 0 | 0 | | routed sequencer |
 | headroom (own row) | headroom.margin_mv | >= 50 mV | 53.4 mV | fast_hot_low | extracted core |
-| bypass_step (own row) | bypass.step_uv | <= 50 uV | 1.21 uV | typ, sample 7 of 30 | extracted core |
-| input_p1db (stretch) | p1db.ip1db_dbm | >= -25 dBm | -23.3 dBm | typ | extracted core |
+| bypass_step (own row) | bypass.step_uv | <= 50 uV | 1.20 uV | typ, sample 7 of 30 | extracted core |
+| input_p1db (stretch) | p1db.ip1db_dbm | >= -25 dBm | -23.2 dBm | typ | extracted core |
 | noise_figure (stretch) | noise.nf_dsb_db | <= 14 dB | 15.5 dB, missed | fast_hot | extracted core, .noise estimate |
 
 signoff draws the same 30 seeds at every corner, so the residual offset is the worst of 30 mismatch draws seen at each of four corners. With the core as a schematic and its wire estimates (`make schematic-gain CORNER=fast_hot_low`) the conversion gain at fast_hot_low was 21.95 dB in `signoff sim` at commit ce9245c, and over 30 mismatch samples on the schematic (`make gain-spread`, at commit 6e06f64, recorded in `doc/crossings.md`) it ranged from 21.66 to 22.20 dB (mean 21.92, sigma 0.14 dB). The mixer testbench also prints the Gm drain minimum with the LO running (0.16 V at slow_cold against M1's vdsat of 0.11 V).
@@ -56,7 +56,7 @@ The offset_loop testbench's operating point with the bypass on converges at slow
 
 `model/mulnullmixer.va` has the macro's ports, so a testbench can hold the model or the transistors. The Gm current is gm1 times the differential RF (plus an input offset vos) times a smooth commutation function of the LO, normalised to exactly 1 with the LO held, so the held DC gain is gm1 * R_out and the running gain follows (2/pi) * gm1 * R_out * eta. An LO-windowed shunt between the outputs stands for the quad's overlap, which lowers the output resistance with the LO running. The offset loop is the filter's integrator (R per side, C_d, loop gain T, the bypass ratio set by fast, and a charge c_kick * d v(fast)/dt when fast moves), pd ties the filter nodes to vcm, and the bias starts as a first-order lag. The model has no events, so OpenVAF compiles it correctly.
 
-The `model` testbench (`python3 -m mixmeas model`) takes every parameter from block simulations of the extracted core and the schematic blocks at its corner: gm1 and R_out from a held-LO .ac with the loop open, the overlap and eta from a short run with the LO running and a test current on the outputs, T, f_p and the bypass ratio from the loop and the filter alone, and the start-up lag and bypass charge from a pd release with a fast pulse. It then runs the model and the transistors in the mixer and hpf testbenches. The transistors' conversion gain is not an input of the model. In the model bench at typ of the CI run of ba797f5 the model gives 25.13 dB against the extracted core's 25.21 dB, and a high-pass corner of 20.06 kHz against 20.11 kHz. `make model-check` runs the same bench at typ.
+The `model` testbench (`python3 -m mixmeas model`) takes every parameter from block simulations of the extracted core and the schematic blocks at its corner: gm1 and R_out from a held-LO .ac with the loop open, the overlap and eta from a short run with the LO running and a test current on the outputs, T, f_p and the bypass ratio from the loop and the filter alone, and the start-up lag and bypass charge from a pd release with a fast pulse. It then runs the model and the transistors in the mixer and hpf testbenches. The transistors' conversion gain is not an input of the model. In the model bench at typ of the CI run of 9e0c1a0 the model gives 25.13 dB against the extracted core's 25.21 dB, and a high-pass corner of 20.06 kHz against 20.11 kHz. `make model-check` runs the same bench at typ.
 
 ## Wake-up
 
@@ -76,10 +76,10 @@ The `wake` testbench runs the model, with its parameters extracted at the corner
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| `tests/faults/quad_drain_swap.patch` | one quad drain of the drawn core strapped to the wrong output | LVS of signoff/mixer_core.toml, caught in the CI run of ba797f5 |
-| `tests/faults/reversed_injection.patch` | the injection mirrors on the wrong outputs, in the schematic and the layout script, so the offset loop has positive feedback | offset_loop_stability (reversed_injection_margin), caught in the CI run of ba797f5; not by hp_corner, see below |
-| `tests/faults/filter_cap_half.patch` | the filter capacitor drawn at half its value, which moves the model's f_p | hp_corner, caught in the CI run of ba797f5 (59.7 kHz at fast_hot in `signoff sim` of hpf on a patched copy, extracted core) |
-| `tests/faults/async_clear_lost.patch` | pd's asynchronous clear lost on the sequencer's output flops | sequencer_bench, caught in the CI run of ba797f5 (19 errors in `signoff sim` of sequencer on a patched copy, RTL in Icarus) |
+| `tests/faults/quad_drain_swap.patch` | one quad drain of the drawn core strapped to the wrong output | LVS of signoff/mixer_core.toml, caught in the CI run of 9e0c1a0 |
+| `tests/faults/reversed_injection.patch` | the injection mirrors on the wrong outputs, in the schematic and the layout script, so the offset loop has positive feedback | offset_loop_stability (reversed_injection_margin), caught in the CI run of 9e0c1a0; not by hp_corner, see below |
+| `tests/faults/filter_cap_half.patch` | the filter capacitor drawn at half its value, which moves the model's f_p | hp_corner, caught in the CI run of 9e0c1a0 (59.7 kHz at fast_hot in `signoff sim` of hpf on a patched copy, extracted core) |
+| `tests/faults/async_clear_lost.patch` | pd's asynchronous clear lost on the sequencer's output flops | sequencer_bench, caught in the CI run of 9e0c1a0 (19 errors in `signoff sim` of sequencer on a patched copy, RTL in Icarus) |
 
 Aimed at hp_corner, the reversed injection is not caught. The `.ac` response has its pole in the right half plane, `hpf` stops with an error on such a pole, and signoff counts a row with no value as a crash, never as a catch. This miss is listed in `signoff/pending`.
 ## Setup

@@ -123,7 +123,7 @@ With fast held for 108 clocks, the plan's count, the offset at READY was 7.8 mV 
 signoff took a correct wake offset error of 0.038 mV at fast_hot for a figure without its unit's prefix. The wake bench lists offset_error_mv in as_printed. The bypass step was refused the same way in nominal runs at the crossings (6e-6 to 5e-4 uV) and in two samples at slow_cold (0.01 and 0.037 uV); the bypass bench now lists step_uv in as_printed, in the project's configuration and in the crossings'.
 
 ## Sign-off time over 30 minutes
-With the model, wake, sequencer and flow benches added, the CI run of ba797f5 took 32.2 minutes on 8 cores against the 30-minute aim. The last runs to finish are duty and p1db (about 14 minutes each under the load of both configurations), which start about 13 minutes into the spec check because the row order queues them behind pdn (up to 16 minutes at slow_cold), the mixer transients and cmwake. Running the two configurations side by side, four p1db steps instead of eight, 20 ps steps in pdn and a bypass transient that ends after its last window were not enough. Single-bench `signoff sim` runs with eight runs at once showed that the transients ran long past the point where their figures settle: a 400 ns mixer run took 287 s at slow_cold, pdn 810 s at slow_cold, duty 765 s, p1db 841 s, and each of the 120 bypass samples about 20 s. The gain read over one IF period from 50, 100 or 200 ns of the mixer run agreed within 0.01 dB, duty's over 0.3-0.4 and 0.7-1.2 us within 0.002 dB, and p1db's from 50 ns of each step within 0.01 dB. The mixer run now ends at 200 ns (window 100-200 ns, also in the model bench), duty at 0.8 us (0.7-0.8 us), idd at 150 ns, cmwake at 320 ns, each p1db step at 150 ns (50-150 ns), pdn switches at 25 ns and ends at 200 ns (1.2233 against 1.2248 uA at fast_hot), and the bypass edge falls at 25 ns and the run ends at 51 ns (the same steps within 0.001 uV at typ). The time step stays at 10 ps where a gain is read: 15 and 20 ps lowered the mixer gain at typ by 0.06 and 0.15 dB. Coarser steps were also tried in pdn (50 ps read 1 % high) and bypass (50 ps read 25 % low) and not taken.
+With the model, wake, sequencer and flow benches added, the CI run of ba797f5 took 32.2 minutes on 8 cores against the 30-minute aim. The last runs to finish are duty and p1db (about 14 minutes each under the load of both configurations), which start about 13 minutes into the spec check because the row order queues them behind pdn (up to 16 minutes at slow_cold), the mixer transients and cmwake. Running the two configurations side by side, four p1db steps instead of eight, 20 ps steps in pdn and a bypass transient that ends after its last window were not enough. Single-bench `signoff sim` runs with eight runs at once showed that the transients ran long past the point where their figures settle: a 400 ns mixer run took 287 s at slow_cold, pdn 810 s at slow_cold, duty 765 s, p1db 841 s, and each of the 120 bypass samples about 20 s. The gain read over one IF period from 50, 100 or 200 ns of the mixer run agreed within 0.01 dB, duty's over 0.3-0.4 and 0.7-1.2 us within 0.002 dB, and p1db's from 50 ns of each step within 0.01 dB. The mixer run now ends at 200 ns (window 100-200 ns, also in the model bench), duty at 0.8 us (0.7-0.8 us), idd at 150 ns, cmwake at 320 ns, each p1db step at 150 ns (50-150 ns), pdn switches at 25 ns and ends at 200 ns (1.2233 against 1.2248 uA at fast_hot), and the bypass edge falls at 25 ns and the run ends at 51 ns (the same steps within 0.001 uV at typ). The time step stays at 10 ps where a gain is read: 15 and 20 ps lowered the mixer gain at typ by 0.06 and 0.15 dB. Coarser steps were also tried in pdn (50 ps read 1 % high) and bypass (50 ps read 25 % low) and not taken. With these runs, and the flow made beside the tables, tests and layout, the CI run of 9e0c1a0 took 15.9 minutes, of which the spec check of signoff/mulnullmixer.toml took 862 s.
 
 ## Power-down operating point at the cold slow corners
 When `make crossings` was rerun, pdn gave no operating point at ss, 1.32 V, -40 C with bcs passives: gmin stepping, source stepping and the transient fallback all failed, and at the locked slow_cold corner it had converged only by source stepping. The sequencer alone and the macro alone converged. A reset of the sequencer for the operating point did not help, and a shunt resistance on every node helped at some values (1e14 Ohm) and not at others (1e13, 1e15 and 1e16 Ohm). The testbench now sets nodesets for fast (low) and for the outputs and filter nodes (at vcm), and the operating point then converged by gmin stepping at the four corners and all eight crossings, with the same supply current as before.
