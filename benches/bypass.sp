@@ -11,8 +11,8 @@ vpd pds 0 0
 * closed through gmin stepping, which then fails. The rising edge's kick is about 0.01 uV and has
 * decayed before the window ahead of the falling edge, so the step is that of the falling edge:
 * at typical, samples 1 and 2 read 0.3987 and 0.4937 uV with the fall at 25 ns against 0.398 and
-* 0.4939 uV with it at 50 ns. Steps of at most 20 ps: 10 ps read 0.4063 and 0.5059 uV, 50 ps
-* 0.2941 and 0.4103 uV.
+* 0.4939 uV with it at 50 ns. Steps of at most 20 ps: with the fall at 50 ns, 10 ps read 0.4063 and
+* 0.5059 uV, 50 ps 0.2941 and 0.4103 uV.
 vfast fasts 0 pulse(0 {vdd} 0 200p 200p 24.8n 200n)
 xdut vdd 0 rfp rfn lop lon ifp ifn vcm iref pd fast mulnullmixer
 .option method=gear
