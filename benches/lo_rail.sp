@@ -7,7 +7,7 @@ iref vdd iref {iref}
 vpd pds 0 0
 vfast fasts 0 0
 vbreak repsense rep dc 0 ac 1
-xdut vdd 0 rfp rfn lop lon ifp ifn vcm iref pd fast cm cm rep repsense fp fn fp fn mulnullmixer_open
+xdut vdd 0 rfp rfn lop lon ifp ifn vcm iref pd fast cm cm rep repsense fp fn fp fn tailp tailn mulnullmixer_open
 .control
 ac dec 20 1k 10g
 let loop = -v(rep) / v(repsense)

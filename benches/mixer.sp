@@ -11,11 +11,11 @@ xdut vdd 0 rfp rfn lop lon ifp ifn vcm iref pd fast mulnullmixer
 * at slow_cold agreed within 0.01 dB, so the run ends at 200 ns.
 .option method=gear
 .control
-save v(rfp) v(rfn) v(ifp) v(ifn) v(xdut.xopen.xcore.tailp) v(xdut.xopen.xcore.tailn)
+save v(rfp) v(rfn) v(ifp) v(ifn) v(xdut.tailp) v(xdut.tailn)
 tran 10p 200n 0 10p
-meas tran tailp_min_v min v(xdut.xopen.xcore.tailp) from=100n to=200n
-meas tran tailn_min_v min v(xdut.xopen.xcore.tailn) from=100n to=200n
-meas tran tailp_mean_v avg v(xdut.xopen.xcore.tailp) from=100n to=200n
+meas tran tailp_min_v min v(xdut.tailp) from=100n to=200n
+meas tran tailn_min_v min v(xdut.tailn) from=100n to=200n
+meas tran tailp_mean_v avg v(xdut.tailp) from=100n to=200n
 let vin = v(rfp) - v(rfn)
 let vout = v(ifp) - v(ifn)
 wrdata mixer.txt vin vout

@@ -19,7 +19,7 @@ vsensen sensen 0 dc 0 ac 0 180
 * differential test current into the outputs
 iinjectp 0 ifp dc 0 ac 0
 iinjectn 0 ifn dc 0 ac 0 180
-xdut vdd 0 rfp rfn lop lon ifp ifn vcm iref pd fast cm cm rep rep fpf fnf fps fns mulnullmixer_open
+xdut vdd 0 rfp rfn lop lon ifp ifn vcm iref pd fast cm cm rep rep fpf fnf fps fns tailp tailn mulnullmixer_open
 
 * filter alone with fast low and high
 vfilterp filterp vcm dc 0 ac 0.5

@@ -12,7 +12,7 @@ itestp 0 ifp dc 5u
 itestn 0 ifn dc -5u
 
 * feed both sense inputs from one filter node, so the loop is open
-xdut vdd 0 rfp rfn lop lon ifp ifn vcm iref pd fast cm cm rep rep fpf fnf fpf fpf mulnullmixer_open
+xdut vdd 0 rfp rfn lop lon ifp ifn vcm iref pd fast cm cm rep rep fpf fnf fpf fpf tailp tailn mulnullmixer_open
 .option method=gear
 
 .control

@@ -9,7 +9,7 @@ vpd pds 0 0
 vfast fasts 0 0
 vbreakp fps fpf dc 0 ac 0.5
 vbreakn fns fnf dc 0 ac 0.5 180
-xdut vdd 0 rfp rfn lop lon ifp ifn vcm iref pd fast cm cm rep rep fpf fnf fps fns mulnullmixer_open
+xdut vdd 0 rfp rfn lop lon ifp ifn vcm iref pd fast cm cm rep rep fpf fnf fps fns tailp tailn mulnullmixer_open
 .control
 ac dec 20 10m 1g
 let loop = -(v(fpf) - v(fnf)) / (v(fps) - v(fns))

@@ -354,7 +354,7 @@ FILTER_CAP = dict(w=26.0, l=26.0)
 NEUTRALISING_CAP = dict(w=9.75, l=9.75)
 SENSE_CLAMP = dict(w=0.5, l=0.13, ng=1)
 
-PORTS = "vdd vss rfp rfn lobp lobn ifp ifn vcm fp fn ctap cmsense ibgm ibcm ibs pdb".split()
+PORTS = "vdd vss rfp rfn lobp lobn ifp ifn vcm fp fn ctap cmsense ibgm ibcm ibs pdb tailp tailn".split()
 
 # column pairs about the IF axis, innermost first, p side on the left
 COLUMNS = [("tailp", "tailn"), ("ifp", "ifn"), ("fp", "fn"), ("rfp", "rfn"), ("dp", "dn"), ("gp", "gn"),

@@ -7,9 +7,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import model, operating, wake
+from . import draws, model, operating, wake
 from .measure import (MeasureError, available_power_dbm, compression_point, db, dsb_noise_figure, highpass_corner,
-                      mean_window, phase_margin, read_table, settle_time, tone, value_at, worst)
+                      last_period, mean_window, phase_margin, read_table, settle_time, tone, value_at, worst)
 
 
 def folder():
@@ -27,7 +27,8 @@ def report(name, value, digits=5):
 # conversion gain
 def conversion_gain(args):
     table = read_table(folder() / args.file, 4)
-    start, stop = args.window
+    start, stop = last_period(table[:, 0], abs(args.rf - args.lo))
+    print(f"gain: IF window {start * 1e9:.4g} to {stop * 1e9:.4g} ns", flush=True)
     gates = tone(table[:, 0], table[:, 1], args.rf, start, stop)
     output = tone(table[:, 2], table[:, 3], abs(args.rf - args.lo), start, stop)
     report("gate_mv", abs(gates) * 1e3)
@@ -115,7 +116,7 @@ def compression(args):
     powers, gains = [], []
     for index, peak in enumerate(args.peaks):
         table = read_table(folder() / f"{args.stem}{index}.txt", 4)
-        start, stop = args.window
+        start, stop = last_period(table[:, 0], abs(args.rf - args.lo))
         source = tone(table[:, 0], table[:, 1], args.rf, start, stop)
         output = tone(table[:, 2], table[:, 3], abs(args.rf - args.lo), start, stop)
         powers.append(available_power_dbm(peak))
@@ -179,6 +180,16 @@ def wake_up(args):
     report("offset_error_mv", error * 1e3, 4)
 
 
+# open-loop output offsets of the mismatch draws
+def open_offsets(args):
+    found = draws.open_loop_offsets(folder() / "draws", args.deck)
+    for seed, values in found.items():
+        print(f"draw {seed}: " + ", ".join(f"{value * 1e3:.4g} mV" for value in values), flush=True)
+    seed, size = draws.worst_draw(found)
+    report("open_offset_seed", seed)
+    report("open_offset_mv", size * 1e3, 4)
+
+
 # model against the transistors
 MODEL_FIGURES = {"gm1": ("gm1_ms", 1e3), "r_out": ("r_out_kohm", 1e-3), "r_run": ("r_run_kohm", 1e-3),
                  "c_out": ("c_out_ff", 1e15), "vos": ("vos_uv", 1e6), "eta": ("eta", 1.0),
@@ -206,7 +217,6 @@ def parser():
     command.add_argument("--file", required=True)
     command.add_argument("--rf", type=float, default=2.45e9)
     command.add_argument("--lo", type=float, default=2.44e9)
-    command.add_argument("--window", type=float, nargs=2, required=True)
     command.add_argument("--name", default="gain_db")
     command.set_defaults(run=conversion_gain)
     command = benches.add_parser("corner")
@@ -247,7 +257,6 @@ def parser():
     command = benches.add_parser("compression")
     command.add_argument("--stem", required=True)
     command.add_argument("--peaks", type=float, nargs="+", required=True)
-    command.add_argument("--window", type=float, nargs=2, required=True)
     command.add_argument("--rf", type=float, default=2.45e9)
     command.add_argument("--lo", type=float, default=2.44e9)
     command.set_defaults(run=compression)
@@ -261,6 +270,9 @@ def parser():
     command.add_argument("--span", type=float, default=5e-9)
     command.add_argument("--delay", type=float, default=20e-9)
     command.set_defaults(run=step)
+    command = benches.add_parser("draws")
+    command.add_argument("--deck", required=True)
+    command.set_defaults(run=open_offsets)
     command = benches.add_parser("wake")
     command.add_argument("--deck", required=True)
     command.add_argument("--final", required=True)

@@ -77,6 +77,18 @@ def tone(t, v, freq, start, stop):
     return 2 * np.trapezoid(kernel, times) / (stop - start)
 
 
+def last_period(t, freq, periods=1):
+    """Window of the last whole periods of freq before the end of the record, so the deck's run length sets it."""
+    t = _check_axis(t, "window")
+    if freq <= 0 or periods < 1:
+        raise MeasureError("window: needs a positive frequency and at least one period")
+    stop = float(t[-1])
+    start = stop - periods / freq
+    if start < t[0]:
+        raise MeasureError(f"window: the run ({t[0]:.4g} to {stop:.4g} s) is shorter than {periods} period(s) of {freq:.4g} Hz")
+    return start, stop
+
+
 def db(ratio):
     """A voltage ratio in dB."""
     ratio = abs(ratio)

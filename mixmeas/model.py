@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import operating
-from .measure import MeasureError, db, highpass_corner, mean_window, read_table, tone, value_at
+from .measure import MeasureError, db, highpass_corner, last_period, mean_window, read_table, tone, value_at
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "model" / "mulnullmixer.va"
@@ -36,7 +36,6 @@ LO_WINDOW = 0.1
 RELEASE = 20e-9
 SETTLED = (200e-9, 250e-9)
 BYPASS_EDGE = 300e-9
-MIXER_WINDOW = (100e-9, 200e-9)
 
 # frequencies at which the small-signal figures are read
 GAIN_FREQUENCY = 100e3
@@ -356,9 +355,10 @@ def model_spiceinit(folder, osdi):
         init.write(f"osdi {osdi}\n")
 
 
-def conversion_gain_db(path, window=MIXER_WINDOW, rf=2.45e9, lo=LO_FREQUENCY):
-    """Conversion gain of a mixer bench record: IF at the output against the RF at the Gm gates."""
+def conversion_gain_db(path, rf=2.45e9, lo=LO_FREQUENCY):
+    """Conversion gain of a mixer bench record over its last IF period: IF at the output against the RF at the Gm gates."""
     table = read_table(path, 4)
+    window = last_period(table[:, 0], abs(rf - lo))
     gates = abs(tone(table[:, 0], table[:, 1], rf, *window))
     output = abs(tone(table[:, 2], table[:, 3], abs(rf - lo), *window))
     if not gates > 0:

@@ -10,7 +10,7 @@ import synth  # noqa: E402
 
 from mixmeas import operating  # noqa: E402
 from mixmeas import (MeasureError, available_power_dbm, compression_point, dsb_noise_figure,  # noqa: E402
-                     highpass_corner, mean_window, phase_margin, read_table, settle_time, tone, value_at, worst)
+                     highpass_corner, last_period, mean_window, phase_margin, read_table, settle_time, tone, value_at, worst)
 from mixmeas.__main__ import main  # noqa: E402
 
 
@@ -31,7 +31,7 @@ def test_tone_gain_and_offset(capsys, monkeypatch):
     assert abs(tone(table[:, 0], table[:, 1], synth.RF, *window)) == pytest.approx(2e-3, rel=2e-3)
     assert abs(tone(table[:, 2], table[:, 3], synth.IF, *window)) == pytest.approx(25e-3, rel=2e-3)
     monkeypatch.setenv("SIGNOFF_DIR", str(path.parent))
-    assert main(["gain", "--file", "tone.txt", "--window", "100e-9", "300e-9"]) == 0
+    assert main(["gain", "--file", "tone.txt"]) == 0
     found = figures(capsys)
     assert found["gain_db"] == pytest.approx(20 * math.log10(12.5), abs=0.02)
 
@@ -42,6 +42,22 @@ def test_tone_catches_factor_of_two():
     gain = abs(tone(table[:, 2], table[:, 3], synth.IF, 100e-9, 300e-9)) / abs(tone(table[:, 0], table[:, 1], synth.RF, 100e-9, 300e-9))
     assert 20 * math.log10(gain) == pytest.approx(20 * math.log10(6.25), abs=0.02)
     assert abs(20 * math.log10(gain) - 20 * math.log10(12.5)) > 5
+
+
+def test_gain_reads_the_last_if_period(capsys, monkeypatch):
+    t = synth.times(300e-9, 20e-12)
+    gates = 2e-3 * np.sin(2 * math.pi * synth.RF * t)
+    output = np.where(t < 200e-9, 10e-3, 25e-3) * np.sin(2 * math.pi * synth.IF * t)
+    path = synth.write("settling.txt", [t, gates, t, output])
+    assert last_period(t, synth.IF) == pytest.approx((200e-9, 300e-9))
+    monkeypatch.setenv("SIGNOFF_DIR", str(path.parent))
+    assert main(["gain", "--file", "settling.txt"]) == 0
+    assert figures(capsys)["gain_db"] == pytest.approx(20 * math.log10(12.5), abs=0.02)
+
+
+def test_window_longer_than_the_run_fails():
+    with pytest.raises(MeasureError, match="shorter than"):
+        last_period(synth.times(50e-9, 20e-12), synth.IF)
 
 
 def test_tone_needs_whole_periods():
@@ -248,14 +264,14 @@ def test_compression_point():
 # bad input
 def test_missing_file_fails(capsys, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(synth.FOLDER))
-    assert main(["gain", "--file", "absent.txt", "--window", "0", "1e-7"]) == 1
+    assert main(["gain", "--file", "absent.txt"]) == 1
     assert "no such data file" in capsys.readouterr().err
 
 
 def test_garbled_file_fails(capsys, monkeypatch):
     synth.garbled_case("garbled.txt")
     monkeypatch.setenv("SIGNOFF_DIR", str(synth.FOLDER))
-    assert main(["gain", "--file", "garbled.txt", "--window", "0", "1e-9"]) == 1
+    assert main(["gain", "--file", "garbled.txt"]) == 1
     assert "not a row of numbers" in capsys.readouterr().err
 
 

@@ -2,7 +2,7 @@
 
 * Schematic stand-in for the drawn core. Where mixer_core is extracted, sign-off
 * drops this copy by name, and its wire loads go with it.
-.subckt mixer_core vdd vss rfp rfn lobp lobn ifp ifn vcm fp fn ctap cmsense ibgm ibcm ibs pdb
+.subckt mixer_core vdd vss rfp rfn lobp lobn ifp ifn vcm fp fn ctap cmsense ibgm ibcm ibs pdb tailp tailn
 xgm rfp rfn lobp lobn ifp ifn ibgm vss tailp tailn gm_quad
 xload vdd vss ifp ifn vcm ctap cmsense ibcm pdb load_cmfb
 xsense vdd vss fp fn ifp ifn ibs pdb offset_sense

@@ -1,0 +1,62 @@
+"""Open-loop output offsets of the fixed-seed mismatch draws at one corner."""
+import re
+from pathlib import Path
+
+from . import model, operating
+from .measure import MeasureError
+
+SEEDS = range(1, 31)
+PHASES = ("open_phase1", "open_phase2")
+
+# kit library sections that have a mismatch twin
+MISMATCH_FAMILIES = ("mos_", "res_", "cap_", "hbt_")
+
+
+def mismatch_header(text, seed):
+    """Header text of a nominal corner turned into the mismatch draw of one seed."""
+    lines, switched, seeded = [], 0, False
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0].lower() == ".lib" and words[2].lower().startswith(MISMATCH_FAMILIES):
+            section = words[2] if words[2].lower().endswith("_mismatch") else words[2] + "_mismatch"
+            line = f"{words[0]} {words[1]} {section}"
+            switched += 1
+        elif re.match(r"^\.option\s+seed\s*=", line, re.IGNORECASE):
+            line = f".option seed={seed}"
+            seeded = True
+        lines.append(line)
+    if not switched:
+        raise MeasureError("mismatch header: no MOS, resistor, capacitor or HBT library to switch")
+    if not seeded:
+        lines.append(f".option seed={seed}")
+    return "\n".join(lines) + "\n"
+
+
+def open_loop_offsets(folder, template, seeds=SEEDS):
+    """Open-loop differential output offset (V) of each seed, LO held in each phase.
+
+    Runs the template (benches/open_offset.sp) once per seed at the corner of the environment, with
+    the core netlist of $SIGNOFF_NETLIST. Returns {seed: (phase 1, phase 2)}. Any failed run raises.
+    """
+    folder = Path(folder)
+    header, netlist = model.environment()
+    nominal = Path(header).read_text()
+    found = {}
+    for seed in seeds:
+        run = folder / f"seed_{seed}"
+        run.mkdir(parents=True, exist_ok=True)
+        operating.spiceinit(run)
+        drawn = run / "header.spice"
+        drawn.write_text(mismatch_header(nominal, seed))
+        log = model.simulate(run, "open_offset", model.transistor_deck(template, drawn.resolve(), netlist))
+        found[seed] = tuple(model.printed(log, name) for name in PHASES)
+    return found
+
+
+def worst_draw(offsets):
+    """Seed and size (V) of the largest open-loop output offset over both phases."""
+    if not offsets:
+        raise MeasureError("open-loop offsets: no draw was run")
+    sizes = {seed: max(abs(value) for value in values) for seed, values in offsets.items()}
+    seed = max(sizes, key=sizes.get)
+    return seed, sizes[seed]

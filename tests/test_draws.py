@@ -1,0 +1,61 @@
+import pytest
+
+from mixmeas import MeasureError, draws
+
+NOMINAL = """* slow_cold
+.lib /kit/models/cornerMOSlv.lib mos_ss
+.lib /kit/models/cornerRES.lib res_wcs
+.lib /kit/models/cornerCAP.lib cap_wcs
+.lib /kit/models/cornerHBT.lib hbt_wcs
+.lib /kit/models/cornerDIO.lib dio_tt
+.option seed=1
+.temp -40
+"""
+
+
+# mismatch header
+def test_header_switches_each_family_and_sets_the_seed():
+    text = draws.mismatch_header(NOMINAL, 17)
+    assert ".lib /kit/models/cornerMOSlv.lib mos_ss_mismatch" in text
+    assert ".lib /kit/models/cornerRES.lib res_wcs_mismatch" in text
+    assert ".lib /kit/models/cornerCAP.lib cap_wcs_mismatch" in text
+    assert ".lib /kit/models/cornerHBT.lib hbt_wcs_mismatch" in text
+    assert ".lib /kit/models/cornerDIO.lib dio_tt\n" in text
+    assert ".option seed=17" in text and "seed=1\n" not in text
+    assert ".temp -40" in text
+
+
+def test_header_switches_a_section_once():
+    assert "mos_ss_mismatch_mismatch" not in draws.mismatch_header(draws.mismatch_header(NOMINAL, 3), 4)
+
+
+def test_header_without_a_seed_gets_one():
+    text = draws.mismatch_header(NOMINAL.replace(".option seed=1\n", ""), 5)
+    assert text.rstrip().endswith(".option seed=5")
+
+
+def test_header_without_device_libraries_fails():
+    with pytest.raises(MeasureError, match="no MOS"):
+        draws.mismatch_header("* empty\n.temp 27\n", 1)
+
+
+# worst draw
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_draw_in_both_orders(order):
+    offsets = {1: (0.021, -0.090), 2: (-0.069, -0.011), 3: (0.076, -0.0912)}
+    offsets = dict(list(offsets.items())[::order])
+    assert draws.worst_draw(offsets) == (3, pytest.approx(0.0912))
+
+
+def test_worst_draw_counts_either_phase_and_sign():
+    assert draws.worst_draw({4: (0.05, 0.0), 5: (0.0, -0.06)}) == (5, pytest.approx(0.06))
+
+
+def test_worst_draw_of_nothing_fails():
+    with pytest.raises(MeasureError):
+        draws.worst_draw({})
+
+
+def test_offsets_need_the_corner():
+    with pytest.raises(MeasureError, match="SIGNOFF_HEADER"):
+        draws.open_loop_offsets("/nonexistent", "benches/open_offset.sp")
