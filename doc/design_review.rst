@@ -127,7 +127,10 @@ table says so and names the part that will.
      - The drawn core gets a configuration of kind analog with DRC, LVS and
        extraction, and the mixer testbench then reads the netlist extracted
        in the same run.
-     - Nothing yet. Listed in signoff/pending until mixer_core is drawn.
+     - signoff/mixer_core.toml (kind analog): DRC, LVS, capacitance-only
+       extraction and conversion_gain on the extracted core at the four
+       corners, with the planted layout fault ``quad_drain_swap`` caught by
+       LVS. signoff/mulnullmixer.toml simulates the same extracted core.
    * - S2
      - With pd high and the clock running at 40 MHz, the sequencer's flops
        and clock buffers switch more than 100 fF per cycle, over 5 uA at

@@ -18,7 +18,7 @@ At fast_hot, NMOS devices with L of 0.5 to 2 um leak about 8 to 12 nA per um at 
 The first core testbench used ideal 0.5 mA sources for the injection mirrors, which pushed the outputs to 2 V in power-down and at start-up. The stand-ins now limit their current near vdd, as a PMOS mirror does.
 
 ## Gm gate start-up over its budget
-After power-down the Gm gates charge from the 20 uA replica current, so 2 x (1 pF + Cgg) takes 110 ns at slow_cold and 124 ns at fast_hot against the 100 ns budget. The output common mode still settles within 200 ns at every corner in the core testbench. The fix, more wake current into the replica, is still open.
+After power-down the Gm gates charged from a 20 uA replica current, so 2 x (1 pF + Cgg) took 110 ns at slow_cold and 124 ns at fast_hot against the 100 ns budget. The replica is now one whole M1 unit fed with 140 uA (seven bias units, cells/bias.spice), so the gates charge seven times faster, and cm_settle, which includes the gate start-up, was 165 ns at slow_cold and less elsewhere in the CI run of 9e0c1a0 (extracted core).
 
 ## Phase margin of a loop with the wrong polarity read as large
 The phase-margin measurement unwrapped the loop phase from its value at the lowest frequency, so a loop that was negative at DC started at +180 degrees and read a margin near 270 degrees. The phase is now shifted to start between -270 and +90 degrees, and a test case with the wrong polarity must read -90 degrees.
@@ -90,7 +90,7 @@ Listing bias, lo_buffer and offset_filter in signoff/mixer_core.toml with an emp
 The quad_drain_swap patch stopped applying once the lines around the quad row changed. It was regenerated; any edit near the quad row needs the same.
 
 ## Offset loop testbench operating point at slow_cold
-With the bypass on, the offset loop testbench's operating point at slow_cold fails gmin and source stepping within ngspice's default 100 direct iterations and comes from the transient fallback, which signoff notes. Allowing 1000 iterations (`itl1`) let source stepping complete, but in the CI run of 5261ac6 the reversed_injection fault's bypass-on operating point then settled in a latched state with a loop gain below one, so offset_loop_stability gave no value at slow_cold and the fault was no longer caught. The iteration limit was taken out again, and the note stays.
+With the bypass on, the offset loop testbench's operating point at slow_cold fails gmin and source stepping within ngspice's default 100 direct iterations and comes from the transient fallback, which signoff notes. Allowing 1000 iterations (`itl1`) let source stepping complete, but in the CI run of 5261ac6 the reversed_injection fault's bypass-on operating point then settled in a latched state with a loop gain below one, so offset_loop_stability gave no value at slow_cold and the fault was no longer caught. The iteration limit was taken out again. The testbench now sets nodesets at vcm on the outputs and the filter nodes, so both points converge by gmin or source stepping at the four corners, nominal and under the reversed-injection fault (`signoff sim` of offset_loop on main and on a patched copy at commit 837d21a). Nodesets on every filter node, or the bypass-on point taken first, gave the transient fallback and a latched point for the fault at slow_cold.
 
 ## Clock gate switching in power-down
 With the kit's latch clock gate alone (enable low in power-down), pd_current at fast_hot rose from 0.76 to 1.89 uA and at typ to 0.70 uA, because the gate's own clock inverters still toggle at 40 MHz. An OR gate now holds the clock high ahead of the gate while pd is high, which gave 1.21 uA at fast_hot and 0.25 uA at typ (`signoff sim` of pdn). Holding the clock low instead made fast rise one edge early, because the first gated edge after pd fell could come from the release itself.
