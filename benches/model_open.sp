@@ -1,4 +1,4 @@
-model_open held-LO core with the offset loop open, and the filter alone
+model_open held-LO core with the offset loop open, the Gm pair alone, and the filter alone
 .include benches/include/macro.sp
 .param rfpeak=0
 vlop los_p 0 dc 1.05
@@ -19,6 +19,14 @@ vsensen sensen 0 dc 0 ac 0 180
 * differential test current into the outputs
 iinjectp 0 ifp dc 0 ac 0
 iinjectn 0 ifn dc 0 ac 0 180
+
+* hold the Gm drains at AC for the Gm pair alone
+* The capacitors block DC, so the operating point stays the held one. They are made large only
+* for the Gm run, because a held drain would also hold the quad's sources in the output runs.
+choldp tailp holdp 1a
+choldn tailn holdn 1a
+vholdp holdp 0 0
+vholdn holdn 0 0
 xdut vdd 0 rfp rfn lop lon ifp ifn vcm iref pd fast cm cm rep rep fpf fnf fps fns tailp tailn mulnullmixer_open
 
 * filter alone with fast low and high
@@ -38,15 +46,20 @@ let filter_current = i(vresistp)
 let output_offset = v(ifp) - v(ifn)
 print filter_current output_offset v(rfp)
 
-* gain from the Gm gates and the filter responses
+* Gm drain current from the Gm gates, drains held, and the filter responses
+alter choldp 1
+alter choldn 1
+ac dec 40 1meg 10g
+let transconductance = (i(vholdp) - i(vholdn)) / (v(rfp) - v(rfn))
+wrdata model_gm.txt transconductance
 ac dec 20 1 100meg
-let gain = (v(ifp) - v(ifn)) / (v(rfp) - v(rfn))
 let slow = (v(slowp) - v(slown)) / (v(filterp) - v(filtern))
 let fast = (v(fastp) - v(fastn)) / (v(filterp) - v(filtern))
-wrdata model_gain.txt gain
 wrdata model_filter.txt slow fast
 
-* output impedance from a differential current
+* output impedance from a differential current, drains free
+alter choldp 1a
+alter choldn 1a
 alter @vrfp[acmag]=0
 alter @vrfn[acmag]=0
 alter @iinjectp[acmag]=1

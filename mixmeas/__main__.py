@@ -133,7 +133,7 @@ def step(args):
     report("step_uv", abs(after - before) * 1e6, 4)
 
 
-# wake-up from power-down, model with the sequencer
+# wake-up from power-down, model with the sequencer, LO running
 def wake_up(args):
     root = folder()
     header, vdd = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_VDD")
@@ -145,12 +145,23 @@ def wake_up(args):
     (root / "model").mkdir(parents=True, exist_ok=True)
     parameters = model.extract(root / "model")
     (root / "parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
-    for name in ("t_loop", "f_pole", "bypass_ratio", "tau_bias"):
+    for name in ("t_run", "r_run", "f_pole", "bypass_ratio", "tau_bias"):
         if name not in parameters:
             raise MeasureError(f"model extraction gave no {name}")
-    tau_fast = 1 / (2 * np.pi * parameters["bypass_ratio"] * (1 + parameters["t_loop"]) * parameters["f_pole"])
-    print(f"wake: T {parameters['t_loop']:.4g}, f_pole {parameters['f_pole']:.4g} Hz, "
-          f"tau_fast {tau_fast * 1e6:.4g} us, tau_bias {parameters['tau_bias'] * 1e9:.4g} ns", flush=True)
+    tau_fast = 1 / (2 * np.pi * parameters["bypass_ratio"] * (1 + parameters["t_run"]) * parameters["f_pole"])
+    print(f"wake: LO running, T {parameters['t_run']:.4g}, R_run {parameters['r_run']:.4g} Ohm, "
+          f"f_pole {parameters['f_pole']:.4g} Hz, tau_fast {tau_fast * 1e6:.4g} us, "
+          f"tau_bias {parameters['tau_bias'] * 1e9:.4g} ns", flush=True)
+    report("t_run", parameters["t_run"], 4)
+    report("tau_fast_us", tau_fast * 1e6, 4)
+
+    # size the planted offset from the worst open-loop draw at this corner
+    found = draws.open_loop_offsets(root / "draws", args.draws)
+    seed, size = draws.worst_draw(found)
+    current = wake.planted_current(size, parameters["r_run"])
+    report("open_offset_seed", seed)
+    report("open_offset_mv", size * 1e3, 4)
+    report("planted_current_ua", current * 1e6, 4)
 
     # compile the model and the sequencer
     osdi = Path(model.compile_model(root)).resolve()
@@ -163,8 +174,8 @@ def wake_up(args):
         run.mkdir(parents=True, exist_ok=True)
         (run / f"{wake.COSIM_TOP}.vvp").write_bytes((root / f"{wake.COSIM_TOP}.vvp").read_bytes())
         model.model_spiceinit(run, osdi)
-        print(f"wake: {polarity} offset of {args.offset * 1e3:g} mV at the Gm gates", flush=True)
-        table, final = wake.run_polarity(run, parameters, sign, args.offset, (args.deck, args.final), header)
+        print(f"wake: {polarity} offset current of {current * 1e6:.4g} uA at the outputs", flush=True)
+        table, final = wake.run_polarity(run, parameters, sign * current, (args.deck, args.final), header)
         times = wake.wake_times(table, vdd)
         errors[polarity] = wake.offset_at(table, times["ready"]) - final
         ready.append(times["ready"] - times["release"])
@@ -191,14 +202,14 @@ def open_offsets(args):
 
 
 # model against the transistors
-MODEL_FIGURES = {"gm1": ("gm1_ms", 1e3), "r_out": ("r_out_kohm", 1e-3), "r_run": ("r_run_kohm", 1e-3),
-                 "c_out": ("c_out_ff", 1e15), "vos": ("vos_uv", 1e6), "eta": ("eta", 1.0),
-                 "lo_held": ("lo_held_mv", 1e3), "lo_soft": ("lo_soft_mv", 1e3), "lo_overlap": ("lo_overlap_mv", 1e3),
-                 "g_overlap": ("g_overlap_ms", 1e3), "lo_window": ("lo_window_mv", 1e3), "t_loop": ("t_loop", 1.0),
-                 "r_filter": ("r_filter_mohm", 1e-6),
-                 "c_filter": ("c_filter_pf", 1e12), "f_pole": ("f_pole_hz", 1.0), "bypass_ratio": ("bypass_ratio", 1.0),
-                 "c_kick": ("c_kick_af", 1e18), "tau_bias": ("tau_bias_ns", 1e9), "idd": ("idd_ma", 1e3),
-                 "v_gate": ("v_gate_mv", 1e3)}
+MODEL_FIGURES = {"gm1": ("gm1_ms", 1e3), "eta": ("eta", 1.0), "r_out": ("r_out_kohm", 1e-3),
+                 "r_run": ("r_run_kohm", 1e-3), "g_if": ("g_if_us", 1e6), "c_out": ("c_out_ff", 1e15),
+                 "vos": ("vos_uv", 1e6), "lo_held": ("lo_held_mv", 1e3), "lo_soft": ("lo_soft_mv", 1e3),
+                 "lo_overlap": ("lo_overlap_mv", 1e3), "g_overlap": ("g_overlap_ms", 1e3),
+                 "lo_window": ("lo_window_mv", 1e3), "g_sense": ("g_sense_ms", 1e3), "t_loop": ("t_loop", 1.0),
+                 "t_run": ("t_run", 1.0), "r_filter": ("r_filter_mohm", 1e-6), "c_filter": ("c_filter_pf", 1e12),
+                 "f_pole": ("f_pole_hz", 1.0), "bypass_ratio": ("bypass_ratio", 1.0), "c_kick": ("c_kick_af", 1e18),
+                 "tau_bias": ("tau_bias_ns", 1e9), "idd": ("idd_ma", 1e3), "v_gate": ("v_gate_mv", 1e3)}
 
 
 def model_check(args):
@@ -278,7 +289,7 @@ def parser():
     command.add_argument("--final", required=True)
     command.add_argument("--rtl", nargs="+", required=True)
     command.add_argument("--wrapper", required=True)
-    command.add_argument("--offset", type=float, required=True)
+    command.add_argument("--draws", required=True)
     command.set_defaults(run=wake_up)
     return main
 

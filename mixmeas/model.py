@@ -13,21 +13,32 @@ from .measure import MeasureError, db, highpass_corner, last_period, mean_window
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "model" / "mulnullmixer.va"
 PORTS = ("vdd", "vss", "rfp", "rfn", "lop", "lon", "ifp", "ifn", "vcm", "iref", "pd", "fast")
-PARAMETERS = ("gm1", "r_out", "c_out", "vos", "lo_held", "lo_soft", "lo_overlap", "g_overlap", "lo_window",
-              "tau_quad", "t_loop", "r_filter", "c_filter", "bypass_ratio", "c_kick", "r_clear", "tau_bias", "idd",
-              "r_iref", "v_gate", "r_gate", "c_gate", "v_soft")
+PARAMETERS = ("gm1", "r_out", "c_out", "vos", "i_offset", "lo_held", "lo_soft", "lo_overlap", "g_overlap",
+              "g_overlap_if", "tau_if", "lo_window", "tau_quad", "g_sense", "r_filter", "c_filter", "bypass_ratio",
+              "c_kick", "r_clear", "tau_bias", "idd", "r_iref", "v_gate", "r_gate", "c_gate", "v_soft")
 
 # bench conditions the extraction decks share with macro.sp
 HELD_LO = 1.05 - 0.55
 NEXT_STAGE_LOAD = 1e-12
 LO_FREQUENCY = 2.44e9
 
-# LO running: RF tone, Fourier window and output test current
-RUNNING_RF = 2.48e9
-RUNNING_WINDOW = (10e-9, 35e-9)
-TEST_CURRENT = 5e-6
-LEAST_RESISTANCE = 10.0
+# RF of the mixer bench, where the Gm pair is read
+RF_FREQUENCY = 2.45e9
+
+# quad deck: test current into the Gm drains and its Fourier window
+QUAD_RF = 2.48e9
+QUAD_WINDOW = (10e-9, 35e-9)
 ETA_LIMIT = 1.05
+
+# load deck: output test current at DC and at the IF, and its window
+INTERMEDIATE = 10e6
+LOAD_WINDOW = (20e-9, 120e-9)
+LEAST_RESISTANCE = 10.0
+
+# corner of the lag on the overlap's IF part
+# It sits a decade under the IF and well above the offset loop's fast bandwidth (under 0.2 MHz),
+# so the model takes both its DC and its IF admittance as measured.
+IF_CORNER = 1e6
 
 # LO span around each crossing over which the model's quad joins the outputs
 LO_WINDOW = 0.1
@@ -39,7 +50,6 @@ BYPASS_EDGE = 300e-9
 
 # frequencies at which the small-signal figures are read
 GAIN_FREQUENCY = 100e3
-OUTPUT_FREQUENCY = 10e6
 LOOP_FREQUENCY = 1e3
 
 
@@ -175,9 +185,8 @@ def commutation_shape(eta, held=HELD_LO):
     """Softness and overlap of the model's LO function for a commutation efficiency eta.
 
     The softness stays at an eighth of the held LO, and the dead zone widens for a low eta. An
-    eta above what that softness gives with no dead zone (0.9935) gets no dead zone: a sharper
-    edge would be sampled too coarsely by the 10 ps step of the mixer bench, and eta a little
-    above 1 is the error of taking the quad's overlap as a flat conductance.
+    eta above what that softness gives with no dead zone (0.9935) gets no dead zone, because a
+    sharper edge would be sampled too coarsely by the 10 ps step of the mixer bench.
     """
     if not 0 < eta < ETA_LIMIT:
         raise MeasureError(f"commutation efficiency {eta:.4g} is outside 0 to {ETA_LIMIT}")
@@ -193,38 +202,66 @@ def commutation_shape(eta, held=HELD_LO):
     return soft, 0.5 * (low + high)
 
 
-def running_output(t, vin, vout, window=RUNNING_WINDOW, rf=RUNNING_RF, lo=LO_FREQUENCY, current=TEST_CURRENT):
-    """R_run of one side and the conversion |vout / vin| with the LO running and the offset loop open.
+def transconductance(f, response, frequency=RF_FREQUENCY):
+    """gm1 of the Gm pair: size of the drain current difference over the gate difference at the RF."""
+    gm1 = abs(complex_at(f, response, frequency, "Gm pair"))
+    if not gm1 > 0:
+        raise MeasureError("Gm pair: no drain current at the RF")
+    return gm1
 
-    The outputs carry a differential test current, so the mean output gives R_run, which holds
-    the quad's overlap. The conversion is read at the IF of the RF tone.
+
+def quad_efficiency(t, test, held, window=QUAD_WINDOW, rf=QUAD_RF, lo=LO_FREQUENCY):
+    """Commutation efficiency of the quad: the IF current into the held outputs over (2/pi) times the test current.
+
+    test and held are the differences of the test currents into the Gm drains and of the currents
+    into the held outputs. A square wave of +-1 would give (2/pi) of the test current at the IF.
+    """
+    test_rf = abs(tone(t, test, rf, *window))
+    output = abs(tone(t, held, abs(rf - lo), *window))
+    if not test_rf > 0:
+        raise MeasureError(f"quad: no test current at {rf:.4g} Hz")
+    if not output > 0:
+        raise MeasureError(f"quad: no current at the IF of {abs(rf - lo):.4g} Hz in the held outputs")
+    return output / (2 / math.pi * test_rf)
+
+
+def running_load(t, test, vout, window=LOAD_WINDOW, intermediate=INTERMEDIATE):
+    """R_run and the complex impedance at the IF of one side, LO running, from an output test current.
+
+    test is the difference of the currents into the two outputs and vout the differential output,
+    so the impedance of one side is vout over test, at DC and at the IF.
     """
     start, stop = window
-    r_run = mean_window(t, vout, start, stop) / (2 * current)
+    current = mean_window(t, test, start, stop)
+    if not abs(current) > 0:
+        raise MeasureError("running load: no DC test current")
+    r_run = mean_window(t, vout, start, stop) / current
     if not r_run > LEAST_RESISTANCE:
-        raise MeasureError(f"running output: the test current gives {r_run:.4g} Ohm")
-    gates = abs(tone(t, vin, rf, start, stop))
-    output = abs(tone(t, vout, abs(rf - lo), start, stop))
-    if not gates > 0 or not output > 0:
-        raise MeasureError(f"running output: no tone at {rf:.4g} Hz on the gates or at its IF on the output")
-    return r_run, output / gates
+        raise MeasureError(f"running load: the DC test current gives {r_run:.4g} Ohm")
+    tone_current = tone(t, test, intermediate, start, stop)
+    if not abs(tone_current) > 1e-3 * abs(current):
+        raise MeasureError(f"running load: no test current at {intermediate:.4g} Hz")
+    impedance = tone(t, vout, intermediate, start, stop) / tone_current
+    if not impedance.real > 0:
+        raise MeasureError(f"running load: the impedance at {intermediate:.4g} Hz has no positive real part")
+    return r_run, impedance
 
 
-def running_parameters(f, impedance, r_run, conversion, gm1, test=RUNNING_RF - LO_FREQUENCY, intermediate=10e6):
-    """Commutation efficiency and whole output capacitance of one side with the LO running.
+def output_network(r_run, impedance, intermediate=INTERMEDIATE, corner=IF_CORNER):
+    """IF conductance g_if and whole capacitance of one side that give the running impedance at the IF.
 
-    The running output admittance is taken as the held one (impedance, one side, LO held) plus
-    the flat conductance of the quad's overlap that R_run shows. The current gain at the test IF
-    then gives eta, and the capacitance is the one that gives R_run the running admittance's size
-    at the IF of the mixer bench.
+    The model's running admittance is 1/r_run + g_if * s tau / (1 + s tau) + s C with tau from the
+    corner, so it keeps R_run at DC and meets the measured admittance at the IF exactly.
     """
-    held = 1 / output_resistance(f, impedance)
-    overlap = 1 / r_run - held
-    at_test = 1 / complex_at(f, impedance, test, "output impedance") + overlap
-    at_intermediate = 1 / complex_at(f, impedance, intermediate, "output impedance") + overlap
-    eta = conversion * abs(at_test) / (2 / math.pi * gm1)
-    reactive = abs(at_intermediate) ** 2 - (1 / r_run) ** 2
-    return eta, math.sqrt(max(reactive, 0.0)) / (2 * math.pi * intermediate)
+    admittance = 1 / impedance
+    x = intermediate / corner
+    g_if = (admittance.real - 1 / r_run) * (1 + x * x) / (x * x)
+    capacitance = (admittance.imag - g_if * x / (1 + x * x)) / (2 * math.pi * intermediate)
+    if not capacitance > 0:
+        raise MeasureError(f"output network: the IF admittance leaves a capacitance of {capacitance:.4g} F")
+    if not 1 / r_run + g_if > 0:
+        raise MeasureError("output network: the IF conductance is negative")
+    return g_if, capacitance
 
 
 def overlap_window(x, window=LO_WINDOW):
@@ -232,11 +269,16 @@ def overlap_window(x, window=LO_WINDOW):
     return np.exp(-(x / window) ** 2)
 
 
-def overlap_conductance(r_out, r_run, held=HELD_LO, window=LO_WINDOW):
-    """Peak shunt of the model's quad overlap that turns R_out into R_run on average over the LO."""
+def overlap_peak(conductance, held=HELD_LO, window=LO_WINDOW):
+    """Peak shunt between the outputs that adds conductance to each side on average over the LO."""
     theta = (np.arange(4096) + 0.5) * 2 * math.pi / 4096
     share = float(np.mean(overlap_window(held * np.sin(theta), window)))
-    return (1 / r_run - 1 / r_out) / (2 * share)
+    return conductance / (2 * share)
+
+
+def overlap_conductance(r_out, r_run, held=HELD_LO, window=LO_WINDOW):
+    """Peak shunt of the model's quad overlap that turns R_out into R_run on average over the LO."""
+    return overlap_peak(1 / r_run - 1 / r_out, held, window)
 
 
 def rise_time_constant(t, x, edge, settled):
@@ -268,45 +310,54 @@ def extract(folder):
     """Model parameters at the corner of the environment, by name, in SI units.
 
     Runs block simulations in folder through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so the core is
-    the one that signoff simulates (extracted under the models configuration). Keys are the
-    model's parameter names (PARAMETERS) less r_clear, r_iref, r_gate, c_gate and v_soft, plus
-    eta (the quad's commutation efficiency), r_run (Ohm, the output resistance of one side with
-    the LO running) and f_pole (Hz, the filter's own pole with fast low). Raises MeasureError
-    when a simulation fails or a figure cannot be read.
+    the one that signoff simulates (extracted under the models configuration). None of them passes
+    an RF signal through the Gm pair into the loads. Keys are the model's parameter names
+    (PARAMETERS) less i_offset, r_clear, r_iref, r_gate, c_gate and v_soft, plus eta (the quad's
+    commutation efficiency), r_run (Ohm, the output resistance of one side with the LO running),
+    t_loop and t_run (the offset loop gain with the LO held and running) and f_pole (Hz, the
+    filter's own pole with fast low). Raises MeasureError when a simulation fails or a figure
+    cannot be read.
     """
     folder = Path(folder)
     header, netlist = environment()
     operating.spiceinit(folder)
     vdd = header_parameter(header, "vdd")
 
-    # held LO, offset loop open at AC, filter alone
+    # held LO: the Gm pair with its drains held, the output, the sense path and the filter alone
     log = simulate(folder, "model_open", transistor_deck(ROOT / "benches/model_open.sp", header, netlist))
-    f, (gain,) = complex_table(folder / "model_gain.txt", 1)
-    held_gain = complex_at(f, gain, GAIN_FREQUENCY, "held gain")
-    f_impedance, (impedance,) = complex_table(folder / "model_impedance.txt", 1)
-    r_out = output_resistance(f_impedance, impedance)
+    f, (response,) = complex_table(folder / "model_gm.txt", 1)
+    gm1 = transconductance(f, response)
+    f, (impedance,) = complex_table(folder / "model_impedance.txt", 1)
+    r_out = output_resistance(f, impedance)
     f, (sense,) = complex_table(folder / "model_sense.txt", 1)
     t_loop = -complex_at(f, sense, LOOP_FREQUENCY, "loop gain").real
+    g_sense = t_loop / r_out
     f, (slow, fast) = complex_table(folder / "model_filter.txt", 2)
     f_pole = lowpass_corner(f, slow)
     bypass_ratio = lowpass_corner(f, fast) / f_pole
     r_filter = 10e-3 / abs(printed(log, "filter_current"))
     c_filter = 1 / (2 * math.pi * 2 * r_filter * f_pole)
 
-    # Norton transconductance: the held gain over R_out is the short-circuit output current
     # The input offset gives the model the held residual of the transistors, whatever their polarity.
-    gm1 = abs(held_gain) / r_out
-    vos = printed(log, "output_offset") * (1 + t_loop) / abs(held_gain)
+    vos = printed(log, "output_offset") * (1 + t_loop) / (gm1 * r_out)
     v_gate = printed(log, "v(rfp)")
 
-    # LO running, loop open, test current on the outputs
-    simulate(folder, "model_running", transistor_deck(ROOT / "benches/model_running.sp", header, netlist))
-    table = read_table(folder / "model_running.txt", 4)
-    r_run, conversion = running_output(table[:, 0], table[:, 1], table[:, 3])
-    eta, c_total = running_parameters(f_impedance, impedance, r_run, conversion, gm1)
+    # LO running: the quad with a test current into the Gm drains and its outputs held
+    simulate(folder, "model_quad", transistor_deck(ROOT / "benches/model_quad.sp", header, netlist))
+    table = read_table(folder / "model_quad.txt", 4)
+    eta = quad_efficiency(table[:, 0], table[:, 1], table[:, 3])
     lo_soft, lo_overlap = commutation_shape(eta)
+
+    # LO running: the loads with a test current on the outputs
+    simulate(folder, "model_load", transistor_deck(ROOT / "benches/model_load.sp", header, netlist))
+    table = read_table(folder / "model_load.txt", 4)
+    r_run, running_impedance = running_load(table[:, 0], table[:, 1], table[:, 3])
     g_overlap = overlap_conductance(r_out, r_run)
-    c_out = max(c_total - NEXT_STAGE_LOAD, 0.0)
+    g_if, c_total = output_network(r_run, running_impedance)
+    g_overlap_if = overlap_peak(g_if)
+    c_out = c_total - NEXT_STAGE_LOAD
+    if not c_out >= 0:
+        raise MeasureError(f"output network: {c_total:.4g} F in all is less than the next stage's load")
 
     # power-down release, then the falling fast edge once settled
     simulate(folder, "model_startup", transistor_deck(ROOT / "benches/model_startup.sp", header, netlist))
@@ -315,16 +366,17 @@ def extract(folder):
     idd = mean_window(table[:, 0], table[:, 1], *SETTLED)
     c_kick = bypass_step(table[:, 0], table[:, 3]) * c_filter / vdd
 
-    return {"gm1": gm1, "r_out": r_out, "c_out": c_out, "vos": vos, "eta": eta, "r_run": r_run, "lo_held": HELD_LO,
-            "lo_soft": lo_soft, "lo_overlap": lo_overlap, "g_overlap": g_overlap, "lo_window": LO_WINDOW,
-            "t_loop": t_loop, "r_filter": r_filter, "c_filter": c_filter, "f_pole": f_pole,
+    return {"gm1": gm1, "r_out": r_out, "c_out": c_out, "vos": vos, "eta": eta, "r_run": r_run, "g_if": g_if,
+            "lo_held": HELD_LO, "lo_soft": lo_soft, "lo_overlap": lo_overlap, "g_overlap": g_overlap,
+            "g_overlap_if": g_overlap_if, "tau_if": 1 / (2 * math.pi * IF_CORNER), "lo_window": LO_WINDOW, "g_sense": g_sense, "t_loop": t_loop,
+            "t_run": g_sense * r_run, "r_filter": r_filter, "c_filter": c_filter, "f_pole": f_pole,
             "bypass_ratio": bypass_ratio, "c_kick": c_kick, "tau_bias": tau_bias, "idd": idd, "v_gate": v_gate}
 
 
 def instance_line(name, nodes, parameters):
     """A .model card and an OSDI instance line (N<name>) of the model with the given parameters.
 
-    Keys that the model has no parameter for (eta, r_run, f_pole) are left out.
+    Keys that the model has no parameter for (eta, r_run, g_if, t_loop, t_run, f_pole) are left out.
     """
     if len(nodes) != len(PORTS):
         raise MeasureError(f"model instance {name}: {len(nodes)} nodes where the model has {len(PORTS)} ports")

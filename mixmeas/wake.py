@@ -7,11 +7,12 @@ from pathlib import Path
 import numpy as np
 
 from . import model, operating
-from .measure import MeasureError, read_table
+from .measure import MeasureError, mean_window, read_table
 
 MACRO_NODES = ("vdd", "0", "rfp", "rfn", "lop", "lon", "ifp", "ifn", "vcm", "iref", "pd", "fast")
 COSIM_TOP = "wake_cosim"
 POLARITIES = {"positive": 1.0, "negative": -1.0}
+LO_PERIOD = 1 / model.LO_FREQUENCY
 
 
 def compile_sequencer(folder, sources):
@@ -78,12 +79,26 @@ def wake_times(table, vdd):
     return {"release": release, "fast_rise": rise, "fast_fall": fall, "ready": up}
 
 
-def offset_at(table, time):
-    """Differential output voltage at a time, interpolated."""
+def offset_at(table, time, periods=10):
+    """Differential output voltage at a time, averaged over whole LO periods centred on it."""
+    span = periods * LO_PERIOD / 2
     t = table[:, 0]
-    if not t[0] <= time <= t[-1]:
-        raise MeasureError(f"offset: {time:.4g} s is outside the run")
-    return float(np.interp(time, t, table[:, 1]))
+    if not t[0] <= time - span and time + span <= t[-1]:
+        raise MeasureError(f"offset: {time:.4g} s is too close to the ends of the run")
+    return mean_window(t, table[:, 1], time - span, time + span)
+
+
+def planted_current(open_offset, r_run):
+    """Output-referred offset current (A) that gives the open-loop offset across the running R_out.
+
+    The draws' open-loop offsets are read with the LO held, where R_out is larger, and a running
+    LO moves the Gm pair's share of them to the LO frequency. What stays at DC is a current into
+    the outputs of at most open_offset / R_out, so dividing by R_run gives the larger current.
+    """
+    if not open_offset > 0 or not r_run > 0:
+        raise MeasureError(f"planted offset: needs a positive offset and R_run, not {open_offset:.4g} V "
+                           f"and {r_run:.4g} Ohm")
+    return open_offset / r_run
 
 
 def worse_polarity(errors):
@@ -97,12 +112,11 @@ def worse_polarity(errors):
     return name, abs(errors[name])
 
 
-def run_polarity(folder, parameters, sign, planted, decks, header):
-    """Transient and settled offset of one polarity; returns times (s) and offsets (V)."""
+def run_polarity(folder, parameters, current, decks, header):
+    """Wake transient and settled offset with an output offset current (A); returns the table and the offset (V)."""
     folder.mkdir(parents=True, exist_ok=True)
-    planted_parameters = dict(parameters, vos=parameters.get("vos", 0.0) + sign * planted)
-    lines = model.instance_line("xdut", MACRO_NODES, planted_parameters)
+    lines = model.instance_line("xdut", MACRO_NODES, dict(parameters, i_offset=current))
     model.simulate(folder, "wake", model_deck(decks[0], header, lines))
     final_log = model.simulate(folder, "wake_final", model_deck(decks[1], header, lines))
     table = read_table(folder / "wake.txt", 8)
-    return table, printed_value(final_log, "v(ifp)-v(ifn)")
+    return table, printed_value(final_log, "final_offset")

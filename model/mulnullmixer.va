@@ -5,24 +5,27 @@
 module mulnullmixer(vdd, vss, rfp, rfn, lop, lon, ifp, ifn, vcm, iref, pd, fast);
     inout vdd, vss, rfp, rfn, lop, lon, ifp, ifn, vcm, iref, pd, fast;
     electrical vdd, vss, rfp, rfn, lop, lon, ifp, ifn, vcm, iref, pd, fast;
-    electrical fp, fn, bias, quad;
+    electrical fp, fn, bias, quad, lag;
 
     // held-LO core
     parameter real gm1 = 13e-3 from (0:inf);
     parameter real r_out = 2.2e3 from (0:inf);
     parameter real c_out = 0.5e-12 from [0:inf);
     parameter real vos = 0.0;
+    parameter real i_offset = 0.0;
 
     // commutation by the quad
     parameter real lo_held = 0.5 from (0:inf);
     parameter real lo_soft = 0.0625 from (0:inf);
     parameter real lo_overlap = 0.0 from [0:inf);
     parameter real g_overlap = 0.0;
+    parameter real g_overlap_if = 0.0;
+    parameter real tau_if = 0.16e-6 from (0:inf);
     parameter real lo_window = 0.1 from (0:inf);
     parameter real tau_quad = 1e-12 from (0:inf);
 
     // offset loop
-    parameter real t_loop = 30.0;
+    parameter real g_sense = 10e-3;
     parameter real r_filter = 3.3e6 from (0:inf);
     parameter real c_filter = 48e-12 from (0:inf);
     parameter real bypass_ratio = 20.0 from [1:inf);
@@ -40,7 +43,7 @@ module mulnullmixer(vdd, vss, rfp, rfn, lop, lon, ifp, ifn, vcm, iref, pd, fast)
     parameter real c_gate = 0.1e-12 from [0:inf);
     parameter real v_soft = 0.05 from (0:inf);
 
-    real half, powered_down, bypassed, on;
+    real half, powered_down, bypassed, on, shunt;
     real vin, commuted, i_signal, i_correct, g_filter;
 
     // soft dead zone: the quad passes no current near the LO crossing
@@ -75,16 +78,22 @@ module mulnullmixer(vdd, vss, rfp, rfn, lop, lon, ifp, ifn, vcm, iref, pd, fast)
         i_signal = on * gm1 * vin * commuted;
 
         // correction current from the filtered output
-        i_correct = on * t_loop / r_out * V(fp, fn);
+        i_correct = on * g_sense * V(fp, fn);
 
-        // load each output to vcm
-        I(ifp, vss) <+ (V(ifp, vss) - V(vcm, vss)) / r_out - 0.5 * (i_signal - i_correct);
-        I(ifn, vss) <+ (V(ifn, vss) - V(vcm, vss)) / r_out + 0.5 * (i_signal - i_correct);
+        // load each output to vcm, with the offset current of the open loop
+        I(ifp, vss) <+ (V(ifp, vss) - V(vcm, vss)) / r_out - 0.5 * (i_signal + on * i_offset - i_correct);
+        I(ifn, vss) <+ (V(ifn, vss) - V(vcm, vss)) / r_out + 0.5 * (i_signal + on * i_offset - i_correct);
         I(ifp, vss) <+ c_out * ddt(V(ifp, vss));
         I(ifn, vss) <+ c_out * ddt(V(ifn, vss));
 
         // quad overlap joins the outputs near each LO crossing
-        I(ifp, ifn) <+ on * g_overlap * exp(-pow(V(lop, lon) / lo_window, 2)) * V(ifp, ifn);
+        shunt = on * exp(-pow(V(lop, lon) / lo_window, 2));
+        I(ifp, ifn) <+ shunt * g_overlap * V(ifp, ifn);
+
+        // add the overlap's IF part through a lag, so that it is off at DC
+        I(lag, vss) <+ V(lag, vss) - V(ifp, ifn);
+        I(lag, vss) <+ tau_if * ddt(V(lag, vss));
+        I(ifp, ifn) <+ shunt * g_overlap_if * (V(ifp, ifn) - V(lag, vss));
 
         // filter, fast shorts part of each resistor
         g_filter = (1.0 + (bypass_ratio - 1.0) * bypassed) / r_filter;

@@ -2,7 +2,7 @@
 
 module wake_sequencer #(
     parameter int N_BIAS = 8,
-    parameter int N_FAST = 176,
+    parameter int N_FAST = 224,
     parameter int N_GUARD = 20
 ) (
     input  logic clk,

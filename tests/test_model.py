@@ -36,32 +36,65 @@ def test_output_resistance_below_the_pole():
     assert model.output_resistance(f, impedance) == pytest.approx(3.6e3, rel=1e-3)
 
 
-# LO running
-def test_running_output_reads_resistance_and_conversion():
-    table = read_table(model_synth.running_case("running.txt", 13.7, 1.9e3), 4)
-    r_run, conversion = model.running_output(table[:, 0], table[:, 1], table[:, 3])
-    assert r_run == pytest.approx(1.9e3, rel=0.01)
-    assert conversion == pytest.approx(13.7, rel=0.01)
-
-
-def test_running_output_without_test_current_or_rf_fails():
-    table = read_table(model_synth.running_case("running_none.txt", 13.7, 1.9e3, current=0.0), 4)
+# Gm pair
+def test_transconductance_at_the_rf():
+    f = np.logspace(6, 10, 161)
+    response = -18e-3 * (1 + 1j * f / 20e9)
+    assert model.transconductance(f, response) == pytest.approx(18e-3 * abs(1 + 2.45e9j / 20e9), rel=1e-3)
     with pytest.raises(MeasureError):
-        model.running_output(table[:, 0], table[:, 1], table[:, 3])
-    table = read_table(model_synth.running_case("running_dead.txt", 13.7, 1.9e3), 4)
+        model.transconductance(f, np.zeros(len(f)))
     with pytest.raises(MeasureError):
-        model.running_output(table[:, 0], np.zeros(len(table)), table[:, 3])
+        model.transconductance(f[:100], response[:100])
 
 
-def test_running_parameters_of_a_one_pole_output():
-    f = np.logspace(0, 9, 181)
-    r_out, r_run, capacitance, gm1, eta = 3.6e3, 1.9e3, 2e-12, 15e-3, 0.9
-    impedance = 1 / (1 / r_out + 2j * math.pi * f * capacitance)
-    running = abs(1 / r_run + 2j * math.pi * 40e6 * capacitance)
-    conversion = 2 / math.pi * eta * gm1 / running
-    found_eta, found_capacitance = model.running_parameters(f, impedance, r_run, conversion, gm1)
-    assert found_eta == pytest.approx(eta, rel=1e-3)
-    assert found_capacitance == pytest.approx(capacitance, rel=1e-3)
+# quad with the LO running
+def test_quad_efficiency_known():
+    for eta in (0.83, 0.62):
+        table = read_table(model_synth.quad_case(f"quad_{eta}.txt", eta), 4)
+        assert model.quad_efficiency(table[:, 0], table[:, 1], table[:, 3]) == pytest.approx(eta, rel=2e-3)
+
+
+def test_quad_efficiency_without_current_fails():
+    table = read_table(model_synth.quad_case("quad_dead.txt", 0.8), 4)
+    with pytest.raises(MeasureError):
+        model.quad_efficiency(table[:, 0], np.zeros(len(table)), table[:, 3])
+    with pytest.raises(MeasureError):
+        model.quad_efficiency(table[:, 0], table[:, 1], np.zeros(len(table)))
+
+
+# loads with the LO running
+def test_running_load_reads_dc_and_if():
+    impedance = 2350 * np.exp(-0.225j)
+    table = read_table(model_synth.load_case("load.txt", 2240.0, impedance), 4)
+    r_run, found = model.running_load(table[:, 0], table[:, 1], table[:, 3])
+    assert r_run == pytest.approx(2240.0, rel=2e-3)
+    assert abs(found) == pytest.approx(2350.0, rel=2e-3)
+    assert np.angle(found) == pytest.approx(-0.225, abs=2e-3)
+
+
+def test_running_load_without_test_current_fails():
+    table = read_table(model_synth.load_case("load_none.txt", 2240.0, 2350.0, current=0.0), 4)
+    with pytest.raises(MeasureError):
+        model.running_load(table[:, 0], table[:, 1], table[:, 3])
+    table = read_table(model_synth.load_case("load_notone.txt", 2240.0, 2350.0, tone=0.0), 4)
+    with pytest.raises(MeasureError):
+        model.running_load(table[:, 0], table[:, 1], table[:, 3])
+
+
+@pytest.mark.parametrize("g_if", [-30e-6, 40e-6])
+def test_output_network_meets_both_admittances(g_if):
+    r_run, capacitance = 2240.0, 1.5e-12
+    s = 2j * math.pi * model.INTERMEDIATE
+    tau = 1 / (2 * math.pi * model.IF_CORNER)
+    admittance = 1 / r_run + g_if * s * tau / (1 + s * tau) + s * capacitance
+    found_g, found_c = model.output_network(r_run, 1 / admittance)
+    assert found_g == pytest.approx(g_if, rel=1e-6)
+    assert found_c == pytest.approx(capacitance, rel=1e-6)
+
+
+def test_output_network_rejects_an_inductive_output():
+    with pytest.raises(MeasureError):
+        model.output_network(2240.0, 1 / (1 / 2240.0 - 1e-4j))
 
 
 # LO function of the model
@@ -151,10 +184,12 @@ def test_header_parameter(tmp_path):
 
 # model instance
 def test_instance_line():
-    text = model.instance_line("xdut", list(model.PORTS), {"gm1": 15e-3, "eta": 0.9, "t_loop": 38.8})
+    text = model.instance_line("xdut", list(model.PORTS), {"gm1": 15e-3, "eta": 0.9, "t_loop": 38.8,
+                                                          "g_sense": 10.3e-3, "i_offset": -2e-5})
     card, instance = text.splitlines()
     assert card.startswith(".model xdut_model mulnullmixer ")
-    assert "gm1=0.015" in card and "t_loop=38.8" in card and "eta" not in card
+    assert "gm1=0.015" in card and "g_sense=0.0103" in card and "i_offset=-2e-05" in card
+    assert "eta" not in card and "t_loop" not in card
     assert instance == "Nxdut " + " ".join(model.PORTS) + " xdut_model"
     with pytest.raises(MeasureError):
         model.instance_line("xdut", list(model.PORTS)[:-1], {})

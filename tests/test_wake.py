@@ -8,6 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
 import synth  # noqa: E402
+import wake_synth  # noqa: E402
 
 from mixmeas import MeasureError, read_table, wake  # noqa: E402
 from mixmeas.__main__ import main  # noqa: E402
@@ -57,10 +58,29 @@ def test_ready_before_fast_falls_fails():
         wake.wake_times(table, 1.2)
 
 
+def test_offset_averages_the_lo_ripple():
+    table = read_table(wake_synth.ripple_case("wake_ripple.txt", 2.0), 8)
+    ready = wake.wake_times(table, 1.2)["ready"]
+    expected = 4.0 + 140.0 * math.exp(-2.7 / 0.5) * math.exp(-(ready - 3.35e-6 - 0.1e-9) / 10e-6)
+    assert wake.offset_at(table, ready) * 1e3 == pytest.approx(expected, abs=0.01)
+
+
 def test_offset_outside_run_fails():
     table = read_table(synth.wake_case("wake_short.txt"), 8)
     with pytest.raises(MeasureError):
         wake.offset_at(table, 6e-6)
+
+
+# planted offset current
+def test_planted_current_known():
+    assert wake.planted_current(100e-3, 2220.0) == pytest.approx(45.045e-6, rel=1e-4)
+    assert wake.planted_current(100e-3, 2220.0) > 100e-3 / 3782.0
+
+
+def test_planted_current_needs_positive_inputs():
+    for size, resistance in ((0.0, 2220.0), (-0.1, 2220.0), (0.1, 0.0), (float("nan"), 2220.0)):
+        with pytest.raises(MeasureError):
+            wake.planted_current(size, resistance)
 
 
 # worse polarity
@@ -106,5 +126,5 @@ def test_wake_without_corner_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     arguments = ["wake", "--deck", "benches/wake.sp", "--final", "benches/wake_final.sp", "--rtl", "rtl/none.sv",
-                 "--wrapper", "benches/wake/wake_cosim.sv", "--offset", "5e-3"]
+                 "--wrapper", "benches/wake/wake_cosim.sv", "--draws", "benches/open_offset.sp"]
     assert main(arguments) == 1

@@ -40,7 +40,8 @@ SEQUENCER_PINS = [
     ("ready", "output", "sequencer flag, high once the output offset has settled"),
 ]
 
-MODEL_BENCHES = {"model": "model against the extracted core", "wake": "model with the sequencer in d_cosim"}
+MODEL_BENCHES = {"model": "model from block simulations, against the extracted core",
+                 "wake": "model with the sequencer in d_cosim, LO running"}
 LOGIC_BENCHES = {"sequencer": "sequencer in Icarus", "reset": "sequencer in Icarus", "flow": "sequencer in the OpenROAD flow"}
 
 
@@ -345,8 +346,10 @@ def build(root, signoff, doc):
         "### Conversion gain against IF frequency",
         "",
         "The curve comes from the model at typ, with the parameters that the sign-off run's model bench took "
-        "from the extracted core: the model's baseband response with the LO held, scaled to its own gain with "
-        "the LO running at 10 MHz. Below about 100 kHz the offset loop's high-pass sets the response.",
+        "from block simulations of the extracted core and the schematic blocks (the Gm pair alone, the quad "
+        "with its LO buffer, and the loads and offset loop), none of which passes RF through the Gm pair into "
+        "the loads. It is the model's baseband response with the LO held, scaled to its own gain with the LO "
+        "running at 10 MHz. Below about 100 kHz the offset loop's high-pass sets the response.",
         "",
         "![conversion gain against IF frequency](datasheet_gain_if.png)",
         "",
@@ -360,7 +363,8 @@ def build(root, signoff, doc):
         "",
         "### Wake-up",
         "",
-        "The plot comes from make wake, the model with the sequencer at typ.",
+        "The plot comes from make wake, the model with the sequencer at typ, with the LO running and an "
+        "output offset current of each polarity.",
         "",
         "![wake-up](wake.png)",
         "",

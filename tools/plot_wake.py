@@ -36,12 +36,12 @@ def main(argv=None):
     figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.2), sharex=True, height_ratios=[3, 1])
     for polarity, (table, times) in records.items():
         start = times["release"]
-        upper.plot((table[:, 0] - start) * 1e6, table[:, 1] * 1e3, label=f"{polarity} input offset")
+        upper.plot((table[:, 0] - start) * 1e6, table[:, 1] * 1e3, label=f"{polarity} offset current")
     table, times = records["positive"]
     start = times["release"]
     upper.axvline((times["ready"] - start) * 1e6, color="grey", linestyle=":", linewidth=1)
     upper.set_ylabel("v(ifp) - v(ifn) (mV)")
-    upper.set_ylim(-20, 20)
+    upper.set_ylim(-10, 10)
     upper.grid(True, alpha=0.3)
     upper.legend(fontsize=8)
     lower.plot((table[:, 0] - start) * 1e6, table[:, 5] / args.vdd, label="fast")

@@ -4,7 +4,7 @@
 module wake_sequencer_reset_tb;
 
     parameter int N_BIAS = 8;
-    parameter int N_FAST = 176;
+    parameter int N_FAST = 224;
     parameter int N_GUARD = 20;
 
     localparam int READY_RISE = 2 + N_BIAS + N_FAST + N_GUARD;

@@ -4,7 +4,7 @@
 module wake_sequencer_tb;
 
     parameter int N_BIAS = 8;
-    parameter int N_FAST = 176;
+    parameter int N_FAST = 224;
     parameter int N_GUARD = 20;
 
     // Count edges after pd falls, two for the synchroniser and then the counts

@@ -8,13 +8,22 @@ from synth import times, write
 LO = 2.44e9
 
 
-def running_case(name, conversion, r_run, current=5e-6, stop=35e-9):
-    """Gate tone at 2.48 GHz, and the output's 40 MHz IF, test-current offset and LO ripple."""
+def quad_case(name, eta, test_amplitude=40e-6, stop=35e-9):
+    """Test current at 2.48 GHz and the held outputs' 40 MHz IF current for a known efficiency, with LO ripple."""
     t = times(stop, 5e-12)
-    vin = 1e-3 * np.sin(2 * math.pi * 2.48e9 * t + 0.4)
-    vout = (2 * current * r_run + 4e-3 * np.sin(2 * math.pi * LO * t)
-            + conversion * 1e-3 * np.sin(2 * math.pi * 40e6 * t + 1.2))
-    return write(name, [t, vin, t, vout])
+    test = test_amplitude * np.sin(2 * math.pi * 2.48e9 * t + 0.4)
+    held = (2 / math.pi * eta * test_amplitude * np.sin(2 * math.pi * 40e6 * t + 1.2)
+            + 30e-6 * np.sin(2 * math.pi * 2 * LO * t) + 2e-6)
+    return write(name, [t, test, t, held])
+
+
+def load_case(name, resistance, impedance, current=10e-6, tone=5e-6, stop=120e-9):
+    """DC and 10 MHz test currents on the outputs and the output they give, with LO ripple."""
+    t = times(stop, 10e-12)
+    test = current + tone * np.sin(2 * math.pi * 10e6 * t)
+    vout = (current * resistance + abs(impedance) * tone * np.sin(2 * math.pi * 10e6 * t + np.angle(impedance))
+            + 3e-3 * np.sin(2 * math.pi * 2 * LO * t))
+    return write(name, [t, test, t, vout])
 
 
 def startup_case(name, tau, release, before, after, step_volts, edge, stop=330e-9):
