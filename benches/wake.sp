@@ -25,7 +25,7 @@ cready ready 0 5f
 * Write four points a LO period, so a mean over whole periods holds no LO ripple.
 save v(ifp) v(ifn) v(pd) v(fast) v(ready)
 .option interp
-tran 102.459p 11.4u 0 20p
+tran 102.459p 10.6u 0 20p
 wrdata wake.txt v(ifp)-v(ifn) v(pd) v(fast) v(ready)
 .endc
 .end

@@ -142,8 +142,9 @@ def wake_up(args):
     vdd = float(vdd)
 
     # take the model's parameters from the block simulations at this corner
+    # The quad deck is left out, because with no RF the LO function only chops vos, whose mean is zero.
     (root / "model").mkdir(parents=True, exist_ok=True)
-    parameters = model.extract(root / "model")
+    parameters = model.extract(root / "model", commutation=False)
     (root / "parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
     for name in ("t_run", "r_run", "f_pole", "bypass_ratio", "tau_bias"):
         if name not in parameters:

@@ -306,7 +306,7 @@ def bypass_step(t, difference, edge=BYPASS_EDGE, span=5e-9, delay=20e-9):
     return after - before
 
 
-def extract(folder):
+def extract(folder, commutation=True):
     """Model parameters at the corner of the environment, by name, in SI units.
 
     Runs block simulations in folder through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, so the core is
@@ -315,8 +315,9 @@ def extract(folder):
     (PARAMETERS) less i_offset, r_clear, r_iref, r_gate, c_gate and v_soft, plus eta (the quad's
     commutation efficiency), r_run (Ohm, the output resistance of one side with the LO running),
     t_loop and t_run (the offset loop gain with the LO held and running) and f_pole (Hz, the
-    filter's own pole with fast low). Raises MeasureError when a simulation fails or a figure
-    cannot be read.
+    filter's own pole with fast low). Without commutation the quad deck is not run, and eta,
+    lo_soft and lo_overlap are left out, so the model keeps its own LO function. Raises
+    MeasureError when a simulation fails or a figure cannot be read.
     """
     folder = Path(folder)
     header, netlist = environment()
@@ -343,10 +344,13 @@ def extract(folder):
     v_gate = printed(log, "v(rfp)")
 
     # LO running: the quad with a test current into the Gm drains and its outputs held
-    simulate(folder, "model_quad", transistor_deck(ROOT / "benches/model_quad.sp", header, netlist))
-    table = read_table(folder / "model_quad.txt", 4)
-    eta = quad_efficiency(table[:, 0], table[:, 1], table[:, 3])
-    lo_soft, lo_overlap = commutation_shape(eta)
+    shape = {}
+    if commutation:
+        simulate(folder, "model_quad", transistor_deck(ROOT / "benches/model_quad.sp", header, netlist))
+        table = read_table(folder / "model_quad.txt", 4)
+        eta = quad_efficiency(table[:, 0], table[:, 1], table[:, 3])
+        lo_soft, lo_overlap = commutation_shape(eta)
+        shape = {"eta": eta, "lo_soft": lo_soft, "lo_overlap": lo_overlap}
 
     # LO running: the loads with a test current on the outputs
     simulate(folder, "model_load", transistor_deck(ROOT / "benches/model_load.sp", header, netlist))
@@ -366,9 +370,9 @@ def extract(folder):
     idd = mean_window(table[:, 0], table[:, 1], *SETTLED)
     c_kick = bypass_step(table[:, 0], table[:, 3]) * c_filter / vdd
 
-    return {"gm1": gm1, "r_out": r_out, "c_out": c_out, "vos": vos, "eta": eta, "r_run": r_run, "g_if": g_if,
-            "lo_held": HELD_LO, "lo_soft": lo_soft, "lo_overlap": lo_overlap, "g_overlap": g_overlap,
-            "g_overlap_if": g_overlap_if, "tau_if": 1 / (2 * math.pi * IF_CORNER), "lo_window": LO_WINDOW, "g_sense": g_sense, "t_loop": t_loop,
+    return {**shape, "gm1": gm1, "r_out": r_out, "c_out": c_out, "vos": vos, "r_run": r_run, "g_if": g_if,
+            "lo_held": HELD_LO, "g_overlap": g_overlap, "g_overlap_if": g_overlap_if,
+            "tau_if": 1 / (2 * math.pi * IF_CORNER), "lo_window": LO_WINDOW, "g_sense": g_sense, "t_loop": t_loop,
             "t_run": g_sense * r_run, "r_filter": r_filter, "c_filter": c_filter, "f_pole": f_pole,
             "bypass_ratio": bypass_ratio, "c_kick": c_kick, "tau_bias": tau_bias, "idd": idd, "v_gate": v_gate}
 

@@ -127,3 +127,17 @@ With the model, wake, sequencer and flow benches added, the CI run of ba797f5 to
 
 ## Power-down operating point at the cold slow corners
 When `make crossings` was rerun, pdn gave no operating point at ss, 1.32 V, -40 C with bcs passives: gmin stepping, source stepping and the transient fallback all failed, and at the locked slow_cold corner it had converged only by source stepping. The sequencer alone and the macro alone converged. A reset of the sequencer for the operating point did not help, and a shunt resistance on every node helped at some values (1e14 Ohm) and not at others (1e13, 1e15 and 1e16 Ohm). The testbench now sets nodesets for fast (low) and for the outputs and filter nodes (at vcm), and the operating point then converged by gmin stepping at the four corners and all eight crossings, with the same supply current as before.
+
+## Model gain from block simulations, first decomposition
+The model bench took eta from the whole macro's conversion at a 40 MHz IF, so its gain was the transistors' own conversion rescaled. Its parameters now come from blocks that pass no RF through the Gm pair into the loads. The first decomposition read gm1 with the Gm drains held at AC (18.33 mS at 2.45 GHz), eta from a 2.48 GHz test current into the Gm drains with the outputs held (0.748), and the running output impedance at 10 MHz as the held .ac admittance plus the overlap taken as a flat conductance from a DC test current (2222 Ohm). At slow_cold these give (2/pi) gm1 eta |Z| = 25.75 dB against the transistors' 27.12 dB, a miss of 1.37 dB (scratch runs of the new decks on 837d21a, extracted core and schematic blocks). Two faults were found in the decks, not in the fit:
+
+- With the Gm gates left on their bench sources, the tail's RF voltage reached the gates through Cgd and the 50 Ohm and 1 pF source, and M1/M2 returned a current of their own. With the gates held at AC by 1 F, eta reads 0.831.
+- The running output conductance at 10 MHz (0.415 mS) is lower than at DC (0.446 mS), so the running impedance at 10 MHz, 2350 Ohm at -12.9 deg from a 10 MHz test current with the LO running, is higher than R_run (2221 Ohm), which no resistor and capacitor in parallel can give. At 40 MHz the same test gave 1711 Ohm, and an RF drive of the gates into free outputs gave 1709 Ohm for each unit of its current into held outputs, so the outputs act as a Norton source with the impedance that the test current reads.
+
+The load deck now reads the impedance at 10 MHz, and the model's overlap shunt has a second part behind a lag with a 1 MHz corner, which is off at DC and meets the measured admittance at 10 MHz. With both changes the model gave 27.14 dB against 27.12 dB at slow_cold (model bench on the working tree before 1567e0d).
+
+## Model high-pass corner with the IF conductance in every state
+The lagged conductance first acted whatever the LO did. The hpf measurement takes the response at 1 MHz as its passband, where the lag is half on, so the model's corner read 16.40 kHz against the transistors' 14.14 kHz at slow_cold, and 22.07 against 20.11 kHz at typ. The conductance now acts through the overlap window, so it is off with the LO held, and the corners read 13.99 and 20.08 kHz (model in the hpf bench with the same parameters).
+
+## Wake-up counts with the LO held
+The wake bench held the LO at DC and planted a 5 mV offset at the Gm gates. With the LO running, the quad's overlap lowers R_out from 3782 to 2221 Ohm at slow_cold, so T falls from 43.3 to 25.4 and the fast time constant rises to 1.247 us, and a running LO moves an offset at the Gm gates to the LO frequency. The bench now runs the LO as the mixer bench does and plants an output offset current sized from the worst open-loop draw (97.7 mV at slow_cold, 43.98 uA). With N_FAST at 176 clocks the offset at READY was 2.78 mV from its final value at slow_cold (wake bench on the working tree before 1567e0d), against the 3 mV row. N_FAST is now 224, which gives 1.08 mV there (wake bench at 1567e0d).
