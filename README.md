@@ -54,9 +54,27 @@ The offset_loop testbench's operating point with the bypass on converges at slow
 
 ## Model
 
-`model/mulnullmixer.va` has the macro's ports, so a testbench can hold the model or the transistors. The Gm current is gm1 times the differential RF (plus an input offset vos) times a smooth commutation function of the LO, normalised to exactly 1 with the LO held, so the held DC gain is gm1 * R_out and the running gain follows (2/pi) * gm1 * R_out * eta. An LO-windowed shunt between the outputs stands for the quad's overlap, which lowers the output resistance with the LO running. The offset loop is the filter's integrator (R per side, C_d, loop gain T, the bypass ratio set by fast, and a charge c_kick * d v(fast)/dt when fast moves), pd ties the filter nodes to vcm, and the bias starts as a first-order lag. The model has no events, so OpenVAF compiles it correctly.
+`model/mulnullmixer.va` has the macro's ports, so a testbench can hold the model or the transistors. The Gm current is gm1 times the differential RF (plus an input offset vos) times a smooth commutation function of the LO, normalised to exactly 1 with the LO held, so the running gain follows (2/pi) * gm1 * eta * |Z_run|, where Z_run is the impedance of one output with the LO running. Each output has R_out to vcm and c_out. An LO-windowed shunt between the outputs stands for the quad's overlap. It turns R_out into R_run at DC, and a second part of it, behind a lag with a 1 MHz corner, gives the output the admittance that the transistors show at 10 MHz with the LO running, whose conductance is lower than at DC. An output offset current i_offset stands for a mismatch that stays at DC when the LO runs. The offset loop is the filter's integrator (R per side, C_d, the sense transconductance g_sense, the bypass ratio set by fast, and a charge c_kick * d v(fast)/dt when fast moves), pd ties the filter nodes to vcm, and the bias starts as a first-order lag. The loop gain is therefore T = g_sense * R_out with the LO held and g_sense * R_run with it running. The model has no events, so OpenVAF compiles it correctly.
 
-The `model` testbench (`python3 -m mixmeas model`) takes every parameter from block simulations of the extracted core and the schematic blocks at its corner: gm1 and R_out from a held-LO .ac with the loop open, the overlap and eta from a short run with the LO running and a test current on the outputs, T, f_p and the bypass ratio from the loop and the filter alone, and the start-up lag and bypass charge from a pd release with a fast pulse. It then runs the model and the transistors in the mixer and hpf testbenches. The transistors' conversion gain is not an input of the model. In the model bench at typ of the CI run of 9e0c1a0 the model gives 25.13 dB against the extracted core's 25.21 dB, and a high-pass corner of 20.06 kHz against 20.11 kHz. `make model-check` runs the same bench at typ.
+The `model` testbench (`python3 -m mixmeas model`) takes every parameter from block simulations of the extracted core and the schematic blocks at its corner. None of these decks passes an RF tone or an RF `.ac` through the Gm pair into the loads.
+
+| Deck | LO | Parameters |
+|---|---|---|
+| `benches/model_open.sp` | held | gm1 from an `.ac` of the Gm drain currents against the Gm gate voltage at 2.45 GHz, with both drains held at AC by 1 F; R_out from a differential test current on the outputs; g_sense from the sense inputs with the loop open; the filter's pole, resistance and bypass ratio from the filter alone; vos from the held output offset |
+| `benches/model_quad.sp` | running | eta, the 40 MHz current into the outputs, held at vcm, over (2/pi) times a 2.48 GHz test current into the Gm drains, with the Gm gates held at AC |
+| `benches/model_load.sp` | running, no RF | R_run and the impedance at 10 MHz of one output, from a DC and a 10 MHz test current on the outputs with the loop open |
+| `benches/model_startup.sp` | held, no RF | the bias start-up lag and the supply current from a pd release, and the bypass charge from a falling fast edge |
+
+The Gm gates are held in the quad deck because the tail's RF voltage would otherwise return through Cgd and the bench source to the gates, and M1/M2 would subtract a current of their own. In the mixer bench that voltage is part of the gate voltage that the gain is read against. The testbench then runs the model in the mixer and hpf testbenches, and the transistors in the same two testbenches, and prints model_gain_db, gain_db, gain_error_db and both high-pass corners. The transistor runs are compared only, and no figure of them is an input of the model. `make model-check` runs the same bench at typ.
+
+| Corner | Model gain | Transistors | gain_error_db | Model corner | Transistors' corner | Run time | Commit |
+|---|---|---|---|---|---|---|---|
+| slow_cold | 27.13 dB | 27.12 dB | 0.011 dB | 13.99 kHz | 14.14 kHz | 7.3 min | 1567e0d |
+| typ | 25.16 dB | 25.21 dB | 0.048 dB | 20.08 kHz | 20.11 kHz | 7.5 min | 1567e0d |
+| fast_hot | 23.52 dB | 23.56 dB | 0.041 dB | 30.16 kHz | 30.03 kHz | 8.2 min | 43daf9f |
+| fast_hot_low | 22.45 dB | 22.42 dB | 0.032 dB | 24.98 kHz | 24.74 kHz | 8.9 min | 43daf9f |
+
+Each row is one `signoff sim signoff/mulnullmixer.toml model --corner CORNER` (model against the extracted core, other blocks as schematics); 43daf9f changed only the wake bench's path through the extraction. The run time is the bench's wall time; each ngspice run uses one core, and other runs shared the 8-core machine at the same time. At slow_cold (1567e0d) the parts are gm1 = 18.34 mS, eta = 0.831, R_out = 3.78 kOhm, R_run = 2.22 kOhm, T = 43.3 held and 25.4 running. The transistor mixer run (about 3.8 minutes at slow_cold) and the load deck (about 2.3 minutes) take most of the time.
 
 ## Wake-up
 
@@ -65,10 +83,19 @@ After pd falls, `rtl/wake_sequencer.sv` releases pd through two flops, counts N_
 | Count | Clocks at 40 MHz | Reason |
 |---|---|---|
 | N_BIAS | 8 (200 ns) | covers the output common-mode settling (165 ns at slow_cold) and the bias start-up lag (71 ns at slow_cold) |
-| N_FAST | 176 (4.4 us) | about 6 fast time constants at slow_cold, where the offset settles last (0.74 us, against 0.41 us at typ); 108 clocks left 7.8 mV at READY there |
+| N_FAST | 224 (5.6 us) | 4.5 fast time constants at slow_cold with the LO running (1.247 us, T = 25.4), where the offset settles last; the worst open-loop draw there is left at about 1.1 mV from its final value at READY, against 2.78 mV with 176 clocks |
 | N_GUARD | 20 (0.5 us) | more than 10 time constants of the injection mirrors' gate-line filter after fast falls |
 
-The `wake` testbench runs the model, with its parameters extracted at the corner, and the sequencer in Icarus through ngspice's d_cosim, from a discharged filter capacitor and with a planted input offset of +5 and -5 mV (about 4 sigma of the input-referred offset). `make wake` runs it at typ and draws `doc/wake.png`.
+The `wake` testbench runs the model and the sequencer in Icarus through ngspice's d_cosim in the state the macro wakes in: the LO running as in the mixer bench (2.44 GHz, 0.25 V peak, 0.8 V common mode, 50 Ohm), from a discharged filter capacitor. Its parameters come from the same block simulations as the model bench at the corner, less the quad deck, because with no RF the LO function only chops vos. The offset is planted as an output offset current of each polarity, which a running LO leaves at DC. Its size comes from the worst open-loop output offset of the 30 mismatch draws at the corner (`benches/open_offset.sp`, loop open, LO held in each phase), divided by R_run. The Gm pair's share of a draw's offset moves to the LO frequency with the LO running, so what stays at DC is a current of at most the offset over R_out, and R_run, the smaller resistance, gives the larger current. The bench prints open_offset_mv and planted_current_ua with T and the fast time constant. The settled offset comes from the same model with fast held high and the LO running, averaged over the last 100 LO periods of an 8 us run, and the offset at READY is averaged over 10 LO periods around it. `make wake` runs it at typ and draws `doc/wake.png`.
+
+| Corner | ready_us | offset_error_mv | open_offset_mv (seed) | Planted current | T running | Fast time constant | Run time |
+|---|---|---|---|---|---|---|---|
+| slow_cold | 6.332 us | 1.135 mV | 97.66 mV (25) | 43.98 uA | 25.4 | 1.247 us | 8.9 min |
+| typ | 6.332 us | 0.06469 mV | 91.12 mV (30) | 47.29 uA | 20.39 | 0.767 us | 8.2 min |
+| fast_hot | 6.332 us | 0.01355 mV | 84.99 mV (30) | 49.45 uA | 17.13 | 0.5223 us | 7.7 min |
+| fast_hot_low | 6.332 us | 0.01823 mV | 72.49 mV (30) | 43.88 uA | 15.15 | 0.6042 us | 7.8 min |
+
+Each row is one `signoff sim signoff/mulnullmixer.toml wake --corner CORNER` at commit 43daf9f (model with the sequencer in d_cosim, parameters from the extracted core and the schematic blocks). The run time is the bench's wall time; each ngspice run uses one core, and other runs shared the 8-core machine at the same time. At slow_cold it splits into the block simulations (3.2 minutes), the 30 draws (3.1 minutes) and two model runs of about 75 s each. The model's settled offset at slow_cold with the LO running, 3.702 mV for 43.98 uA, is within 3 uV of its DC value I * R_run / (1 + g_sense * R_run) = 3.699 mV, and a largest time step of 5 ps instead of 20 ps moved the settled offset by 2 uV (the settling deck alone at slow_cold, on the working tree before 43daf9f), so the model's DC behaviour does not follow the time step. With the quad deck's LO function in place of the model's own, the wake bench at 1567e0d gave 1.078 mV at slow_cold against the 1.135 mV above.
 
 ![wake-up](doc/wake.png)
 

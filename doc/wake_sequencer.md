@@ -12,10 +12,10 @@ The wake-up sequencer (`rtl/wake_sequencer.sv`) brings the macro back from power
 | Parameter | Default | Meaning |
 |---|---|---|
 | N_BIAS | 8 | clocks from the synchroniser to the rising edge of fast |
-| N_FAST | 176 | clocks for which fast is high |
+| N_FAST | 224 | clocks for which fast is high |
 | N_GUARD | 20 | clocks from the falling edge of fast to ready |
 
-Counted in rising clock edges after pd falls, fast rises on edge N_BIAS + 2, falls on edge N_BIAS + N_FAST + 2, and ready rises on edge N_BIAS + N_FAST + N_GUARD + 2. The counts were chosen with the model at slow_cold, where the offset settles last (the filter pole is lowest there, so the fast time constant is 0.74 us against 0.41 us at typ). N_BIAS = 8 (200 ns) covers the common-mode settling of 165 ns at worst and the model's bias lag of 71 ns. N_FAST = 176 (4.4 us) is about 6 fast time constants at slow_cold. With 108 clocks, the plan's figure, the offset at READY was 7.8 mV from its final value at slow_cold against the 3 mV row. N_GUARD = 20 (0.5 us) is more than 10 time constants of the injection mirrors' gate-line filter, so the output has settled after fast falls. READY then comes 5.13 us after pd falls at every corner.
+Counted in rising clock edges after pd falls, fast rises on edge N_BIAS + 2, falls on edge N_BIAS + N_FAST + 2, and ready rises on edge N_BIAS + N_FAST + N_GUARD + 2. The counts were chosen with the model in the wake testbench, which runs the LO as the mixer testbench does, because the macro wakes with the LO running. The quad's overlap then lowers the output resistance (2221 Ohm against 3782 Ohm held at slow_cold), so the offset loop gain falls from 43.3 to 25.4 and the fast time constant rises to 1.247 us at slow_cold, where the offset settles last (0.767 us at typ). N_BIAS = 8 (200 ns) covers the common-mode settling of 165 ns at worst and the model's bias lag of 71 ns. N_FAST = 224 (5.6 us) is 4.5 fast time constants at slow_cold. There the worst open-loop draw of the 30 mismatch draws (97.7 mV, planted as a 43.98 uA output offset current) is left 1.1 mV from its final value at READY, while 176 clocks, the count chosen with the LO held, left 2.78 mV. N_GUARD = 20 (0.5 us) is more than 10 time constants of the injection mirrors' gate-line filter, so the output has settled after fast falls. READY then comes 6.33 us after pd falls at every corner. The bypass ratio in the filter was not changed. These figures come from the wake testbench at 43daf9f (model with the sequencer, parameters from the extracted core and the schematic blocks), and the 176-clock figure from the same testbench before N_FAST was changed.
 
 ## Power-down and clock gating
 
@@ -52,13 +52,15 @@ The die is 130 by 130 um with a 95 um core, because the platform's power grid ne
 
 | Figure | Value | Source and run |
 |---|---|---|
-| sequencer.errors | 0 | RTL in Icarus, `signoff sim ... sequencer`, about 2 s |
-| reset.unknown_outputs | 0 | RTL in Icarus, `signoff sim ... reset`, about 2 s |
-| both benches on the routed netlist | 0 and 0 | kit cell models in Icarus, `make logic-gates` |
-| flow.setup_slack_ns | 18.72 ns | routed and extracted, `make flow`, about 1 minute |
-| flow.hold_slack_ns | 0.116 ns | routed and extracted, `make flow` |
-| flow.violations | 0 | routed, `make flow` |
-| pdn.idd_ua at fast_hot | 1.208 uA | schematic macro with the routed sequencer on the kit's cell SPICE, `signoff sim ... pdn --corner fast_hot`, 10.5 minutes |
+| sequencer.errors | 0 | RTL in Icarus with N_FAST 224, `make logic` at 1567e0d, about 2 s |
+| reset.unknown_outputs | 0 | RTL in Icarus with N_FAST 224, `make logic` at 1567e0d, about 2 s |
+| both benches on the routed netlist | 0 and 0 | kit cell models in Icarus, `make logic-gates` at 1567e0d |
+| flow.setup_slack_ns | 18.76 ns | routed and extracted, `signoff sim ... flow --corner typ` at 1567e0d, 1.4 minutes |
+| flow.hold_slack_ns | 0.1243 ns | routed and extracted, the same run |
+| flow.violations | 0 | routed, the same run |
+| pdn.idd_ua at fast_hot | 1.208 uA | schematic macro with the routed sequencer (N_FAST 176) on the kit's cell SPICE, `signoff sim ... pdn --corner fast_hot`, 10.5 minutes |
 | pdn.idd_ua at typ | 0.254 uA | the same at typ, 9.8 minutes |
+| wake.ready_us | 6.332 us at every corner | model with the sequencer in d_cosim, LO running, `signoff sim ... wake` at 43daf9f |
+| wake.offset_error_mv | 1.135 mV at slow_cold, 0.065 mV at typ, 0.014 mV at fast_hot, 0.018 mV at fast_hot_low | the same runs, worse polarity, worst open-loop draw of each corner planted as an output offset current |
 
 Without the sequencer, the pdn testbench gave 0.764 uA at fast_hot and 0.216 uA at typ. With the clock gate alone, before the OR gate held the clock in power-down, it gave 1.888 uA at fast_hot and 0.698 uA at typ, because the clock gate's internal inverters toggled at 40 MHz.
