@@ -12,7 +12,7 @@ BENCH ?=
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: setup tables sim schematic-gain test signoff crossings gain-spread crossings-report layout logic logic-gates flow model-check wake datasheet clean
+.PHONY: setup tables sim schematic-gain test signoff crossings gain-spread crossings-report layout logic logic-gates flow model-check wake wake-transistors datasheet clean
 
 setup: $(VENV)/.done
 
@@ -86,6 +86,35 @@ wake: layout
 	signoff sim $(CONFIG) wake --corner typ --out build/wake
 	$(PYTHON) tools/plot_wake.py build/wake/spec/wake/typ \
 		--label "model with the sequencer in d_cosim, typ, make wake at commit $$(git rev-parse --short HEAD)"
+
+# Whole macro on transistors through READY at typ and slow_cold, two runs side by side. COUNTS="8 16 4"
+# (N_BIAS N_FAST N_GUARD) takes a sequencer routed with those counts instead of the product's.
+WAKE_CONFIG := crossings/wake_transistors.toml
+WAKE_RUNS := build/wake_transistors
+COUNTS ?=
+ifneq ($(COUNTS),)
+ifneq ($(words $(COUNTS)),3)
+$(error COUNTS takes three numbers: N_BIAS N_FAST N_GUARD)
+endif
+WAKE_TAG := counts_$(word 1,$(COUNTS))_$(word 2,$(COUNTS))_$(word 3,$(COUNTS))
+WAKE_SEQUENCER := $(WAKE_RUNS)/$(WAKE_TAG)/wake_sequencer.spice
+else
+WAKE_TAG := product
+WAKE_SEQUENCER := build/flow/wake_sequencer.spice
+endif
+
+wake-transistors: layout $(if $(COUNTS),$(WAKE_SEQUENCER),flow)
+	@mkdir -p $(WAKE_RUNS)/$(WAKE_TAG)
+	@echo "wake-transistors: typ and slow_cold with $(WAKE_SEQUENCER)"
+	@printf '%s\n' typ slow_cold | xargs -P 2 -I{} sh -c 'signoff sim $(WAKE_CONFIG) wake_transistors --corner {} \
+		-D sequencer=$(WAKE_SEQUENCER) --out $(WAKE_RUNS)/$(WAKE_TAG)/{} > $(WAKE_RUNS)/$(WAKE_TAG)/{}.log 2>&1; \
+		status=$$?; cat $(WAKE_RUNS)/$(WAKE_TAG)/{}.log; exit $$status'
+
+# sequencer with other counts through the same flow
+$(WAKE_RUNS)/counts_%/wake_sequencer.spice: rtl/wake_sequencer.sv flow/config.mk | setup
+	VERILOG_TOP_PARAMS="$(foreach index,1 2 3,$(word $(index),N_BIAS N_FAST N_GUARD) $(word $(index),$(subst _, ,$*)))" \
+		$(PYTHON) flow/run.py --work $(@D)/flow --netlist $(@D)/wake_sequencer.v
+	$(PYTHON) tools/netlist_spice.py $(@D)/wake_sequencer.v $@ --ports clk pd fast ready
 
 # datasheet from the last sign-off run
 datasheet: setup

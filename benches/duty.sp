@@ -1,18 +1,40 @@
-duty cycle, whole circuit from power-down release
+duty cycle, whole circuit from power-down release with the routed sequencer
 .include benches/include/macro.sp
+.include build/flow/wake_sequencer.spice
 .param rfpeak=1m
+
+* LO running, iref and pd released at 20 ns
 vlop los_p 0 sin(0.8 0.25 2.44g)
 vlon los_n 0 sin(0.8 -0.25 2.44g)
 iref vdd iref pulse(0 {iref} 20n 200p 200p 10 20)
 vpd pds 0 pulse({vdd} 0 20n 200p 200p 10 20)
-vfast fasts 0 0
+
+* routed sequencer on the macro's supply, clocked at 40 MHz through 1 kOhm
+vclk clks 0 pulse(0 {vdd} 5n 200p 200p 12.3n 25n)
+rclk clks clk 1k
+rpdseq pds pdseq 1k
 xdut vdd 0 rfp rfn lop lon ifp ifn vcm iref pd fast mulnullmixer
-* One IF period from 0.7 us: over 0.3-0.4, 0.7-0.8 and 0.7-1.2 us a 1.2 us run at typical read
-* 25.204, 25.206 and 25.206 dB, so the run ends at 0.8 us.
-.option method=gear
+xseq clk pdseq fasts ready vdd 0 wake_sequencer
+cready ready 0 10f
+
+* Take steps of at most 40 ps with the trapezoidal rule, because the sequencer triples the cost of
+* every step. In signoff sim at typ on 837d21a (extracted core, 4 to 7 runs on the 8 cores) this read
+* 25.024 dB in 12.8 CPU-minutes, against 25.188 dB in 38.2 minutes at 10 ps with the same rule and
+* 25.152 dB in 39.2 minutes at 10 ps with gear. Gear damps the LO at coarse steps (25.005 dB at 20 ps,
+* 24.766 dB at 30 ps), and beyond 30 ps it took no fewer steps. KLU saved about 10 %.
+* The operating point, with pd high, converges by gmin stepping.
+.option method=trap klu
 .control
-save v(rfp) v(rfn) v(ifp) v(ifn)
-tran 10p 800n 0 10p
+save v(rfp) v(rfn) v(ifp) v(ifn) v(fast) v(ready)
+tran 10p 800n 0 40p
+
+* show that fast came from the sequencer and held through the IF window
+meas tran fast_rise_s when v(fast)=0.6 rise=1
+meas tran fast_min_v min v(fast) from=700n to=800n
+meas tran ready_max_v max v(ready) from=700n to=800n
+let fast_rise_ns = fast_rise_s * 1e9
+print fast_rise_ns
+
 let vin = v(rfp) - v(rfn)
 let vout = v(ifp) - v(ifn)
 wrdata duty.txt vin vout

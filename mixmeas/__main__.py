@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import draws, model, operating, wake
+from . import draws, model, operating, wake, wake_transistors
 from .measure import (MeasureError, available_power_dbm, compression_point, db, dsb_noise_figure, highpass_corner,
                       last_period, mean_window, phase_margin, read_table, settle_time, tone, value_at, worst)
 
@@ -190,6 +190,20 @@ def open_offsets(args):
     report("open_offset_mv", size * 1e3, 4)
 
 
+# wake-up of the macro on transistors with the routed sequencer
+def wake_on_transistors(args):
+    found = wake_transistors.measure(folder(), args.deck, args.final, args.sequencer, args.draws, args.seed)
+    if "open_offset" in found:
+        report("open_offset_mv", found["open_offset"] * 1e3, 4)
+    report("seed", found["seed"])
+    report("final_mv", found["final"] * 1e3, 4)
+    report("fast_start_us", (found["fast_rise"] - found["release"]) * 1e6, 4)
+    report("fast_length_us", (found["fast_fall"] - found["fast_rise"]) * 1e6, 4)
+    report("ready_us", (found["ready"] - found["release"]) * 1e6, 4)
+    report("offset_ready_mv", found["offset"] * 1e3, 4)
+    report("offset_error_mv", abs(found["error"]) * 1e3, 4)
+
+
 # model against the transistors
 MODEL_FIGURES = {"gm1": ("gm1_ms", 1e3), "r_out": ("r_out_kohm", 1e-3), "r_run": ("r_run_kohm", 1e-3),
                  "c_out": ("c_out_ff", 1e15), "vos": ("vos_uv", 1e6), "eta": ("eta", 1.0),
@@ -280,6 +294,14 @@ def parser():
     command.add_argument("--wrapper", required=True)
     command.add_argument("--offset", type=float, required=True)
     command.set_defaults(run=wake_up)
+    command = benches.add_parser("wake-transistors")
+    command.add_argument("--deck", required=True)
+    command.add_argument("--final", required=True)
+    command.add_argument("--sequencer", required=True)
+    draw = command.add_mutually_exclusive_group(required=True)
+    draw.add_argument("--draws")
+    draw.add_argument("--seed", type=int)
+    command.set_defaults(run=wake_on_transistors)
     return main
 
 

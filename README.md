@@ -100,10 +100,11 @@ make sim CORNER=typ
 make layout
 make model-check
 make wake
+make wake-transistors
 make datasheet
 ```
 
-`make sim` runs every testbench at one corner through `signoff sim` and prints its figures. `CORNER` is one of typ, slow_cold, fast_hot and fast_hot_low. `make layout` draws the core into build/gds/mixer_core.gds and doc/mixer_core_layout.png, and `make sim` and `make signoff` draw it first. `make model-check` compiles the model and runs the model testbench at typ. `make wake` runs the wake testbench at typ and draws doc/wake.png. `make datasheet` writes doc/datasheet.md and its plots from the last sign-off run in build/signoff/, and stops with an error when an input is missing. `make flow` runs the sequencer through the OpenROAD flow and writes its routed netlist and that netlist on the kit's cell SPICE into build/flow/, which the pdn testbench includes, and `make logic` runs the sequencer's Icarus testbenches. `make signoff` runs the whole sign-off over all corners and mismatch samples.
+`make sim` runs every testbench at one corner through `signoff sim` and prints its figures. `CORNER` is one of typ, slow_cold, fast_hot and fast_hot_low. `make layout` draws the core into build/gds/mixer_core.gds and doc/mixer_core_layout.png, and `make sim` and `make signoff` draw it first. `make model-check` compiles the model and runs the model testbench at typ. `make wake` runs the wake testbench at typ and draws doc/wake.png. `make wake-transistors` runs the whole macro on transistors with the routed sequencer from pd release through READY at typ and slow_cold, two runs side by side, each with its corner's worst open-loop mismatch draw, and keeps the runs under build/wake_transistors/. It takes hours, so it stays outside CI. With `COUNTS="8 16 4"` it routes a sequencer with those counts (N_BIAS, N_FAST, N_GUARD) for a short check instead. `make datasheet` writes doc/datasheet.md and its plots from the last sign-off run in build/signoff/, and stops with an error when an input is missing. `make flow` runs the sequencer through the OpenROAD flow and writes its routed netlist and that netlist on the kit's cell SPICE into build/flow/, which the pdn testbench includes, and `make logic` runs the sequencer's Icarus testbenches. `make signoff` runs the whole sign-off over all corners and mismatch samples.
 
 ## Testing
 
