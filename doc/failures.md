@@ -127,3 +127,9 @@ With the model, wake, sequencer and flow benches added, the CI run of ba797f5 to
 
 ## Power-down operating point at the cold slow corners
 When `make crossings` was rerun, pdn gave no operating point at ss, 1.32 V, -40 C with bcs passives: gmin stepping, source stepping and the transient fallback all failed, and at the locked slow_cold corner it had converged only by source stepping. The sequencer alone and the macro alone converged. A reset of the sequencer for the operating point did not help, and a shunt resistance on every node helped at some values (1e14 Ohm) and not at others (1e13, 1e15 and 1e16 Ohm). The testbench now sets nodesets for fast (low) and for the outputs and filter nodes (at vcm), and the operating point then converged by gmin stepping at the four corners and all eight crossings, with the same supply current as before.
+
+## Function testbench run time with the sequencer
+With the routed sequencer clocked from the start, the duty testbench took 39.2 CPU-minutes at typ with 10 ps steps and gear (the deck of `signoff sim` on 837d21a rerun with ngspice, extracted core, 4 to 7 runs on the 8 cores), against about 15 minutes that it may take in CI. Nearly every step sat at the maximum step, and the device evaluation took 91 % of the time. Coarser steps with gear lost gain, because gear damps the LO, and saved less than their size: 20 ps read 25.005 dB in 22.5 minutes, 25 ps 24.894 dB in 18.0 to 19.9 minutes and 30 ps 24.766 dB in 18.1 to 18.4 minutes (both with KLU), against 25.152 dB at 10 ps. A 200 ns piece at 40 ps took more time points than at 30 ps, and reltol 3e-3 cut the Newton iterations by only 4 %. The trapezoidal rule at 40 ps read 25.024 dB in 12.8 minutes against 25.188 dB at 10 ps with the same rule, and it was taken. The committed testbench read the same 25.024 dB in 13.8 minutes in `signoff sim` at 601712d.
+
+## Mismatch draw moved by the sequencer
+ngspice draws each instance's mismatch as it expands the deck, so a sequencer instantiated ahead of the macro takes the first draws and leaves the macro another draw than the open-loop offset deck of the same seed. At typ, draw 7 read 35.93 and -62.99 mV in the open-loop deck and 10.73 and -0.60 mV with the sequencer ahead of the macro (open-loop deck run by hand on 837d21a, extracted core). The transistor wake testbench instantiates the macro first, which gave the same offsets as the deck alone.

@@ -62,3 +62,42 @@ The die is 130 by 130 um with a 95 um core, because the platform's power grid ne
 | pdn.idd_ua at typ | 0.254 uA | the same at typ, 9.8 minutes |
 
 Without the sequencer, the pdn testbench gave 0.764 uA at fast_hot and 0.216 uA at typ. With the clock gate alone, before the OR gate held the clock in power-down, it gave 1.888 uA at fast_hot and 0.698 uA at typ, because the clock gate's internal inverters toggled at 40 MHz.
+
+## Wake-up on transistors
+
+`make wake-transistors` runs the whole macro with its routed sequencer from the release of pd through READY (`benches/wake_transistors.sp`). mixer_core is extracted from its layout, the other blocks are schematics, and the sequencer is the routed netlist on the kit's standard-cell SPICE, clocked at 40 MHz through 1 kOhm. The LO runs from the start as in the mixer testbench, pd is released at 20 ns with the filter capacitor discharged, and the transient stops once ready is up. The two corners, typ and slow_cold, run side by side from `crossings/wake_transistors.toml`, which is kept out of `signoff/`, so CI never runs it.
+
+Each corner runs with its own worst mismatch draw. The bench first runs the open-loop offset deck (`benches/open_offset.sp`) for seeds 1 to 30 with the LO held in each phase, and takes the seed with the largest output offset. ngspice draws mismatch in the order in which it expands instances, so the macro is instantiated ahead of the sequencer. At typ, draw 7 of the open-loop deck (run by hand on 837d21a) read 35.93 and -62.99 mV alone and the same with the sequencer after the macro, but 10.73 and -0.60 mV with the sequencer ahead of it.
+
+The READY time is taken from the pd release to the rising edge of ready, both at half the supply. The offset at READY is the mean differential output over the 20 LO periods before READY, and the offset error is its difference from the settled offset.
+
+### Settled offset
+
+The slow time constant of the loop is 10 to 20 us, so the settled offset is not read from a long run. The loop is at rest where the mean output equals the filter voltage, because no current then flows through the filter resistors. The bench runs the awake macro for 200 ns with fast low and the LO running from a filter voltage set by `.ic` (`benches/wake_transistors_final.sp`), and reads the drive, which is the mean output less the filter voltage over the last 122 LO periods. The first run starts from a discharged filter, the second at the first drive divided by 26, and each later one at the secant root of the two runs with the smallest drive, until a drive is within 0.5 mV (at most five runs). The settled offset is that root. `tests/test_wake_transistors.py` checks the search on synthetic records of a linear loop and of a loop whose correction saturates, against the rest point of a long integration of the same loop.
+
+Both the wake run and the filter runs take steps of at most 40 ps with the trapezoidal rule. At typ, the settled offset of draw 7 from filter runs by hand on 837d21a was -0.664 mV with these steps and -0.657 mV with 10 ps steps and gear.
+
+### Running
+
+```
+make wake-transistors
+make wake-transistors COUNTS="8 16 4"
+```
+
+The first command routes the sequencer with the product's counts through `make flow` and runs both corners. Each corner takes about 3 minutes for the 30 open-loop draws, about 80 CPU-seconds for each filter run and 830 to 940 CPU-seconds for each microsecond of the wake run (two runs side by side among other work on the 8 cores), so about 80 to 90 minutes through READY at 5.1 us. The second routes a sequencer with the counts given (N_BIAS, N_FAST and N_GUARD, here into `build/wake_transistors/counts_8_16_4/`) and runs the same bench with it, which checks the whole chain in about 20 minutes (18.3 minutes at 601712d). Every run is kept under `build/wake_transistors/`, and the target exits with an error when a run fails or a figure misses its row.
+
+### Results
+
+The transistor figures come from the whole macro with the extracted core, the schematic blocks and the routed sequencer. The model figures come from `signoff sim signoff/mulnullmixer.toml wake` at the same corner, with the model's parameters extracted at that corner and the sequencer in d_cosim. The row limits are the specification's, 10 us to READY and 3 mV of offset error.
+
+| Corner | Draw | READY, transistors | Offset error at READY, transistors | READY, model | Offset error at READY, model | Runs |
+|---|---|---|---|---|---|---|
+| typ | not run yet | not run yet | not run yet | 5.132 us | 0.011 mV | `make wake-transistors` not run yet; model at 837d21a |
+| slow_cold | not run yet | not run yet | not run yet | 5.132 us | 0.821 mV | `make wake-transistors` not run yet; model at 837d21a |
+
+The short check with `COUNTS="8 16 4"` ran at commit 601712d. With fast held for only 0.4 us the offset has not settled at READY, so its offset errors say nothing about the product and only show that every step runs.
+
+| Corner | Worst draw (open-loop offset) | Settled offset | fast from release | READY | Offset at READY | Offset error | Wake run |
+|---|---|---|---|---|---|---|---|
+| typ | 30 (91.12 mV) | -0.361 mV | 0.2356 us | 0.7356 us | -4.75 mV | 4.39 mV | 709 s for 0.756 us |
+| slow_cold | 25 (97.66 mV) | 2.121 mV | 0.2359 us | 0.7360 us | 33.58 mV | 31.46 mV | 677 s for 0.756 us |
