@@ -141,3 +141,9 @@ The lagged conductance first acted whatever the LO did. The hpf measurement take
 
 ## Wake-up counts with the LO held
 The wake bench held the LO at DC and planted a 5 mV offset at the Gm gates. With the LO running, the quad's overlap lowers R_out from 3782 to 2221 Ohm at slow_cold, so T falls from 43.3 to 25.4 and the fast time constant rises to 1.247 us, and a running LO moves an offset at the Gm gates to the LO frequency. The bench now runs the LO as the mixer bench does and plants an output offset current sized from the worst open-loop draw (97.7 mV at slow_cold, 43.98 uA). With N_FAST at 176 clocks the offset at READY was 2.78 mV from its final value at slow_cold (wake bench on the working tree before 1567e0d), against the 3 mV row. N_FAST is now 224, which gives 1.08 mV there (wake bench at 1567e0d).
+
+## Function testbench run time with the sequencer
+With the routed sequencer clocked from the start, the duty testbench took 39.2 CPU-minutes at typ with 10 ps steps and gear (the deck of `signoff sim` on 837d21a rerun with ngspice, extracted core, 4 to 7 runs on the 8 cores), against about 15 minutes that it may take in CI. Nearly every step sat at the maximum step, and the device evaluation took 91 % of the time. Coarser steps with gear lost gain, because gear damps the LO, and saved less than their size: 20 ps read 25.005 dB in 22.5 minutes, 25 ps 24.894 dB in 18.0 to 19.9 minutes and 30 ps 24.766 dB in 18.1 to 18.4 minutes (both with KLU), against 25.152 dB at 10 ps. A 200 ns piece at 40 ps took more time points than at 30 ps, and reltol 3e-3 cut the Newton iterations by only 4 %. The trapezoidal rule at 40 ps read 25.024 dB in 12.8 minutes against 25.188 dB at 10 ps with the same rule, and it was taken. The committed testbench read the same 25.024 dB in 13.8 minutes in `signoff sim` at 601712d.
+
+## Mismatch draw moved by the sequencer
+ngspice draws each instance's mismatch as it expands the deck, so a sequencer instantiated ahead of the macro takes the first draws and leaves the macro another draw than the open-loop offset deck of the same seed. At typ, draw 7 read 35.93 and -62.99 mV in the open-loop deck and 10.73 and -0.60 mV with the sequencer ahead of the macro (open-loop deck run by hand on 837d21a, extracted core). The transistor wake testbench instantiates the macro first, which gave the same offsets as the deck alone.
