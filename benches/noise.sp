@@ -18,11 +18,14 @@ cgaten rfn 0 {cgate}
 
 .control
 * The noise plots are named by ngspice's plot counter, so the noise analysis runs first.
-* The summary at every point gives the source resistors' share, which the estimate takes out
-* of the circuit's noise and replaces with the source noise at 290 K.
-noise v(ifp,ifn) vrfp dec 20 100k 100meg 1
+* The summary at every point gives each generator's share: the source resistors' share is
+* taken out of the circuit's noise and replaced with the source noise at 290 K, and the rest
+* is written whole for the grouping. The sweep spans only the IF, to keep that file small.
+noise v(ifp,ifn) vrfp lin 3 9meg 11meg 1
 setplot noise1
 wrdata noise.txt onoise_spectrum onoise_rrfp onoise_rrfn
+set filetype=ascii
+write parts.raw
 ac dec 20 100k 100meg
 let h = (v(ifp) - v(ifn)) / (v(rfp) - v(rfn))
 wrdata gain.txt h

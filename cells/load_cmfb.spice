@@ -15,8 +15,11 @@ xp2c ifn gate vdd vdd sg13_lv_pmos w=50u l=1u ng=5
 xp2d ifn gate vdd vdd sg13_lv_pmos w=50u l=1u ng=5
 
 * sense the output common mode
-* RL is 3.4 kOhm per half, above the 2.6 kOhm first planned, because the sine LO and the tail capacitance cost 4 dB of conversion gain.
-xrlp ifp ctap vss rppd w=2u l=62u b=0  ; 8.1 kOhm typ, 7.3 kOhm bcs
+* RL is 8.0 kOhm per half, raised from the first cut's 3.4 kOhm when the quad gate servo came in.
+* It carries about half of the held output conductance (3.7 kOhm a side from the hpf band gain of
+* 35.9 dB and gm1 of 17 mS, typ, extracted core), the loads, the injection mirrors and the quad
+* the rest. Its noise is 0.3 % of the output noise at 10 MHz (noise testbench, typ, extracted core).
+xrlp ifp ctap vss rppd w=2u l=62u b=0  ; 8.0 kOhm typ, 7.2 kOhm bcs (rppd .op)
 xrln ctap ifn vss rppd w=2u l=62u b=0  ; as xrlp
 
 * mirror the amplifier tail
@@ -33,7 +36,7 @@ xpout gate mirror vdd vdd sg13_lv_pmos w=8u l=1u ng=2      ; as xpmirror
 
 * compensate the loop
 * Return Cc to ctap, so RL/2 acts as the nulling resistor and the probe at cmsense still sees the whole loop.
-xcc gate ctap cap_cmim w=26u l=26u  ; 1 pF, UGF 18 MHz, phase margin 73 deg typ
+xcc gate ctap cap_cmim w=28.5u l=28.5u  ; 1.2 pF, for the larger injection mirrors' drains on the outputs
 
 * clamp the loads off in power-down
 xpclamp gate pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1  ; pulls the 3 pF gate line to vdd in well under 1 ns

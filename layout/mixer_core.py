@@ -340,18 +340,20 @@ CM_FOOT = dict(w=2.0, l=0.13, ng=1)
 CM_PAIR = dict(w=8.0, l=1.0, ng=2)
 CM_PMOS = dict(w=8.0, l=1.0, ng=2)
 LOAD_CLAMP = dict(w=2.0, l=0.13, ng=1)
-COMPENSATION = dict(w=26.0, l=26.0)
-TAIL_UNITS = 5
+COMPENSATION = dict(w=28.5, l=28.5)
+TAIL_UNITS = 10
 TAIL = dict(w=8.0, l=1.0, ng=2)
-TAIL_SWITCH = dict(w=8.0, l=0.5, ng=2)
-SENSE_UNITS = 4
+TAIL_SWITCH = dict(w=16.0, l=0.5, ng=4)
+SENSE_UNITS = 8
 SENSE = dict(w=32.0, l=2.0, ng=2)
 INJECT_UNITS = 11
-INJECT = dict(w=32.0, l=1.0, ng=2)
-DIODE = dict(w=32.0, l=1.0, ng=2)
-FILTER_RESISTOR = dict(w=1.0, l=30.0, b=0)
-FILTER_CAP = dict(w=26.0, l=26.0)
-NEUTRALISING_CAP = dict(w=9.75, l=9.75)
+INJECT_PAIRS = 2
+INJECT = dict(w=64.0, l=2.0, ng=4)
+DIODE = dict(w=64.0, l=2.0, ng=4)
+FILTER_RESISTOR = dict(w=2.0, l=7.5, b=0)
+GATE_CAP_UNITS = 7
+GATE_CAP = dict(w=64.0, l=2.0, ng=4)
+NEUTRALISING_CAP = dict(w=15.2, l=15.2)
 SENSE_CLAMP = dict(w=0.5, l=0.13, ng=1)
 
 PORTS = "vdd vss rfp rfn lobp lobn ifp ifn vcm fp fn ctap cmsense ibgm ibcm ibs pdb tailp tailn".split()
@@ -369,21 +371,22 @@ def interleave(count):
 def paired_rows(a, b, count, centre=None, pairs=1):
     """Rows in pairs, the second of each pair the first with a and b swapped, so a and b share a centroid along x.
 
-    Every row ends in a two-finger dummy of a's finger, and centre gives the unit for the middle of the first pair
-    and its counterpart in the second row."""
+    Every row ends in a two-finger dummy of a's finger. centre gives a unit for the middle of each pair's first
+    row and its counterpart for the second, in the opposite order in every other pair, so that over two pairs
+    the two centre units share a centroid along y too."""
     device = a.device
     tap = "vss" if device.kind == "nmos" else "vdd"
     finger = device.params["w"] / device.params["ng"]
     dummy = Unit(Device(device.kind, w=2 * finger, l=device.params["l"], ng=2), tap, tap, tap)
     swap = {id(a): b, id(b): a}
     if centre:
-        swap[id(centre[0])] = centre[1]
+        swap[id(centre[0])], swap[id(centre[1])] = centre[1], centre[0]
     sizes = [count // pairs + (k < count % pairs) for k in range(pairs)]
     rows = []
     for k, size in enumerate(sorted(sizes)):
         first = [(a, b)[key == "b"] for key in interleave(size)]
-        if centre and k == 0:
-            first.insert(size // 2, centre[0])
+        if centre:
+            first.insert(size // 2, centre[k % 2])
         second = [swap[id(unit)] for unit in first]
         rows.append(([dummy] + first + [dummy], [dummy] + second + [dummy]))
     return rows
@@ -416,7 +419,7 @@ def build():
     sense_rows = paired_rows(Unit(sense, "sense_tail", "dp", "fp"), Unit(sense, "sense_tail", "dn", "fn"), SENSE_UNITS)
     tail = Device("nmos", **TAIL)
     tail_unit = Unit(tail, "vss", "sink", "ibs")
-    tail_row = [tail_unit] * 2 + [Unit(tail, "vss", "ibs", "ibs")] + [tail_unit] * (TAIL_UNITS - 2)
+    tail_row = [tail_unit] * (TAIL_UNITS // 2) + [Unit(tail, "vss", "ibs", "ibs")] + [tail_unit] * (TAIL_UNITS - TAIL_UNITS // 2)
     tail_row += [Unit(Device("nmos", **TAIL_SWITCH), "sink", "sense_tail", "pdb")]
 
     # resistors, p side on the left
@@ -436,12 +439,15 @@ def build():
     inject = Device("pmos", **INJECT)
     diode = Device("pmos", **DIODE)
     inject_rows = paired_rows(Unit(inject, "vdd", "ifn", "gp"), Unit(inject, "vdd", "ifp", "gn"), INJECT_UNITS,
-                              (Unit(diode, "vdd", "dp", "dp"), Unit(diode, "vdd", "dn", "dn")))
+                              (Unit(diode, "vdd", "dp", "dp"), Unit(diode, "vdd", "dn", "dn")), INJECT_PAIRS)
+
+    # gate-line capacitors, PMOS with source and drain on vdd
+    gate_cap = Device("pmos", **GATE_CAP)
+    cap_rows = paired_rows(Unit(gate_cap, "vdd", "vdd", "gp"), Unit(gate_cap, "vdd", "vdd", "gn"), GATE_CAP_UNITS)
 
     # capacitors
     compensation = Device("cmim", **COMPENSATION)
-    filter_cap = Device("cmim", **FILTER_CAP)
-    capacitors = [(filter_cap, "gp", "vdd"), (compensation, "gate", "ctap"), (filter_cap, "gn", "vdd")]
+    capacitors = [(compensation, "gate", "ctap")]
     neutralising_cap = Device("cmim", **NEUTRALISING_CAP)
     neutralising = [(neutralising_cap, "ifp", "gp"), (neutralising_cap, "ifn", "gn")]
 
@@ -465,7 +471,7 @@ def build():
         pmos.mos(first)
         pmos.mos(second)
     pmos.mos(clamp_row)
-    for first, second in inject_rows:
+    for first, second in inject_rows + cap_rows:
         pmos.mos(first)
         pmos.mos(second)
     y = pmos.close()

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import draws, model, operating, wake
+from . import draws, model, noise, operating, wake
 from .measure import (MeasureError, available_power_dbm, compression_point, db, dsb_noise_figure, highpass_corner,
                       last_period, mean_window, phase_margin, read_table, settle_time, tone, value_at, worst)
 
@@ -98,8 +98,8 @@ def headroom(args):
     report("margin_mv", operating.millivolts(min(margin for margin, _ in found.values())), 4)
 
 
-# noise figure estimate
-def noise(args):
+# noise figure estimate and its largest contributors
+def noise_figure(args):
     onoise = read_table(folder() / args.noise, 6)
     gain = read_table(folder() / args.gain, 3)
     source = read_table(folder() / args.source, 3)
@@ -107,6 +107,21 @@ def noise(args):
     from_sources = [value_at(onoise[:, 0], onoise[:, column], args.frequency, "noise") for column in (3, 5)]
     to_output = value_at(gain[:, 0], np.abs(complex_column(gain, 0)), args.frequency, "gain")
     to_gates = value_at(source[:, 0], np.abs(complex_column(source, 0)), args.rf, "source")
+
+    # group the generators by the devices that make them
+    subcircuits, top = noise.read_deck(folder() / args.deck)
+    names, values = noise.read_raw(folder() / args.parts)
+    total, parts = noise.totals(names, noise.powers_at(names, values, args.frequency))
+    groups, error = noise.contributions(noise.expand(subcircuits, top), parts, total, args.sources)
+    print(f"noise: largest contributors at {args.frequency / 1e6:g} MHz, share of the circuit's own output noise power",
+          flush=True)
+    for rank, (key, power, share) in enumerate(noise.ranked(groups), 1):
+        print(f"noise: {rank}. {noise.GROUPS[key]}: {100 * share:.1f} %, "
+              f"{noise.gate_density(power, to_output) * 1e9:.3g} nV/rtHz at the gates", flush=True)
+        report(f"share_{key}_pct", 100 * share, 4)
+    print(f"noise: the groups add up to {100 * (1 + error):.4f} % of the total "
+          f"(tolerance {100 * noise.TOLERANCE:g} %)", flush=True)
+
     report("vn_gate_nv", density / to_output * 1e9, 4)
     report("nf_dsb_db", dsb_noise_figure(density, from_sources, to_output, to_gates, args.resistance), 4)
 
@@ -250,10 +265,13 @@ def parser():
     command.add_argument("--noise", required=True)
     command.add_argument("--gain", required=True)
     command.add_argument("--source", required=True)
+    command.add_argument("--parts", required=True)
+    command.add_argument("--deck", required=True)
+    command.add_argument("--sources", nargs="+", default=["rrfp", "rrfn"])
     command.add_argument("--frequency", type=float, default=10e6)
     command.add_argument("--rf", type=float, default=2.45e9)
     command.add_argument("--resistance", type=float, default=100.0)
-    command.set_defaults(run=noise)
+    command.set_defaults(run=noise_figure)
     command = benches.add_parser("compression")
     command.add_argument("--stem", required=True)
     command.add_argument("--peaks", type=float, nargs="+", required=True)

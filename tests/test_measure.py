@@ -6,6 +6,7 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
+import noise_synth  # noqa: E402
 import synth  # noqa: E402
 
 from mixmeas import operating  # noqa: E402
@@ -177,7 +178,10 @@ def source_density(kelvin, to_gates=0.5):
 
 
 def noise_args(stem):
-    return ["noise", "--noise", f"{stem}_noise.txt", "--gain", f"{stem}_gain.txt", "--source", f"{stem}_source.txt"]
+    noise_synth.decks()
+    noise_synth.raw_case(f"{stem}_parts.raw", noise_synth.SCHEMATIC)
+    return ["noise", "--noise", f"{stem}_noise.txt", "--gain", f"{stem}_gain.txt", "--source", f"{stem}_source.txt",
+            "--parts", f"{stem}_parts.raw", "--deck", "noise_schematic.sp"]
 
 
 def test_noise_figure_takes_the_source_at_290_kelvin(capsys, monkeypatch):
