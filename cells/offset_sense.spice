@@ -21,8 +21,10 @@ xmt9 sink ibs vss vss sg13_lv_nmos w=8u l=1u ng=2
 xmt10 sink ibs vss vss sg13_lv_nmos w=8u l=1u ng=2
 
 * Open the tail in power-down. With ibs at vss the units still leak
-* at fast_hot through the sense pair from the gate-line clamps.
-xmf tail pdb sink vss sg13_lv_nmos w=16u l=0.5u ng=4    $ 32 mV drop, 54 mV at fast_hot_low
+* at fast_hot through the sense pair from the gate-line clamps. The switch sets that leakage,
+* so it stays 8 um wide for the doubled tail: 138 nA at 16 um against 81 nA at 8 um in a
+* power-down operating point at fast_hot (schematic).
+xmf tail pdb sink vss sg13_lv_nmos w=8u l=0.5u ng=2    $ 62 mV drop, 100 mV at fast_hot_low
 
 * sense the filtered output with M10/M11
 xm10a dp fp tail vss sg13_lv_nmos w=32u l=2u ng=2   $ 0.41 uA/um at L 2, 512 um2 a side

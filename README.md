@@ -52,6 +52,36 @@ The noise figure is an estimate from `.noise` with the LO held, because ngspice 
 
 The offset_loop testbench's operating point with the bypass on converges at slow_cold only through ngspice's transient fallback, and signoff prints a note for it. A higher iteration limit removed the note but made the reversed-injection fault unmeasurable at slow_cold (see `doc/failures.md`).
 
+## Noise
+
+The noise testbench (`benches/noise.sp`, `python3 -m mixmeas noise`) prints the noise figure estimate and the five largest groups of devices behind it, as shares of the circuit's own output noise power at 10 MHz and as densities referred to the Gm gates. ngspice's noise summary gives the output noise of every generator. The testbench reads the deck as it was run, expands every subcircuit, and puts each device into a group by the nets it connects to, named from the ports of mixer_core and the core's own nets, so the schematic and the extracted core (whose devices are renumbered) give the same groups.
+
+| Group | Devices |
+|---|---|
+| Gm pair M1/M2 and gate bias | gate on rfp or rfn, the replica diode on ibgm, the gate-bias rppd |
+| quad M3-M6 | gate on lobp or lobn |
+| loads P1/P2 | PMOS on an output with its gate on the CMFB output |
+| injection mirrors P5/P6 | PMOS on an output with its gate on the filtered gate line |
+| sense path | M10/M11, their tail, P7/P8, the gate-line resistors and capacitors, the neutralising caps |
+| load resistors RL | rppd between the outputs and the centre tap |
+| CMFB amplifier | the rest of load_cmfb |
+| LO buffer, bias, offset filter | their own blocks |
+
+The groups must add up to ngspice's total output noise within 0.1 %, or the testbench fails, and a generator that belongs to no device of the netlist fails it too. The RF source resistors are shown apart and left out of the shares.
+
+Largest contributors on the extracted core at commit 3fed2e6 (`signoff sim signoff/mulnullmixer.toml noise --corner CORNER`):
+
+| Group | typ share | typ at the gates | fast_hot share | fast_hot at the gates |
+|---|---|---|---|---|
+| Gm pair M1/M2 and gate bias | 37.0 % | 1.40 nV/rtHz | 36.1 % | 1.56 nV/rtHz |
+| sense path | 30.3 % | 1.26 nV/rtHz | 30.5 % | 1.43 nV/rtHz |
+| injection mirrors P5/P6 | 17.1 % | 0.95 nV/rtHz | 17.4 % | 1.08 nV/rtHz |
+| loads P1/P2 | 14.8 % | 0.88 nV/rtHz | 15.1 % | 1.01 nV/rtHz |
+| quad M3-M6 | 0.4 % | 0.15 nV/rtHz | 0.5 % | 0.18 nV/rtHz |
+| noise figure estimate | 11.50 dB | | 12.48 dB | |
+
+The same runs gave 10.41 dB at slow_cold and 12.57 dB at fast_hot_low. Before the injection gate line was changed (commit 837d21a) the sense path made 64 % of the noise at typ, the gate-line resistors alone 38 %, and the estimate was 14.22 dB at typ and 15.51 dB at fast_hot. The section "Noise figure over the stretch row" of the design failures describes the change.
+
 ## Model
 
 `model/mulnullmixer.va` has the macro's ports, so a testbench can hold the model or the transistors. The Gm current is gm1 times the differential RF (plus an input offset vos) times a smooth commutation function of the LO, normalised to exactly 1 with the LO held, so the held DC gain is gm1 * R_out and the running gain follows (2/pi) * gm1 * R_out * eta. An LO-windowed shunt between the outputs stands for the quad's overlap, which lowers the output resistance with the LO running. The offset loop is the filter's integrator (R per side, C_d, loop gain T, the bypass ratio set by fast, and a charge c_kick * d v(fast)/dt when fast moves), pd ties the filter nodes to vcm, and the bias starts as a first-order lag. The model has no events, so OpenVAF compiles it correctly.
