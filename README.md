@@ -69,18 +69,18 @@ The noise testbench (`benches/noise.sp`, `python3 -m mixmeas noise`) prints the 
 
 The groups must add up to ngspice's total output noise within 0.1 %, or the testbench fails, and a generator that belongs to no device of the netlist fails it too. The RF source resistors are shown apart and left out of the shares.
 
-Largest contributors on the extracted core at commit 3fed2e6 (`signoff sim signoff/mulnullmixer.toml noise --corner CORNER`):
+Largest contributors on the extracted core at commit c9e282b (`signoff sim signoff/mulnullmixer.toml noise --corner CORNER`):
 
 | Group | typ share | typ at the gates | fast_hot share | fast_hot at the gates |
 |---|---|---|---|---|
-| Gm pair M1/M2 and gate bias | 37.0 % | 1.40 nV/rtHz | 36.1 % | 1.56 nV/rtHz |
-| sense path | 30.3 % | 1.26 nV/rtHz | 30.5 % | 1.43 nV/rtHz |
-| injection mirrors P5/P6 | 17.1 % | 0.95 nV/rtHz | 17.4 % | 1.08 nV/rtHz |
-| loads P1/P2 | 14.8 % | 0.88 nV/rtHz | 15.1 % | 1.01 nV/rtHz |
+| Gm pair M1/M2 and gate bias | 37.3 % | 1.40 nV/rtHz | 36.4 % | 1.56 nV/rtHz |
+| sense path | 29.9 % | 1.25 nV/rtHz | 30.1 % | 1.42 nV/rtHz |
+| injection mirrors P5/P6 | 17.1 % | 0.95 nV/rtHz | 17.3 % | 1.08 nV/rtHz |
+| loads P1/P2 | 15.0 % | 0.89 nV/rtHz | 15.4 % | 1.01 nV/rtHz |
 | quad M3-M6 | 0.4 % | 0.15 nV/rtHz | 0.5 % | 0.18 nV/rtHz |
-| noise figure estimate | 11.50 dB | | 12.48 dB | |
+| noise figure estimate | 11.48 dB | | 12.45 dB | |
 
-The same runs gave 10.41 dB at slow_cold and 12.57 dB at fast_hot_low. Before the injection gate line was changed (commit 837d21a) the sense path made 64 % of the noise at typ, the gate-line resistors alone 38 %, and the estimate was 14.22 dB at typ and 15.51 dB at fast_hot. The section "Noise figure over the stretch row" of the design failures describes the change.
+The same runs gave 10.39 dB at slow_cold and 12.54 dB at fast_hot_low. Before the injection gate line was changed (commit 837d21a) the sense path made 64 % of the noise at typ, the gate-line resistors alone 38 %, and the estimate was 14.22 dB at typ and 15.51 dB at fast_hot. The section "Noise figure over the stretch row" of the design failures describes the change.
 
 ## Model
 

@@ -127,3 +127,44 @@ With the model, wake, sequencer and flow benches added, the CI run of ba797f5 to
 
 ## Power-down operating point at the cold slow corners
 When `make crossings` was rerun, pdn gave no operating point at ss, 1.32 V, -40 C with bcs passives: gmin stepping, source stepping and the transient fallback all failed, and at the locked slow_cold corner it had converged only by source stepping. The sequencer alone and the macro alone converged. A reset of the sequencer for the operating point did not help, and a shunt resistance on every node helped at some values (1e14 Ohm) and not at others (1e13, 1e15 and 1e16 Ohm). The testbench now sets nodesets for fast (low) and for the outputs and filter nodes (at vcm), and the operating point then converged by gmin stepping at the four corners and all eight crossings, with the same supply current as before.
+
+## Noise figure over the stretch row
+The noise estimate was 14.22 dB at typ and 15.51 dB at fast_hot on the extracted core (`signoff sim signoff/mulnullmixer.toml noise`, commit 837d21a), against the 14 dB stretch row. Grouped by device, the sense path made 64 % of the circuit's output noise at 10 MHz at typ: the two 8 kOhm gate-line resistors 38 %, P7/P8 13 % and M10/M11 13 %. The Gm pair made 19 %, the injection mirrors P5/P6 9 % and the loads P1/P2 8 %. The gate-line filter (pole 3.8 MHz) passes a third of the resistor's noise voltage at 10 MHz onto the P5/P6 gates, and the mirror ratio k = 11 multiplies the noise currents of P7 and the sense pair. The loads and injection mirrors carry the whole DC current of the outputs, but their own channel noise was the smaller part.
+
+One attempt was made, in three steps on the schematic (`signoff sim ... noise --schematic`, noise figure at typ and fast_hot):
+
+| Step | typ | fast_hot | Other figures |
+|---|---|---|---|
+| first cut | 14.01 dB | 15.31 dB | residual offset 2.98 mV at fast_hot_low, offset loop gain 38.7 at typ |
+| P5-P8 at L 2 um and twice the width (four times the gate capacitance, the same current density), sense tail 100 to 200 uA with P7/P8 twice as wide (k = 5.5), gate-line resistor 2 kOhm | 11.86 dB | 12.91 dB | the sense pair at twice its current density lost gm/ID: offset loop gain 33.3 at typ, residual offset 3.47 mV at fast_hot_low |
+| gate-line resistor 1 kOhm, seven PMOS capacitor units a side on each gate line, which keep the pole at 3.9 MHz | 11.25 dB | 12.23 dB | |
+| sense pair eight units a side, back at its first current density | 11.32 dB | 12.31 dB | offset loop gain 41.2 at typ, residual offset 2.89 mV at fast_hot_low |
+
+With the pole held, the noise of P7 and the sense pair at the outputs follows k and the tail current, and the resistor's noise follows its resistance, so the resistor was taken down and the capacitance up. The neutralising caps were sized again by an .ac of the gate-line voltage against the differential output at 10 MHz, which was least (2.8e-4) at 346 fF against 2.0e-3 at 286 fF and 7.3e-3 at the first cut's 143 fF. On the extracted core the CMFB phase margin at slow_cold fell from 57.5 to 54.6 deg with the larger drains and neutralising caps on the outputs. A 1.2 pF compensation cap gave 58.2 deg, and 1.4 pF gave 64.9 deg on the schematic; 1.2 pF was taken, which slows cm_settle at slow_cold from 164.3 to 170.7 ns. A 16 um tail switch for the doubled tail leaked 138 nA at fast_hot in power-down, and pd_current rose from 1.22 to 1.30 uA, so the switch stayed 8 um wide (81 nA).
+
+The built design against the first cut, worst corner of each row, extracted core (`signoff sim signoff/mulnullmixer.toml BENCH` at each corner, commit c9e282b; conversion gain from `signoff run signoff/mixer_core.toml`; the first cut from the CI run of 9e0c1a0, and its noise figure from commit 837d21a):
+
+| Row | First cut | Built | At |
+|---|---|---|---|
+| noise_figure | 15.51 dB | 12.54 dB | fast_hot_low (12.45 dB at fast_hot, 11.48 dB at typ) |
+| conversion_gain | 22.42 dB | 22.86 dB | fast_hot_low |
+| residual_offset, worst of 30 | 2.41 mV | 3.18 mV | fast_hot_low |
+| headroom | 53.4 mV | 55.1 mV | fast_hot_low |
+| hp_corner | 30.0 kHz | 30.7 kHz | fast_hot |
+| cm_settle | 165.3 ns | 171.5 ns | slow_cold |
+| cmfb_stability | 57.5 deg | 58.3 deg | slow_cold |
+| offset_loop_stability | 84.6 deg | 83.7 deg | fast_hot |
+| lo_rail_stability | 65.0 deg | 65.0 deg | fast_hot |
+| supply_current | 4.34 mA | 4.44 mA | typ |
+| pd_current | 1.22 uA | 1.26 uA | fast_hot |
+| input_p1db | -23.2 dBm | -23.5 dBm | typ |
+
+The supply current carries the doubled sense tail (0.1 mA). The core grew from 85 by 285 um to 93 by 376 um.
+
+The residual offset's spread went down, its worst draw up. Over the 30 draws at each corner (`signoff sim signoff/mulnullmixer.toml offset`, extracted core) the root mean square fell from 1.38, 1.33, 1.43 and 1.45 mV (typ, slow_cold, fast_hot, fast_hot_low, commit 837d21a) to 1.27, 1.24, 1.30 and 1.33 mV (commit c9e282b), as the wider sense pair and the larger P7/P5 mirror should give. The worst draw rose from 2.41 to 3.18 mV at fast_hot_low, from one draw (seed 23) that stands 0.7 mV above the next. Each redraw renumbers the extracted devices, which deals the seeds' draws out to other devices. Before the compensation cap and the tail switch were changed, the same core read a worst draw of 2.72 mV at fast_hot_low (root mean square 1.26 mV), and with the compensation cap alone changed, which does nothing at DC, 2.02 mV (1.12 mV).
+
+## Power-down operating point at slow_cold on the redrawn core
+pdn at slow_cold gave no operating point on the core as drawn at commit 3fed2e6: dynamic and true gmin stepping and source stepping failed, and then the transient fallback. The schematic converged by gmin stepping, and so did the same extracted netlist with its device lines in another order (one of two shuffles), to the same output voltage within 0.1 mV, so the failure lies in the linear solver's path, not in the circuit. Nodesets on the gate lines, 100 gmin steps and a 1e12 Ohm shunt did not help. ngspice's KLU solver converged by gmin stepping in both orders, and the whole pdn run with KLU read 0.335 uA. The core as drawn at commit c9e282b converged without a change to the testbench (0.334 uA), so the testbench's operating point at slow_cold still hangs on the order of the extracted netlist.
+
+## Resistor noise parts named after the resistor
+The first grouping of the noise summary took every name that did not match a device path with a dot after it as unknown, and stopped on r.xdut.xopen.xcore.rfloat0_1overf. ngspice names the parts of a resistor's noise with an underscore after the resistor (rrfp_thermal, rrfp_1overf), so the grouping now takes the longest device path that ends at a dot or an underscore.
