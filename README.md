@@ -52,6 +52,36 @@ The noise figure is an estimate from `.noise` with the LO held, because ngspice 
 
 The offset_loop testbench starts its operating point from nodesets at vcm on the outputs and the filter nodes, so it converges by gmin or source stepping at every corner, also under the reversed-injection fault (see `doc/failures.md`).
 
+## Noise
+
+The noise testbench (`benches/noise.sp`, `python3 -m mixmeas noise`) prints the noise figure estimate and the five largest groups of devices behind it, as shares of the circuit's own output noise power at 10 MHz and as densities referred to the Gm gates. ngspice's noise summary gives the output noise of every generator. The testbench reads the deck as it was run, expands every subcircuit, and puts each device into a group by the nets it connects to, named from the ports of mixer_core and the core's own nets, so the schematic and the extracted core (whose devices are renumbered) give the same groups.
+
+| Group | Devices |
+|---|---|
+| Gm pair M1/M2 and gate bias | gate on rfp or rfn, the replica diode on ibgm, the gate-bias rppd |
+| quad M3-M6 | gate on lobp or lobn |
+| loads P1/P2 | PMOS on an output with its gate on the CMFB output |
+| injection mirrors P5/P6 | PMOS on an output with its gate on the filtered gate line |
+| sense path | M10/M11, their tail, P7/P8, the gate-line resistors and capacitors, the neutralising caps |
+| load resistors RL | rppd between the outputs and the centre tap |
+| CMFB amplifier | the rest of load_cmfb |
+| LO buffer, bias, offset filter | their own blocks |
+
+The groups must add up to ngspice's total output noise within 0.1 %, or the testbench fails, and a generator that belongs to no device of the netlist fails it too. The RF source resistors are shown apart and left out of the shares.
+
+Largest contributors on the extracted core at commit c9e282b (`signoff sim signoff/mulnullmixer.toml noise --corner CORNER`):
+
+| Group | typ share | typ at the gates | fast_hot share | fast_hot at the gates |
+|---|---|---|---|---|
+| Gm pair M1/M2 and gate bias | 37.3 % | 1.40 nV/rtHz | 36.4 % | 1.56 nV/rtHz |
+| sense path | 29.9 % | 1.25 nV/rtHz | 30.1 % | 1.42 nV/rtHz |
+| injection mirrors P5/P6 | 17.1 % | 0.95 nV/rtHz | 17.3 % | 1.08 nV/rtHz |
+| loads P1/P2 | 15.0 % | 0.89 nV/rtHz | 15.4 % | 1.01 nV/rtHz |
+| quad M3-M6 | 0.4 % | 0.15 nV/rtHz | 0.5 % | 0.18 nV/rtHz |
+| noise figure estimate | 11.48 dB | | 12.45 dB | |
+
+The same runs gave 10.39 dB at slow_cold and 12.54 dB at fast_hot_low. Before the injection gate line was changed (commit 837d21a) the sense path made 64 % of the noise at typ, the gate-line resistors alone 38 %, and the estimate was 14.22 dB at typ and 15.51 dB at fast_hot. The section "Noise figure over the stretch row" of the design failures describes the change.
+
 ## Model
 
 `model/mulnullmixer.va` has the macro's ports, so a testbench can hold the model or the transistors. The Gm current is gm1 times the differential RF (plus an input offset vos) times a smooth commutation function of the LO, normalised to exactly 1 with the LO held, so the running gain follows (2/pi) * gm1 * eta * |Z_run|, where Z_run is the impedance of one output with the LO running. Each output has R_out to vcm and c_out. An LO-windowed shunt between the outputs stands for the quad's overlap. It turns R_out into R_run at DC, and a second part of it, behind a lag with a 1 MHz corner, gives the output the admittance that the transistors show at 10 MHz with the LO running, whose conductance is lower than at DC. An output offset current i_offset stands for a mismatch that stays at DC when the LO runs. The offset loop is the filter's integrator (R per side, C_d, the sense transconductance g_sense, the bypass ratio set by fast, and a charge c_kick * d v(fast)/dt when fast moves), pd ties the filter nodes to vcm, and the bias starts as a first-order lag. The loop gain is therefore T = g_sense * R_out with the LO held and g_sense * R_run with it running. The model has no events, so OpenVAF compiles it correctly.
