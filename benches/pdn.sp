@@ -32,7 +32,12 @@ xdut vdd 0 rfp rfn lop lon ifp ifn vcm iref pd fast mulnullmixer
 * point converged by gmin stepping at the four corners and all eight crossings, with the same supply
 * current.
 .nodeset v(fasts)=0 v(fast)=0 v(ifp)=0.6 v(ifn)=0.6 v(xdut.fp)=0.6 v(xdut.fn)=0.6
-.option method=gear
+
+* solve with KLU
+* On one drawing of the core the default solver found no operating point at slow_cold, while the
+* same extracted netlist with its device lines in another order converged to the same outputs.
+* KLU converged in both orders.
+.option method=gear klu
 .control
 set num_threads=1
 save i(vsup)
