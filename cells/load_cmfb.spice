@@ -3,7 +3,7 @@
 .subckt load_cmfb vdd vss ifp ifn vcm ctap cmsense ibcm pdb
 
 * source the load current, P1
-xp1a ifp gate vdd vdd sg13_lv_pmos w=50u l=1u ng=5  ; 0.6 mA at 3 uA/um, gm/ID 7, r_o 24 kOhm (gm/ID table, L 1)
+xp1a ifp gate vdd vdd sg13_lv_pmos w=50u l=1u ng=5  ; 0.50 mA a side at 2.5 uA/um (held, typ), long L for r_o
 xp1b ifp gate vdd vdd sg13_lv_pmos w=50u l=1u ng=5  ; Vsg 0.67 V at slow_cold leaves 0.41 V on the gate line
 xp1c ifp gate vdd vdd sg13_lv_pmos w=50u l=1u ng=5
 xp1d ifp gate vdd vdd sg13_lv_pmos w=50u l=1u ng=5

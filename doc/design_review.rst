@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work started, and a second review of the
 plan added two cases later (R and S rows). The first cut on transistors was
 reviewed before the corners were closed (D rows), and the change of the LO
-path that followed from it was reviewed before it was built (A rows). Each
+path that followed from it was reviewed before it was built (A rows). The
+signed-off single mixer was reviewed once more before the I/Q work (E rows). Each
 finding is listed with the case that fails, its severity, the change made and
 the bench or run that now covers it. Where nothing covers a finding yet, the
 table says so and names the part that will.
@@ -291,4 +292,60 @@ table says so and names the part that will.
      - note
      - The cell comments give the simulated values.
      - none needed
-
+   * - E1
+     - The wake bench held the LO at DC. With the LO running, R_out at
+       slow_cold falls from 3782 to 2248 Ohm, T from 43 to 26 and the fast
+       time constant rises from 0.74 to 1.23 us, so 176 clocks of fast left
+       5 to 8 mV at READY. An offset planted at the Gm gates is moved to
+       2.44 GHz by a running LO.
+     - blocking
+     - The wake bench runs with the LO running, takes T, R_out and the
+       overlap from block runs with the LO running, and plants an output
+       offset current of each polarity sized from the worst open-loop output
+       offset of the 30 draws at the corner (printed as open_offset_mv).
+       N_FAST is 224 clocks, chosen at slow_cold; READY comes at 6.33 us.
+     - ``wake`` bench (wake_ready, wake_settled) at every corner;
+       ``make wake-transistors`` at typ and slow_cold, recorded in
+       doc/wake_sequencer.md.
+   * - E2
+     - The model took eta from the whole macro's conversion at 40 MHz, so
+       its 10 MHz gain was the transistors' own conversion rescaled and the
+       model_gain agreement was arithmetic.
+     - major
+     - gm1 comes from the Gm pair with its drains held, eta from a test
+       current into the Gm drains with the LO running and the outputs held,
+       and R_out, the overlap and the sense transconductance from the load
+       and loop with the LO running. No extraction deck passes RF through
+       the Gm pair into the loads, and the transistor mixer run is only
+       compared.
+     - ``model`` bench (model_gain) at every corner.
+   * - E3
+     - The macro had never woken up on transistors with its logic: duty tied
+       fast low with no sequencer.
+     - major
+     - duty includes the routed sequencer on the kit's cell SPICE with the
+       clock running, so fast comes from the logic. ``make wake-transistors``
+       runs the whole macro with the sequencer through READY with the LO
+       running and the worst open-loop draw at typ and slow_cold.
+     - ``duty`` bench (function_typ), which prints fast's rise and level in
+       its window; ``make wake-transistors``, recorded in
+       doc/wake_sequencer.md.
+   * - E4
+     - Stale statements: RL in load_cmfb, row S1, the Gm gate start-up note
+       of the design failures.
+     - minor
+     - Each statement was made true.
+     - reading of the three places
+   * - E5
+     - The background flow outlived a failed CI step, the IF window was
+       written in six places, and the offset_loop bench's operating point
+       came from ngspice's transient fallback at slow_cold.
+     - minor
+     - .ci/run runs the flow in a session of its own and stops it on exit.
+       The gain is read over the last IF period of each record, so the
+       deck's run length is the one source of the window. The offset_loop
+       bench starts from nodesets at vcm and converges by gmin or source
+       stepping at every corner, also under the reversed-injection fault.
+     - .ci/run; ``mixer``, ``duty`` and ``p1db`` benches and the mixmeas
+       tests of the window; ``offset_loop`` bench (offset_loop_stability)
+       and the fault reversed_injection_margin.

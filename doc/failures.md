@@ -188,3 +188,6 @@ pdn at slow_cold gave no operating point on the core as drawn at commit 3fed2e6:
 
 ## Resistor noise parts named after the resistor
 The first grouping of the noise summary took every name that did not match a device path with a dot after it as unknown, and stopped on r.xdut.xopen.xcore.rfloat0_1overf. ngspice names the parts of a resistor's noise with an underscore after the resistor (rrfp_thermal, rrfp_1overf), so the grouping now takes the longest device path that ends at a dot or an underscore.
+
+## Crossing headroom after the noise redesign
+The redrawn core moved the smallest headroom at the two crossings that miss the project's own 50 mV. With the doubled sense tail and the wider sense pair, the sense pair is no longer the limit, and the CMFB amplifier's reference device (xmref) is: `signoff sim crossings/crossings.toml headroom` at commit 93641a6 (extracted core) gave 43.0 mV at ss, 1.08 V, 85 C, wcs (34.8 mV before) and 38.0 mV at ff, 1.08 V, 85 C, wcs (41.4 mV before). The locked corners keep more than 50 mV. Both crossings stay listed in signoff/pending.
