@@ -7,17 +7,17 @@ vlon los_n 0 dc 0.55
 iref vdd iref {iref}
 vpd pds 0 0
 vfast fasts 0 0
-vbreakp fps fpf dc 0 ac 0.5
-vbreakn fns fnf dc 0 ac 0.5 180
+* the break: the sense inputs take the filter outputs' common mode and a differential test signal
+* The differential loop is open at DC as well as in .ac, so the operating point is the one balance
+* of the symmetric circuit and needs no start-up help; the common-mode path stays closed, as in the
+* macro. A loop closed at DC converged at slow_cold only through the transient fallback, and with
+* nodesets the reversed-injection fault still latched at typ, where no margin can be read.
+vtestp tp 0 dc 0 ac 0.5
+vtestn tn 0 dc 0 ac 0.5 180
+bsensep fps 0 v = 0.5*(v(fpf) + v(fnf)) + v(tp)
+bsensen fns 0 v = 0.5*(v(fpf) + v(fnf)) + v(tn)
 xdut vdd 0 rfp rfn lop lon ifp ifn vcm iref pd fast cm cm rep rep fpf fnf fps fns tailp tailn mulnullmixer_open
 
-* start the operating point at the balance
-* Without nodesets, the bypass-on point at slow_cold came only from the transient fallback. With
-* the outputs and filter nodes at vcm (written as 0.6 V, vcm at every corner) it converges by gmin
-* or source stepping at the four corners, and so does the reversed-injection fault's, which must
-* stay at its unstable balance to be measured. Nodesets on every filter node, or the bypass-on
-* point taken first, lost that for the fault at slow_cold.
-.nodeset v(ifp)=0.6 v(ifn)=0.6 v(fpf)=0.6 v(fnf)=0.6
 .control
 ac dec 20 10m 1g
 let loop = -(v(fpf) - v(fnf)) / (v(fps) - v(fns))
