@@ -15,12 +15,15 @@ vtestn testn ifn 0
 
 * feed both sense inputs from one filter node, so the loop is open
 xdut vdd 0 rfp rfn lop lon ifp ifn vcm iref pd fast cm cm rep rep fpf fnf fpf fpf tailp tailn mulnullmixer_open
-.option method=gear
+* Steps of at most 20 ps with the trapezoidal rule: at slow_cold on d6a4089, R_run read 2328.5 Ohm
+* and the 10 MHz impedance (2280.2 - j742.2) Ohm, against 2328.7 Ohm and (2280.6 - j742.4) Ohm with
+* 10 ps and gear in about twice the time; 40 ps read 2307.4 Ohm.
+.option method=trap
 
 .control
 * One 10 MHz period from 20 ns, after the outputs have left the balanced LO of the operating point
 save v(ifp) v(ifn) i(vtestp) i(vtestn)
-tran 10p 120n 0 10p
+tran 10p 120n 0 20p
 let test = i(vtestp) - i(vtestn)
 let vout = v(ifp) - v(ifn)
 wrdata model_load.txt test vout

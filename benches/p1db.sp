@@ -9,16 +9,17 @@ vfast fasts 0 0
 xdut vdd 0 rfp rfn lop lon ifp ifn vcm iref pd fast mulnullmixer
 .option method=gear
 * 2 mV is the small-signal reference; 20, 35 and 50 mV bracket the 1 dB point
-* (-23.24 dBm at typical in the CI run of 9e0c1a0); each step is a 150 ns transient, so steps are few.
-* Gains are read over one IF period from 50 ns: at slow_cold, windows of 50-150, 100-200 and
-* 200-300 ns of 300 ns steps gave -25.67, -25.68 and -25.68 dBm.
+* (-23.24 dBm at typical in the CI run of 9e0c1a0); each step is a 130 ns transient, so steps are few.
+* Gains are read over one IF period from 30 ns: at slow_cold, windows of 50-150, 100-200 and
+* 200-300 ns of 300 ns steps gave -25.67, -25.68 and -25.68 dBm, and at typical the 150 ns steps
+* of d6a4089 cut at 130 ns gave -23.45 dBm against -23.46 dBm.
 .control
 save v(rfs_p) v(rfs_n) v(ifp) v(ifn)
 set step = 0
 foreach peak 2m 20m 35m 50m
   alterparam rfpeak = $peak
   reset
-  tran 10p 150n 0 10p
+  tran 10p 130n 0 10p
   let vin = v(rfs_p) - v(rfs_n)
   let vout = v(ifp) - v(ifn)
   set name = p1db{$step}.txt

@@ -344,8 +344,10 @@ table says so and names the part that will.
      - .ci/run runs the flow in a session of its own and stops it on exit.
        The gain is read over the last IF period of each record, so the
        deck's run length is the one source of the window. The offset_loop
-       bench starts from nodesets at vcm and converges by gmin or source
-       stepping at every corner, also under the reversed-injection fault.
+       bench opens the differential loop at DC and keeps the common mode
+       closed, so its operating point is the balance and converges by gmin
+       or source stepping at every corner, also under the reversed-injection
+       fault.
      - .ci/run; ``mixer``, ``duty`` and ``p1db`` benches and the mixmeas
        tests of the window; ``offset_loop`` bench (offset_loop_stability)
        and the fault reversed_injection_margin.

@@ -50,7 +50,7 @@ signoff draws the same 30 seeds at every corner, so the residual offset is the w
 
 The noise figure is an estimate from `.noise` with the LO held, because ngspice has no periodic noise analysis. It refers the held-LO output noise at 10 MHz to the Gm gates, less the share of the two 50 Ohm source resistors, compares it with the source noise that reaches the gates at 2.45 GHz, taken at 290 K, and adds pi^2/8 for the switching quad.
 
-The offset_loop testbench starts its operating point from nodesets at vcm on the outputs and the filter nodes, so it converges by gmin or source stepping at every corner, also under the reversed-injection fault (see `doc/failures.md`).
+The offset_loop testbench breaks the loop at the sense inputs for the differential signal at DC as well as in `.ac`, while the sense inputs follow the filter outputs' common mode, so its operating point is the balance of the symmetric circuit and converges by gmin or source stepping at every corner, also under the reversed-injection fault (see `doc/failures.md`).
 
 ## Noise
 

@@ -90,7 +90,7 @@ Listing bias, lo_buffer and offset_filter in signoff/mixer_core.toml with an emp
 The quad_drain_swap patch stopped applying once the lines around the quad row changed. It was regenerated; any edit near the quad row needs the same.
 
 ## Offset loop testbench operating point at slow_cold
-With the bypass on, the offset loop testbench's operating point at slow_cold fails gmin and source stepping within ngspice's default 100 direct iterations and comes from the transient fallback, which signoff notes. Allowing 1000 iterations (`itl1`) let source stepping complete, but in the CI run of 5261ac6 the reversed_injection fault's bypass-on operating point then settled in a latched state with a loop gain below one, so offset_loop_stability gave no value at slow_cold and the fault was no longer caught. The iteration limit was taken out again. The testbench now sets nodesets at vcm on the outputs and the filter nodes, so both points converge by gmin or source stepping at the four corners, nominal and under the reversed-injection fault (`signoff sim` of offset_loop on main and on a patched copy at commit 837d21a). Nodesets on every filter node, or the bypass-on point taken first, gave the transient fallback and a latched point for the fault at slow_cold.
+With the bypass on, the offset loop testbench's operating point at slow_cold fails gmin and source stepping within ngspice's default 100 direct iterations and comes from the transient fallback, which signoff notes. Allowing 1000 iterations (`itl1`) let source stepping complete, but in the CI run of 5261ac6 the reversed_injection fault's bypass-on operating point then settled in a latched state with a loop gain below one, so offset_loop_stability gave no value at slow_cold and the fault was no longer caught. The iteration limit was taken out again. The testbench now sets nodesets at vcm on the outputs and the filter nodes, so both points converge by gmin or source stepping at the four corners, nominal and under the reversed-injection fault (`signoff sim` of offset_loop on main and on a patched copy at commit 837d21a). Nodesets on every filter node, or the bypass-on point taken first, gave the transient fallback and a latched point for the fault at slow_cold. On the core redrawn for noise, the CI run of 93641a6 found the fault's operating point at typ latched again despite the nodesets (loop gain below one at the lowest frequency), so offset_loop_stability gave no value there and the fault was not caught. The testbench now opens the differential loop at DC as well: the sense inputs take the filter outputs' common mode plus the differential test signal, so the operating point is the symmetric circuit's one balance, whatever the loop's sign. On d6a4089 with that change (`signoff sim` of offset_loop, extracted core) the product read 84.83 deg at typ and 87.34 deg at slow_cold, both points converging by gmin or source stepping, and a patched copy read -100.6, -96.32, -104.6 and -101.2 deg at typ, slow_cold, fast_hot and fast_hot_low.
 
 ## Clock gate switching in power-down
 With the kit's latch clock gate alone (enable low in power-down), pd_current at fast_hot rose from 0.76 to 1.89 uA and at typ to 0.70 uA, because the gate's own clock inverters still toggle at 40 MHz. An OR gate now holds the clock high ahead of the gate while pd is high, which gave 1.21 uA at fast_hot and 0.25 uA at typ (`signoff sim` of pdn). Holding the clock low instead made fast rise one edge early, because the first gated edge after pd fell could come from the release itself.
