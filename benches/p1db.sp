@@ -7,19 +7,21 @@ iref vdd iref {iref}
 vpd pds 0 0
 vfast fasts 0 0
 xdut vdd 0 rfp rfn lop lon ifp ifn vcm iref pd fast mulnullmixer
-.option method=gear
 * 2 mV is the small-signal reference; 20, 35 and 50 mV bracket the 1 dB point
 * (-23.24 dBm at typical in the CI run of 9e0c1a0); each step is a 130 ns transient, so steps are few.
 * Gains are read over one IF period from 30 ns: at slow_cold, windows of 50-150, 100-200 and
 * 200-300 ns of 300 ns steps gave -25.67, -25.68 and -25.68 dBm, and at typical the 150 ns steps
 * of d6a4089 cut at 130 ns gave -23.45 dBm against -23.46 dBm.
+* Steps of at most 20 ps with the trapezoidal rule: at typical on d6a4089 the four 130 ns steps read
+* -23.45 dBm in 8.6 minutes against -23.46 dBm with 150 ns steps of at most 10 ps and gear in 22.7.
+.option method=trap
 .control
 save v(rfs_p) v(rfs_n) v(ifp) v(ifn)
 set step = 0
 foreach peak 2m 20m 35m 50m
   alterparam rfpeak = $peak
   reset
-  tran 10p 130n 0 10p
+  tran 10p 130n 0 20p
   let vin = v(rfs_p) - v(rfs_n)
   let vout = v(ifp) - v(ifn)
   set name = p1db{$step}.txt
