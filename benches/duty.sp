@@ -22,7 +22,9 @@ cready ready 0 10f
 * 25.024 dB in 12.8 CPU-minutes, against 25.188 dB in 38.2 minutes at 10 ps with the same rule and
 * 25.152 dB in 39.2 minutes at 10 ps with gear. Gear damps the LO at coarse steps (25.005 dB at 20 ps,
 * 24.766 dB at 30 ps), and beyond 30 ps it took no fewer steps. KLU saved about 10 %.
-* The operating point, with pd high, converges by gmin stepping.
+* The operating point, with pd high, comes from ngspice's transient fallback on d6a4089 (signoff
+* notes it): ngspice reports a singular matrix at an inner node of the filter's rhigh chain (rp18),
+* and gmin and source stepping fail.
 .option method=trap klu
 .control
 save v(rfp) v(rfn) v(ifp) v(ifn) v(fast) v(ready)
