@@ -17,18 +17,20 @@ xdut vdd 0 rfp rfn lop lon ifp ifn vcm iref pd fast mulnullmixer
 xseq clk pdseq fasts ready vdd 0 wake_sequencer
 cready ready 0 10f
 
-* Take steps of at most 40 ps with the trapezoidal rule, because the sequencer triples the cost of
+* Take long steps with the trapezoidal rule, because the sequencer triples the cost of
 * every step. In signoff sim at typ on 837d21a (extracted core, 4 to 7 runs on the 8 cores) this read
 * 25.024 dB in 12.8 CPU-minutes, against 25.188 dB in 38.2 minutes at 10 ps with the same rule and
 * 25.152 dB in 39.2 minutes at 10 ps with gear. Gear damps the LO at coarse steps (25.005 dB at 20 ps,
 * 24.766 dB at 30 ps), and beyond 30 ps it took no fewer steps. KLU saved about 10 %.
+* On 2b08546 the rule with 50 ps read 25.215 dB in 17529 steps against 25.216 dB in 20450 steps at
+* 40 ps, so steps of at most 50 ps.
 * The operating point, with pd high, comes from ngspice's transient fallback on d6a4089 (signoff
 * notes it): ngspice reports a singular matrix at an inner node of the filter's rhigh chain (rp18),
 * and gmin and source stepping fail.
 .option method=trap klu
 .control
 save v(rfp) v(rfn) v(ifp) v(ifn) v(fast) v(ready)
-tran 10p 800n 0 40p
+tran 10p 800n 0 50p
 
 * show that fast came from the sequencer and held through the IF window
 meas tran fast_rise_s when v(fast)=0.6 rise=1

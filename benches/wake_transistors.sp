@@ -23,7 +23,8 @@ cready ready 0 10f
 * Take steps of at most 40 ps with the trapezoidal rule, as duty does, and the same as the filter runs
 * of the settled offset, so that both see the same LO.
 * At typ on d6a4089 the pure rule stopped at 2.005 us, on a clock edge, with "timestep too small"
-* at the vcm source's branch; xmu 0.49 mixes in a hundredth of backward Euler to damp that ringing.
+* at the vcm source's branch. xmu 0.49, which mixes a little backward Euler into the rule, stopped the
+* same way at 2.055 us, also on a clock edge. slow_cold ran through READY with the pure rule.
 .option method=trap klu xmu=0.49
 .control
 save v(ifp) v(ifn) v(xdut.fp) v(xdut.fn) v(pd) v(fast) v(ready)

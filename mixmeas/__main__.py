@@ -77,7 +77,8 @@ HELD_PHASES = [{}, {"vlop": 0.55, "vlon": 1.05}]
 
 
 def offset(args):
-    devices, phases = operating.run_held(args.deck, HELD_PHASES)
+    # Only the output PMOS currents are read here, and printing every device took a third of the run.
+    devices, phases = operating.run_held(args.deck, HELD_PHASES, printed=operating.on_output, parameters=("ids",))
     offsets = operating.held_offsets(phases)
     for index, found in enumerate(offsets):
         report(f"offset_phase{index + 1}_mv", found)

@@ -135,7 +135,7 @@ def spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def held_deck(template, header, netlist, defined, devices, phases):
+def held_deck(template, header, netlist, defined, devices, phases, parameters=PARAMETERS):
     """The template deck with the corner's netlist and two held-LO operating points printed."""
     body = inline(template, defined).splitlines()
     title, rest = body[0], [line for line in body[1:] if line.strip().lower() != ".end"]
@@ -143,7 +143,7 @@ def held_deck(template, header, netlist, defined, devices, phases):
     for index, settings in enumerate(phases):
         control += [f"alter {name} dc={value}" for name, value in settings.items()]
         control += ["op", f"echo phase = {index}", "print v(ifp) v(ifn)"]
-        control += [f"print {device.probe(parameter)}" for device in devices for parameter in PARAMETERS]
+        control += [f"print {device.probe(parameter)}" for device in devices for parameter in parameters]
     control += [".endc", ".end"]
     return "\n".join([title, f".include {header}", f".include {netlist}"] + rest + control) + "\n"
 
@@ -197,6 +197,11 @@ def held_offsets(phases):
     return [abs(value(phase, "v(ifp)") - value(phase, "v(ifn)")) * 1e3 for phase in phases]
 
 
+def on_output(device, outputs=("ifp", "ifn")):
+    """A PMOS with its drain or source on an output, the devices that load_share reads."""
+    return device.model == "sg13_lv_pmos" and any(output in (device.drain, device.source) for output in outputs)
+
+
 def load_share(devices, phases, outputs=("ifp", "ifn")):
     """Smallest share of an output's PMOS current that its CMFB-steered load carries."""
     shares = []
@@ -217,8 +222,11 @@ def load_share(devices, phases, outputs=("ifp", "ifn")):
     return worst(shares, "min")
 
 
-def run_held(template, phases, timeout=900):
-    """Run the template at the corner of the environment and return the devices and printed phases."""
+def run_held(template, phases, timeout=900, printed=None, parameters=PARAMETERS):
+    """Run the template at the corner of the environment and return the devices and printed phases.
+
+    printed, when given, picks the devices whose parameters are printed; every device is returned.
+    """
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
@@ -231,7 +239,8 @@ def run_held(template, phases, timeout=900):
     top = [(name, nodes, target) for name, nodes, target in top_instances(template)]
     devices = expand(subcircuits, top)
     deck = folder / "held.sp"
-    deck.write_text(held_deck(template, header, netlist, defined, devices, phases))
+    shown = [device for device in devices if printed is None or printed(device)]
+    deck.write_text(held_deck(template, header, netlist, defined, shown, phases, parameters))
     spiceinit(folder)
     print(f"held: {len(devices)} transistors, {len(phases)} operating points", flush=True)
     try:

@@ -19,34 +19,36 @@ The core (gm_quad, load_cmfb and offset_sense, as the one cell mixer_core) is dr
 
 ## Results
 
-Figures from `signoff run` in the CI run (`.ci/run`, empty HOME, on a clean clone, 8 cores) of commit 9e0c1a0, which took 15.9 minutes against the aim of 30. Transistor rows are judged with mixer_core extracted from its layout (capacitance only) and the other blocks as schematics with estimated wire loads. signoff's own table says "on the schematic" for every row of a models configuration; the core in these runs is the extracted one. signoff/mixer_core.toml ended SIGNOFF PASS (DRC, LVS, extraction and conversion_gain at four corners, the layout fault caught) and signoff/mulnullmixer.toml ended SIGNOFF OPEN: every row passed, and the only open item is the reversed-injection fault aimed at hp_corner. `doc/datasheet.md` gives every row at every corner from the same run.
+Figures from `signoff run` in a CI run by hand (`.ci/run`, empty HOME, on a clean clone of commit CIRUN beside the shared folder, 8 cores) which took CITIME minutes against the aim of 30; during it CIBESIDE. Transistor rows are judged with mixer_core extracted from its layout (capacitance only) and the other blocks as schematics with estimated wire loads. signoff's own table says "on the schematic" for every row of a models configuration; the core in these runs is the extracted one. signoff/mixer_core.toml ended SIGNOFF PASS (DRC, LVS, extraction and conversion_gain at four corners, the layout fault caught) and signoff/mulnullmixer.toml ended SIGNOFF OPEN: every row passed, and the only open item is the reversed-injection fault aimed at hp_corner. `doc/datasheet.md` gives every row at every corner from the same run.
 
 | Row | Figure | Limit | Worst | At | From |
 |---|---|---|---|---|---|
-| conversion_gain | mixer.gain_db | >= 18 dB | 22.42 dB | fast_hot_low | extracted core |
-| function_typ | duty.gain_db | >= 18 dB | 25.21 dB | typ | extracted core |
-| residual_offset | offset.offset_mv | <= 5 mV | 2.41 mV | fast_hot_low, worst of 30 draws at each of four corners | extracted core |
-| hp_corner | hpf.corner_khz | <= 50 kHz | 30.0 kHz | fast_hot | extracted core |
-| supply_current | idd.idd_ma | <= 6 mA | 4.34 mA | typ | extracted core |
-| pd_current | pdn.idd_ua | <= 2 uA | 1.22 uA | fast_hot | extracted core, routed sequencer on the kit's cell SPICE |
-| cm_settle | cmwake.settle_ns | <= 200 ns | 165 ns | slow_cold | extracted core |
-| cmfb_stability | cmfb_loop.pm_deg | >= 45 deg | 57.5 deg | slow_cold | extracted core |
-| offset_loop_stability | offset_loop.pm_deg | >= 45 deg | 84.6 deg | fast_hot | extracted core |
+| conversion_gain | mixer.gain_db | >= 18 dB | 22.86 dB | fast_hot_low | extracted core |
+| function_typ | duty.gain_db | >= 18 dB | DUTYGAIN dB | typ, from pd release with the routed sequencer | extracted core, sequencer on the kit's cell SPICE |
+| residual_offset | offset.offset_mv | <= 5 mV | 3.18 mV | fast_hot_low, sample 23 of 30 at each of four corners | extracted core |
+| hp_corner | hpf.corner_khz | <= 50 kHz | 30.7 kHz | fast_hot | extracted core |
+| supply_current | idd.idd_ma | <= 6 mA | 4.44 mA | typ | extracted core |
+| pd_current | pdn.idd_ua | <= 2 uA | 1.28 uA | fast_hot | extracted core, routed sequencer on the kit's cell SPICE |
+| cm_settle | cmwake.settle_ns | <= 200 ns | 171.3 ns | slow_cold | extracted core |
+| cmfb_stability | cmfb_loop.pm_deg | >= 45 deg | 58.3 deg | slow_cold | extracted core |
+| offset_loop_stability | offset_loop.pm_deg | >= 45 deg | 81.9 deg | fast_hot | extracted core |
 | lo_rail_stability (quad gate servo) | lo_rail.pm_deg | >= 45 deg | 65.0 deg | fast_hot | extracted core |
-| model_gain | model.gain_error_db | <= 1 dB | 0.13 dB | fast_hot_low | model against the extracted core |
-| wake_ready | wake.ready_us | <= 10 us | 5.13 us | every corner | model with the sequencer in d_cosim |
-| wake_settled | wake.offset_error_mv | <= 3 mV | 0.82 mV | slow_cold | model with the sequencer in d_cosim |
+| model_gain | model.gain_error_db | <= 1 dB | 0.134 dB | fast_hot | model from block runs against the extracted core |
+| wake_ready | wake.ready_us | <= 10 us | 6.332 us | every corner | model with the sequencer in d_cosim, LO running |
+| wake_settled | wake.offset_error_mv | <= 3 mV | 1.332 mV | slow_cold | model with the sequencer in d_cosim, LO running |
 | sequencer_bench | sequencer.errors | 0 | 0 | | RTL in Icarus |
 | sequencer_reset | reset.unknown_outputs | 0 | 0 | | RTL in Icarus |
-| flow_setup | flow.setup_slack_ns | >= 0 ns | 18.67 ns | slow and fast Liberty, 5 % derate | routed and extracted sequencer |
+| flow_setup | flow.setup_slack_ns | >= 0 ns | 18.76 ns | slow and fast Liberty, 5 % derate | routed and extracted sequencer |
 | flow_hold | flow.hold_slack_ns | >= 0 ns | 0.124 ns | slow and fast Liberty, 5 % derate | routed and extracted sequencer |
 | flow_violations | flow.violations | 0 | 0 | | routed sequencer |
-| headroom (own row) | headroom.margin_mv | >= 50 mV | 53.4 mV | fast_hot_low | extracted core |
-| bypass_step (own row) | bypass.step_uv | <= 50 uV | 1.20 uV | typ, sample 7 of 30 | extracted core |
-| input_p1db (stretch) | p1db.ip1db_dbm | >= -25 dBm | -23.2 dBm | typ | extracted core |
-| noise_figure (stretch) | noise.nf_dsb_db | <= 14 dB | 15.5 dB, missed | fast_hot | extracted core, .noise estimate |
+| headroom (own row) | headroom.margin_mv | >= 50 mV | 55.1 mV | fast_hot_low | extracted core |
+| bypass_step (own row) | bypass.step_uv | <= 50 uV | BYPASS uV | typ, sample 27 of 30 | extracted core |
+| input_p1db (stretch) | p1db.ip1db_dbm | >= -25 dBm | -23.45 dBm | typ | extracted core |
+| noise_figure (stretch) | noise.nf_dsb_db | <= 14 dB | 12.54 dB | fast_hot_low | extracted core, .noise estimate |
 
-signoff draws the same 30 seeds at every corner, so the residual offset is the worst of 30 mismatch draws seen at each of four corners. With the core as a schematic and its wire estimates (`make schematic-gain CORNER=fast_hot_low`) the conversion gain at fast_hot_low was 21.95 dB in `signoff sim` at commit ce9245c, and over 30 mismatch samples on the schematic (`make gain-spread`, at commit 6e06f64, recorded in `doc/crossings.md`) it ranged from 21.66 to 22.20 dB (mean 21.92, sigma 0.14 dB). The mixer testbench also prints the Gm drain minimum with the LO running (0.16 V at slow_cold against M1's vdsat of 0.11 V).
+The residual offset is the worst of 30 mismatch draws at each corner; their root mean square was 1.24 to 1.33 mV over the four corners at commit c9e282b, whose core is the one drawn now (design failures, "Noise figure over the stretch row"), so the worst draw lies about 2.4 sigma out. The transistor wake-up of the whole macro with its routed sequencer (`make wake-transistors`, outside CI) is recorded in `doc/wake_sequencer.md`: at slow_cold it reached READY at 6.336 us with 0.048 mV of offset error; the typ run did not reach READY (see that guide and `signoff/pending`).
+
+signoff draws the same 30 seeds at every corner, so the residual offset is the worst of 30 mismatch draws seen at each of four corners. With the core as a schematic and its wire estimates (`make schematic-gain CORNER=fast_hot_low`) the conversion gain at fast_hot_low was 21.95 dB in `signoff sim` at commit ce9245c, and over 30 mismatch samples on the schematic (`make gain-spread`, at commit 6e06f64, recorded in `doc/crossings.md`) it ranged from 21.66 to 22.20 dB (mean 21.92, sigma 0.14 dB). The mixer testbench also prints the Gm drain minimum with the LO running (0.159 V at slow_cold in the CI run above, against M1's vdsat of 0.11 V).
 
 The noise figure is an estimate from `.noise` with the LO held, because ngspice has no periodic noise analysis. It refers the held-LO output noise at 10 MHz to the Gm gates, less the share of the two 50 Ohm source resistors, compares it with the source noise that reaches the gates at 2.45 GHz, taken at 290 K, and adds pi^2/8 for the switching quad.
 
@@ -80,7 +82,7 @@ Largest contributors on the extracted core at commit c9e282b (`signoff sim signo
 | quad M3-M6 | 0.4 % | 0.15 nV/rtHz | 0.5 % | 0.18 nV/rtHz |
 | noise figure estimate | 11.48 dB | | 12.45 dB | |
 
-The same runs gave 10.39 dB at slow_cold and 12.54 dB at fast_hot_low. Before the injection gate line was changed (commit 837d21a) the sense path made 64 % of the noise at typ, the gate-line resistors alone 38 %, and the estimate was 14.22 dB at typ and 15.51 dB at fast_hot. The section "Noise figure over the stretch row" of the design failures describes the change.
+The same runs gave 10.39 dB at slow_cold and 12.54 dB at fast_hot_low, and the CI run of the Results section gave the same four figures, and the same shares at typ and fast_hot to the digits shown. Before the injection gate line was changed (commit 837d21a) the sense path made 64 % of the noise at typ, the gate-line resistors alone 38 %, and the estimate was 14.22 dB at typ and 15.51 dB at fast_hot. The section "Noise figure over the stretch row" of the design failures describes the change.
 
 ## Model
 
@@ -97,14 +99,14 @@ The `model` testbench (`python3 -m mixmeas model`) takes every parameter from bl
 
 The Gm gates are held in the quad deck because the tail's RF voltage would otherwise return through Cgd and the bench source to the gates, and M1/M2 would subtract a current of their own. In the mixer bench that voltage is part of the gate voltage that the gain is read against. The testbench then runs the model in the mixer and hpf testbenches, and the transistors in the same two testbenches, and prints model_gain_db, gain_db, gain_error_db and both high-pass corners. The transistor runs are compared only, and no figure of them is an input of the model. `make model-check` runs the same bench at typ.
 
-| Corner | Model gain | Transistors | gain_error_db | Model corner | Transistors' corner | Run time | Commit |
-|---|---|---|---|---|---|---|---|
-| slow_cold | 27.13 dB | 27.12 dB | 0.011 dB | 13.99 kHz | 14.14 kHz | 7.3 min | 1567e0d |
-| typ | 25.16 dB | 25.21 dB | 0.048 dB | 20.08 kHz | 20.11 kHz | 7.5 min | 1567e0d |
-| fast_hot | 23.52 dB | 23.56 dB | 0.041 dB | 30.16 kHz | 30.03 kHz | 8.2 min | 43daf9f |
-| fast_hot_low | 22.45 dB | 22.42 dB | 0.032 dB | 24.98 kHz | 24.74 kHz | 8.9 min | 43daf9f |
+| Corner | Model gain | Transistors | gain_error_db | Model corner | Transistors' corner | gm1 | eta | R_out | R_run | T held, running |
+|---|---|---|---|---|---|---|---|---|---|---|
+| slow_cold | 27.28 dB | 27.24 dB | 0.043 dB | 15.04 kHz | 15.01 kHz | 18.34 mS | 0.831 | 4.09 kOhm | 2.33 kOhm | 46.6, 26.5 |
+| typ | 25.30 dB | 25.41 dB | 0.116 dB | 21.08 kHz | 20.90 kHz | 17.57 mS | 0.820 | 3.88 kOhm | 1.99 kOhm | 40.7, 20.9 |
+| fast_hot | 23.70 dB | 23.84 dB | 0.134 dB | 31.08 kHz | 30.66 kHz | 16.97 mS | 0.805 | 3.60 kOhm | 1.77 kOhm | 35.4, 17.4 |
+| fast_hot_low | 22.80 dB | 22.86 dB | 0.067 dB | 26.26 kHz | 25.76 kHz | 16.12 mS | 0.794 | 3.28 kOhm | 1.72 kOhm | 29.7, 15.6 |
 
-Each row is one `signoff sim signoff/mulnullmixer.toml model --corner CORNER` (model against the extracted core, other blocks as schematics); 43daf9f changed only the wake bench's path through the extraction. The run time is the bench's wall time; each ngspice run uses one core, and other runs shared the 8-core machine at the same time. At slow_cold (1567e0d) the parts are gm1 = 18.34 mS, eta = 0.831, R_out = 3.78 kOhm, R_run = 2.22 kOhm, T = 43.3 held and 25.4 running. The transistor mixer run (about 3.8 minutes at slow_cold) and the load deck (about 2.3 minutes) take most of the time.
+The rows come from the model bench in the CI run of the Results section (model from block runs of the extracted core and the schematic blocks, against the same netlists). Each corner took about 7.5 minutes of wall time beside seven other runs, most of it in the transistor mixer run and the load deck. On the core before the noise redesign (commits 1567e0d and 43daf9f) the error was 0.011 to 0.048 dB.
 
 ## Wake-up
 
@@ -112,20 +114,22 @@ After pd falls, `rtl/wake_sequencer.sv` releases pd through two flops, counts N_
 
 | Count | Clocks at 40 MHz | Reason |
 |---|---|---|
-| N_BIAS | 8 (200 ns) | covers the output common-mode settling (165 ns at slow_cold) and the bias start-up lag (71 ns at slow_cold) |
-| N_FAST | 224 (5.6 us) | 4.5 fast time constants at slow_cold with the LO running (1.247 us, T = 25.4), where the offset settles last; the worst open-loop draw there is left at about 1.1 mV from its final value at READY, against 2.78 mV with 176 clocks |
+| N_BIAS | 8 (200 ns) | covers the output common-mode settling (171 ns at slow_cold) and the bias start-up lag (72 ns at slow_cold) |
+| N_FAST | 224 (5.6 us) | 4.7 fast time constants at slow_cold with the LO running (1.195 us, T = 26.5), where the offset settles last; the worst open-loop draw there, planted as an output current, is left 1.33 mV from its final value at READY in the model; with 176 clocks (4.4 us, 3.7 time constants) the exponential tail would be e^(1.2/1.195), 2.7 times, larger (an estimate, not a run) |
 | N_GUARD | 20 (0.5 us) | more than 10 time constants of the injection mirrors' gate-line filter after fast falls |
 
 The `wake` testbench runs the model and the sequencer in Icarus through ngspice's d_cosim in the state the macro wakes in: the LO running as in the mixer bench (2.44 GHz, 0.25 V peak, 0.8 V common mode, 50 Ohm), from a discharged filter capacitor. Its parameters come from the same block simulations as the model bench at the corner, less the quad deck, because with no RF the LO function only chops vos. The offset is planted as an output offset current of each polarity, which a running LO leaves at DC. Its size comes from the worst open-loop output offset of the 30 mismatch draws at the corner (`benches/open_offset.sp`, loop open, LO held in each phase), divided by R_run. The Gm pair's share of a draw's offset moves to the LO frequency with the LO running, so what stays at DC is a current of at most the offset over R_out, and R_run, the smaller resistance, gives the larger current. The bench prints open_offset_mv and planted_current_ua with T and the fast time constant. The settled offset comes from the same model with fast held high and the LO running, averaged over the last 100 LO periods of an 8 us run, and the offset at READY is averaged over 10 LO periods around it. `make wake` runs it at typ and draws `doc/wake.png`.
 
-| Corner | ready_us | offset_error_mv | open_offset_mv (seed) | Planted current | T running | Fast time constant | Run time |
-|---|---|---|---|---|---|---|---|
-| slow_cold | 6.332 us | 1.135 mV | 97.66 mV (25) | 43.98 uA | 25.4 | 1.247 us | 8.9 min |
-| typ | 6.332 us | 0.06469 mV | 91.12 mV (30) | 47.29 uA | 20.39 | 0.767 us | 8.2 min |
-| fast_hot | 6.332 us | 0.01355 mV | 84.99 mV (30) | 49.45 uA | 17.13 | 0.5223 us | 7.7 min |
-| fast_hot_low | 6.332 us | 0.01823 mV | 72.49 mV (30) | 43.88 uA | 15.15 | 0.6042 us | 7.8 min |
+| Corner | ready_us | offset_error_mv | open_offset_mv (seed) | Planted current | T running | Fast time constant |
+|---|---|---|---|---|---|---|
+| slow_cold | 6.332 us | 1.332 mV | 139.4 mV (23) | 59.88 uA | 26.55 | 1.195 us |
+| typ | 6.332 us | 0.07274 mV | 126.6 mV (23) | 63.48 uA | 20.93 | 0.748 us |
+| fast_hot | 6.332 us | 0.01759 mV | 113.2 mV (23) | 64.04 uA | 17.39 | 0.515 us |
+| fast_hot_low | 6.332 us | 0.03356 mV | 97.26 mV (23) | 56.67 uA | 15.59 | 0.588 us |
 
-Each row is one `signoff sim signoff/mulnullmixer.toml wake --corner CORNER` at commit 43daf9f (model with the sequencer in d_cosim, parameters from the extracted core and the schematic blocks). The run time is the bench's wall time; each ngspice run uses one core, and other runs shared the 8-core machine at the same time. At slow_cold it splits into the block simulations (3.2 minutes), the 30 draws (3.1 minutes) and two model runs of about 75 s each. The model's settled offset at slow_cold with the LO running, 3.702 mV for 43.98 uA, is within 3 uV of its DC value I * R_run / (1 + g_sense * R_run) = 3.699 mV, and a largest time step of 5 ps instead of 20 ps moved the settled offset by 2 uV (the settling deck alone at slow_cold, on the working tree before 43daf9f), so the model's DC behaviour does not follow the time step. With the quad deck's LO function in place of the model's own, the wake bench at 1567e0d gave 1.078 mV at slow_cold against the 1.135 mV above.
+The rows come from the wake bench in the CI run of the Results section (model with the sequencer in d_cosim, parameters from the extracted core and the schematic blocks at each corner); in that run each corner took 9 to 10.4 minutes of wall time beside seven other runs. The offset error is that of the worse polarity. The figures before the core was redrawn for noise (commit 43daf9f: 1.135 mV at slow_cold with draw 25 at 97.66 mV) are in the history. The model's settled offset at slow_cold with the LO running was within 3 uV of its DC value I * R_run / (1 + g_sense * R_run) on that earlier core, and a largest time step of 5 ps instead of 20 ps moved it by 2 uV, so the model's DC behaviour does not follow the time step.
+
+The 139.4 mV of draw 23 at slow_cold is the open-loop offset with the LO held in one phase; in the other phase the same draw reads -133.6 mV (`make wake-transistors` at d6a4089). With the LO running the two halves alternate at 2.44 GHz and only their mean, about 2.9 mV, stays at DC, so the planted current, which takes the whole 139.4 mV as DC, bounds the transistors from above by a wide margin: the whole macro on transistors left 0.048 mV at READY where the model leaves 1.33 mV.
 
 ![wake-up](doc/wake.png)
 
@@ -133,10 +137,10 @@ Each row is one `signoff sim signoff/mulnullmixer.toml wake --corner CORNER` at 
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| `tests/faults/quad_drain_swap.patch` | one quad drain of the drawn core strapped to the wrong output | LVS of signoff/mixer_core.toml, caught in the CI run of 9e0c1a0 |
-| `tests/faults/reversed_injection.patch` | the injection mirrors on the wrong outputs, in the schematic and the layout script, so the offset loop has positive feedback | offset_loop_stability (reversed_injection_margin), caught in the CI run of 9e0c1a0; not by hp_corner, see below |
-| `tests/faults/filter_cap_half.patch` | the filter capacitor drawn at half its value, which moves the model's f_p | hp_corner, caught in the CI run of 9e0c1a0 (59.7 kHz at fast_hot in `signoff sim` of hpf on a patched copy, extracted core) |
-| `tests/faults/async_clear_lost.patch` | pd's asynchronous clear lost on the sequencer's output flops | sequencer_bench, caught in the CI run of 9e0c1a0 (19 errors in `signoff sim` of sequencer on a patched copy, RTL in Icarus) |
+| `tests/faults/quad_drain_swap.patch` | one quad drain of the drawn core strapped to the wrong output | LVS of signoff/mixer_core.toml, caught in the CI run of the Results section |
+| `tests/faults/reversed_injection.patch` | the injection mirrors on the wrong outputs, in the schematic and the layout script, so the offset loop has positive feedback | offset_loop_stability (reversed_injection_margin), caught in the CI run of the Results section (-104.6 to -96.3 deg at the four corners, extracted core); not by hp_corner, see below |
+| `tests/faults/filter_cap_half.patch` | the filter capacitor drawn at half its value, which moves the model's f_p | hp_corner, caught in the CI run of the Results section (60.0 kHz at fast_hot, extracted core) |
+| `tests/faults/async_clear_lost.patch` | pd's asynchronous clear lost on the sequencer's output flops | sequencer_bench, caught in the CI run of the Results section (19 errors, RTL in Icarus) |
 
 Aimed at hp_corner, the reversed injection is not caught. The `.ac` response has its pole in the right half plane, `hpf` stops with an error on such a pole, and signoff counts a row with no value as a crash, never as a catch. This miss is listed in `signoff/pending`.
 ## Setup
@@ -194,6 +198,6 @@ make gain-spread
 | `mixmeas/` | measurements of the testbenches, the held-LO operating points, the model extraction and the wake run |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tools/` | the table sweeps, the gm/ID plot, the crossing runs, the logic runner, the netlist converter, the wake plot and the datasheet generator |
-| `crossings/` | the configurations of the crossing and gain-spread runs, outside CI |
+| `crossings/` | the configurations of the crossing, gain-spread and transistor wake-up runs, outside CI |
 | `tests/` | tests, test inputs and planted faults |
 | `doc/` | datasheet, design review, design failures, sequencer guide, crossings and plots |

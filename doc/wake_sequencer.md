@@ -58,12 +58,12 @@ The die is 130 by 130 um with a 95 um core, because the platform's power grid ne
 | flow.setup_slack_ns | 18.76 ns | routed and extracted, `signoff sim ... flow --corner typ` at 1567e0d, 1.4 minutes |
 | flow.hold_slack_ns | 0.1243 ns | routed and extracted, the same run |
 | flow.violations | 0 | routed, the same run |
-| pdn.idd_ua at fast_hot | 1.208 uA | schematic macro with the routed sequencer (N_FAST 176) on the kit's cell SPICE, `signoff sim ... pdn --corner fast_hot`, 10.5 minutes |
-| pdn.idd_ua at typ | 0.254 uA | the same at typ, 9.8 minutes |
-| wake.ready_us | 6.332 us at every corner | model with the sequencer in d_cosim, LO running, `signoff sim ... wake` at 43daf9f |
-| wake.offset_error_mv | 1.135 mV at slow_cold, 0.065 mV at typ, 0.014 mV at fast_hot, 0.018 mV at fast_hot_low | the same runs, worse polarity, worst open-loop draw of each corner planted as an output offset current |
+| pdn.idd_ua at fast_hot | 1.278 uA | extracted core with the routed sequencer (N_FAST 224) on the kit's cell SPICE, other blocks schematic, in the CI run of the README's Results section |
+| pdn.idd_ua at typ | 0.334 uA | the same run |
+| wake.ready_us | 6.332 us at every corner | model with the sequencer in d_cosim, LO running, the same run |
+| wake.offset_error_mv | 1.332 mV at slow_cold, 0.073 mV at typ, 0.018 mV at fast_hot, 0.034 mV at fast_hot_low | the same runs, worse polarity, worst open-loop draw of each corner planted as an output offset current |
 
-Without the sequencer, the pdn testbench gave 0.764 uA at fast_hot and 0.216 uA at typ. With the clock gate alone, before the OR gate held the clock in power-down, it gave 1.888 uA at fast_hot and 0.698 uA at typ, because the clock gate's internal inverters toggled at 40 MHz.
+Earlier, with N_FAST 176 and the core before the noise redesign, the same bench gave 1.208 uA at fast_hot and 0.254 uA at typ. Without the sequencer, the pdn testbench gave 0.764 uA at fast_hot and 0.216 uA at typ. With the clock gate alone, before the OR gate held the clock in power-down, it gave 1.888 uA at fast_hot and 0.698 uA at typ, because the clock gate's internal inverters toggled at 40 MHz.
 
 ## Wake-up on transistors
 
@@ -92,10 +92,14 @@ The first command routes the sequencer with the product's counts through `make f
 
 The transistor figures come from the whole macro with the extracted core, the schematic blocks and the routed sequencer. The model figures come from `signoff sim signoff/mulnullmixer.toml wake` at the same corner, with the model's parameters extracted at that corner and the sequencer in d_cosim. The row limits are the specification's, 10 us to READY and 3 mV of offset error.
 
-| Corner | Draw | READY, transistors | Offset error at READY, transistors | READY, model | Offset error at READY, model | Runs |
-|---|---|---|---|---|---|---|
-| typ | not run yet | not run yet | not run yet | 5.132 us | 0.011 mV | `make wake-transistors` not run yet; model at 837d21a |
-| slow_cold | not run yet | not run yet | not run yet | 5.132 us | 0.821 mV | `make wake-transistors` not run yet; model at 837d21a |
+| Corner | Draw (open-loop offset, LO held in each phase) | Settled offset | READY, transistors | Offset at READY | Offset error at READY, transistors | READY, model | Offset error at READY, model |
+|---|---|---|---|---|---|---|---|
+| slow_cold | 23 (139.4 and -133.6 mV) | 0.0588 mV | 6.336 us | 0.1065 mV | 0.048 mV | 6.332 us | 1.332 mV |
+| typ | 23 | 0.058 mV | not reached | | | 6.332 us | 0.073 mV |
+
+The slow_cold row is `make wake-transistors` at commit d6a4089 (the wake deck with the trapezoidal rule): fast rose 0.2359 us after the release and stayed high 5.6 us, and the wake run took 7477 CPU-seconds for 6.356 us of simulated time (1176 CPU-seconds a microsecond, beside up to ten other runs). The model columns are the wake bench in the CI run of the README's Results section. On transistors the error at READY is far below the model's, because the model plants the whole held-LO offset of the draw as a DC current, while on transistors the two phases of draw 23 nearly cancel once the LO runs (their mean is about 2.9 mV open loop), so the loop has little to remove; the model's figure is a bound.
+
+At typ the wake run did not reach READY. With the trapezoidal rule it stopped at 2.005 us (d6a4089), and with xmu 0.49 at 2.055 us (0eda83f's deck), each time on a rising clock edge with ngspice's "timestep too small" at the branch of the vcm source. The draws and the settled offset (0.058 mV from three filter runs) were done in both runs. A run with gear at 40 ps, started by hand from the same deck, reached only part of the way in the time left and did not finish. The row stands open in `signoff/pending`.
 
 The short check with `COUNTS="8 16 4"` ran at commit 601712d. With fast held for only 0.4 us the offset has not settled at READY, so its offset errors say nothing about the product and only show that every step runs.
 
