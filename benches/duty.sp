@@ -18,13 +18,13 @@ xseq clk pdseq fasts ready vdd 0 wake_sequencer
 cready ready 0 10f
 
 * Take long steps with the trapezoidal rule, because the sequencer triples the cost of
-* every step. In signoff sim at typ on 837d21a (extracted core, 4 to 7 runs on the 8 cores) this read
+* every step. In signoff sim at typ on 837d21a (extracted core, 4 to 7 runs on the 8 cores) 40 ps read
 * 25.024 dB in 12.8 CPU-minutes, against 25.188 dB in 38.2 minutes at 10 ps with the same rule and
 * 25.152 dB in 39.2 minutes at 10 ps with gear. Gear damps the LO at coarse steps (25.005 dB at 20 ps,
 * 24.766 dB at 30 ps), and beyond 30 ps it took no fewer steps. KLU saved about 10 %.
-* On 2b08546 the rule with 50 ps read 25.215 dB in 17529 steps against 25.216 dB in 20450 steps at
+* On 1ec6b4b the rule with 50 ps read 25.215 dB in 17529 steps against 25.216 dB in 20450 steps at
 * 40 ps, so steps of at most 50 ps.
-* The operating point, with pd high, comes from ngspice's transient fallback on d6a4089 (signoff
+* The operating point, with pd high, comes from ngspice's transient fallback on 7ad4fa0 (signoff
 * notes it): ngspice reports a singular matrix at an inner node of the filter's rhigh chain (rp18),
 * and gmin and source stepping fail.
 .option method=trap klu

@@ -8,9 +8,9 @@ vpd pds 0 0
 vfast fasts 0 0
 xdut vdd 0 rfp rfn lop lon ifp ifn vcm iref pd fast mulnullmixer
 * One IF period from 30 ns: the gain read over 50-150, 100-200 and 200-400 ns of a 400 ns run
-* at slow_cold agreed within 0.01 dB, and the 200 ns records of d6a4089 cut at 130 ns read within
+* at slow_cold agreed within 0.01 dB, and the 200 ns records of 7ad4fa0 cut at 130 ns read within
 * 0.007 dB of their whole length at the four corners (0.017 dB at 120 ns), so the run ends at 130 ns.
-* Steps of at most 20 ps with the trapezoidal rule: on d6a4089, 130 ns runs read 25.412 dB at typ
+* Steps of at most 20 ps with the trapezoidal rule: on 7ad4fa0, 130 ns runs read 25.412 dB at typ
 * and 22.863 dB at fast_hot_low in about 130 s, against 25.407 and 22.856 dB with 10 ps and gear in
 * about 230 s.
 .option method=trap

@@ -11,8 +11,8 @@ xdut vdd 0 rfp rfn lop lon ifp ifn vcm iref pd fast mulnullmixer
 * (-23.24 dBm at typical in the CI run of 9e0c1a0); each step is a 130 ns transient, so steps are few.
 * Gains are read over one IF period from 30 ns: at slow_cold, windows of 50-150, 100-200 and
 * 200-300 ns of 300 ns steps gave -25.67, -25.68 and -25.68 dBm, and at typical the 150 ns steps
-* of d6a4089 cut at 130 ns gave -23.45 dBm against -23.46 dBm.
-* Steps of at most 20 ps with the trapezoidal rule: at typical on d6a4089 the four 130 ns steps read
+* of 7ad4fa0 cut at 130 ns gave -23.45 dBm against -23.46 dBm.
+* Steps of at most 20 ps with the trapezoidal rule: at typical on 7ad4fa0 the four 130 ns steps read
 * -23.45 dBm in 8.6 minutes against -23.46 dBm with 150 ns steps of at most 10 ps and gear in 22.7.
 .option method=trap
 .control

@@ -23,7 +23,7 @@ xdut vdd 0 rfp rfn lop lon ifp ifn vcm iref pd fast mulnullmixer
 * last 100 ns; this 200 ns run read 1.2233 uA. At slow_cold the leakage is still falling there
 * (0.165 uA over that span of the 300 ns run, 0.150 uA over its last 100 ns), so the figure there
 * is an upper bound.
-* Take at most 40 ps steps with the trapezoidal rule: at fast_hot on d6a4089 they read 1.2779 uA in
+* Take at most 40 ps steps with the trapezoidal rule: at fast_hot on 7ad4fa0 they read 1.2779 uA in
 * 4.0 minutes against 1.2778 uA with 20 ps and gear (about 8 minutes) and 1.2816 uA with 40 ps and
 * gear. Earlier, with gear, 10 ps read 1.2248 and 20 ps 1.2246 uA at fast_hot, 50 ps 1.2369 uA.
 * Start the operating point from fast low and the outputs and filter nodes at vcm, written as 0.6 V

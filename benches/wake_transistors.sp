@@ -25,7 +25,9 @@ cready ready 0 10f
 * At typ on d6a4089 the pure rule stopped at 2.005 us, on a clock edge, with "timestep too small"
 * at the vcm source's branch. xmu 0.49, which mixes a little backward Euler into the rule, stopped the
 * same way at 2.055 us, also on a clock edge. slow_cold ran through READY with the pure rule.
-.option method=trap klu xmu=0.49
+* Gear at 40 ps, run by hand from the same typ deck, went through READY (9942 CPU-seconds), so the
+* wake run takes gear; the filter runs of the settled offset keep the trapezoidal rule.
+.option method=gear klu
 .control
 save v(ifp) v(ifn) v(xdut.fp) v(xdut.fn) v(pd) v(fast) v(ready)
 

@@ -19,12 +19,12 @@ The core (gm_quad, load_cmfb and offset_sense, as the one cell mixer_core) is dr
 
 ## Results
 
-Figures from `signoff run` in a CI run by hand (`.ci/run`, empty HOME, on a clean clone of commit CIRUN beside the shared folder, 8 cores) which took CITIME minutes against the aim of 30; during it CIBESIDE. Transistor rows are judged with mixer_core extracted from its layout (capacitance only) and the other blocks as schematics with estimated wire loads. signoff's own table says "on the schematic" for every row of a models configuration; the core in these runs is the extracted one. signoff/mixer_core.toml ended SIGNOFF PASS (DRC, LVS, extraction and conversion_gain at four corners, the layout fault caught) and signoff/mulnullmixer.toml ended SIGNOFF OPEN: every row passed, and the only open item is the reversed-injection fault aimed at hp_corner. `doc/datasheet.md` gives every row at every corner from the same run.
+Figures from `signoff run` in a CI run by hand (`.ci/run`, empty HOME, on a clean clone of commit 6f21870 beside the shared folder, 8 cores) which took 31.7 minutes against the aim of 30; one transistor wake-up run shared the machine during it, and signoff's own specification rows took 28.9 minutes. Transistor rows are judged with mixer_core extracted from its layout (capacitance only) and the other blocks as schematics with estimated wire loads. signoff's own table says "on the schematic" for every row of a models configuration; the core in these runs is the extracted one. signoff/mixer_core.toml ended SIGNOFF PASS (DRC, LVS, extraction and conversion_gain at four corners, the layout fault caught) and signoff/mulnullmixer.toml ended SIGNOFF OPEN: every row passed, and the only open item is the reversed-injection fault aimed at hp_corner. `doc/datasheet.md` gives every row at every corner from the same run.
 
 | Row | Figure | Limit | Worst | At | From |
 |---|---|---|---|---|---|
 | conversion_gain | mixer.gain_db | >= 18 dB | 22.86 dB | fast_hot_low | extracted core |
-| function_typ | duty.gain_db | >= 18 dB | DUTYGAIN dB | typ, from pd release with the routed sequencer | extracted core, sequencer on the kit's cell SPICE |
+| function_typ | duty.gain_db | >= 18 dB | 25.22 dB | typ, from pd release with the routed sequencer | extracted core, sequencer on the kit's cell SPICE |
 | residual_offset | offset.offset_mv | <= 5 mV | 3.18 mV | fast_hot_low, sample 23 of 30 at each of four corners | extracted core |
 | hp_corner | hpf.corner_khz | <= 50 kHz | 30.7 kHz | fast_hot | extracted core |
 | supply_current | idd.idd_ma | <= 6 mA | 4.44 mA | typ | extracted core |
@@ -42,11 +42,11 @@ Figures from `signoff run` in a CI run by hand (`.ci/run`, empty HOME, on a clea
 | flow_hold | flow.hold_slack_ns | >= 0 ns | 0.124 ns | slow and fast Liberty, 5 % derate | routed and extracted sequencer |
 | flow_violations | flow.violations | 0 | 0 | | routed sequencer |
 | headroom (own row) | headroom.margin_mv | >= 50 mV | 55.1 mV | fast_hot_low | extracted core |
-| bypass_step (own row) | bypass.step_uv | <= 50 uV | BYPASS uV | typ, sample 27 of 30 | extracted core |
+| bypass_step (own row) | bypass.step_uv | <= 50 uV | 1.05 uV | typ, sample 27 of 30 | extracted core |
 | input_p1db (stretch) | p1db.ip1db_dbm | >= -25 dBm | -23.45 dBm | typ | extracted core |
 | noise_figure (stretch) | noise.nf_dsb_db | <= 14 dB | 12.54 dB | fast_hot_low | extracted core, .noise estimate |
 
-The residual offset is the worst of 30 mismatch draws at each corner; their root mean square was 1.24 to 1.33 mV over the four corners at commit c9e282b, whose core is the one drawn now (design failures, "Noise figure over the stretch row"), so the worst draw lies about 2.4 sigma out. The transistor wake-up of the whole macro with its routed sequencer (`make wake-transistors`, outside CI) is recorded in `doc/wake_sequencer.md`: at slow_cold it reached READY at 6.336 us with 0.048 mV of offset error; the typ run did not reach READY (see that guide and `signoff/pending`).
+The residual offset is the worst of 30 mismatch draws at each corner; their root mean square was 1.24 to 1.33 mV over the four corners at commit c9e282b, whose core is the one drawn now (design failures, "Noise figure over the stretch row"), so the worst draw lies about 2.4 sigma out. The transistor wake-up of the whole macro with its routed sequencer (`make wake-transistors`, outside CI) is recorded in `doc/wake_sequencer.md`: at slow_cold it reached READY at 6.336 us with 0.048 mV of offset error, and at typ, with gear in place of the trapezoidal rule, which had stopped at about 2 us, at 6.336 us with 0.023 mV (see that guide and `signoff/pending`).
 
 signoff draws the same 30 seeds at every corner, so the residual offset is the worst of 30 mismatch draws seen at each of four corners. With the core as a schematic and its wire estimates (`make schematic-gain CORNER=fast_hot_low`) the conversion gain at fast_hot_low was 21.95 dB in `signoff sim` at commit ce9245c, and over 30 mismatch samples on the schematic (`make gain-spread`, at commit 6e06f64, recorded in `doc/crossings.md`) it ranged from 21.66 to 22.20 dB (mean 21.92, sigma 0.14 dB). The mixer testbench also prints the Gm drain minimum with the LO running (0.159 V at slow_cold in the CI run above, against M1's vdsat of 0.11 V).
 

@@ -95,11 +95,11 @@ The transistor figures come from the whole macro with the extracted core, the sc
 | Corner | Draw (open-loop offset, LO held in each phase) | Settled offset | READY, transistors | Offset at READY | Offset error at READY, transistors | READY, model | Offset error at READY, model |
 |---|---|---|---|---|---|---|---|
 | slow_cold | 23 (139.4 and -133.6 mV) | 0.0588 mV | 6.336 us | 0.1065 mV | 0.048 mV | 6.332 us | 1.332 mV |
-| typ | 23 | 0.058 mV | not reached | | | 6.332 us | 0.073 mV |
+| typ | 23 | 0.058 mV | 6.336 us | 0.035 mV | 0.023 mV | 6.332 us | 0.073 mV |
 
 The slow_cold row is `make wake-transistors` at commit d6a4089 (the wake deck with the trapezoidal rule): fast rose 0.2359 us after the release and stayed high 5.6 us, and the wake run took 7477 CPU-seconds for 6.356 us of simulated time (1176 CPU-seconds a microsecond, beside up to ten other runs). The model columns are the wake bench in the CI run of the README's Results section. On transistors the error at READY is far below the model's, because the model plants the whole held-LO offset of the draw as a DC current, while on transistors the two phases of draw 23 nearly cancel once the LO runs (their mean is about 2.9 mV open loop), so the loop has little to remove; the model's figure is a bound.
 
-At typ the wake run did not reach READY. With the trapezoidal rule it stopped at 2.005 us (d6a4089), and with xmu 0.49 at 2.055 us (0eda83f's deck), each time on a rising clock edge with ngspice's "timestep too small" at the branch of the vcm source. The draws and the settled offset (0.058 mV from three filter runs) were done in both runs. A run with gear at 40 ps, started by hand from the same deck, reached only part of the way in the time left and did not finish. The row stands open in `signoff/pending`.
+At typ the wake run first did not reach READY. With the trapezoidal rule it stopped at 2.005 us (d6a4089), and with xmu 0.49 at 2.055 us (0eda83f's deck), each time on a rising clock edge with ngspice's "timestep too small" at the branch of the vcm source. The draws and the settled offset (0.058 mV from three filter runs with the trapezoidal rule) were done in both runs. The same typ wake deck with gear at 40 ps, run by hand with ngspice, went through READY in 9942 CPU-seconds: fast rose 0.2356 us after the release and stayed high 5.6 us, READY came at 6.336 us, and the offset over the 20 LO periods before READY was 0.035 mV, 0.023 mV from the settled offset, which came from the trapezoidal filter runs. The bench now takes gear for the wake run. `make wake-transistors` has not yet run both corners end to end with that deck, which stays open in `signoff/pending`.
 
 The short check with `COUNTS="8 16 4"` ran at commit 601712d. With fast held for only 0.4 us the offset has not settled at READY, so its offset errors say nothing about the product and only show that every step runs.
 
