@@ -20,8 +20,8 @@ xdut vdd 0 rfp rfn lop lon ifp ifn vcm iref pd fast mulnullmixer
 xseq clk pdseq fasts ready vdd 0 wake_sequencer
 cready ready 0 10f
 
-* Take steps of at most 40 ps with the trapezoidal rule, as duty does, and the same as the filter runs
-* of the settled offset, so that both see the same LO.
+* Steps of at most 40 ps. The trapezoidal rule was taken first, as in the filter runs of the settled
+* offset, so that both would see the same LO.
 * At typ on d6a4089 the pure rule stopped at 2.005 us, on a clock edge, with "timestep too small"
 * at the vcm source's branch. xmu 0.49, which mixes a little backward Euler into the rule, stopped the
 * same way at 2.055 us, also on a clock edge. slow_cold ran through READY with the pure rule.

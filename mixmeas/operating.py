@@ -209,7 +209,7 @@ def load_share(devices, phases, outputs=("ifp", "ifn")):
         for output in outputs:
             load = injected = 0.0
             for device in devices:
-                if device.model != "sg13_lv_pmos" or output not in (device.drain, device.source):
+                if not on_output(device, (output,)):
                     continue
                 current = abs(value(phase, device.probe("ids").lower()))
                 if leaf(device.gate) == "gate":
