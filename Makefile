@@ -77,9 +77,11 @@ logic-gates: build/flow/wake_sequencer.v
 		$(CELL_MODELS)/sg13g2_udp.v $(CELL_MODELS)/sg13g2_stdcell.v benches/logic/wake_sequencer_reset_tb.sv
 
 # routed sequencer and its netlist on the kit's standard-cell SPICE
-flow: setup
-	$(PYTHON) flow/run.py --work build/flow/work --netlist build/flow/wake_sequencer.v
-	$(PYTHON) tools/netlist_spice.py build/flow/wake_sequencer.v build/flow/wake_sequencer.spice --ports clk pd fast ready
+# Both scripts take only Python's standard library, so the flow runs on the system's Python without the
+# environment, and CI starts it before the environment is made.
+flow:
+	/usr/bin/python3 flow/run.py --work build/flow/work --netlist build/flow/wake_sequencer.v
+	/usr/bin/python3 tools/netlist_spice.py build/flow/wake_sequencer.v build/flow/wake_sequencer.spice --ports clk pd fast ready
 
 # wake bench at typ and its plot
 wake: layout

@@ -23,14 +23,22 @@ cready ready 0 10f
 * 25.152 dB in 39.2 minutes at 10 ps with gear. Gear damps the LO at coarse steps (25.005 dB at 20 ps,
 * 24.766 dB at 30 ps), and beyond 30 ps it took no fewer steps. KLU saved about 10 %.
 * On 1ec6b4b the rule with 50 ps read 25.215 dB in 17529 steps against 25.216 dB in 20450 steps at
-* 40 ps, so steps of at most 50 ps.
+* 40 ps. Past 45 ps the rule's own error control sets the step (75 and 100 ps took 17655 and 17705
+* steps), and this run, which signoff starts only after the rows ahead of it, set the length of CI.
+* The control takes longer steps when it trusts its error estimate more: with trtol 10, 12 and 15
+* and steps of at most 80 ps, the deck of the CI run of 6f21870, run by hand with ngspice beside one
+* to six other runs on the 8 cores, read 25.085, 25.094 and 24.741 dB in 15024, 13798 and 11822
+* steps, against 25.215 dB in 17529 steps with the default trtol (7) and 50 ps. Only trtol 15 also
+* saved time (860 s against 1126 s for trtol 10 beside it; trtol 12 took 1054 s against 1031 s for
+* the default beside it), so it is taken: the gain reads 0.47 dB low against a row 6.7 dB below,
+* and conversion_gain, with 30 ps steps, holds the gain at every corner.
 * The operating point, with pd high, comes from ngspice's transient fallback on 7ad4fa0 (signoff
 * notes it): ngspice reports a singular matrix at an inner node of the filter's rhigh chain (rp18),
 * and gmin and source stepping fail.
-.option method=trap klu
+.option method=trap klu trtol=15
 .control
 save v(rfp) v(rfn) v(ifp) v(ifn) v(fast) v(ready)
-tran 10p 800n 0 50p
+tran 10p 800n 0 80p
 
 * show that fast came from the sequencer and held through the IF window
 meas tran fast_rise_s when v(fast)=0.6 rise=1

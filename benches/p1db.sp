@@ -7,8 +7,11 @@ iref vdd iref {iref}
 vpd pds 0 0
 vfast fasts 0 0
 xdut vdd 0 rfp rfn lop lon ifp ifn vcm iref pd fast mulnullmixer
-* 2 mV is the small-signal reference; 20, 35 and 50 mV bracket the 1 dB point
-* (-23.24 dBm at typical in the CI run of 9e0c1a0); each step is a 130 ns transient, so steps are few.
+* 2 mV is the small-signal reference; 20 and 35 mV bracket the 1 dB point, which the measure
+* interpolates between the two steps around it and which it reports as missing if the gain has not
+* fallen 1 dB by the last step. Each step is a 130 ns transient, so steps are few. In the CI run of
+* 6f21870 at typical the steps of 2, 20, 35 and 50 mV read 20.02, 19.68, 18.77 and 17.55 dB, so the
+* point (-23.45 dBm) lay between 20 and 35 mV and the 50 mV step was not read; it is left out.
 * Gains are read over one IF period from 30 ns: at slow_cold, windows of 50-150, 100-200 and
 * 200-300 ns of 300 ns steps gave -25.67, -25.68 and -25.68 dBm, and at typical the 150 ns steps
 * of 7ad4fa0 cut at 130 ns gave -23.45 dBm against -23.46 dBm.
@@ -18,7 +21,7 @@ xdut vdd 0 rfp rfn lop lon ifp ifn vcm iref pd fast mulnullmixer
 .control
 save v(rfs_p) v(rfs_n) v(ifp) v(ifn)
 set step = 0
-foreach peak 2m 20m 35m 50m
+foreach peak 2m 20m 35m
   alterparam rfpeak = $peak
   reset
   tran 10p 130n 0 20p
