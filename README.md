@@ -19,12 +19,12 @@ The core (gm_quad, load_cmfb and offset_sense, as the one cell mixer_core) is dr
 
 ## Results
 
-Figures from `signoff run` in a CI run by hand (`.ci/run`, empty HOME, on a clean clone of commit 6f21870 beside the shared folder, 8 cores) which took 31.7 minutes against the aim of 30; one transistor wake-up run shared the machine during it, and signoff's own specification rows took 28.9 minutes. Transistor rows are judged with mixer_core extracted from its layout (capacitance only) and the other blocks as schematics with estimated wire loads. signoff's own table says "on the schematic" for every row of a models configuration; the core in these runs is the extracted one. signoff/mixer_core.toml ended SIGNOFF PASS (DRC, LVS, extraction and conversion_gain at four corners, the layout fault caught) and signoff/mulnullmixer.toml ended SIGNOFF OPEN: every row passed, and the only open item is the reversed-injection fault aimed at hp_corner. `doc/datasheet.md` gives every row at every corner from the same run.
+Figures from `signoff run` in a CI run by hand (`.ci/run`, empty HOME, on a clean clone of commit 84ae221 beside the shared folder, 8 cores, nothing else running) which took 24.7 minutes against the aim of 30; signoff's own specification rows took 22.2 minutes of it. Transistor rows are judged with mixer_core extracted from its layout (capacitance only) and the other blocks as schematics with estimated wire loads. signoff's own table says "on the schematic" for every row of a models configuration; the core in these runs is the extracted one. signoff/mixer_core.toml ended SIGNOFF PASS (DRC, LVS, extraction and conversion_gain at four corners, the layout fault caught) and signoff/mulnullmixer.toml ended SIGNOFF OPEN: every row passed, and the only open item is the reversed-injection fault aimed at hp_corner. `doc/datasheet.md` gives every row at every corner from the same run.
 
 | Row | Figure | Limit | Worst | At | From |
 |---|---|---|---|---|---|
-| conversion_gain | mixer.gain_db | >= 18 dB | 22.86 dB | fast_hot_low | extracted core |
-| function_typ | duty.gain_db | >= 18 dB | 25.22 dB | typ, from pd release with the routed sequencer | extracted core, sequencer on the kit's cell SPICE |
+| conversion_gain | mixer.gain_db | >= 18 dB | 22.81 dB | fast_hot_low | extracted core, steps of at most 30 ps (0.055 dB below 20 ps) |
+| function_typ | duty.gain_db | >= 18 dB | 24.74 dB | typ, from pd release with the routed sequencer | extracted core, sequencer on the kit's cell SPICE, trtol 15 (0.47 dB below the default step control) |
 | residual_offset | offset.offset_mv | <= 5 mV | 3.18 mV | fast_hot_low, sample 23 of 30 at each of four corners | extracted core |
 | hp_corner | hpf.corner_khz | <= 50 kHz | 30.7 kHz | fast_hot | extracted core |
 | supply_current | idd.idd_ma | <= 6 mA | 4.44 mA | typ | extracted core |
@@ -33,7 +33,7 @@ Figures from `signoff run` in a CI run by hand (`.ci/run`, empty HOME, on a clea
 | cmfb_stability | cmfb_loop.pm_deg | >= 45 deg | 58.3 deg | slow_cold | extracted core |
 | offset_loop_stability | offset_loop.pm_deg | >= 45 deg | 81.9 deg | fast_hot | extracted core |
 | lo_rail_stability (quad gate servo) | lo_rail.pm_deg | >= 45 deg | 65.0 deg | fast_hot | extracted core |
-| model_gain | model.gain_error_db | <= 1 dB | 0.134 dB | fast_hot | model from block runs against the extracted core |
+| model_gain | model.gain_error_db | <= 1 dB | 0.118 dB | typ | model from block runs against the extracted core |
 | wake_ready | wake.ready_us | <= 10 us | 6.332 us | every corner | model with the sequencer in d_cosim, LO running |
 | wake_settled | wake.offset_error_mv | <= 3 mV | 1.332 mV | slow_cold | model with the sequencer in d_cosim, LO running |
 | sequencer_bench | sequencer.errors | 0 | 0 | | RTL in Icarus |
@@ -101,12 +101,12 @@ The Gm gates are held in the quad deck because the tail's RF voltage would other
 
 | Corner | Model gain | Transistors | gain_error_db | Model corner | Transistors' corner | gm1 | eta | R_out | R_run | T held, running |
 |---|---|---|---|---|---|---|---|---|---|---|
-| slow_cold | 27.28 dB | 27.24 dB | 0.043 dB | 15.04 kHz | 15.01 kHz | 18.34 mS | 0.831 | 4.09 kOhm | 2.33 kOhm | 46.6, 26.5 |
-| typ | 25.30 dB | 25.41 dB | 0.116 dB | 21.08 kHz | 20.90 kHz | 17.57 mS | 0.820 | 3.88 kOhm | 1.99 kOhm | 40.7, 20.9 |
-| fast_hot | 23.70 dB | 23.84 dB | 0.134 dB | 31.08 kHz | 30.66 kHz | 16.97 mS | 0.805 | 3.60 kOhm | 1.77 kOhm | 35.4, 17.4 |
-| fast_hot_low | 22.80 dB | 22.86 dB | 0.067 dB | 26.26 kHz | 25.76 kHz | 16.12 mS | 0.794 | 3.28 kOhm | 1.72 kOhm | 29.7, 15.6 |
+| slow_cold | 27.21 dB | 27.19 dB | 0.017 dB | 15.04 kHz | 15.01 kHz | 18.34 mS | 0.831 | 4.09 kOhm | 2.33 kOhm | 46.6, 26.5 |
+| typ | 25.24 dB | 25.36 dB | 0.118 dB | 21.08 kHz | 20.90 kHz | 17.57 mS | 0.820 | 3.88 kOhm | 1.99 kOhm | 40.7, 20.9 |
+| fast_hot | 23.68 dB | 23.78 dB | 0.100 dB | 31.08 kHz | 30.66 kHz | 16.97 mS | 0.805 | 3.60 kOhm | 1.77 kOhm | 35.4, 17.4 |
+| fast_hot_low | 22.78 dB | 22.81 dB | 0.025 dB | 26.26 kHz | 25.76 kHz | 16.12 mS | 0.794 | 3.28 kOhm | 1.72 kOhm | 29.7, 15.6 |
 
-The rows come from the model bench in the CI run of the Results section (model from block runs of the extracted core and the schematic blocks, against the same netlists). Each corner took about 7.5 minutes of wall time beside seven other runs, most of it in the transistor mixer run and the load deck. On the core before the noise redesign (commits 1567e0d and 43daf9f) the error was 0.011 to 0.048 dB.
+The rows come from the model bench in the CI run of the Results section (model from block runs of the extracted core and the schematic blocks, against the same netlists). Each corner took 5.7 to 6.8 minutes of wall time beside seven other runs, most of it in the transistor mixer run and the load deck. The model's and the transistors' mixer runs both take the mixer bench's steps of at most 30 ps; in the CI run of 6f21870, with 20 ps, the errors were 0.043, 0.116, 0.134 and 0.067 dB in the same order. On the core before the noise redesign (commits 1567e0d and 43daf9f) the error was 0.011 to 0.048 dB.
 
 ## Wake-up
 
@@ -127,7 +127,7 @@ The `wake` testbench runs the model and the sequencer in Icarus through ngspice'
 | fast_hot | 6.332 us | 0.01759 mV | 113.2 mV (23) | 64.04 uA | 17.39 | 0.515 us |
 | fast_hot_low | 6.332 us | 0.03356 mV | 97.26 mV (23) | 56.67 uA | 15.59 | 0.588 us |
 
-The rows come from the wake bench in the CI run of the Results section (model with the sequencer in d_cosim, parameters from the extracted core and the schematic blocks at each corner); in that run each corner took 9 to 10.4 minutes of wall time beside seven other runs. The offset error is that of the worse polarity. The figures before the core was redrawn for noise (commit 43daf9f: 1.135 mV at slow_cold with draw 25 at 97.66 mV) are in the history. The model's settled offset at slow_cold with the LO running was within 3 uV of its DC value I * R_run / (1 + g_sense * R_run) on that earlier core, and a largest time step of 5 ps instead of 20 ps moved it by 2 uV, so the model's DC behaviour does not follow the time step.
+The rows come from the wake bench in the CI run of the Results section (model with the sequencer in d_cosim, parameters from the extracted core and the schematic blocks at each corner); in that run each corner took 6.8 to 9.3 minutes of wall time beside seven other runs. The offset error is that of the worse polarity. The figures before the core was redrawn for noise (commit 43daf9f: 1.135 mV at slow_cold with draw 25 at 97.66 mV) are in the history. The model's settled offset at slow_cold with the LO running was within 3 uV of its DC value I * R_run / (1 + g_sense * R_run) on that earlier core, and a largest time step of 5 ps instead of 20 ps moved it by 2 uV, so the model's DC behaviour does not follow the time step.
 
 The 139.4 mV of draw 23 at slow_cold is the open-loop offset with the LO held in one phase; in the other phase the same draw reads -133.6 mV (`make wake-transistors` at d6a4089). With the LO running the two halves alternate at 2.44 GHz and only their mean, about 2.9 mV, stays at DC, so the planted current, which takes the whole 139.4 mV as DC, bounds the transistors from above by a wide margin: the whole macro on transistors left 0.048 mV at READY where the model leaves 1.33 mV.
 

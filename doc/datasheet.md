@@ -35,11 +35,11 @@ vcm is 0.6 V and iref 20 uA at every corner.
 
 ## Results
 
-Every figure below comes from the sign-off run of signoff 1.6c on the configuration mulnullmixer, whose verdict was OPEN. report.json holds no date, so the time given is that of the file, 2026-12-24 12:06 UTC. The datasheet was generated at commit 6f21870, and every input of the run matches that commit's files. Built files (the GDS under build/) are not compared, because they are made again by every build. Each cell is the worst figure at its corner, of every mismatch draw where the row has samples. Transistor rows are simulated with mixer_core extracted from its layout (capacitance only) and the filter, LO buffer and bias as schematics with estimated wire loads.
+Every figure below comes from the sign-off run of signoff 1.6c on the configuration mulnullmixer, whose verdict was OPEN. report.json holds no date, so the time given is that of the file, 2026-12-24 17:18 UTC. The datasheet was generated at commit 84ae221, and every input of the run matches that commit's files. Built files (the GDS under build/) are not compared, because they are made again by every build. Each cell is the worst figure at its corner, of every mismatch draw where the row has samples. Transistor rows are simulated with mixer_core extracted from its layout (capacitance only) and the filter, LO buffer and bias as schematics with estimated wire loads.
 
 | Row | Limit | typ | slow_cold | fast_hot | fast_hot_low | Source | Status |
 |---|---|---|---|---|---|---|---|
-| conversion_gain | >= 18 dB | 25.41 | 27.24 | 23.84 | 22.86 | extracted core, other blocks schematic | pass |
+| conversion_gain | >= 18 dB | 25.36 | 27.19 | 23.78 | 22.81 | extracted core, other blocks schematic | pass |
 | residual_offset | <= 5 mV | 3.027 (of 30) | 2.917 (of 30) | 3.122 (of 30) | 3.181 (of 30) | extracted core, other blocks schematic | pass |
 | hp_corner | <= 50 kHz | 20.9 | 15.01 | 30.66 | 25.76 | extracted core, other blocks schematic | pass |
 | supply_current | <= 6 mA | 4.436 |  |  |  | extracted core, other blocks schematic | pass |
@@ -47,11 +47,11 @@ Every figure below comes from the sign-off run of signoff 1.6c on the configurat
 | cm_settle | <= 200 ns | 151.8 | 171.3 | 143.8 | 148.5 | extracted core, other blocks schematic | pass |
 | wake_ready | <= 10 us | 6.332 | 6.332 | 6.332 | 6.332 | model with the sequencer in d_cosim, LO running | pass |
 | wake_settled | <= 3 mV | 0.07274 | 1.332 | 0.01759 | 0.03356 | model with the sequencer in d_cosim, LO running | pass |
-| function_typ | >= 18 dB | 25.21 |  |  |  | extracted core, other blocks schematic | pass |
+| function_typ | >= 18 dB | 24.74 |  |  |  | extracted core, other blocks schematic | pass |
 | cmfb_stability | >= 45 deg | 58.88 | 58.29 | 59.37 | 60.89 | extracted core, other blocks schematic | pass |
 | offset_loop_stability | >= 45 deg | 84.83 | 87.34 | 81.94 | 83.91 | extracted core, other blocks schematic | pass |
 | lo_rail_stability | >= 45 deg | 66.69 | 76.85 | 65 | 73.93 | extracted core, other blocks schematic | pass |
-| model_gain | <= 1 dB | 0.1161 | 0.04277 | 0.1343 | 0.06712 | model from block simulations, against the extracted core | pass |
+| model_gain | <= 1 dB | 0.1178 | 0.01726 | 0.09957 | 0.02509 | model from block simulations, against the extracted core | pass |
 | sequencer_bench | <= 0 | 0 |  |  |  | sequencer in Icarus | pass |
 | sequencer_reset | <= 0 | 0 |  |  |  | sequencer in Icarus | pass |
 | flow_setup | >= 0 ns | 18.76 |  |  |  | sequencer in the OpenROAD flow | pass |
@@ -62,7 +62,7 @@ Every figure below comes from the sign-off run of signoff 1.6c on the configurat
 | bypass_step | <= 50 uV | 1.046 (of 30) | 0.2287 (of 30) | 0.8145 (of 30) | 0.8222 (of 30) | extracted core, other blocks schematic | pass |
 | headroom | >= 50 mV | 96.25 | 62.06 | 62.16 | 55.06 | extracted core, other blocks schematic | pass |
 
-The drawn core alone (configuration mixer_core, verdict PASS) gives a conversion gain of 25.41 dB at typ, 27.24 dB at slow_cold, 23.84 dB at fast_hot, 22.86 dB at fast_hot_low on the extracted core.
+The drawn core alone (configuration mixer_core, verdict PASS) gives a conversion gain of 25.36 dB at typ, 27.19 dB at slow_cold, 23.78 dB at fast_hot, 22.81 dB at fast_hot_low on the extracted core.
 
 ### Conversion gain against IF frequency
 
@@ -97,4 +97,4 @@ These rows and parts were open when the datasheet was generated.
 | mulnullmixer:faults:reversed_injection | not caught: the reversed loop leaves the operating point at its unstable balance, whose .ac response has its pole in the right half plane; hpf stops with an error there, so hp_corner gives no value at any corner, and signoff counts an item with no value as a crash, which is no catch (no item of spec:hp_corner went from pass to fail); reversed_injection_margin catches the same patch through offset_loop_stability |
 | crossing_headroom_slow_hot_low | signoff sim crossings/crossings.toml headroom at 93641a6: 43.0 mV against the project's own 50 mV at ss, 1.08 V, 85 C, wcs, now limited by the CMFB amplifier's reference device (xmref) on the redrawn core; three earlier attempts on the sense pair, which limited it then: L 2 um gave 34.8 mV (built), L 4 um 40.7 mV but raised the worst residual offset to 4.7 mV, half the width 42.0 mV but then the CMFB input pair limited; see doc/failures.md |
 | crossing_headroom_fast_wcs_low | signoff sim crossings/crossings.toml headroom at 93641a6: 38.0 mV against the project's own 50 mV at ff, 1.08 V, 85 C, wcs, limited by the CMFB amplifier's reference device (xmref); the core before the noise redesign gave 41.4 mV (best, limited by the sense pair), and the three sense-pair attempts of slow_hot_low gave 37.7 mV at best here |
-| wake_transistors_typ | make wake-transistors at typ did not reach READY: with the trapezoidal rule the whole-macro run stopped at 2.005 us (d6a4089) and with xmu 0.49 at 2.055 us (0eda83f's deck), each on a rising clock edge with ngspice's "timestep too small" at the vcm source's branch; slow_cold reached READY at 6.336 us with 0.048 mV of offset error; see doc/wake_sequencer.md |
+| wake_transistors_typ | make wake-transistors has not run end to end with one deck: slow_cold reached READY with the trapezoidal rule (d6a4089; 6.336 us, 0.048 mV), which stopped at 2.005 and 2.055 us at typ on a clock edge ("timestep too small" at the vcm source's branch); typ reached READY with gear, the same deck run by hand (6.336 us, 0.023 mV); the bench now takes gear, and both corners are to be rerun with it; see doc/wake_sequencer.md |
