@@ -8,6 +8,10 @@ from .measure import MeasureError
 SEEDS = range(1, 31)
 PHASES = ("open_phase1", "open_phase2")
 
+# differential LO (los_p - los_n) that the deck prints at its sweep's first and last points
+LO_PRINTED = (("lo_first", 0.5), ("lo_last", -0.5))
+LO_TOLERANCE = 1e-6
+
 # kit library sections that have a mismatch twin
 MISMATCH_FAMILIES = ("mos_", "res_", "cap_", "hbt_")
 
@@ -49,8 +53,17 @@ def open_loop_offsets(folder, template, seeds=SEEDS):
         drawn = run / "header.spice"
         drawn.write_text(mismatch_header(nominal, seed))
         log = model.simulate(run, "open_offset", model.transistor_deck(template, drawn.resolve(), netlist))
+        check_phases(log)
         found[seed] = tuple(model.printed(log, name) for name in PHASES)
     return found
+
+
+def check_phases(log):
+    """Fail unless the deck held the LO at +0.5 V for phase 1 and at -0.5 V for phase 2."""
+    for name, held in LO_PRINTED:
+        value = model.printed(log, name)
+        if abs(value - held) > LO_TOLERANCE:
+            raise MeasureError(f"open-loop offsets: {name} is {value:.6g} V where the LO is held at {held:+g} V")
 
 
 def worst_draw(offsets):

@@ -59,3 +59,22 @@ def test_worst_draw_of_nothing_fails():
 def test_offsets_need_the_corner():
     with pytest.raises(MeasureError, match="SIGNOFF_HEADER"):
         draws.open_loop_offsets("/nonexistent", "benches/open_offset.sp")
+
+
+# LO phases of the sweep
+def test_phases_held_at_both_ends_pass():
+    draws.check_phases("lo_first = 5.000000e-01\nlo_last = -5.00000e-01\n")
+
+
+@pytest.mark.parametrize("log, name", [
+    ("lo_first = 5.000000e-01\nlo_last = 5.000000e-01\n", "lo_last"),
+    ("lo_first = 2.500000e-01\nlo_last = -5.00000e-01\n", "lo_first"),
+])
+def test_phases_not_held_fail(log, name):
+    with pytest.raises(MeasureError, match=name):
+        draws.check_phases(log)
+
+
+def test_phases_not_printed_fail():
+    with pytest.raises(MeasureError, match="lo_last"):
+        draws.check_phases("lo_first = 5.000000e-01\n")
