@@ -48,7 +48,7 @@ Figures from `signoff run` in a CI run by hand (`.ci/run`, empty HOME, on a clea
 
 The residual offset is the worst of 30 mismatch draws at each corner; their root mean square was 1.24 to 1.33 mV over the four corners at commit c9e282b, whose core is the one drawn now (design failures, "Noise figure over the stretch row"), so the worst draw lies about 2.4 sigma out. The transistor wake-up of the whole macro with its routed sequencer (`make wake-transistors`, outside CI) is recorded in `doc/wake_sequencer.md`: at slow_cold it reached READY at 6.336 us with 0.048 mV of offset error, and at typ, with gear in place of the trapezoidal rule, which had stopped at about 2 us, at 6.336 us with 0.023 mV (see that guide and `signoff/pending`).
 
-signoff draws the same 30 seeds at every corner, so the residual offset is the worst of 30 mismatch draws seen at each of four corners. With the core as a schematic and its wire estimates (`make schematic-gain CORNER=fast_hot_low`) the conversion gain at fast_hot_low was 21.95 dB in `signoff sim` at commit ce9245c, and over 30 mismatch samples on the schematic (`make gain-spread`, at commit 6e06f64, recorded in `doc/crossings.md`) it ranged from 21.66 to 22.20 dB (mean 21.92, sigma 0.14 dB). The mixer testbench also prints the Gm drain minimum with the LO running (0.159 V at slow_cold in the CI run above, against M1's vdsat of 0.11 V).
+signoff draws the same 30 seeds at every corner, so the residual offset is the worst of 30 mismatch draws seen at each of four corners. With the core as a schematic and its wire estimates (`make schematic-gain CORNER=fast_hot_low`) the conversion gain at fast_hot_low was 21.95 dB in `signoff sim` at commit ce9245c, and over 30 mismatch samples on the schematic (`make gain-spread`, at commit 6e06f64, recorded in `doc/crossings.md`) it ranged from 21.66 to 22.20 dB (mean 21.92, sigma 0.14 dB). The mixer testbench also prints the Gm drain minimum with the LO running (0.160 V at slow_cold in the CI run above, against M1's vdsat of 0.11 V).
 
 The noise figure is an estimate from `.noise` with the LO held, because ngspice has no periodic noise analysis. It refers the held-LO output noise at 10 MHz to the Gm gates, less the share of the two 50 Ohm source resistors, compares it with the source noise that reaches the gates at 2.45 GHz, taken at 290 K, and adds pi^2/8 for the switching quad.
 
