@@ -8,8 +8,9 @@ from .measure import MeasureError
 SEEDS = range(1, 31)
 PHASES = ("open_phase1", "open_phase2")
 
-# differential LO (los_p - los_n) that the deck prints at its sweep's first and last points
-LO_PRINTED = (("lo_first", 0.5), ("lo_last", -0.5))
+# differential LO (los_p - los_n) that the deck prints at its sweep's first and last points: the
+# held LO of the model's extraction, in phase 1 and then in phase 2
+LO_PRINTED = (("lo_first", model.HELD_LO), ("lo_last", -model.HELD_LO))
 LO_TOLERANCE = 1e-6
 
 # kit library sections that have a mismatch twin
