@@ -329,9 +329,10 @@ table says so and names the part that will.
        running and the worst open-loop draw at typ and slow_cold.
      - ``duty`` bench (function_typ), which prints fast's rise and level in
        its window; ``make wake-transistors``, recorded in
-       doc/wake_sequencer.md: both corners reached READY, typ only with
-       gear after the trapezoidal rule stopped at about 2 us; a run of the
-       target end to end with one deck stays open in signoff/pending.
+       doc/wake_sequencer.md: with gear for the wake run, both corners
+       reached READY at 6.336 us at 9555263 (offset error 0.023 mV at typ,
+       0.068 mV at slow_cold); the trapezoidal rule had stopped at about
+       2 us at typ.
    * - E4
      - Stale statements: RL in load_cmfb, row S1, the Gm gate start-up note
        of the design failures.

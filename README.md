@@ -19,7 +19,7 @@ The core (gm_quad, load_cmfb and offset_sense, as the one cell mixer_core) is dr
 
 ## Results
 
-Figures from `signoff run` in a CI run by hand (`.ci/run`, empty HOME, on a clean clone of commit 84ae221 beside the shared folder, 8 cores, nothing else running) which took 24.7 minutes against the aim of 30; signoff's own specification rows took 22.2 minutes of it. Transistor rows are judged with mixer_core extracted from its layout (capacitance only) and the other blocks as schematics with estimated wire loads. signoff's own table says "on the schematic" for every row of a models configuration; the core in these runs is the extracted one. signoff/mixer_core.toml ended SIGNOFF PASS (DRC, LVS, extraction and conversion_gain at four corners, the layout fault caught) and signoff/mulnullmixer.toml ended SIGNOFF OPEN: every row passed, and the only open item is the reversed-injection fault aimed at hp_corner. `doc/datasheet.md` gives every row at every corner from the same run.
+Figures from `signoff run` in a CI run by hand (`.ci/run`, empty HOME, on a clean clone of commit 84ae221 beside the shared folder, 8 cores, nothing else running) which took 24.7 minutes against the aim of 30; signoff's own specification rows took 22.2 minutes of it. The same CI run on a clean clone of 9555263, which shared the machine with `make wake-transistors` for its whole length, gave the same figures and plots (doc/datasheet.md generated from both runs differs only in its commit and time) in 28.4 minutes. Transistor rows are judged with mixer_core extracted from its layout (capacitance only) and the other blocks as schematics with estimated wire loads. signoff's own table says "on the schematic" for every row of a models configuration; the core in these runs is the extracted one. signoff/mixer_core.toml ended SIGNOFF PASS (DRC, LVS, extraction and conversion_gain at four corners, the layout fault caught) and signoff/mulnullmixer.toml ended SIGNOFF OPEN: every row passed, and the only open item is the reversed-injection fault aimed at hp_corner. `doc/datasheet.md` gives every row at every corner from the same run.
 
 | Row | Figure | Limit | Worst | At | From |
 |---|---|---|---|---|---|
@@ -46,7 +46,7 @@ Figures from `signoff run` in a CI run by hand (`.ci/run`, empty HOME, on a clea
 | input_p1db (stretch) | p1db.ip1db_dbm | >= -25 dBm | -23.45 dBm | typ | extracted core |
 | noise_figure (stretch) | noise.nf_dsb_db | <= 14 dB | 12.54 dB | fast_hot_low | extracted core, .noise estimate |
 
-The residual offset is the worst of 30 mismatch draws at each corner; their root mean square was 1.24 to 1.33 mV over the four corners at commit c9e282b, whose core is the one drawn now (design failures, "Noise figure over the stretch row"), so the worst draw lies about 2.4 sigma out. The transistor wake-up of the whole macro with its routed sequencer (`make wake-transistors`, outside CI) is recorded in `doc/wake_sequencer.md`: at slow_cold it reached READY at 6.336 us with 0.048 mV of offset error, and at typ, with gear in place of the trapezoidal rule, which had stopped at about 2 us, at 6.336 us with 0.023 mV (see that guide and `signoff/pending`).
+The residual offset is the worst of 30 mismatch draws at each corner; their root mean square was 1.24 to 1.33 mV over the four corners at commit c9e282b, whose core is the one drawn now (design failures, "Noise figure over the stretch row"), so the worst draw lies about 2.4 sigma out. The transistor wake-up of the whole macro with its routed sequencer (`make wake-transistors`, outside CI) is recorded in `doc/wake_sequencer.md`: at commit 9555263 it reached READY at 6.336 us at both corners, with 0.023 mV of offset error at typ and 0.068 mV at slow_cold (schematic blocks, extracted core).
 
 signoff draws the same 30 seeds at every corner, so the residual offset is the worst of 30 mismatch draws seen at each of four corners. With the core as a schematic and its wire estimates (`make schematic-gain CORNER=fast_hot_low`) the conversion gain at fast_hot_low was 21.95 dB in `signoff sim` at commit ce9245c, and over 30 mismatch samples on the schematic (`make gain-spread`, at commit 6e06f64, recorded in `doc/crossings.md`) it ranged from 21.66 to 22.20 dB (mean 21.92, sigma 0.14 dB). The mixer testbench also prints the Gm drain minimum with the LO running (0.160 V at slow_cold in the CI run above, against M1's vdsat of 0.11 V).
 
@@ -129,7 +129,7 @@ The `wake` testbench runs the model and the sequencer in Icarus through ngspice'
 
 The rows come from the wake bench in the CI run of the Results section (model with the sequencer in d_cosim, parameters from the extracted core and the schematic blocks at each corner); in that run each corner took 6.8 to 9.3 minutes of wall time beside seven other runs. The offset error is that of the worse polarity. The figures before the core was redrawn for noise (commit 43daf9f: 1.135 mV at slow_cold with draw 25 at 97.66 mV) are in the history. The model's settled offset at slow_cold with the LO running was within 3 uV of its DC value I * R_run / (1 + g_sense * R_run) on that earlier core, and a largest time step of 5 ps instead of 20 ps moved it by 2 uV, so the model's DC behaviour does not follow the time step.
 
-The 139.4 mV of draw 23 at slow_cold is the open-loop offset with the LO held in one phase; in the other phase the same draw reads -133.6 mV (`make wake-transistors` at d6a4089). With the LO running the two halves alternate at 2.44 GHz and only their mean, about 2.9 mV, stays at DC, so the planted current, which takes the whole 139.4 mV as DC, bounds the transistors from above by a wide margin: the whole macro on transistors left 0.048 mV at READY where the model leaves 1.33 mV.
+The 139.4 mV of draw 23 at slow_cold is the open-loop offset with the LO held in one phase; in the other phase the same draw reads -133.6 mV (`make wake-transistors` at 9555263). With the LO running the two halves alternate at 2.44 GHz and only their mean, about 2.9 mV, stays at DC, so the planted current, which takes the whole 139.4 mV as DC, bounds the transistors from above by a wide margin: the whole macro on transistors left 0.068 mV at READY where the model leaves 1.33 mV.
 
 ![wake-up](doc/wake.png)
 

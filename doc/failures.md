@@ -198,3 +198,7 @@ The CI run of 93641a6 took 2572 s against the 30 minutes allowed, of which 2457 
 Each bench that took more than it needed was shortened and compared with its former steps on the same netlist (the comments of the decks give the figures): mixer and p1db end at 130 ns with 20 ps trapezoidal steps (within 0.01 dB and 0.01 dBm), cmwake, pdn and idd take 40 ps trapezoidal steps (within 0.2 ns, 0.01 % and 0.04 %), the model's load deck 20 ps trapezoidal steps (R_run within 0.01 %), the bypass step falls at 10 ns with 50 ps trapezoidal steps, which read up to 6 % low on the samples tried against a row 45 times larger, and duty takes 50 ps steps (25.215 against 25.216 dB, 14 % fewer steps). The offset bench prints only the output PMOS currents that it reads. No row, sample count or corner was dropped. The first CI run by hand after these changes (commit 2b08546, on a clean clone with one or two transistor wake-up runs beside it on the 8 cores) took 37.0 minutes, of which duty ran from minute 11.8 to 34.1 of the sign-off; the bypass, duty and offset changes and a lower priority for the core's own sign-off run (it takes the cores that the macro's run leaves idle towards its end) came after it. A second run by hand on 1ec6b4b, with one transistor wake-up run beside it, took 32.4 minutes (190 CPU-minutes of user time), with duty from minute 10.0 to 29.6 of the sign-off. The third, on 6f21870 with these changes and again one transistor wake-up run beside it, took 31.7 minutes (189 CPU-minutes of user time; the specification rows 28.9 minutes), with duty from minute 9.2 to 28.8. It is still at the 30-minute limit: duty, which signoff starts after the rows ahead of it, sets the length, and the next cut has to shorten the work ahead of it or duty itself.
 
 Duty could not be shortened by its largest step: past 45 ps the trapezoidal rule's own error control sets the step, and 75 and 100 ps took 17655 and 17705 steps against 17529 at 50 ps (the deck of the CI run of 6f21870, run by hand with ngspice). Each step costs about twice a mixer step, because the sequencer's cells double the transistors that are evaluated. Nodesets for the held operating points (offset, bypass and the open-loop draws all converge by gmin stepping, 2 to 4 s an operating point) converged fast only with values taken from the solution itself, and noopiter or a larger gmin factor saved little, so neither was taken. A run of the mixer deck alone, four at once and eight at once took 61, 74 to 83 and 82 to 88 s, so eight runs at once give about 5.7 times the work of one. The cuts taken, each compared with the former deck on the sign-off folders of 6f21870: p1db drops its 50 mV step, which the interpolation did not read (the three steps give the same -23.45 dBm); the mixer deck takes steps of at most 30 ps (0.055 dB below 20 ps at typ and fast_hot_low, in 22 % less time, for the mixer bench, the core's own sign-off and the model's transistor run; the model's error at fast_hot went from 0.134 to 0.100 dB); the open-loop draws of the wake bench take both LO phases from one DC sweep with the LO's negative side tied to mirror the positive one, so the second phase starts from the first (phase 1 the same and phase 2 within 8 uV on the five draws compared at typ, slow_cold and fast_hot_low, whose offsets were 17 to 140 mV); duty takes trtol 15 with steps of at most 80 ps (24.741 against 25.215 dB in 11822 against 17529 steps, and 860 against 1126 s for trtol 10 beside it; trtol 12 took 13798 steps but 1054 s against 1031 s for the default beside it); and CI starts the flow before the Python environment (its scripts need only the standard library) and the core's sign-off right after the layout, so that it has finished before most of the macro's run. The CI run by hand on a clean clone of 84ae221 (nothing else running) took 24.7 minutes (179 CPU-minutes of user time; the specification rows 22.2 minutes), with duty from minute 7.7 to about 22 of the sign-off and eight runs busy until minute 21. mixer_core ended SIGNOFF PASS and mulnullmixer SIGNOFF OPEN with the same open fault as before.
+
+## Wake run on transistors stopped at typ
+
+The wake run of `make wake-transistors` (whole macro, extracted core, routed sequencer on the kit's cell SPICE) with the trapezoidal rule at 40 ps reached READY at slow_cold (6.336 us, 0.048 mV at d6a4089), but at typ it stopped at 2.005 us (d6a4089) and, with xmu 0.49, at 2.055 us (0eda83f's deck), each time on a rising clock edge with ngspice's "timestep too small" at the branch of the vcm source. The step collapsed where the cells' outputs switch; why the trapezoidal rule fails there at typ and not at slow_cold was not traced further. Fix: the wake run takes gear at the same 40 ps (the filter runs keep the trapezoidal rule). Run by hand, the typ deck with gear went through READY; `make wake-transistors` at 9555263 then reached READY at 6.336 us at both corners, 0.023 mV of offset error at typ and 0.068 mV at slow_cold, in 11183 and 13321 CPU-seconds for the wake runs.

@@ -77,7 +77,7 @@ The READY time is taken from the pd release to the rising edge of ready, both at
 
 The slow time constant of the loop is 10 to 20 us, so the settled offset is not read from a long run. The loop is at rest where the mean output equals the filter voltage, because no current then flows through the filter resistors. The bench runs the awake macro for 200 ns with fast low and the LO running from a filter voltage set by `.ic` (`benches/wake_transistors_final.sp`), and reads the drive, which is the mean output less the filter voltage over the last 122 LO periods. The first run starts from a discharged filter, the second at the first drive divided by 26, and each later one at the secant root of the two runs with the smallest drive, until a drive is within 0.5 mV (at most five runs). The settled offset is that root. `tests/test_wake_transistors.py` checks the search on synthetic records of a linear loop and of a loop whose correction saturates, against the rest point of a long integration of the same loop.
 
-Both the wake run and the filter runs take steps of at most 40 ps with the trapezoidal rule. At typ, the settled offset of draw 7 from filter runs by hand on 837d21a was -0.664 mV with these steps and -0.657 mV with 10 ps steps and gear.
+Both the wake run and the filter runs take steps of at most 40 ps; the filter runs take the trapezoidal rule and the wake run gear (see Results). At typ, the settled offset of draw 7 from filter runs by hand on 837d21a was -0.664 mV with these steps and -0.657 mV with 10 ps steps and gear.
 
 ### Running
 
@@ -86,7 +86,7 @@ make wake-transistors
 make wake-transistors COUNTS="8 16 4"
 ```
 
-The first command routes the sequencer with the product's counts through `make flow` and runs both corners. Each corner takes about 3 minutes for the 30 open-loop draws, about 80 CPU-seconds for each filter run and 830 to 940 CPU-seconds for each microsecond of the wake run (two runs side by side among other work on the 8 cores), so about 80 to 90 minutes through READY at 5.1 us. The second routes a sequencer with the counts given (N_BIAS, N_FAST and N_GUARD, here into `build/wake_transistors/counts_8_16_4/`) and runs the same bench with it, which checks the whole chain in about 20 minutes (18.3 minutes at 601712d). Every run is kept under `build/wake_transistors/`, and the target exits with an error when a run fails or a figure misses its row.
+The first command routes the sequencer with the product's counts through `make flow` and runs both corners. At commit 9555263 each corner took about 2 minutes for the 30 open-loop draws, 81 to 111 CPU-seconds for each filter run and 11183 (typ) and 13321 (slow_cold) CPU-seconds for the wake run, which stops 20 ns after READY at 6.336 us, so 1759 and 2096 CPU-seconds a microsecond (the two runs side by side, with a CI run beside them for the last 9 minutes of typ's wake run and the last 41 of slow_cold's); the target took 3 h 54 min in all. The second routes a sequencer with the counts given (N_BIAS, N_FAST and N_GUARD, here into `build/wake_transistors/counts_8_16_4/`) and runs the same bench with it, which checks the whole chain in about 20 minutes (18.3 minutes at 601712d). Every run is kept under `build/wake_transistors/`, and the target exits with an error when a run fails or a figure misses its row.
 
 ### Results
 
@@ -94,12 +94,12 @@ The transistor figures come from the whole macro with the extracted core, the sc
 
 | Corner | Draw (open-loop offset, LO held in each phase) | Settled offset | READY, transistors | Offset at READY | Offset error at READY, transistors | READY, model | Offset error at READY, model |
 |---|---|---|---|---|---|---|---|
-| slow_cold | 23 (139.4 and -133.6 mV) | 0.0588 mV | 6.336 us | 0.1065 mV | 0.048 mV | 6.332 us | 1.332 mV |
-| typ | 23 | 0.058 mV | 6.336 us | 0.035 mV | 0.023 mV | 6.332 us | 0.073 mV |
+| slow_cold | 23 (139.4 and -133.6 mV) | 0.0588 mV | 6.336 us | 0.1272 mV | 0.068 mV | 6.332 us | 1.332 mV |
+| typ | 23 (126.6 and -121.9 mV) | 0.0579 mV | 6.336 us | 0.0352 mV | 0.023 mV | 6.332 us | 0.073 mV |
 
-The slow_cold row is `make wake-transistors` at commit d6a4089 (the wake deck with the trapezoidal rule): fast rose 0.2359 us after the release and stayed high 5.6 us, and the wake run took 7477 CPU-seconds for 6.356 us of simulated time (1176 CPU-seconds a microsecond, beside up to ten other runs). The model columns are the wake bench in the CI run of the README's Results section. On transistors the error at READY is far below the model's, because the model plants the whole held-LO offset of the draw as a DC current, while on transistors the two phases of draw 23 nearly cancel once the LO runs (their mean is about 2.9 mV open loop), so the loop has little to remove; the model's figure is a bound.
+Both transistor rows are `make wake-transistors` at commit 9555263, the two corners side by side with gear at 40 ps for the wake run. At both corners fast rose 0.236 us after the release and stayed high 5.6 us, as the counts set. The model columns are the wake bench in the CI run of the README's Results section. On transistors the error at READY is far below the model's, because the model plants the whole held-LO offset of the draw as a DC current, while on transistors the two phases of draw 23 nearly cancel once the LO runs (their mean is about 2.9 mV open loop at slow_cold and 2.4 mV at typ), so the loop has little to remove; the model's figure is a bound.
 
-At typ the wake run first did not reach READY. With the trapezoidal rule it stopped at 2.005 us (d6a4089), and with xmu 0.49 at 2.055 us (0eda83f's deck), each time on a rising clock edge with ngspice's "timestep too small" at the branch of the vcm source. The draws and the settled offset (0.058 mV from three filter runs with the trapezoidal rule) were done in both runs. The same typ wake deck with gear at 40 ps, run by hand with ngspice, went through READY in 9942 CPU-seconds: fast rose 0.2356 us after the release and stayed high 5.6 us, READY came at 6.336 us, and the offset over the 20 LO periods before READY was 0.035 mV, 0.023 mV from the settled offset, which came from the trapezoidal filter runs. The bench now takes gear for the wake run. `make wake-transistors` has not yet run both corners end to end with that deck, which stays open in `signoff/pending`.
+Before gear, the wake run took the trapezoidal rule. At slow_cold it reached READY at 6.336 us with 0.048 mV of offset error (d6a4089), but at typ it stopped at 2.005 us (d6a4089), and with xmu 0.49 at 2.055 us (0eda83f's deck), each time on a rising clock edge with ngspice's "timestep too small" at the branch of the vcm source (design failures, "Wake run on transistors stopped at typ").
 
 The short check with `COUNTS="8 16 4"` ran at commit 601712d. With fast held for only 0.4 us the offset has not settled at READY, so its offset errors say nothing about the product and only show that every step runs.
 
