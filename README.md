@@ -19,7 +19,7 @@ The core (gm_quad, load_cmfb and offset_sense, as the one cell mixer_core) is dr
 
 ## Results
 
-Figures from `signoff run` in a CI run by hand (`.ci/run`, empty HOME, on a clean clone of commit 84ae221 beside the shared folder, 8 cores, nothing else running) which took 24.7 minutes against the aim of 30; signoff's own specification rows took 22.2 minutes of it. The same CI run on a clean clone of 9555263, which shared the machine with `make wake-transistors` for its whole length, gave the same figures and plots (doc/datasheet.md generated from both runs differs only in its commit and time) in 28.4 minutes. Transistor rows are judged with mixer_core extracted from its layout (capacitance only) and the other blocks as schematics with estimated wire loads. signoff's own table says "on the schematic" for every row of a models configuration; the core in these runs is the extracted one. signoff/mixer_core.toml ended SIGNOFF PASS (DRC, LVS, extraction and conversion_gain at four corners, the layout fault caught) and signoff/mulnullmixer.toml ended SIGNOFF OPEN: every row passed, and the only open item is the reversed-injection fault aimed at hp_corner. `doc/datasheet.md` gives every row at every corner from the same run.
+Figures from `signoff run` in a CI run by hand (`.ci/run`, empty HOME, on a clean clone of commit 84ae221 beside the shared folder, 8 cores, nothing else running) which took 24.7 minutes against the aim of 30; signoff's own specification rows took 22.2 minutes of it. The same CI run on a clean clone of 9555263, which shared the machine with `make wake-transistors` for its whole length, gave the same figures and plots (doc/datasheet.md generated from both runs differs only in its commit and time) in 28.4 minutes; doc/datasheet.md is generated from that run. Transistor rows are judged with mixer_core extracted from its layout (capacitance only) and the other blocks as schematics with estimated wire loads. signoff's own table says "on the schematic" for every row of a models configuration; the core in these runs is the extracted one. signoff/mixer_core.toml ended SIGNOFF PASS (DRC, LVS, extraction and conversion_gain at four corners, the layout fault caught) and signoff/mulnullmixer.toml ended SIGNOFF OPEN: every row passed, and the only open item is the reversed-injection fault aimed at hp_corner. `doc/datasheet.md` gives every row at every corner from the same run.
 
 | Row | Figure | Limit | Worst | At | From |
 |---|---|---|---|---|---|

@@ -35,7 +35,7 @@ vcm is 0.6 V and iref 20 uA at every corner.
 
 ## Results
 
-Every figure below comes from the sign-off run of signoff 1.6c on the configuration mulnullmixer, whose verdict was OPEN. report.json holds no date, so the time given is that of the file, 2026-12-24 17:18 UTC. The datasheet was generated at commit 84ae221, and every input of the run matches that commit's files. Built files (the GDS under build/) are not compared, because they are made again by every build. Each cell is the worst figure at its corner, of every mismatch draw where the row has samples. Transistor rows are simulated with mixer_core extracted from its layout (capacitance only) and the filter, LO buffer and bias as schematics with estimated wire loads.
+Every figure below comes from the sign-off run of signoff 1.6c on the configuration mulnullmixer, whose verdict was OPEN. report.json holds no date, so the time given is that of the file, 2026-12-25 00:05 UTC. The datasheet was generated at commit 47c0f07, and every input of the run matches that commit's files. Built files (the GDS under build/) are not compared, because they are made again by every build. Each cell is the worst figure at its corner, of every mismatch draw where the row has samples. Transistor rows are simulated with mixer_core extracted from its layout (capacitance only) and the filter, LO buffer and bias as schematics with estimated wire loads.
 
 | Row | Limit | typ | slow_cold | fast_hot | fast_hot_low | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -97,4 +97,3 @@ These rows and parts were open when the datasheet was generated.
 | mulnullmixer:faults:reversed_injection | not caught: the reversed loop leaves the operating point at its unstable balance, whose .ac response has its pole in the right half plane; hpf stops with an error there, so hp_corner gives no value at any corner, and signoff counts an item with no value as a crash, which is no catch (no item of spec:hp_corner went from pass to fail); reversed_injection_margin catches the same patch through offset_loop_stability |
 | crossing_headroom_slow_hot_low | signoff sim crossings/crossings.toml headroom at 93641a6: 43.0 mV against the project's own 50 mV at ss, 1.08 V, 85 C, wcs, now limited by the CMFB amplifier's reference device (xmref) on the redrawn core; three earlier attempts on the sense pair, which limited it then: L 2 um gave 34.8 mV (built), L 4 um 40.7 mV but raised the worst residual offset to 4.7 mV, half the width 42.0 mV but then the CMFB input pair limited; see doc/failures.md |
 | crossing_headroom_fast_wcs_low | signoff sim crossings/crossings.toml headroom at 93641a6: 38.0 mV against the project's own 50 mV at ff, 1.08 V, 85 C, wcs, limited by the CMFB amplifier's reference device (xmref); the core before the noise redesign gave 41.4 mV (best, limited by the sense pair), and the three sense-pair attempts of slow_hot_low gave 37.7 mV at best here |
-| wake_transistors_typ | make wake-transistors has not run end to end with one deck: slow_cold reached READY with the trapezoidal rule (d6a4089; 6.336 us, 0.048 mV), which stopped at 2.005 and 2.055 us at typ on a clock edge ("timestep too small" at the vcm source's branch); typ reached READY with gear, the same deck run by hand (6.336 us, 0.023 mV); the bench now takes gear, and both corners are to be rerun with it; see doc/wake_sequencer.md |
