@@ -86,7 +86,7 @@ make wake-transistors
 make wake-transistors COUNTS="8 16 4"
 ```
 
-The first command routes the sequencer with the product's counts through `make flow` and runs both corners. At commit 9555263 each corner took about 2 minutes for the 30 open-loop draws, 81 to 111 CPU-seconds for each filter run and 11183 (typ) and 13321 (slow_cold) CPU-seconds for the wake run, which stops 20 ns after READY at 6.336 us, so 1759 and 2096 CPU-seconds a microsecond (the two runs side by side, with a CI run beside them for the last 9 minutes of typ's wake run and the last 41 of slow_cold's); the target took 3 h 54 min in all. The second routes a sequencer with the counts given (N_BIAS, N_FAST and N_GUARD, here into `build/wake_transistors/counts_8_16_4/`) and runs the same bench with it, which checks the whole chain in about 20 minutes (18.3 minutes at 601712d). Every run is kept under `build/wake_transistors/`, and the target exits with an error when a run fails or a figure misses its row.
+The first command routes the sequencer with the product's counts through `make flow` and runs both corners. At commit 9555263 each corner took about 2 minutes for the 30 open-loop draws, 81 to 111 CPU-seconds for each filter run and 11183 (typ) and 13321 (slow_cold) CPU-seconds for the wake run, which stops 20 ns after READY at 6.336 us, so 1759 and 2096 CPU-seconds a microsecond (the two runs side by side; a CI run shared the machine from the last minute of typ's wake run until 8.5 minutes before the end of slow_cold's); the target took about 3 h 52 min in all, layout and flow included. The second routes a sequencer with the counts given (N_BIAS, N_FAST and N_GUARD, here into `build/wake_transistors/counts_8_16_4/`) and runs the same bench with it, which checks the whole chain in about 20 minutes (18.3 minutes at 601712d). Every run is kept under `build/wake_transistors/`, and the target exits with an error when a run fails or a figure misses its row.
 
 ### Results
 
