@@ -1,6 +1,7 @@
 """Bench post-processing: python3 -m mixmeas BENCH [options], run in the bench's run folder."""
 import argparse
 import json
+import math
 import os
 import sys
 from pathlib import Path
@@ -8,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import draws, model, noise, operating, wake, wake_transistors
-from .measure import (MeasureError, available_power_dbm, compression_point, db, dsb_noise_figure, highpass_corner,
+from .measure import (BOLTZMANN, REFERENCE_KELVIN, MeasureError, available_power_dbm, compression_point, db, dsb_noise_figure, highpass_corner,
                       last_period, mean_window, phase_margin, read_table, settle_time, tone, value_at, worst)
 
 
@@ -99,32 +100,109 @@ def headroom(args):
     report("margin_mv", operating.millivolts(min(margin for margin, _ in found.values())), 4)
 
 
-# noise figure estimate and its largest contributors
+# noise figure estimate across the IF band
+NOISE_POINTS = {"100khz": 100e3, "1mhz": 1e6, "10mhz": 10e6}
+NOISE_BAND = (1e6, 10e6)
+NOISE_SPAN = (100e3, 20e6)
+CURVE = "noise_curve.txt"
+CURVE_COLUMNS = 6
+LO_CROSSING = {"vlop": 0.8, "vlon": 0.8}
+
+
+def is_switch(device):
+    return ".xcore." in device.path and operating.leaf(device.gate) in ("lobp", "lobn")
+
+
+def noise_simulations(run, deck, quad, held):
+    """Run the noise deck, the quad deck for eta and the crossing's operating point; return eta and gm/ID."""
+    header, netlist = model.environment()
+    operating.spiceinit(run)
+    model.simulate(run, "noise", model.transistor_deck(deck, header, netlist))
+
+    # take eta from the quad with the LO running
+    model.simulate(run, "model_quad", model.transistor_deck(quad, header, netlist))
+    table = read_table(run / "model_quad.txt", 4)
+    eta = model.quad_efficiency(table[:, 0], table[:, 1], table[:, 3])
+
+    # read the switches' gm/ID with the LO at its crossing
+    devices, (phase,) = operating.run_held(held, [LO_CROSSING], printed=is_switch, parameters=("ids", "gm"))
+    switches = [device for device in devices if is_switch(device)]
+    if not switches:
+        raise MeasureError("crossing: no quad switch found in the netlist")
+    current = sum(abs(operating.value(phase, device.probe("ids").lower())) for device in switches)
+    gm = sum(operating.value(phase, device.probe("gm").lower()) for device in switches)
+    if not current > 0:
+        raise MeasureError("crossing: the quad switches carry no current")
+    return eta, gm / current
+
+
+def noise_estimate(run, deck, eta, gm_id, sources=("rrfp", "rrfn"), rf=2.45e9, resistance=100.0):
+    """Print the running noise figure estimate and its contributors, and write the curve."""
+    elements = noise.expand(*noise.read_deck(run / deck))
+    names, values = noise.read_raw(run / "parts.raw")
+    frequencies = noise.sweep(names, values)
+    if not frequencies[0] <= NOISE_SPAN[0] or not frequencies[-1] >= NOISE_SPAN[1]:
+        raise MeasureError(f"noise: the sweep {frequencies[0]:.4g} to {frequencies[-1]:.4g} Hz does not span "
+                           f"{NOISE_SPAN[0]:.4g} to {NOISE_SPAN[1]:.4g} Hz")
+    gain = read_table(run / "gain.txt", 3)
+    crossing_gain = read_table(run / "gain_cross.txt", 3)
+    source = read_table(run / "source.txt", 3)
+    to_gates = value_at(source[:, 0], np.abs(complex_column(source, 0)), rf, "source")
+    share, amplitude = noise.crossing_share(eta, gm_id)
+    report("eta", eta, 4)
+    report("switch_gm_id", gm_id, 4)
+    report("crossing_share", share, 4)
+    print(f"noise: the quad spends {100 * share:.1f} % of the LO period at its crossing "
+          f"(tanh edge of {2e3 / gm_id:.0f} mV, effective LO peak {amplitude * 1e3:.0f} mV)", flush=True)
+
+    # take the pre-quad white level at the top of the sweep
+    def held_gain(frequency):
+        return value_at(gain[:, 0], np.abs(complex_column(gain, 0)), frequency, "gain")
+
+    held, held_flicker = noise.summary(elements, run / "parts.raw", frequencies[-1], sources)
+    white = noise.white_level(held, held_flicker, held_gain(frequencies[-1]))
+
+    # refer every group to the gates at each point of the sweep
+    curve, terms_at = [], {}
+    for frequency in frequencies:
+        held, _ = noise.summary(elements, run / "parts.raw", frequency, sources)
+        crossing, crossing_flicker = noise.summary(elements, run / "parts_cross.raw", frequency, sources)
+        to_short = value_at(crossing_gain[:, 0], np.abs(complex_column(crossing_gain, 0)), frequency, "crossing gain")
+        terms = noise.running_terms(held, held_gain(frequency), crossing, crossing_flicker, to_short, eta, share, white)
+        figure = dsb_noise_figure(math.sqrt(sum(terms.values())), [], 1.0, to_gates, resistance)
+        source_power = 4 * BOLTZMANN * REFERENCE_KELVIN * resistance * to_gates ** 2
+        pre = sum(terms[key] for key in noise.PRE_QUAD)
+        post = sum(power for key, power in terms.items() if key not in noise.PRE_QUAD and key != "crossing")
+        curve.append([frequency, figure, source_power, pre, post, terms["crossing"]])
+        terms_at[frequency] = terms
+    curve = np.array(curve)
+    np.savetxt(run / CURVE, curve, fmt="%.6e")
+    print(f"noise: wrote {CURVE} (frequency, noise figure in dB, then source, pre-quad, post-quad and crossing "
+          "noise at the gates in V^2/Hz)", flush=True)
+
+    # largest contributors at three points
+    for tag, frequency in NOISE_POINTS.items():
+        nearest = min(terms_at, key=lambda point: abs(math.log(point / frequency)))
+        if abs(math.log(nearest / frequency)) > 1e-6:
+            raise MeasureError(f"noise: {frequency:.4g} Hz is no point of the sweep")
+        print(f"noise: largest contributors at {frequency / 1e6:g} MHz, share of the circuit's own noise "
+              "in the running estimate", flush=True)
+        for rank, (key, power, share_of) in enumerate(noise.ranked(terms_at[nearest]), 1):
+            print(f"noise: {rank}. {noise.GROUPS[key]}: {100 * share_of:.1f} %, "
+                  f"{math.sqrt(power) * 1e9:.3g} nV/rtHz at the gates", flush=True)
+            report(f"share_{tag}_{key}_pct", 100 * share_of, 4)
+
+    axis, figures = curve[:, 0], curve[:, 1]
+    report("nf_100khz_db", value_at(np.log10(axis), figures, math.log10(100e3), "noise curve"), 4)
+    report("nf_1mhz_db", value_at(np.log10(axis), figures, math.log10(1e6), "noise curve"), 4)
+    report("nf_band_db", noise.band_worst(axis, figures, *NOISE_BAND), 4)
+    report("nf_dsb_db", value_at(np.log10(axis), figures, math.log10(10e6), "noise curve"), 4)
+
+
 def noise_figure(args):
-    onoise = read_table(folder() / args.noise, 6)
-    gain = read_table(folder() / args.gain, 3)
-    source = read_table(folder() / args.source, 3)
-    density = value_at(onoise[:, 0], onoise[:, 1], args.frequency, "noise")
-    from_sources = [value_at(onoise[:, 0], onoise[:, column], args.frequency, "noise") for column in (3, 5)]
-    to_output = value_at(gain[:, 0], np.abs(complex_column(gain, 0)), args.frequency, "gain")
-    to_gates = value_at(source[:, 0], np.abs(complex_column(source, 0)), args.rf, "source")
-
-    # group the generators by the devices that make them
-    subcircuits, top = noise.read_deck(folder() / args.deck)
-    names, values = noise.read_raw(folder() / args.parts)
-    total, parts = noise.totals(names, noise.powers_at(names, values, args.frequency))
-    groups, error = noise.contributions(noise.expand(subcircuits, top), parts, total, args.sources)
-    print(f"noise: largest contributors at {args.frequency / 1e6:g} MHz, share of the circuit's own output noise power",
-          flush=True)
-    for rank, (key, power, share) in enumerate(noise.ranked(groups), 1):
-        print(f"noise: {rank}. {noise.GROUPS[key]}: {100 * share:.1f} %, "
-              f"{noise.gate_density(power, to_output) * 1e9:.3g} nV/rtHz at the gates", flush=True)
-        report(f"share_{key}_pct", 100 * share, 4)
-    print(f"noise: the groups add up to {100 * (1 + error):.4f} % of the total "
-          f"(tolerance {100 * noise.TOLERANCE:g} %)", flush=True)
-
-    report("vn_gate_nv", density / to_output * 1e9, 4)
-    report("nf_dsb_db", dsb_noise_figure(density, from_sources, to_output, to_gates, args.resistance), 4)
+    run = folder()
+    eta, gm_id = noise_simulations(run, Path(args.deck), Path(args.quad), Path(args.held))
+    noise_estimate(run, "noise.sp", eta, gm_id)
 
 
 # input compression
@@ -289,15 +367,9 @@ def parser():
     command.add_argument("--deck", required=True)
     command.set_defaults(run=headroom)
     command = benches.add_parser("noise")
-    command.add_argument("--noise", required=True)
-    command.add_argument("--gain", required=True)
-    command.add_argument("--source", required=True)
-    command.add_argument("--parts", required=True)
     command.add_argument("--deck", required=True)
-    command.add_argument("--sources", nargs="+", default=["rrfp", "rrfn"])
-    command.add_argument("--frequency", type=float, default=10e6)
-    command.add_argument("--rf", type=float, default=2.45e9)
-    command.add_argument("--resistance", type=float, default=100.0)
+    command.add_argument("--quad", required=True)
+    command.add_argument("--held", required=True)
     command.set_defaults(run=noise_figure)
     command = benches.add_parser("compression")
     command.add_argument("--stem", required=True)

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import model
 from .measure import MeasureError
 from .operating import logical_lines
 
@@ -29,7 +30,13 @@ GROUPS = {
     "macro": "macro, other devices",
     "bench": "bench",
     "source": "RF source resistors",
+    "crossing": "quad and LO buffer at the LO crossings",
 }
+
+# where each group sits against the quad in the running estimate
+PRE_QUAD = ("gm",)
+AT_CROSSING = ("quad", "lo")
+FLICKER = ("_flicker", "_1overf")
 
 # The groups must add up to ngspice's total output noise within this share.
 TOLERANCE = 1e-3
@@ -279,6 +286,117 @@ def contributions(elements, parts, total, sources):
         raise MeasureError(f"noise parts: the groups add up to {100 * (1 + error):.3f} % of the total, "
                            f"outside {100 * TOLERANCE:g} %")
     return dict(groups), error
+
+
+def flicker_parts(elements, parts, sources):
+    """Output noise power of the flicker generators of each group."""
+    paths = {element.path: element for element in elements}
+    groups = Counter({key: 0.0 for key in GROUPS})
+    for name, power in parts.items():
+        if not name.endswith(FLICKER):
+            continue
+        path = owner(name, paths)
+        if path is None:
+            raise MeasureError(f"noise parts: {name} belongs to no element of the netlist")
+        groups[group_of(paths[path], sources)] += power
+    return dict(groups)
+
+
+def summary(elements, raw, frequency, sources):
+    """Whole and flicker output noise power of every group at one frequency of a noise summary."""
+    names, values = read_raw(raw)
+    total, parts = totals(names, powers_at(names, values, frequency))
+    groups, _ = contributions(elements, parts, total, sources)
+    return groups, flicker_parts(elements, parts, sources)
+
+
+def sweep(names, values):
+    """Frequencies of a noise summary."""
+    if not names or names[0] != "frequency":
+        raise MeasureError("noise parts: the first variable is not the frequency")
+    return values[:, 0]
+
+
+# running estimate of a current-commutating mixer
+def crossing_share(eta, gm_id):
+    """Share of the LO period that the switches spend at the crossing, from eta and their gm/ID there.
+
+    A switch pair with gm/ID of each switch at balance steers its tail like tanh(x / soft) with
+    soft = 2 / (gm/ID). The sine drive that gives the measured eta with that edge is found, and the
+    share is the mean of the pair's transconductance over the period against its peak at the crossing.
+    """
+    if not 0 < eta < 1:
+        raise MeasureError(f"crossing: commutation efficiency {eta:.4g} is outside 0 to 1")
+    if not gm_id > 0:
+        raise MeasureError(f"crossing: the switches' gm/ID at the crossing is {gm_id:.4g}")
+    soft = 2 / gm_id
+
+    def efficiency(amplitude):
+        return model.fundamental(lambda x: model.commute(x, soft, 0.0), amplitude) / (4 / math.pi)
+
+    low, high = 1e-6 * soft, 1e3 * soft
+    if efficiency(high) <= eta:
+        raise MeasureError(f"crossing: eta {eta:.4g} is above what an edge of {soft:.4g} V can give")
+    for _ in range(80):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if efficiency(middle) < eta else (low, middle)
+    amplitude = math.sqrt(low * high)
+    theta = (np.arange(4096) + 0.5) * 2 * math.pi / 4096
+    edge = model.commute(amplitude * np.sin(theta), soft, 0.0)
+    return float(np.mean(1 - edge ** 2)), amplitude
+
+
+def white_level(held, held_flicker, gain):
+    """Noise power of the groups ahead of the quad referred to the Gm gates (V^2/Hz), flicker left out.
+
+    Read at the top of the sweep, where the gate bias network is held at the gates' RF impedance,
+    because a running quad takes this noise from RF like the signal and moves its baseband part
+    away from the IF.
+    """
+    if not gain > 0:
+        raise MeasureError("white level: the held gain to the outputs is zero")
+    return {key: (held[key] - held_flicker[key]) / gain ** 2 for key in PRE_QUAD}
+
+
+def running_terms(held, gain, crossing, crossing_flicker, crossing_gain, eta, share, white):
+    """Noise power of each group referred to the Gm gates (V^2/Hz) as a running quad would see it.
+
+    held and crossing are the groups' output noise powers with the LO held in one phase and at its
+    crossing with the outputs shorted, and gain and crossing_gain the held gains from the gates to
+    those outputs. white is the pre-quad groups' white level at the gates. After the quad the noise
+    stays at the IF while the signal is commuted with efficiency eta, so it is divided by eta
+    squared. At the crossing the white noise is on for the share of the period and the flicker
+    noise, which moves the crossing instants, is averaged by that share in amplitude.
+    """
+    if not 0 < eta < 1:
+        raise MeasureError(f"running estimate: commutation efficiency {eta:.4g} is outside 0 to 1")
+    if not 0 < share < 1:
+        raise MeasureError(f"running estimate: crossing share {share:.4g} is outside 0 to 1")
+    if not gain > 0 or not crossing_gain > 0:
+        raise MeasureError("running estimate: a held gain to the outputs is zero")
+    terms = dict(white)
+    for key, power in held.items():
+        if key not in PRE_QUAD and key not in ("source", "crossing"):
+            terms[key] = power / gain ** 2 / eta ** 2
+    white_crossing = sum(crossing[key] - crossing_flicker[key] for key in AT_CROSSING)
+    flicker_crossing = sum(crossing_flicker[key] for key in AT_CROSSING)
+    terms["crossing"] = (share * white_crossing + share ** 2 * flicker_crossing) / crossing_gain ** 2 / eta ** 2
+    if any(power < 0 for power in terms.values()):
+        raise MeasureError("running estimate: a group's flicker part exceeds its whole noise")
+    return terms
+
+
+def band_worst(frequencies, figures, low, high):
+    """Largest figure over [low, high], from the sweep points inside and the figure interpolated at both ends."""
+    frequencies, figures = np.asarray(frequencies, dtype=float), np.asarray(figures, dtype=float)
+    if len(frequencies) != len(figures) or len(frequencies) < 2 or np.any(np.diff(frequencies) <= 0):
+        raise MeasureError("noise band: the sweep is not rising or differs in length from its figures")
+    if not frequencies[0] <= low < high <= frequencies[-1]:
+        raise MeasureError(f"noise band: {low:.4g} to {high:.4g} Hz is not inside the sweep")
+    axis = np.log10(frequencies)
+    ends = np.interp(np.log10([low, high]), axis, figures)
+    inside = figures[(frequencies >= low) & (frequencies <= high)]
+    return float(max(np.max(ends), np.max(inside) if len(inside) else -np.inf))
 
 
 def ranked(groups, count=5, skip=("source",)):

@@ -58,3 +58,47 @@ def test_bad_limit_kind_fails():
 def test_missing_signoff_run_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError):
         datasheet.build(datasheet.ROOT, tmp_path / "signoff", tmp_path)
+
+
+# noise figure against IF
+def write_curve(folder, corner, band_db, rows=None):
+    path = folder / corner / "noise_curve.txt"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    frequencies = [100e3 * 10 ** (k / 5) for k in range(13)]
+    figures = [20.0, 19.0, 18.0, 17.0, 16.0, band_db, band_db - 1, 14.0, 13.0, 12.5, 12.0, 11.5, 11.0]
+    lines = rows or [f"{f:.6e} {nf:.6e} 1e-19 1e-18 1e-18 1e-18" for f, nf in zip(frequencies, figures)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("typ,hot", [(17.0, 19.5), (19.5, 17.0)])
+def test_noise_worst_corner_in_both_orders(tmp_path, typ, hot):
+    write_curve(tmp_path, "typ", typ)
+    write_curve(tmp_path, "fast_hot", hot)
+    curves, worst = datasheet.noise_curves(tmp_path, ["typ", "fast_hot"])
+    assert worst == ("fast_hot" if hot > typ else "typ")
+    assert curves["typ"][5, 1] == typ
+
+
+def test_noise_plot_written(tmp_path):
+    write_curve(tmp_path, "typ", 17.0)
+    write_curve(tmp_path, "slow_cold", 18.0)
+    assert datasheet.plot_noise_if(tmp_path, ["typ", "slow_cold"], tmp_path / "noise.png") == "slow_cold"
+    assert (tmp_path / "noise.png").stat().st_size > 1000
+
+
+def test_noise_curve_missing_fails(tmp_path):
+    write_curve(tmp_path, "typ", 17.0)
+    with pytest.raises(datasheet.DatasheetError, match="missing"):
+        datasheet.noise_curves(tmp_path, ["typ", "fast_hot"])
+
+
+def test_noise_curve_short_of_the_band_fails(tmp_path):
+    write_curve(tmp_path, "typ", 17.0, rows=[f"{f:.6e} 15 1 1 1 1" for f in (1e5, 1e6, 1e7)])
+    with pytest.raises(datasheet.DatasheetError, match="does not rise"):
+        datasheet.noise_curves(tmp_path, ["typ"])
+
+
+def test_noise_curve_garbled_fails(tmp_path):
+    write_curve(tmp_path, "typ", 17.0, rows=["1e5 15 1 1 1 1", "1e6 fifteen 1 1 1 1"])
+    with pytest.raises(datasheet.MeasureError, match="not a row of numbers"):
+        datasheet.noise_curves(tmp_path, ["typ"])

@@ -6,7 +6,6 @@ import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
-import noise_synth  # noqa: E402
 import synth  # noqa: E402
 
 from mixmeas import operating  # noqa: E402
@@ -177,35 +176,6 @@ def source_density(kelvin, to_gates=0.5):
     return math.sqrt(4 * BOLTZMANN * kelvin * 100.0 * to_gates ** 2)
 
 
-def noise_args(stem):
-    noise_synth.decks()
-    noise_synth.raw_case(f"{stem}_parts.raw", noise_synth.SCHEMATIC)
-    return ["noise", "--noise", f"{stem}_noise.txt", "--gain", f"{stem}_gain.txt", "--source", f"{stem}_source.txt",
-            "--parts", f"{stem}_parts.raw", "--deck", "noise_schematic.sp"]
-
-
-def test_noise_figure_takes_the_source_at_290_kelvin(capsys, monkeypatch):
-    # The circuit noise at the gates is three times the 290 K source noise, so F = 10 pi^2 / 8 (10.912 dB).
-    # At 85 C (358.15 K) the same data would read 10.10 dB.
-    synth.noise_case("nf", 3 * source_density(290.0), 0.2, to_output=10.0, to_gates=0.5)
-    monkeypatch.setenv("SIGNOFF_DIR", str(synth.FOLDER))
-    monkeypatch.setenv("SIGNOFF_TEMP", "85")
-    assert main(noise_args("nf")) == 0
-    found = figures(capsys)
-    assert found["nf_dsb_db"] == pytest.approx(10.912, abs=0.005)
-    hot = 10 * math.log10((1 + 9 * 290.0 / 358.15) * math.pi ** 2 / 8)
-    assert abs(found["nf_dsb_db"] - hot) > 0.5
-    assert found["vn_gate_nv"] == pytest.approx(3 * source_density(290.0) / math.sqrt(0.8) * 1e9, rel=1e-3)
-
-
-def test_noise_figure_reads_no_temperature(capsys, monkeypatch):
-    synth.noise_case("nf_any", 3 * source_density(290.0), 0.2, to_output=10.0, to_gates=0.5)
-    monkeypatch.setenv("SIGNOFF_DIR", str(synth.FOLDER))
-    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
-    assert main(noise_args("nf_any")) == 0
-    assert figures(capsys)["nf_dsb_db"] == pytest.approx(10.912, abs=0.005)
-
-
 def test_noise_figure_takes_out_the_source_resistors():
     density = 3 * source_density(290.0) * 10.0
     with_share = dsb_noise_figure(density / math.sqrt(0.5), [density / math.sqrt(1.0)], 10.0, 0.5, 100.0)
@@ -227,28 +197,7 @@ def test_noise_figure_source_share_too_large_fails():
         dsb_noise_figure(1e-9, [0.8e-9, 0.8e-9], 10.0, 0.5, 100.0)
 
 
-def test_noise_figure_missing_file_fails(capsys, monkeypatch):
-    synth.noise_case("nf_missing", source_density(290.0), 0.1, to_output=10.0, to_gates=0.5)
-    (synth.FOLDER / "nf_missing_source.txt").unlink()
-    monkeypatch.setenv("SIGNOFF_DIR", str(synth.FOLDER))
-    assert main(noise_args("nf_missing")) == 1
-    assert "no such data file" in capsys.readouterr().err
-
-
-def test_noise_figure_without_source_columns_fails(capsys, monkeypatch):
-    synth.noise_case("nf_old", source_density(290.0), 0.1, to_output=10.0, to_gates=0.5)
-    f = np.logspace(5, 8, 61)
-    synth.write("nf_old_noise.txt", [f, np.full(len(f), 1e-8)])
-    monkeypatch.setenv("SIGNOFF_DIR", str(synth.FOLDER))
-    assert main(noise_args("nf_old")) == 1
-    assert "columns" in capsys.readouterr().err
-
-
-def test_noise_frequency_outside_sweep_fails(capsys, monkeypatch):
-    synth.noise_case("nf_sweep", source_density(290.0), 0.1, to_output=10.0, to_gates=0.5)
-    monkeypatch.setenv("SIGNOFF_DIR", str(synth.FOLDER))
-    assert main(noise_args("nf_sweep") + ["--frequency", "200e6"]) == 1
-    assert "outside the sweep" in capsys.readouterr().err
+def test_value_outside_the_sweep_fails():
     with pytest.raises(MeasureError, match="outside the sweep"):
         value_at(np.array([1.0, 2.0]), np.array([3.0, 4.0]), 0.5, "test")
 

@@ -2,14 +2,15 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
 import noise_synth  # noqa: E402
 import synth  # noqa: E402
 
-from mixmeas import noise  # noqa: E402
-from mixmeas.__main__ import main  # noqa: E402
+from mixmeas import model, noise  # noqa: E402
+from mixmeas.__main__ import CURVE, CURVE_COLUMNS, noise_estimate  # noqa: E402
 from mixmeas.measure import MeasureError  # noqa: E402
 
 SOURCES = ("rrfp", "rrfn")
@@ -142,40 +143,159 @@ def test_powers_interpolate_between_points():
     assert noise.powers_at(names, values, 8e6)[names.index("onoise_rrfp")] == pytest.approx(0.4e-16, rel=1e-9)
 
 
-# the bench
-def bench_args(stem, deck="noise_schematic.sp"):
-    return ["noise", "--noise", f"{stem}_noise.txt", "--gain", f"{stem}_gain.txt", "--source", f"{stem}_source.txt",
-            "--parts", f"{stem}_parts.raw", "--deck", deck]
+# running estimate
+BOLTZMANN = 1.380649e-23
+SOURCE = 4 * BOLTZMANN * 290.0 * 100.0 * 0.5 ** 2
 
 
-def test_bench_prints_the_five_largest(capsys, monkeypatch):
-    source = math.sqrt(4 * 1.380649e-23 * 290.0 * 100.0 * 0.25)
-    synth.noise_case("nfparts", 3 * source, 0.2, to_output=10.0, to_gates=0.5)
-    noise_synth.decks()
-    noise_synth.raw_case("nfparts_parts.raw", noise_synth.EXTRACTED)
-    monkeypatch.setenv("SIGNOFF_DIR", str(synth.FOLDER))
-    assert main(bench_args("nfparts", "noise_extracted.sp")) == 0
-    out = capsys.readouterr().out
-    ranks = [line for line in out.splitlines() if line.startswith("noise: ") and ". " in line[7:10]]
-    assert len(ranks) == 5
-    assert ranks[0].startswith("noise: 1. sense path") and ranks[4].startswith("noise: 5. load resistors")
-    own = sum(power for key, power in noise_synth.GROUP_POWERS.items() if key != "source")
-    assert f"share_sense_pct = {100 * 40e-16 / own:.4g}" in out
-    assert f"{math.sqrt(40e-16) / 10.0 * 1e9:.3g} nV/rtHz at the gates" in ranks[0]
-    assert "nf_dsb_db = 10.91" in out
+def expected_db(pre, post, eta, crossing=0.0):
+    return 10 * math.log10(math.pi ** 2 / 8 * (1 + (pre + (post + crossing) / eta ** 2) / SOURCE))
 
 
-def test_bench_without_parts_fails(capsys, monkeypatch):
-    synth.noise_case("nfnoparts", 1e-9, 0.1, to_output=10.0, to_gates=0.5)
-    noise_synth.decks()
-    monkeypatch.setenv("SIGNOFF_DIR", str(synth.FOLDER))
-    assert main(bench_args("nfnoparts")) == 1
-    assert "no such raw file" in capsys.readouterr().err
+def figures(out):
+    found = {}
+    for line in out.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[1] == "=":
+            found[words[0]] = float(words[2])
+    return found
 
 
-def test_bench_without_deck_fails(capsys, monkeypatch):
-    synth.noise_case("nfnodeck", 1e-9, 0.1, to_output=10.0, to_gates=0.5)
-    noise_synth.raw_case("nfnodeck_parts.raw", noise_synth.SCHEMATIC)
-    monkeypatch.setenv("SIGNOFF_DIR", str(synth.FOLDER))
-    assert main(bench_args("nfnodeck", "absent.sp")) == 1
-    assert "no such deck" in capsys.readouterr().err
+def estimate(capsys, folder, eta, gm_id=12.0):
+    print(f"estimate in {folder.name} with eta {eta}")
+    capsys.readouterr()
+    noise_estimate(folder, "noise.sp", eta, gm_id)
+    return figures(capsys.readouterr().out)
+
+
+def test_known_eta_moves_only_the_post_quad_share(capsys):
+    # Gm group of 4e-16 at the outputs has a white half, the sense path 6e-16 is all post-quad.
+    folder = noise_synth.bench_case("eta", {"gm": 4e-16, "sense": 6e-16, "source": 1e-16}, {})
+    pre, post = 2e-16 / 10.0 ** 2, 6e-16 / 10.0 ** 2
+    for eta in (0.8, 0.5):
+        found = estimate(capsys, folder, eta)
+        assert found["nf_dsb_db"] == pytest.approx(expected_db(pre, post, eta), abs=0.006)
+        assert found["nf_100khz_db"] == pytest.approx(found["nf_dsb_db"], abs=0.006)
+        assert found["share_10mhz_sense_pct"] == pytest.approx(100 * (post / eta ** 2) / (pre + post / eta ** 2),
+                                                               rel=2e-3)
+
+
+def test_known_eta_divides_exactly_the_post_quad_terms():
+    held = dict(noise_synth.NOTHING, gm=4e-16, sense=6e-16, loads=1e-16)
+    crossing = dict(noise_synth.NOTHING, quad=3e-16)
+    flicker = dict(noise_synth.NOTHING, quad=2e-16)
+    white = {"gm": 1e-18}
+    terms = {eta: noise.running_terms(held, 10.0, crossing, flicker, 0.02, eta, 0.3, white) for eta in (0.5, 0.8)}
+    assert terms[0.5]["gm"] == terms[0.8]["gm"] == 1e-18
+    for key in ("sense", "loads", "crossing"):
+        assert terms[0.5][key] / terms[0.8][key] == pytest.approx((0.8 / 0.5) ** 2, rel=1e-12)
+    assert terms[0.8]["sense"] == pytest.approx(6e-16 / 100.0 / 0.64, rel=1e-12)
+    assert terms[0.8]["crossing"] == pytest.approx((0.3 * 1e-16 + 0.09 * 2e-16) / 0.02 ** 2 / 0.64, rel=1e-12)
+
+
+@pytest.mark.parametrize("gm,loads", [(12e-16, 2e-16), (2e-16, 12e-16)])
+def test_pre_and_post_quad_shares_in_both_orders(capsys, gm, loads):
+    folder = noise_synth.bench_case(f"order_{gm:g}", {"gm": gm, "loads": loads}, {})
+    eta = 0.8
+    pre, post = gm / 2 / 100.0, loads / 100.0
+    found = estimate(capsys, folder, eta)
+    assert found["nf_band_db"] == pytest.approx(expected_db(pre, post, eta), abs=0.006)
+    first, second = ("gm", "loads") if pre > post / eta ** 2 else ("loads", "gm")
+    assert found[f"share_1mhz_{first}_pct"] > 50 > found[f"share_1mhz_{second}_pct"]
+    assert found["share_1mhz_gm_pct"] == pytest.approx(100 * pre / (pre + post / eta ** 2), rel=2e-3)
+
+
+def test_pre_quad_flicker_is_left_out_and_post_quad_flicker_kept(capsys):
+    # Both groups are MOS with two thirds flicker: only the Gm pair loses it.
+    folder = noise_synth.bench_case("flicker", {"gm": 3e-16, "inject": 3e-16}, {})
+    found = estimate(capsys, folder, 0.8)
+    pre = (3e-16 / 4 + 3 * 3e-16 / 4 / 3) / 100.0
+    assert found["nf_dsb_db"] == pytest.approx(expected_db(pre, 3e-16 / 100.0, 0.8), abs=0.006)
+
+
+def test_crossing_counts_white_by_share_and_flicker_by_its_square(capsys):
+    folder = noise_synth.bench_case("crossing", {"gm": 4e-16}, {"quad": 3e-16, "sense": 9e-16})
+    eta, gm_id = 0.8, 12.0
+    share, _ = noise.crossing_share(eta, gm_id)
+    crossing = (share * 1e-16 + share ** 2 * 2e-16) / 0.02 ** 2
+    found = estimate(capsys, folder, eta, gm_id)
+    assert found["crossing_share"] == pytest.approx(share, rel=1e-3)
+    assert found["nf_dsb_db"] == pytest.approx(expected_db(2e-16 / 100.0, 0.0, eta, crossing), abs=0.006)
+
+
+def test_source_at_290_kelvin_whatever_the_corner(capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_TEMP", "85")
+    folder = noise_synth.bench_case("kelvin", {"sense": 3 * SOURCE * 100.0}, {})
+    found = estimate(capsys, folder, 0.5)
+    assert found["nf_dsb_db"] == pytest.approx(10 * math.log10(math.pi ** 2 / 8 * (1 + 12)), abs=0.006)
+
+
+def test_curve_is_written(capsys):
+    folder = noise_synth.bench_case("curve", {"gm": 4e-16, "sense": 6e-16}, {})
+    found = estimate(capsys, folder, 0.8)
+    curve = np.loadtxt(folder / CURVE)
+    assert curve.shape == (len(noise_synth.SWEEP), CURVE_COLUMNS)
+    assert curve[0, 0] == pytest.approx(100e3) and curve[-1, 0] > 20e6
+    assert np.allclose(curve[:, 1], found["nf_dsb_db"], atol=0.006)
+
+
+@pytest.mark.parametrize("name", ["parts.raw", "parts_cross.raw", "gain_cross.txt"])
+def test_missing_run_file_fails(name):
+    folder = noise_synth.bench_case(f"missing_{name}", {"gm": 4e-16}, {})
+    (folder / name).unlink()
+    with pytest.raises(MeasureError, match="no such"):
+        noise_estimate(folder, "noise.sp", 0.8, 12.0)
+
+
+def test_garbled_crossing_summary_fails():
+    folder = noise_synth.bench_case("garbled", {"gm": 4e-16}, {})
+    path = folder / "parts_cross.raw"
+    path.write_text(path.read_text().replace("Flags: real", "Flags: complex"))
+    with pytest.raises(MeasureError, match="real plot"):
+        noise_estimate(folder, "noise.sp", 0.8, 12.0)
+
+
+def test_sweep_short_of_the_band_fails():
+    folder = noise_synth.bench_case("short", {"gm": 4e-16}, {}, frequencies=noise_synth.SWEEP[:11])
+    with pytest.raises(MeasureError, match="does not span"):
+        noise_estimate(folder, "noise.sp", 0.8, 12.0)
+
+
+@pytest.mark.parametrize("eta", [0.0, 1.0, 1.02])
+def test_eta_outside_its_range_fails(eta):
+    with pytest.raises(MeasureError, match="outside 0 to 1"):
+        noise.crossing_share(eta, 12.0)
+
+
+# crossing share
+@pytest.mark.parametrize("gm_id", [8.0, 16.0])
+def test_crossing_share_of_a_sharp_edge(gm_id):
+    # For a drive much larger than the edge, the mean of sech^2 over a sine is 2 soft / (pi A).
+    share, amplitude = noise.crossing_share(0.999, gm_id)
+    soft = 2 / gm_id
+    assert amplitude > 20 * soft
+    assert share == pytest.approx(2 * soft / (math.pi * amplitude), rel=0.01)
+    efficiency = model.fundamental(np.tanh, amplitude / soft) / (4 / math.pi)
+    assert efficiency == pytest.approx(0.999, abs=1e-6)
+
+
+def test_lower_eta_spends_longer_at_the_crossing():
+    assert noise.crossing_share(0.6, 12.0)[0] > 2 * noise.crossing_share(0.95, 12.0)[0]
+
+
+# worst over the band
+@pytest.mark.parametrize("figures", [(11.0, 15.0, 13.0), (15.0, 11.0, 13.0)])
+def test_band_worst_in_both_orders(figures):
+    frequencies = [0.5e6, 1e6, 3e6, 10e6, 20e6]
+    values = [30.0, *figures, 9.0]
+    assert noise.band_worst(frequencies, values, 1e6, 10e6) == 15.0
+
+
+def test_band_worst_reads_the_ends_between_points():
+    # 30 dB at 0.1 MHz falls to 10 dB at 10 MHz, linearly in log frequency: 20 dB at 1 MHz.
+    assert noise.band_worst([0.1e6, 10e6, 20e6], [30.0, 10.0, 5.0], 1e6, 10e6) == pytest.approx(20.0)
+
+
+def test_band_outside_the_sweep_fails():
+    with pytest.raises(MeasureError, match="not inside"):
+        noise.band_worst([1e6, 5e6], [1.0, 2.0], 1e6, 10e6)

@@ -199,6 +199,47 @@ def plot_gain_if(folder, work, out, corner="typ"):
     plt.close(figure)
 
 
+def noise_curves(folder, corners, name="noise_curve.txt", columns=6):
+    """Noise figure against IF of every corner of the noise bench, and the corner worst over 1 to 10 MHz."""
+    curves = {}
+    for corner in corners:
+        table = read_table(need(folder / corner / name), columns)
+        if np.any(np.diff(table[:, 0]) <= 0) or table[0, 0] > 100e3 or table[-1, 0] < 20e6:
+            raise DatasheetError(f"{folder / corner / name}: the curve does not rise over 100 kHz to 20 MHz")
+        curves[corner] = table[:, :2]
+    if "typ" not in curves:
+        raise DatasheetError("noise curve: no curve at typ")
+
+    def band(curve):
+        inside = (curve[:, 0] >= 1e6) & (curve[:, 0] <= 10e6)
+        return float(np.max(curve[inside, 1]))
+
+    return curves, max(curves, key=lambda corner: band(curves[corner]))
+
+
+def plot_noise_if(folder, corners, out):
+    """Noise figure estimate against IF at typ and at the corner worst over 1 to 10 MHz."""
+    curves, worst = noise_curves(folder, corners)
+    figure, axis = plt.subplots(figsize=(6.0, 3.4))
+    for corner in dict.fromkeys(["typ", worst]):
+        curve = curves[corner]
+        shown = curve[curve[:, 0] <= 20e6 * 1.0001]
+        axis.semilogx(shown[:, 0], shown[:, 1], "o-", markersize=3, label=corner)
+    axis.axhline(14, color="red", linewidth=1, label="stretch row at 10 MHz, 14 dB")
+    axis.axvspan(1e6, 10e6, color="grey", alpha=0.12, label="band, 1 to 10 MHz")
+    axis.set_xlim(100e3, 20e6)
+    axis.set_xlabel("IF frequency (Hz)")
+    axis.set_ylabel("DSB noise figure (dB)")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=8)
+    figure.text(0.01, 0.01, "estimate from .noise with the LO held and at its crossing, noise testbench in the "
+                "sign-off run", fontsize=7)
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.savefig(out, dpi=90)
+    plt.close(figure)
+    return worst
+
+
 def plot_offsets(values, corners, out):
     figure, axis = plt.subplots(figsize=(6.0, 3.0))
     for index, corner in enumerate(corners):
@@ -290,6 +331,7 @@ def build(root, signoff, doc):
     plot_hpf(run / "spec" / "hpf", corners, doc / "datasheet_hpf.png")
     plot_offsets(values, corners, doc / "datasheet_offsets.png")
     plot_gain_if(run / "spec" / "model", root / "build" / "datasheet", doc / "datasheet_gain_if.png")
+    noise_worst = plot_noise_if(run / "spec" / "noise", corners, doc / "datasheet_noise_if.png")
 
     # text
     print("datasheet: text", flush=True)
@@ -352,6 +394,16 @@ def build(root, signoff, doc):
         "running at 10 MHz. Below about 100 kHz the offset loop's high-pass sets the response.",
         "",
         "![conversion gain against IF frequency](datasheet_gain_if.png)",
+        "",
+        "### Noise figure against IF frequency",
+        "",
+        "The curves are the noise testbench's estimate at typ and at " + noise_worst + ", the corner with the "
+        "highest figure over 1 to 10 MHz. ngspice has no periodic noise analysis, so the estimate is made "
+        "from .noise with the LO held in one phase and at its crossing. Noise made ahead of the quad is taken "
+        "at its white level, noise made after it is divided by the square of the quad's commutation efficiency, "
+        "and the quad's own noise counts for the share of the LO period that it spends at the crossing.",
+        "",
+        "![noise figure against IF frequency](datasheet_noise_if.png)",
         "",
         "### Baseband response",
         "",

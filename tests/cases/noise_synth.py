@@ -105,3 +105,36 @@ def decks():
     for name in DECKS:
         shutil.copy(CASES / name, FOLDER / name)
     return FOLDER
+
+
+# a run folder of the noise bench
+SWEEP = tuple(100e3 * 10 ** (k / 5) for k in range(13))
+NOTHING = {key: 0.0 for key in GROUP_POWERS}
+
+
+def table(path, frequencies, gain):
+    """An ngspice wrdata file of a complex response of constant size."""
+    rows = [f"{f:.9e} {0.6 * gain:.9e} {-0.8 * gain:.9e}" for f in frequencies]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def bench_case(stem, held, crossing, to_output=10.0, to_short=0.02, to_gates=0.5, frequencies=SWEEP):
+    """Run folder of the noise bench with the schematic grouping deck and constant spectra.
+
+    held and crossing give each group's output power (V^2/Hz) for the held and the crossing run, and
+    the crossing run always holds some noise of the loads, which it does not read. Every MOS
+    generator is two thirds flicker, so a MOS group's white part is a third of its power.
+    """
+    crossing = dict({"loads": 1e-16}, **crossing)
+    folder = FOLDER / stem
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(CASES / "noise_schematic.sp", folder / "noise.sp")
+    shutil.copy(CASES / "noise_blocks.spice", folder / "noise_blocks.spice")
+    for name, powers in (("parts.raw", held), ("parts_cross.raw", crossing)):
+        made = raw_case(f"{stem}_{name}", SCHEMATIC, dict(NOTHING, **powers), frequencies=frequencies)
+        shutil.move(made, folder / name)
+    table(folder / "gain.txt", frequencies, to_output)
+    table(folder / "gain_cross.txt", frequencies, to_short)
+    rf = [1e9 + 2e7 * k for k in range(201)]
+    table(folder / "source.txt", rf, to_gates)
+    return folder
