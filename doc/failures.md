@@ -202,3 +202,52 @@ Duty could not be shortened by its largest step: past 45 ps the trapezoidal rule
 ## Wake run on transistors stopped at typ
 
 The wake run of `make wake-transistors` (whole macro, extracted core, routed sequencer on the kit's cell SPICE) with the trapezoidal rule at 40 ps reached READY at slow_cold (6.336 us, 0.048 mV at d6a4089), but at typ it stopped at 2.005 us (d6a4089) and, with xmu 0.49, at 2.055 us (0eda83f's deck), each time on a rising clock edge with ngspice's "timestep too small" at the branch of the vcm source. The step collapsed where the cells' outputs switch; why the trapezoidal rule fails there at typ and not at slow_cold was not traced further. Fix: the wake run takes gear at the same 40 ps (the filter runs keep the trapezoidal rule). Run by hand, the typ deck with gear went through READY; `make wake-transistors` at 9555263 then reached READY at 6.336 us at both corners, 0.023 mV of offset error at typ and 0.068 mV at slow_cold, in 11183 and 13321 CPU-seconds for the wake runs.
+
+## Noise figure across the IF band
+The noise estimate was read at 10 MHz alone, with the LO held, and divided every device's output noise by the held signal gain before adding pi^2/8 for the quad. Below the injection gate line's pole (3.9 MHz) the sense path's noise reaches the outputs unfiltered, so the figure at the specification's IF hid the rest of the band. The noise of the loads, the injection mirrors and the sense path is not commuted by the quad while the signal is, and the quad's own noise at the LO crossings was missing. Fix: the noise testbench sweeps 100 kHz to 25 MHz, takes the Gm pair at its white level, divides the post-quad noise by eta squared with eta from the model's quad deck, and adds the crossing noise from a run with the LO at its crossing (README, Noise). It prints the figure at 100 kHz, 1 MHz and 10 MHz and the worst over 1 to 10 MHz (nf_band_db, the stretch row noise_band).
+
+With the corrected estimate the core of commit 495da3e misses 14 dB at 10 MHz at the fast corners and by more than 5 dB over the band (`signoff sim signoff/mulnullmixer.toml noise --corner CORNER`, testbench of commit 7cc6802, extracted core):
+
+| Corner | 100 kHz | 1 MHz | 10 MHz | 1 to 10 MHz |
+|---|---|---|---|---|
+| typ | 22.93 dB | 18.52 dB | 12.91 dB | 18.52 dB |
+| slow_cold | 21.53 dB | 17.23 dB | 11.62 dB | 17.23 dB |
+| fast_hot | 24.31 dB | 19.72 dB | 14.13 dB | 19.72 dB |
+| fast_hot_low | 24.50 dB | 19.86 dB | 14.36 dB | 19.86 dB |
+
+The worst over the band is at 1 MHz at every corner. There, at typ, the sense path made 69 % of the circuit's noise in the estimate, the quad at its crossings 13 %, and the loads, the injection mirrors and the Gm pair about 6 % each. Within the sense path the gate-line resistors, P7/P8 and M10/M11 made about a third each. At 100 kHz the flicker noise of the quad switches at the crossings was 38 % and the sense path 41 %.
+
+Each attempt was tried on the schematic at the four corners (`signoff sim ... noise --schematic`), against the same core on the schematic, and no attempt raised the curve at any point from 100 kHz to 25 MHz:
+
+| Attempt | typ (100 kHz, 1 MHz, 10 MHz) | fast_hot_low (100 kHz, 1 MHz, 10 MHz) | Band, worst corner |
+|---|---|---|---|
+| core of 495da3e | 22.27, 18.03, 12.50 dB | 23.83, 19.37, 13.92 dB | 19.37 dB |
+| 1: P7/P8 at 1.5 units of P5 (k = 11/3), sense tail 15 units (316 uA), sense pair 12 units a side, 10 gate-line capacitors a side | 21.68, 17.19, 12.18 dB | 23.29, 18.53, 13.64 dB | 18.53 dB |
+| 2: attempt 1 with a 0.5 kOhm gate-line resistor and 24 capacitors a side (pole 2.9 MHz) | 21.51, 16.61, 11.75 dB | 23.14, 18.00, 13.21 dB | 18.00 dB |
+
+At a fixed injection current the noise of M10/M11 and P7/P8 at the outputs follows k, so k was lowered by a larger tail, as far as the supply budget allows (4.54 mA at typ on the schematic, against 4.6 mA). The resistor's noise reaches the outputs through the gm of P5/P6, which stays, so the resistor was halved and the capacitance raised. The 0.5 um power-down clamps of the gate line then left its charging current in pd_current's window (1.54 against 1.00 uA at fast_hot_low, 1.47 against 1.28 uA at fast_hot, schematic), and 2 um clamps brought it back to 0.97 and 1.28 uA.
+
+Attempt 2 was taken and drawn. With its gate-line capacitors in three row pairs, cmwake at slow_cold on the extracted core found no operating point (ngspice: transient operating point failed, timestep too small), while the schematic settled in 165.1 ns. Like the power-down operating point at slow_cold above, this hangs on the extracted netlist, not on the circuit. With the capacitors in four row pairs it converged (174.5 ns), and that arrangement is drawn.
+
+The drawn attempt 2 against the core of 495da3e, extracted core (`signoff sim signoff/mulnullmixer.toml BENCH --corner CORNER`; conversion gain from `signoff run signoff/mixer_core.toml`, which ended SIGNOFF PASS; the reference figures are the README's):
+
+| Corner | 100 kHz | 1 MHz | 10 MHz | 1 to 10 MHz |
+|---|---|---|---|---|
+| typ | 22.21 dB | 17.12 dB | 12.17 dB | 17.12 dB |
+| slow_cold | 20.75 dB | 15.80 dB | 10.88 dB | 15.80 dB |
+| fast_hot | 23.65 dB | 18.36 dB | 13.38 dB | 18.36 dB |
+| fast_hot_low | 23.86 dB | 18.53 dB | 13.64 dB | 18.53 dB |
+
+| Row | Core of 495da3e | Attempt 2 | At |
+|---|---|---|---|
+| supply_current | 4.44 mA | 4.535 mA | typ |
+| conversion_gain | 22.81 dB | 22.75 dB | fast_hot_low |
+| residual_offset, worst of 30 | 3.18 mV | 2.47 mV | fast_hot_low |
+| hp_corner | 30.7 kHz | 29.8 kHz | fast_hot |
+| offset_loop_stability | 81.9 deg | 80.0 deg | fast_hot |
+| cm_settle | 171.3 ns | 174.5 ns | slow_cold (144.4 and 149.5 ns at fast_hot and fast_hot_low) |
+| pd_current | 1.28 uA | 1.28 uA | fast_hot (0.97 uA at fast_hot_low) |
+| cmfb_stability | 58.3 deg | 57.9 deg | slow_cold |
+| headroom | 55.1 mV | 51.7 mV | fast_hot_low, limited by the CMFB amplifier's reference device |
+
+The curve lies under the reference's at every point and corner, by 0.6 to 0.8 dB at 100 kHz, 1.3 to 1.4 dB at 1 MHz and 0.7 to 0.8 dB at 10 MHz. The 10 MHz figure now meets the 14 dB stretch row at every corner. The band still misses 14 dB by 4.5 dB at fast_hot_low, at 1 MHz.
