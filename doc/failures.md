@@ -251,3 +251,5 @@ The drawn attempt 2 against the core of 495da3e, extracted core (`signoff sim si
 | headroom | 55.1 mV | 51.7 mV | fast_hot_low, limited by the CMFB amplifier's reference device |
 
 The curve lies under the reference's at every point and corner, by 0.6 to 0.8 dB at 100 kHz, 1.3 to 1.4 dB at 1 MHz and 0.7 to 0.8 dB at 10 MHz. The 10 MHz figure now meets the 14 dB stretch row at every corner. The band still misses 14 dB by 4.5 dB at fast_hot_low, at 1 MHz.
+
+A third attempt went on from attempt 2 with a 250 Ohm gate-line resistor and 48 capacitor units a side (pole about 2.2 MHz). On the schematic it gave 21.41, 16.16 and 11.45 dB at typ and 23.06, 17.57 and 12.92 dB at fast_hot_low (100 kHz, 1 MHz, 10 MHz), 0.45 dB under attempt 2 at 1 MHz. With 4 um clamps for the larger gate line, cmwake at slow_cold found no operating point on the schematic. With the 2 um clamps its transient stopped at the first step (timestep too small at the vcm source), so cm_settle could not be shown and the attempt was not drawn. Attempt 2 stands, and the band misses 14 dB by 4.5 dB at fast_hot_low at 1 MHz (extracted core). The remaining noise at 1 MHz is spread over the sense path (about half), the quad at its crossings, the loads, the injection mirrors and the Gm pair, and the supply budget leaves no room to lower k further.
