@@ -223,8 +223,7 @@ def plot_noise_if(folder, corners, out):
     figure, axis = plt.subplots(figsize=(6.0, 3.4))
     for corner in dict.fromkeys(["typ", worst]):
         curve = curves[corner]
-        shown = curve[curve[:, 0] <= 20e6 * 1.0001]
-        axis.semilogx(shown[:, 0], shown[:, 1], "o-", markersize=3, label=corner)
+        axis.semilogx(curve[:, 0], curve[:, 1], "o-", markersize=3, label=corner)
     axis.axhline(14, color="red", linewidth=1, label="stretch row at 10 MHz, 14 dB")
     axis.axvspan(1e6, 10e6, color="grey", alpha=0.12, label="band, 1 to 10 MHz")
     axis.set_xlim(100e3, 20e6)
