@@ -139,8 +139,9 @@ def noise_simulations(run, deck, quad, held):
 def noise_estimate(run, deck, eta, gm_id, sources=("rrfp", "rrfn"), rf=2.45e9, resistance=100.0):
     """Print the running noise figure estimate and its contributors, and write the curve."""
     elements = noise.expand(*noise.read_deck(run / deck))
-    names, values = noise.read_raw(run / "parts.raw")
-    frequencies = noise.sweep(names, values)
+    held_raw = noise.read_raw(run / "parts.raw")
+    crossing_raw = noise.read_raw(run / "parts_cross.raw")
+    frequencies = noise.sweep(*held_raw)
     if not frequencies[0] <= NOISE_SPAN[0] or not frequencies[-1] >= NOISE_SPAN[1]:
         raise MeasureError(f"noise: the sweep {frequencies[0]:.4g} to {frequencies[-1]:.4g} Hz does not span "
                            f"{NOISE_SPAN[0]:.4g} to {NOISE_SPAN[1]:.4g} Hz")
@@ -159,14 +160,14 @@ def noise_estimate(run, deck, eta, gm_id, sources=("rrfp", "rrfn"), rf=2.45e9, r
     def held_gain(frequency):
         return value_at(gain[:, 0], np.abs(complex_column(gain, 0)), frequency, "gain")
 
-    held, held_flicker = noise.summary(elements, run / "parts.raw", frequencies[-1], sources)
+    held, held_flicker = noise.summary(elements, *held_raw, frequencies[-1], sources)
     white = noise.white_level(held, held_flicker, held_gain(frequencies[-1]))
 
     # refer every group to the gates at each point of the sweep
     curve, terms_at = [], {}
     for frequency in frequencies:
-        held, _ = noise.summary(elements, run / "parts.raw", frequency, sources)
-        crossing, crossing_flicker = noise.summary(elements, run / "parts_cross.raw", frequency, sources)
+        held, _ = noise.summary(elements, *held_raw, frequency, sources)
+        crossing, crossing_flicker = noise.summary(elements, *crossing_raw, frequency, sources)
         to_short = value_at(crossing_gain[:, 0], np.abs(complex_column(crossing_gain, 0)), frequency, "crossing gain")
         terms = noise.running_terms(held, held_gain(frequency), crossing, crossing_flicker, to_short, eta, share, white)
         figure = dsb_noise_figure(math.sqrt(sum(terms.values())), [], 1.0, to_gates, resistance)

@@ -302,9 +302,8 @@ def flicker_parts(elements, parts, sources):
     return dict(groups)
 
 
-def summary(elements, raw, frequency, sources):
+def summary(elements, names, values, frequency, sources):
     """Whole and flicker output noise power of every group at one frequency of a noise summary."""
-    names, values = read_raw(raw)
     total, parts = totals(names, powers_at(names, values, frequency))
     groups, _ = contributions(elements, parts, total, sources)
     return groups, flicker_parts(elements, parts, sources)
