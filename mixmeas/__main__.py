@@ -9,8 +9,9 @@ from pathlib import Path
 import numpy as np
 
 from . import draws, model, noise, operating, wake, wake_transistors
-from .measure import (BOLTZMANN, REFERENCE_KELVIN, MeasureError, available_power_dbm, compression_point, db, dsb_noise_figure, highpass_corner,
-                      last_period, mean_window, phase_margin, read_table, settle_time, tone, value_at, worst)
+from .measure import (BOLTZMANN, REFERENCE_KELVIN, MeasureError, available_power_dbm, compression_point, db,
+                      dsb_noise_figure, highpass_corner, last_period, mean_window, phase_margin, read_table, settle_time,
+                      tone, value_at, worst)
 
 
 def folder():
@@ -170,6 +171,7 @@ def noise_estimate(run, deck, eta, gm_id, sources=("rrfp", "rrfn"), rf=2.45e9, r
         crossing, crossing_flicker = noise.summary(elements, *crossing_raw, frequency, sources)
         to_short = value_at(crossing_gain[:, 0], np.abs(complex_column(crossing_gain, 0)), frequency, "crossing gain")
         terms = noise.running_terms(held, held_gain(frequency), crossing, crossing_flicker, to_short, eta, share, white)
+        # F = pi^2/8 (1 + (N_pre + (N_post + N_crossing) / eta^2) / S), every term already at the gates
         figure = dsb_noise_figure(math.sqrt(sum(terms.values())), [], 1.0, to_gates, resistance)
         source_power = 4 * BOLTZMANN * REFERENCE_KELVIN * resistance * to_gates ** 2
         pre = sum(terms[key] for key in noise.PRE_QUAD)

@@ -405,10 +405,3 @@ def ranked(groups, count=5, skip=("source",)):
         raise MeasureError("noise parts: the circuit makes no noise of its own")
     order = sorted((key for key in groups if key not in skip), key=lambda key: groups[key], reverse=True)
     return [(key, groups[key], groups[key] / own) for key in order[:count]]
-
-
-def gate_density(power, to_output):
-    """Output noise power density referred to the Gm gates, in V/rtHz."""
-    if not to_output > 0:
-        raise MeasureError("noise parts: the gain to the output is zero")
-    return math.sqrt(power) / to_output

@@ -72,18 +72,6 @@ def garbled_case(name):
     return path
 
 
-def noise_case(stem, gate_density, source_share, to_output, to_gates):
-    """Held-LO noise files: output noise with a source-resistor share, IF gain and RF gain to the gates."""
-    f = np.logspace(5, 8, 61)
-    total = gate_density * to_output / math.sqrt(1 - source_share)
-    each = total * math.sqrt(source_share / 2)
-    write(f"{stem}_noise.txt", [f, np.full(len(f), total), f, np.full(len(f), each), f, np.full(len(f), each)])
-    write(f"{stem}_gain.txt", [f, np.full(len(f), to_output * 0.6), np.full(len(f), to_output * 0.8)])
-    rf = np.linspace(1e9, 5e9, 201)
-    write(f"{stem}_source.txt", [rf, np.full(len(rf), 0.0), np.full(len(rf), -to_gates)])
-    return FOLDER
-
-
 def wake_case(name, vdd=1.2, release=0.4e-6, fast=(0.65e-6, 3.35e-6), ready=3.85e-6, start_mv=140.0,
               final_mv=4.0, tau_fast=0.5e-6, tau_slow=10e-6, stop=5e-6):
     """Wake-up record: pd falls, fast pulses, READY rises, the offset decays fast then slowly."""

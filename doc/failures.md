@@ -204,7 +204,7 @@ Duty could not be shortened by its largest step: past 45 ps the trapezoidal rule
 The wake run of `make wake-transistors` (whole macro, extracted core, routed sequencer on the kit's cell SPICE) with the trapezoidal rule at 40 ps reached READY at slow_cold (6.336 us, 0.048 mV at d6a4089), but at typ it stopped at 2.005 us (d6a4089) and, with xmu 0.49, at 2.055 us (0eda83f's deck), each time on a rising clock edge with ngspice's "timestep too small" at the branch of the vcm source. The step collapsed where the cells' outputs switch; why the trapezoidal rule fails there at typ and not at slow_cold was not traced further. Fix: the wake run takes gear at the same 40 ps (the filter runs keep the trapezoidal rule). Run by hand, the typ deck with gear went through READY; `make wake-transistors` at 9555263 then reached READY at 6.336 us at both corners, 0.023 mV of offset error at typ and 0.068 mV at slow_cold, in 11183 and 13321 CPU-seconds for the wake runs.
 
 ## Noise figure across the IF band
-The noise estimate was read at 10 MHz alone, with the LO held, and divided every device's output noise by the held signal gain before adding pi^2/8 for the quad. Below the injection gate line's pole (3.9 MHz) the sense path's noise reaches the outputs unfiltered, so the figure at the specification's IF hid the rest of the band. The noise of the loads, the injection mirrors and the sense path is not commuted by the quad while the signal is, and the quad's own noise at the LO crossings was missing. Fix: the noise testbench sweeps 100 kHz to 25 MHz, takes the Gm pair at its white level, divides the post-quad noise by eta squared with eta from the model's quad deck, and adds the crossing noise from a run with the LO at its crossing (README, Noise). It prints the figure at 100 kHz, 1 MHz and 10 MHz and the worst over 1 to 10 MHz (nf_band_db, the stretch row noise_band).
+The noise estimate was read at 10 MHz alone, with the LO held, and divided every device's output noise by the held signal gain before adding pi^2/8 for the quad. Below the injection gate line's pole (3.9 MHz) the sense path's noise reaches the outputs unfiltered, so the figure at the specification's IF hid the rest of the band. The noise of the loads, the injection mirrors and the sense path is not commuted by the quad while the signal is, and the quad's own noise at the LO crossings was missing. Fix: the noise testbench sweeps 100 kHz to 25 MHz, takes the Gm pair at its white level, divides the post-quad noise by eta squared with eta from the model's quad deck, and adds the crossing noise from a run with the LO at its crossing, as the Noise section of the README describes. It prints the figure at 100 kHz, 1 MHz and 10 MHz and the worst over 1 to 10 MHz (nf_band_db, the stretch row noise_band).
 
 With the corrected estimate the core of commit 495da3e misses 14 dB at 10 MHz at the fast corners and by more than 5 dB over the band (`signoff sim signoff/mulnullmixer.toml noise --corner CORNER`, testbench of commit 7cc6802, extracted core):
 
