@@ -227,9 +227,9 @@ Each attempt was tried on the schematic at the four corners (`signoff sim ... no
 
 At a fixed injection current the noise of M10/M11 and P7/P8 at the outputs follows k, so k was lowered by a larger tail, as far as the supply budget allows (4.54 mA at typ on the schematic, against 4.6 mA). The resistor's noise reaches the outputs through the gm of P5/P6, which stays, so the resistor was halved and the capacitance raised. The 0.5 um power-down clamps of the gate line then left its charging current in pd_current's window (1.54 against 1.00 uA at fast_hot_low, 1.47 against 1.28 uA at fast_hot, schematic), and 2 um clamps brought it back to 0.97 and 1.28 uA.
 
-Attempt 2 was taken and drawn. With its gate-line capacitors in three row pairs, cmwake at slow_cold on the extracted core found no operating point (ngspice: transient operating point failed, timestep too small), while the schematic settled in 165.1 ns. Like the power-down operating point at slow_cold above, this hangs on the extracted netlist, not on the circuit. With the capacitors in four row pairs it converged (174.5 ns), and that arrangement is drawn.
+Attempt 2 was drawn (commit 63457f4). With its gate-line capacitors in three row pairs, cmwake at slow_cold on the extracted core found no operating point (ngspice: transient operating point failed, timestep too small), while the schematic settled in 165.1 ns. Like the power-down operating point at slow_cold above, this hangs on the extracted netlist, not on the circuit. With the capacitors in four row pairs it converged (174.5 ns), and that arrangement was drawn.
 
-The drawn attempt 2 against the core of 495da3e, extracted core (`signoff sim signoff/mulnullmixer.toml BENCH --corner CORNER`; conversion gain from `signoff run signoff/mixer_core.toml`, which ended SIGNOFF PASS; the reference figures are the README's):
+The drawn attempt 2 against the core of 495da3e, extracted core (`signoff sim signoff/mulnullmixer.toml BENCH --corner CORNER` at commit 63457f4; conversion gain from `signoff run signoff/mixer_core.toml`, which ended SIGNOFF PASS; the reference figures are the README's):
 
 | Corner | 100 kHz | 1 MHz | 10 MHz | 1 to 10 MHz |
 |---|---|---|---|---|
@@ -250,6 +250,8 @@ The drawn attempt 2 against the core of 495da3e, extracted core (`signoff sim si
 | cmfb_stability | 58.3 deg | 57.9 deg | slow_cold |
 | headroom | 55.1 mV | 51.7 mV | fast_hot_low, limited by the CMFB amplifier's reference device |
 
-The curve lies under the reference's at every point and corner, by 0.6 to 0.8 dB at 100 kHz, 1.3 to 1.4 dB at 1 MHz and 0.7 to 0.8 dB at 10 MHz. The 10 MHz figure now meets the 14 dB stretch row at every corner. The band still misses 14 dB by 4.5 dB at fast_hot_low, at 1 MHz.
+The curve lay under the reference's at every point and corner, by 0.6 to 0.8 dB at 100 kHz, 1.3 to 1.4 dB at 1 MHz and 0.7 to 0.8 dB at 10 MHz, and the 10 MHz figure met the 14 dB stretch row at every corner. The band still missed 14 dB by 4.5 dB at fast_hot_low, at 1 MHz.
 
-A third attempt went on from attempt 2 with a 250 Ohm gate-line resistor and 48 capacitor units a side (pole about 2.2 MHz). On the schematic it gave 21.41, 16.16 and 11.45 dB at typ and 23.06, 17.57 and 12.92 dB at fast_hot_low (100 kHz, 1 MHz, 10 MHz), 0.45 dB under attempt 2 at 1 MHz. With 4 um clamps for the larger gate line, cmwake at slow_cold found no operating point on the schematic. With the 2 um clamps its transient stopped at the first step (timestep too small at the vcm source), so cm_settle could not be shown and the attempt was not drawn. Attempt 2 stands, and the band misses 14 dB by 4.5 dB at fast_hot_low at 1 MHz (extracted core). The remaining noise at 1 MHz is spread over the sense path (about half), the quad at its crossings, the loads, the injection mirrors and the Gm pair, and the supply budget leaves no room to lower k further.
+A third attempt went on from attempt 2 with a 250 Ohm gate-line resistor and 48 capacitor units a side (pole about 2.2 MHz). On the schematic it gave 21.41, 16.16 and 11.45 dB at typ and 23.06, 17.57 and 12.92 dB at fast_hot_low (100 kHz, 1 MHz, 10 MHz), 0.45 dB under attempt 2 at 1 MHz. With 4 um clamps for the larger gate line, cmwake at slow_cold found no operating point on the schematic. With the 2 um clamps its transient stopped at the first step (timestep too small at the vcm source), so cm_settle could not be shown and the attempt was not drawn. In attempt 2 the remaining noise at 1 MHz is spread over the sense path (about half), the quad at its crossings, the loads, the injection mirrors and the Gm pair, and the supply budget leaves no room to lower k further.
+
+The model bench at typ on the drawn attempt 2 then stopped in its start-up deck (benches/model_startup.sp): the transient aborted in power-down, 3.6 ns after it began, with a timestep too small at the vcm source. The wake bench at slow_cold stopped in the same deck. The schematic of the same cells passed the model bench (gain error 0.350 dB at typ). Run by hand on the extracted netlist, the deck stopped at 3.6 ns with the gate-line clamps at 1 um and at 17.8 ns with 0.5 um clamps, and at 3.3 ns with the capacitors in two row pairs. The model and wake rows would fail in every arrangement tried, so attempt 2 was withdrawn and the core of 495da3e stands. Its curve is the reference above. The 10 MHz figure is 14.13 dB at fast_hot and 14.36 dB at fast_hot_low, over the 14 dB stretch row, and the band misses 14 dB by 5.86 dB at fast_hot_low, at 1 MHz. Attempt 2 can be taken once its power-down state converges on the extracted netlist, for example with nodesets in the model's start-up deck or a defined level for the sense tail in power-down.
