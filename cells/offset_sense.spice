@@ -6,10 +6,11 @@
 * --schematic), unless a corner is named.
 
 * mirror the tail from ibs
-* The tail is twice the first cut's and the diodes twice as wide, so k halves and the sense pair
-* and P7 noise at the outputs with it, while k * gm_s and the loop gain stay.
+* The noise of the sense pair and P7 at the outputs follows k at a fixed injection current, so the
+* tail is raised as far as the supply budget allows and the diodes widened with it: k = 11/3 with
+* the injection current and k * gm_s of the first noise redesign (k = 5.5, 211 uA).
 xmb ibs ibs vss vss sg13_lv_nmos w=8u l=1u ng=2      $ 20 uA, 2.5 uA/um, gm/ID 13 (gm/ID table, L 1)
-xmt1 sink ibs vss vss sg13_lv_nmos w=8u l=1u ng=2    $ ten units, 211 uA tail
+xmt1 sink ibs vss vss sg13_lv_nmos w=8u l=1u ng=2    $ fifteen units, 307 uA tail
 xmt2 sink ibs vss vss sg13_lv_nmos w=8u l=1u ng=2
 xmt3 sink ibs vss vss sg13_lv_nmos w=8u l=1u ng=2
 xmt4 sink ibs vss vss sg13_lv_nmos w=8u l=1u ng=2
@@ -19,15 +20,20 @@ xmt7 sink ibs vss vss sg13_lv_nmos w=8u l=1u ng=2
 xmt8 sink ibs vss vss sg13_lv_nmos w=8u l=1u ng=2
 xmt9 sink ibs vss vss sg13_lv_nmos w=8u l=1u ng=2
 xmt10 sink ibs vss vss sg13_lv_nmos w=8u l=1u ng=2
+xmt11 sink ibs vss vss sg13_lv_nmos w=8u l=1u ng=2
+xmt12 sink ibs vss vss sg13_lv_nmos w=8u l=1u ng=2
+xmt13 sink ibs vss vss sg13_lv_nmos w=8u l=1u ng=2
+xmt14 sink ibs vss vss sg13_lv_nmos w=8u l=1u ng=2
+xmt15 sink ibs vss vss sg13_lv_nmos w=8u l=1u ng=2
 
 * Open the tail in power-down. With ibs at vss the units still leak
 * at fast_hot through the sense pair from the gate-line clamps. The switch sets that leakage,
-* so it stays 8 um wide for the doubled tail: 138 nA at 16 um against 81 nA at 8 um in a
-* power-down operating point at fast_hot (schematic).
-xmf tail pdb sink vss sg13_lv_nmos w=8u l=0.5u ng=2    $ 62 mV drop, 100 mV at fast_hot_low
+* so it stays 8 um wide for the larger tail: 138 nA at 16 um against 81 nA at 8 um in a
+* power-down operating point at fast_hot (schematic, 211 uA tail).
+xmf tail pdb sink vss sg13_lv_nmos w=8u l=0.5u ng=2    $ 90 mV drop, 141 mV at fast_hot_low
 
 * sense the filtered output with M10/M11
-xm10a dp fp tail vss sg13_lv_nmos w=32u l=2u ng=2   $ 0.41 uA/um at L 2, 512 um2 a side
+xm10a dp fp tail vss sg13_lv_nmos w=32u l=2u ng=2   $ 0.40 uA/um at L 2, twelve units, 768 um2 a side
 xm11a dn fn tail vss sg13_lv_nmos w=32u l=2u ng=2   $ L 4 would lower k*gm_s and raise the offset
 xm11b dn fn tail vss sg13_lv_nmos w=32u l=2u ng=2
 xm10b dp fp tail vss sg13_lv_nmos w=32u l=2u ng=2
@@ -43,33 +49,75 @@ xm10g dp fp tail vss sg13_lv_nmos w=32u l=2u ng=2
 xm11g dn fn tail vss sg13_lv_nmos w=32u l=2u ng=2
 xm11h dn fn tail vss sg13_lv_nmos w=32u l=2u ng=2
 xm10h dp fp tail vss sg13_lv_nmos w=32u l=2u ng=2
+xm10i dp fp tail vss sg13_lv_nmos w=32u l=2u ng=2
+xm11i dn fn tail vss sg13_lv_nmos w=32u l=2u ng=2
+xm11j dn fn tail vss sg13_lv_nmos w=32u l=2u ng=2
+xm10j dp fp tail vss sg13_lv_nmos w=32u l=2u ng=2
+xm10k dp fp tail vss sg13_lv_nmos w=32u l=2u ng=2
+xm11k dn fn tail vss sg13_lv_nmos w=32u l=2u ng=2
+xm11l dn fn tail vss sg13_lv_nmos w=32u l=2u ng=2
+xm10l dp fp tail vss sg13_lv_nmos w=32u l=2u ng=2
 
-* load the pair with diodes P7/P8, two units of P5 each
-xp7a dp dp vdd vdd sg13_lv_pmos w=64u l=2u ng=4       $ 53 uA a unit, k = 5.5
-xp7b dp dp vdd vdd sg13_lv_pmos w=64u l=2u ng=4
-xp8a dn dn vdd vdd sg13_lv_pmos w=64u l=2u ng=4       $ matches P7
-xp8b dn dn vdd vdd sg13_lv_pmos w=64u l=2u ng=4
+* load the pair with diodes P7/P8, three units of P5 each
+xp7a dp dp vdd vdd sg13_lv_pmos w=96u l=2u ng=6       $ 1.5 units of P5 at its finger, k = 11/3
+xp7b dp dp vdd vdd sg13_lv_pmos w=96u l=2u ng=6
+xp8a dn dn vdd vdd sg13_lv_pmos w=96u l=2u ng=6       $ matches P7
+xp8b dn dn vdd vdd sg13_lv_pmos w=96u l=2u ng=6
 
 * filter the mirror gate line
-* The resistor's noise reaches the outputs through P5 and P6, so it is small and the capacitance
-* large. With the P5 gates and seven PMOS units a side the pole seen from the diodes is 3.9 MHz
-* (3.8 MHz at fast_hot_low), about where the first cut's 8 kOhm and 1 pF had it (3.8 MHz).
-xrgp dp gp vss rppd w=2u l=7.5u                      $ 1.0 kOhm (rppd, typ)
-xrgn dn gn vss rppd w=2u l=7.5u
-xcgpa vdd gp vdd vdd sg13_lv_pmos w=64u l=2u ng=4   $ about 1.4 pF each in inversion
-xcgpb vdd gp vdd vdd sg13_lv_pmos w=64u l=2u ng=4
-xcgpc vdd gp vdd vdd sg13_lv_pmos w=64u l=2u ng=4
-xcgpd vdd gp vdd vdd sg13_lv_pmos w=64u l=2u ng=4
-xcgpe vdd gp vdd vdd sg13_lv_pmos w=64u l=2u ng=4
-xcgpf vdd gp vdd vdd sg13_lv_pmos w=64u l=2u ng=4
-xcgpg vdd gp vdd vdd sg13_lv_pmos w=64u l=2u ng=4
-xcgna vdd gn vdd vdd sg13_lv_pmos w=64u l=2u ng=4
-xcgnb vdd gn vdd vdd sg13_lv_pmos w=64u l=2u ng=4
-xcgnc vdd gn vdd vdd sg13_lv_pmos w=64u l=2u ng=4
-xcgnd vdd gn vdd vdd sg13_lv_pmos w=64u l=2u ng=4
-xcgne vdd gn vdd vdd sg13_lv_pmos w=64u l=2u ng=4
-xcgnf vdd gn vdd vdd sg13_lv_pmos w=64u l=2u ng=4
-xcgng vdd gn vdd vdd sg13_lv_pmos w=64u l=2u ng=4
+* The resistor's noise reaches the outputs through P5 and P6 at their own gm, so it is halved by
+* halving the resistor. The capacitance is raised more than that, which moves the pole from 3.9 to
+* about 2.9 MHz and also filters the sense pair and P7 above it.
+xrgp dp gp vss rppd w=4u l=7.5u                      $ 0.5 kOhm (rppd, typ)
+xrgn dn gn vss rppd w=4u l=7.5u
+xcgp1 vdd gp vdd vdd sg13_lv_pmos w=64u l=2u ng=4   $ 24 units a side, about 1.4 pF each in inversion
+xcgp2 vdd gp vdd vdd sg13_lv_pmos w=64u l=2u ng=4
+xcgp3 vdd gp vdd vdd sg13_lv_pmos w=64u l=2u ng=4
+xcgp4 vdd gp vdd vdd sg13_lv_pmos w=64u l=2u ng=4
+xcgp5 vdd gp vdd vdd sg13_lv_pmos w=64u l=2u ng=4
+xcgp6 vdd gp vdd vdd sg13_lv_pmos w=64u l=2u ng=4
+xcgp7 vdd gp vdd vdd sg13_lv_pmos w=64u l=2u ng=4
+xcgp8 vdd gp vdd vdd sg13_lv_pmos w=64u l=2u ng=4
+xcgp9 vdd gp vdd vdd sg13_lv_pmos w=64u l=2u ng=4
+xcgp10 vdd gp vdd vdd sg13_lv_pmos w=64u l=2u ng=4
+xcgp11 vdd gp vdd vdd sg13_lv_pmos w=64u l=2u ng=4
+xcgp12 vdd gp vdd vdd sg13_lv_pmos w=64u l=2u ng=4
+xcgp13 vdd gp vdd vdd sg13_lv_pmos w=64u l=2u ng=4
+xcgp14 vdd gp vdd vdd sg13_lv_pmos w=64u l=2u ng=4
+xcgp15 vdd gp vdd vdd sg13_lv_pmos w=64u l=2u ng=4
+xcgp16 vdd gp vdd vdd sg13_lv_pmos w=64u l=2u ng=4
+xcgp17 vdd gp vdd vdd sg13_lv_pmos w=64u l=2u ng=4
+xcgp18 vdd gp vdd vdd sg13_lv_pmos w=64u l=2u ng=4
+xcgp19 vdd gp vdd vdd sg13_lv_pmos w=64u l=2u ng=4
+xcgp20 vdd gp vdd vdd sg13_lv_pmos w=64u l=2u ng=4
+xcgp21 vdd gp vdd vdd sg13_lv_pmos w=64u l=2u ng=4
+xcgp22 vdd gp vdd vdd sg13_lv_pmos w=64u l=2u ng=4
+xcgp23 vdd gp vdd vdd sg13_lv_pmos w=64u l=2u ng=4
+xcgp24 vdd gp vdd vdd sg13_lv_pmos w=64u l=2u ng=4
+xcgn1 vdd gn vdd vdd sg13_lv_pmos w=64u l=2u ng=4
+xcgn2 vdd gn vdd vdd sg13_lv_pmos w=64u l=2u ng=4
+xcgn3 vdd gn vdd vdd sg13_lv_pmos w=64u l=2u ng=4
+xcgn4 vdd gn vdd vdd sg13_lv_pmos w=64u l=2u ng=4
+xcgn5 vdd gn vdd vdd sg13_lv_pmos w=64u l=2u ng=4
+xcgn6 vdd gn vdd vdd sg13_lv_pmos w=64u l=2u ng=4
+xcgn7 vdd gn vdd vdd sg13_lv_pmos w=64u l=2u ng=4
+xcgn8 vdd gn vdd vdd sg13_lv_pmos w=64u l=2u ng=4
+xcgn9 vdd gn vdd vdd sg13_lv_pmos w=64u l=2u ng=4
+xcgn10 vdd gn vdd vdd sg13_lv_pmos w=64u l=2u ng=4
+xcgn11 vdd gn vdd vdd sg13_lv_pmos w=64u l=2u ng=4
+xcgn12 vdd gn vdd vdd sg13_lv_pmos w=64u l=2u ng=4
+xcgn13 vdd gn vdd vdd sg13_lv_pmos w=64u l=2u ng=4
+xcgn14 vdd gn vdd vdd sg13_lv_pmos w=64u l=2u ng=4
+xcgn15 vdd gn vdd vdd sg13_lv_pmos w=64u l=2u ng=4
+xcgn16 vdd gn vdd vdd sg13_lv_pmos w=64u l=2u ng=4
+xcgn17 vdd gn vdd vdd sg13_lv_pmos w=64u l=2u ng=4
+xcgn18 vdd gn vdd vdd sg13_lv_pmos w=64u l=2u ng=4
+xcgn19 vdd gn vdd vdd sg13_lv_pmos w=64u l=2u ng=4
+xcgn20 vdd gn vdd vdd sg13_lv_pmos w=64u l=2u ng=4
+xcgn21 vdd gn vdd vdd sg13_lv_pmos w=64u l=2u ng=4
+xcgn22 vdd gn vdd vdd sg13_lv_pmos w=64u l=2u ng=4
+xcgn23 vdd gn vdd vdd sg13_lv_pmos w=64u l=2u ng=4
+xcgn24 vdd gn vdd vdd sg13_lv_pmos w=64u l=2u ng=4
 
 * cancel the Miller feed of P5 and P6
 * Their drain overlap puts part of the output on the filtered gate line, which costs conversion
@@ -78,7 +126,7 @@ xcnp ifp gp cap_cmim w=15.2u l=15.2u                 $ 346 fF, the drain overlap
 xcnn ifn gn cap_cmim w=15.2u l=15.2u
 
 * inject the fp side into ifn with P5
-xp5a ifn gp vdd vdd sg13_lv_pmos w=64u l=2u ng=4     $ k = 5.5 units of P7, 53 uA a unit, 0.58 mA
+xp5a ifn gp vdd vdd sg13_lv_pmos w=64u l=2u ng=4     $ eleven units, k = 11/3, 51 uA a unit, 0.56 mA
 xp5b ifn gp vdd vdd sg13_lv_pmos w=64u l=2u ng=4
 xp5c ifn gp vdd vdd sg13_lv_pmos w=64u l=2u ng=4
 xp5d ifn gp vdd vdd sg13_lv_pmos w=64u l=2u ng=4
@@ -104,9 +152,11 @@ xp6j ifp gn vdd vdd sg13_lv_pmos w=64u l=2u ng=4
 xp6k ifp gn vdd vdd sg13_lv_pmos w=64u l=2u ng=4
 
 * clamp the gate lines to vdd in power-down
-xsdp dp pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1   $ small, only holds the line at vdd
-xsdn dn pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-xsgp gp pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
-xsgn gn pdb vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
+* The clamps charge the whole gate line when pd rises. At 0.5 um they left its charging current
+* in pd_current's window at fast_hot_low (1.54 against 1.00 uA, schematic).
+xsdp dp pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1   $ holds the line at vdd
+xsdn dn pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xsgp gp pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xsgn gn pdb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 .ends offset_sense

@@ -341,20 +341,21 @@ CM_PAIR = dict(w=8.0, l=1.0, ng=2)
 CM_PMOS = dict(w=8.0, l=1.0, ng=2)
 LOAD_CLAMP = dict(w=2.0, l=0.13, ng=1)
 COMPENSATION = dict(w=28.5, l=28.5)
-TAIL_UNITS = 10
+TAIL_UNITS = 15
 TAIL = dict(w=8.0, l=1.0, ng=2)
 TAIL_SWITCH = dict(w=8.0, l=0.5, ng=2)
-SENSE_UNITS = 8
+SENSE_UNITS = 12
 SENSE = dict(w=32.0, l=2.0, ng=2)
 INJECT_UNITS = 11
 INJECT_PAIRS = 2
 INJECT = dict(w=64.0, l=2.0, ng=4)
-DIODE = dict(w=64.0, l=2.0, ng=4)
-FILTER_RESISTOR = dict(w=2.0, l=7.5, b=0)
-GATE_CAP_UNITS = 7
+DIODE = dict(w=96.0, l=2.0, ng=6)
+FILTER_RESISTOR = dict(w=4.0, l=7.5, b=0)
+GATE_CAP_UNITS = 24
+GATE_CAP_PAIRS = 4
 GATE_CAP = dict(w=64.0, l=2.0, ng=4)
 NEUTRALISING_CAP = dict(w=15.2, l=15.2)
-SENSE_CLAMP = dict(w=0.5, l=0.13, ng=1)
+SENSE_CLAMP = dict(w=2.0, l=0.13, ng=1)
 
 PORTS = "vdd vss rfp rfn lobp lobn ifp ifn vcm fp fn ctap cmsense ibgm ibcm ibs pdb tailp tailn".split()
 
@@ -443,7 +444,8 @@ def build():
 
     # gate-line capacitors, PMOS with source and drain on vdd
     gate_cap = Device("pmos", **GATE_CAP)
-    cap_rows = paired_rows(Unit(gate_cap, "vdd", "vdd", "gp"), Unit(gate_cap, "vdd", "vdd", "gn"), GATE_CAP_UNITS)
+    cap_rows = paired_rows(Unit(gate_cap, "vdd", "vdd", "gp"), Unit(gate_cap, "vdd", "vdd", "gn"), GATE_CAP_UNITS,
+                           pairs=GATE_CAP_PAIRS)
 
     # capacitors
     compensation = Device("cmim", **COMPENSATION)

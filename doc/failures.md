@@ -254,4 +254,6 @@ The curve lay under the reference's at every point and corner, by 0.6 to 0.8 dB 
 
 A third attempt went on from attempt 2 with a 250 Ohm gate-line resistor and 48 capacitor units a side (pole about 2.2 MHz). On the schematic it gave 21.41, 16.16 and 11.45 dB at typ and 23.06, 17.57 and 12.92 dB at fast_hot_low (100 kHz, 1 MHz, 10 MHz), 0.45 dB under attempt 2 at 1 MHz. With 4 um clamps for the larger gate line, cmwake at slow_cold found no operating point on the schematic. With the 2 um clamps its transient stopped at the first step (timestep too small at the vcm source), so cm_settle could not be shown and the attempt was not drawn. In attempt 2 the remaining noise at 1 MHz is spread over the sense path (about half), the quad at its crossings, the loads, the injection mirrors and the Gm pair, and the supply budget leaves no room to lower k further.
 
-The model bench at typ on the drawn attempt 2 then stopped in its start-up deck (benches/model_startup.sp): the transient aborted in power-down, 3.6 ns after it began, with a timestep too small at the vcm source. The wake bench at slow_cold stopped in the same deck. The schematic of the same cells passed the model bench (gain error 0.350 dB at typ). Run by hand on the extracted netlist, the deck stopped at 3.6 ns with the gate-line clamps at 1 um and at 17.8 ns with 0.5 um clamps, and at 3.3 ns with the capacitors in two row pairs. The model and wake rows would fail in every arrangement tried, so attempt 2 was withdrawn and the core of 495da3e stands. Its curve is the reference above. The 10 MHz figure is 14.13 dB at fast_hot and 14.36 dB at fast_hot_low, over the 14 dB stretch row, and the band misses 14 dB by 5.86 dB at fast_hot_low, at 1 MHz. Attempt 2 can be taken once its power-down state converges on the extracted netlist, for example with nodesets in the model's start-up deck or a defined level for the sense tail in power-down.
+The model bench at typ on the drawn attempt 2 then stopped in its start-up deck (benches/model_startup.sp): the transient aborted in power-down, 3.6 ns after it began, with a timestep too small at the vcm source. The wake bench at slow_cold stopped in the same deck. The schematic of the same cells passed the model bench (gain error 0.350 dB at typ). Run by hand on the extracted netlist, the deck stopped at 3.6 ns with the gate-line clamps at 1 um and at 17.8 ns with 0.5 um clamps, and at 3.3 ns with the capacitors in two row pairs. The model and wake rows would have failed in every arrangement tried, so attempt 2 was first withdrawn (commit 350a5fa), which left the core of 495da3e with 14.13 dB at fast_hot and 14.36 dB at fast_hot_low at 10 MHz, over the 14 dB stretch row.
+
+Attempt 2 (the four row pairs of commit 07d6ea0) was then taken again with a fix in the start-up deck. Run by hand with ngspice on the deck of the model bench's run folder (extracted core, start-up deck with steps of at most 0.2 ns and gear), KLU, reltol 1e-4, the trapezoidal rule and a 1 ps first step all stopped in power-down within 1 ns at slow_cold. A shunt of 1 TOhm on every node (`rshunt`) let typ through but not slow_cold, and 10 GOhm let both through. The shunt carries about 60 pA a node at the filter's 0.6 V, against the filter's 3.3 MOhm and the macro's milliamperes. At typ the model bench read idd 4.6504 against 4.6508 mA, tau_bias 62.38 against 61.82 ns and c_kick 1.494 against 1.502 aF with 10 GOhm and 1 TOhm, and the gain error was 0.061 dB with both (`signoff sim signoff/mulnullmixer.toml model --corner typ`). The wake bench at slow_cold then read 6.332 us and 0.943 mV (`signoff sim signoff/mulnullmixer.toml wake --corner slow_cold`). The start-up deck takes the 10 GOhm shunt.
