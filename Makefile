@@ -12,7 +12,7 @@ BENCH ?=
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: setup tables sim schematic-gain test signoff crossings gain-spread crossings-report layout logic logic-gates flow model-check wake wake-transistors datasheet clean
+.PHONY: setup tables sim schematic-gain test signoff crossings gain-spread crossings-report layout logic logic-gates flow model-check model-lag wake wake-transistors datasheet clean
 
 setup: $(VENV)/.done
 
@@ -90,9 +90,11 @@ wake: layout
 		--label "model with the sequencer in d_cosim, typ, make wake at commit $$(git rev-parse --short HEAD)"
 
 # Whole macro on transistors through READY at typ and slow_cold, two runs side by side. COUNTS="8 16 4"
-# (N_BIAS N_FAST N_GUARD) takes a sequencer routed with those counts instead of the product's.
+# (N_BIAS N_FAST N_GUARD) takes a sequencer routed with those counts instead of the product's, and
+# WAKE_CORNERS=typ runs one corner.
 WAKE_CONFIG := crossings/wake_transistors.toml
 WAKE_RUNS := build/wake_transistors
+WAKE_CORNERS ?= typ slow_cold
 COUNTS ?=
 ifneq ($(COUNTS),)
 ifneq ($(words $(COUNTS)),3)
@@ -107,10 +109,14 @@ endif
 
 wake-transistors: layout $(if $(COUNTS),$(WAKE_SEQUENCER),flow)
 	@mkdir -p $(WAKE_RUNS)/$(WAKE_TAG)
-	@echo "wake-transistors: typ and slow_cold with $(WAKE_SEQUENCER)"
-	@printf '%s\n' typ slow_cold | xargs -P 2 -I{} sh -c 'signoff sim $(WAKE_CONFIG) wake_transistors --corner {} \
+	@echo "wake-transistors: $(WAKE_CORNERS) with $(WAKE_SEQUENCER)"
+	@printf '%s\n' $(WAKE_CORNERS) | xargs -P 2 -I{} sh -c 'signoff sim $(WAKE_CONFIG) wake_transistors --corner {} \
 		-D sequencer=$(WAKE_SEQUENCER) --out $(WAKE_RUNS)/$(WAKE_TAG)/{} > $(WAKE_RUNS)/$(WAKE_TAG)/{}.log 2>&1; \
 		status=$$?; cat $(WAKE_RUNS)/$(WAKE_TAG)/{}.log; exit $$status'
+
+# transistor gains at three IFs at typ, for the corner of the model's overlap lag
+model-lag: layout
+	signoff sim $(WAKE_CONFIG) model_lag --corner typ --out build/model_lag
 
 # sequencer with other counts through the same flow
 $(WAKE_RUNS)/counts_%/wake_sequencer.spice: rtl/wake_sequencer.sv flow/config.mk | setup

@@ -20,6 +20,20 @@ xdut vdd 0 rfp rfn lop lon ifp ifn vcm iref pd fast mulnullmixer
 xseq clk pdseq fasts ready vdd 0 wake_sequencer
 cready ready 0 10f
 
+* RF tone of 1 mV at 2.45 GHz from READY on, for the gain after READY
+* Each current source is the Norton form of a source behind the macro's own 50 Ohm, and ready
+* gates it from half the supply up, so the offset before READY is read without a tone, and the deck
+* needs no counts.
+.param tonepeak=1m
+bgate gate 0 v = min(1, max(0, (v(ready) - {0.5 * vdd}) / {0.4 * vdd}))
+btonep 0 rfc_p i = {tonepeak / 50} * v(gate) * sin(6.283185307179586 * 2.45e9 * time)
+btonen 0 rfc_n i = {-tonepeak / 50} * v(gate) * sin(6.283185307179586 * 2.45e9 * time)
+
+* time since READY, 1 V per us, to stop the run 120 ns after it
+btimer 0 timer i = 1e6 * v(gate)
+ctimer timer 0 1
+rtimer timer 0 1t
+
 * Steps of at most 40 ps. The trapezoidal rule was taken first, as in the filter runs of the settled
 * offset, so that both would see the same LO.
 * At typ on d6a4089 the pure rule stopped at 2.005 us, on a clock edge, with "timestep too small"
@@ -29,13 +43,15 @@ cready ready 0 10f
 * wake run takes gear; the filter runs of the settled offset keep the trapezoidal rule.
 .option method=gear klu
 .control
-save v(ifp) v(ifn) v(xdut.fp) v(xdut.fn) v(pd) v(fast) v(ready)
+set num_threads=1
+save v(ifp) v(ifn) v(xdut.fp) v(xdut.fn) v(pd) v(fast) v(ready) v(rfp) v(rfn)
 
-* Stop once ready is up: 0.9 V lies above half the highest supply and below the lowest.
-stop when v(ready) > 0.9
+* stop one IF period and 20 ns after READY
+stop when v(timer) > 0.12
 tran 10p 12u 0 40p
 let out = v(ifp) - v(ifn)
 let filter = v(xdut.fp) - v(xdut.fn)
-wrdata wake_transistors.txt out filter v(pd) v(fast) v(ready)
+let gates = v(rfp) - v(rfn)
+wrdata wake_transistors.txt out filter v(pd) v(fast) v(ready) gates
 .endc
 .end

@@ -222,7 +222,7 @@ def open_offsets(args):
 def wake_on_transistors(args):
     found = wake_transistors.measure(folder(), args.deck, args.final, args.sequencer, args.draws, args.seed)
     if "open_offset" in found:
-        report("open_offset_mv", found["open_offset"] * 1e3, 4)
+        report("running_offset_mv", found["open_offset"] * 1e3, 4)
     report("seed", found["seed"])
     report("final_mv", found["final"] * 1e3, 4)
     report("fast_start_us", (found["fast_rise"] - found["release"]) * 1e6, 4)
@@ -230,6 +230,12 @@ def wake_on_transistors(args):
     report("ready_us", (found["ready"] - found["release"]) * 1e6, 4)
     report("offset_ready_mv", found["offset"] * 1e3, 4)
     report("offset_error_mv", abs(found["error"]) * 1e3, 4)
+    report("fast_tau_us", found["fast_tau"] * 1e6, 4)
+    report("fast_decay_mv", found["fast_amplitude"] * 1e3, 4)
+    report("fast_fit_rms_uv", found["fast_rms"] * 1e6, 4)
+    report("gate_mv", found["gate_peak"] * 1e3, 4)
+    report("if_mv", found["if_peak"] * 1e3, 4)
+    report("gain_db", found["gain_db"], 4)
 
 
 # model against the transistors
@@ -250,6 +256,19 @@ def model_check(args):
         report(name, parameters[key] * scale)
     for name in ("model_corner_khz", "corner_khz", "model_gain_db", "gain_db", "gain_error_db"):
         report(name, figures[name])
+
+
+# overlap lag from transistor gains at several IFs
+def model_lag(args):
+    frequencies = sorted(set(args.frequencies) | {model.INTERMEDIATE})
+    r_run, impedance, gains = model.lag_runs(folder(), args.deck, frequencies)
+    corner, errors = model.lag_corner(r_run, impedance, gains)
+    report("r_run_kohm", r_run * 1e-3)
+    for frequency, gain in gains.items():
+        report(f"gain_{frequency / 1e3:.0f}khz_db", gain)
+    for frequency, error in errors.items():
+        report(f"fit_error_{frequency / 1e3:.0f}khz_db", error, 3)
+    report("lag_corner_khz", corner / 1e3, 4)
 
 
 def parser():
@@ -325,6 +344,10 @@ def parser():
     command.add_argument("--wrapper", required=True)
     command.add_argument("--draws", required=True)
     command.set_defaults(run=wake_up)
+    command = benches.add_parser("model-lag")
+    command.add_argument("--deck", required=True)
+    command.add_argument("--frequencies", type=float, nargs="+", required=True)
+    command.set_defaults(run=model_lag)
     command = benches.add_parser("wake-transistors")
     command.add_argument("--deck", required=True)
     command.add_argument("--final", required=True)

@@ -3,7 +3,7 @@ import re
 from pathlib import Path
 
 from . import model, operating
-from .measure import MeasureError
+from .measure import MeasureError, mean_window, read_table
 
 SEEDS = range(1, 31)
 PHASES = ("open_phase1", "open_phase2")
@@ -12,6 +12,10 @@ PHASES = ("open_phase1", "open_phase2")
 # held LO of the model's extraction, in phase 1 and then in phase 2
 LO_PRINTED = (("lo_first", model.HELD_LO), ("lo_last", -model.HELD_LO))
 LO_TOLERANCE = 1e-6
+
+# running draws: mean output over the last 24 LO periods of the run
+RUNNING_WINDOW = 24 / model.LO_FREQUENCY
+RUNNING_RECORD = "draw.txt"
 
 # kit library sections that have a mismatch twin
 MISMATCH_FAMILIES = ("mos_", "res_", "cap_", "hbt_")
@@ -56,6 +60,35 @@ def open_loop_offsets(folder, template, seeds=SEEDS):
         log = model.simulate(run, "open_offset", model.transistor_deck(template, drawn.resolve(), netlist))
         check_phases(log)
         found[seed] = tuple(model.printed(log, name) for name in PHASES)
+    return found
+
+
+def running_offset(table, window=RUNNING_WINDOW):
+    """Mean differential output (V) over the last window of a running draw's record (time, output)."""
+    t = table[:, 0]
+    return mean_window(t, table[:, 1], t[-1] - window, t[-1])
+
+
+def running_offsets(folder, template, seeds=SEEDS):
+    """Open-loop differential output offset (V) of each seed with the LO running, filter discharged.
+
+    Runs the template (benches/wake_transistors_draws.sp), which writes draw.txt, once per seed at the
+    corner of the environment. Returns {seed: (offset,)}, so worst_draw takes it as it is. Any failed run raises.
+    """
+    folder = Path(folder)
+    header, netlist = model.environment()
+    nominal = Path(header).read_text()
+    found = {}
+    for seed in seeds:
+        run = folder / f"seed_{seed}"
+        run.mkdir(parents=True, exist_ok=True)
+        operating.spiceinit(run)
+        drawn = run / "header.spice"
+        drawn.write_text(mismatch_header(nominal, seed))
+        (run / RUNNING_RECORD).unlink(missing_ok=True)
+        model.simulate(run, "draw", model.transistor_deck(template, drawn.resolve(), netlist), timeout=None)
+        found[seed] = (running_offset(read_table(run / RUNNING_RECORD, 2)),)
+        print(f"draw {seed}: {found[seed][0] * 1e3:.4g} mV with the LO running", flush=True)
     return found
 
 

@@ -40,6 +40,9 @@ LEAST_RESISTANCE = 10.0
 # so the model takes both its DC and its IF admittance as measured.
 IF_CORNER = 1e6
 
+# IF runs on transistors that place the lag
+IF_SETTLE = 30e-9
+
 # LO span around each crossing over which the model's quad joins the outputs
 LO_WINDOW = 0.1
 
@@ -375,6 +378,88 @@ def extract(folder, commutation=True):
             "tau_if": 1 / (2 * math.pi * IF_CORNER), "lo_window": LO_WINDOW, "g_sense": g_sense, "t_loop": t_loop,
             "t_run": g_sense * r_run, "r_filter": r_filter, "c_filter": c_filter, "f_pole": f_pole,
             "bypass_ratio": bypass_ratio, "c_kick": c_kick, "tau_bias": tau_bias, "idd": idd, "v_gate": v_gate}
+
+
+def if_deck(template, frequency, settle=IF_SETTLE):
+    """Text of the IF deck with its IF at frequency and a run of settle plus one IF period."""
+    text = Path(template).read_text()
+    text, count = re.subn(r"^\.param\s+if_frequency\s*=\s*\S+\s*$", f".param if_frequency={frequency:.9g}", text,
+                          flags=re.MULTILINE | re.IGNORECASE)
+    text, runs = re.subn(r"^tran\s+(\S+)\s+\S+\s+(.*)$", lambda found: f"tran {found.group(1)} "
+                         f"{(settle + 1 / frequency) * 1e9:.6g}n {found.group(2)}", text, flags=re.MULTILINE)
+    if count != 1 or runs != 1:
+        raise MeasureError(f"{template}: needs one '.param if_frequency=' and one tran line")
+    return text
+
+
+def if_gain_db(t, gates, output, frequency, lo=LO_FREQUENCY):
+    """Gain over the last IF period of a record: the IF at the output against the RF at the gates.
+
+    The RF is read over the whole RF periods that end with the record and fit in the IF period.
+    """
+    start, stop = last_period(t, frequency)
+    rf = lo + frequency
+    periods = math.floor((stop - start) * rf)
+    gate = abs(tone(t, gates, rf, stop - periods / rf, stop))
+    if not gate > 0:
+        raise MeasureError(f"IF run: no RF at {rf:.6g} Hz at the gates")
+    return db(abs(tone(t, output, frequency, start, stop)) / gate)
+
+
+def running_admittance(frequency, r_run, g_if, capacitance, corner):
+    """Admittance of one side of the model's output with the LO running."""
+    x = 1j * frequency / corner
+    return 1 / r_run + g_if * x / (1 + x) + 2j * math.pi * frequency * capacitance
+
+
+def lag_corner(r_run, impedance, gains, low=10e3, high=100e6, points=401):
+    """Corner of the overlap's lag that best fits transistor gains at several IFs, by name in dB.
+
+    gains maps the IF (Hz) to the transistor gain. The model meets the running impedance at INTERMEDIATE
+    at any corner, so each candidate is judged on the gains against the one at INTERMEDIATE, and the
+    error in dB at each IF is returned with the corner.
+    """
+    if INTERMEDIATE not in gains or len(gains) < 3:
+        raise MeasureError(f"lag: needs the gain at {INTERMEDIATE:.4g} Hz and at two other IFs")
+    best = None
+    for corner in np.geomspace(low, high, points):
+        try:
+            g_if, capacitance = output_network(r_run, impedance, corner=corner)
+        except MeasureError:
+            continue
+        reference = abs(running_admittance(INTERMEDIATE, r_run, g_if, capacitance, corner))
+        errors = {frequency: db(reference / abs(running_admittance(frequency, r_run, g_if, capacitance, corner)))
+                  - (gain - gains[INTERMEDIATE]) for frequency, gain in gains.items() if frequency != INTERMEDIATE}
+        size = sum(error * error for error in errors.values())
+        if best is None or size < best[0]:
+            best = (size, corner, errors)
+    if best is None:
+        raise MeasureError("lag: no corner gives a model output network")
+    if best[1] in (low, high):
+        raise MeasureError(f"lag: the best corner lies at the end of the search ({best[1]:.4g} Hz)")
+    return best[1], best[2]
+
+
+def lag_runs(folder, template, frequencies):
+    """R_run and the IF impedance from the load deck, and the transistor gain at each IF, at this corner."""
+    folder = Path(folder)
+    header, netlist = environment()
+    operating.spiceinit(folder)
+    simulate(folder, "model_load", transistor_deck(ROOT / "benches/model_load.sp", header, netlist))
+    table = read_table(folder / "model_load.txt", 4)
+    r_run, impedance = running_load(table[:, 0], table[:, 1], table[:, 3])
+    gains = {}
+    for frequency in frequencies:
+        run = folder / f"if_{frequency:.6g}"
+        run.mkdir(parents=True, exist_ok=True)
+        operating.spiceinit(run)
+        template_text = if_deck(template, frequency)
+        (run / "model_if_template.sp").write_text(template_text)
+        simulate(run, "model_if", transistor_deck(run / "model_if_template.sp", header, netlist), timeout=None)
+        table = read_table(run / "model_if.txt", 4)
+        gains[frequency] = if_gain_db(table[:, 0], table[:, 1], table[:, 3], frequency)
+        print(f"model: transistor gain {gains[frequency]:.4f} dB at {frequency:.4g} Hz", flush=True)
+    return r_run, impedance, gains
 
 
 def instance_line(name, nodes, parameters):

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import draws, model, operating, wake
-from .measure import MeasureError, mean_window, read_table
+from .measure import MeasureError, db, last_period, mean_window, read_table, tone
 
 LO_FREQUENCY = model.LO_FREQUENCY
 STANDARD_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -24,6 +24,17 @@ DRIVE_TOLERANCE = 0.5e-3
 MOST_RUNS = 5
 
 TRANSIENT_FALLBACK = "transient op"
+
+# RF tone from READY on, read over the last IF period of the run once the IF output has settled
+RF_FREQUENCY = model.RF_FREQUENCY
+IF_FREQUENCY = abs(RF_FREQUENCY - LO_FREQUENCY)
+TONE_SETTLE = 10e-9
+
+# fast-phase decay: skip the gate line and bias after fast rises, average blocks of 8 LO periods
+FAST_SKIP = 100e-9
+DECAY_BLOCK = 8 / LO_FREQUENCY
+LEAST_BLOCKS = 20
+DECAY_TO_RESIDUAL = 10.0
 
 
 def cpu_seconds():
@@ -81,10 +92,79 @@ def final_offset(run, tolerance=DRIVE_TOLERANCE, most=MOST_RUNS, guess=LOOP_GUES
     raise MeasureError(f"equilibrium: the drive is still {points[-1][1] * 1e3:.4g} mV after {most} filter runs")
 
 
-def wake_figures(table, vdd, window=READY_WINDOW):
-    """Sequence times and the mean output offset over the window before READY.
+def block_means(t, v, start, stop, width):
+    """Centres and means of v over consecutive blocks of width from start, as many as fit before stop."""
+    count = int((stop - start) / width)
+    if count < LEAST_BLOCKS:
+        raise MeasureError(f"decay: {count} blocks of {width:.4g} s between {start:.4g} and {stop:.4g} s, "
+                           f"fewer than {LEAST_BLOCKS}")
+    if start < t[0] or start + count * width > t[-1]:
+        raise MeasureError(f"decay: {start:.4g} to {stop:.4g} s is not inside the run")
+    integral = np.concatenate(([0.0], np.cumsum(np.diff(t) * (v[1:] + v[:-1]) / 2)))
+    edges = start + width * np.arange(count + 1)
+    at_edges = np.interp(edges, t, integral)
+    return edges[:-1] + width / 2, np.diff(at_edges) / width
 
-    table holds time and value pairs of the output, the filter, pd, fast and ready.
+
+def fit_decay(x, y):
+    """Time constant, start amplitude, final value and rms residual of y = final + amplitude exp(-(x - x0) / tau).
+
+    Scans tau over a log grid, with the other two from least squares, and then narrows in around the best.
+    """
+    x, y = np.asarray(x, float), np.asarray(y, float)
+    if len(x) < LEAST_BLOCKS or len(x) != len(y) or not np.all(np.isfinite(y)):
+        raise MeasureError("decay: too few or unusable points to fit")
+    span = x[-1] - x[0]
+    shifted = x - x[0]
+
+    def solve(tau):
+        basis = np.column_stack((np.ones_like(x), np.exp(-shifted / tau)))
+        coefficients, *_ = np.linalg.lstsq(basis, y, rcond=None)
+        residual = y - basis @ coefficients
+        return float(np.sqrt(np.mean(residual ** 2))), coefficients
+
+    # coarse grid, then narrow around the best point
+    grid = np.geomspace(span / 1000, span * 10, 241)
+    errors = [solve(tau)[0] for tau in grid]
+    best = int(np.argmin(errors))
+    if best in (0, len(grid) - 1):
+        raise MeasureError(f"decay: the best time constant lies at the end of the search ({grid[best]:.4g} s)")
+    low, high = grid[best - 1], grid[best + 1]
+    for _ in range(60):
+        first, second = low + (high - low) * 0.382, low + (high - low) * 0.618
+        if solve(first)[0] < solve(second)[0]:
+            high = second
+        else:
+            low = first
+    tau = (low + high) / 2
+    rms, (final, amplitude) = solve(tau)
+    if not abs(amplitude) > DECAY_TO_RESIDUAL * rms:
+        raise MeasureError(f"decay: amplitude {amplitude:.4g} V against a residual of {rms:.4g} V, "
+                           "no exponential to fit")
+    return {"tau": tau, "amplitude": float(amplitude), "final": float(final), "rms": rms}
+
+
+def fast_decay(t, output, fast_rise, fast_fall, skip=FAST_SKIP, width=DECAY_BLOCK):
+    """Exponential fitted to the mean output while fast is high, from skip after its rise to its fall."""
+    centres, means = block_means(t, output, fast_rise + skip, fast_fall, width)
+    return fit_decay(centres, means)
+
+
+def gain_after_ready(t, gates, output, ready, settle=TONE_SETTLE):
+    """Conversion gain (dB) over the last whole IF period of the run, which must start settle after READY."""
+    start, stop = last_period(t, IF_FREQUENCY)
+    if start < ready + settle:
+        raise MeasureError(f"gain: the IF window starts at {start:.4g} s, within {settle:.4g} s of READY "
+                           f"at {ready:.4g} s")
+    rf = abs(tone(t, gates, RF_FREQUENCY, start, stop))
+    intermediate = abs(tone(t, output, IF_FREQUENCY, start, stop))
+    return {"gain_db": db(intermediate / rf), "gate_peak": rf, "if_peak": intermediate, "gain_start": start}
+
+
+def wake_figures(table, vdd, window=READY_WINDOW):
+    """Sequence times, the mean output offset over the window before READY, the fast decay and the gain.
+
+    table holds time and value pairs of the output, the filter, pd, fast, ready and the gate voltage.
     """
     t = table[:, 0]
     half = vdd / 2
@@ -97,7 +177,11 @@ def wake_figures(table, vdd, window=READY_WINDOW):
     if ready - window < release:
         raise MeasureError("READY rose within the offset window of the pd release")
     offset = mean_window(t, table[:, 1], ready - window, ready)
-    return {"release": release, "fast_rise": rise, "fast_fall": fall, "ready": ready, "offset": offset}
+    figures = {"release": release, "fast_rise": rise, "fast_fall": fall, "ready": ready, "offset": offset}
+    decay = fast_decay(t, table[:, 1], rise, fall)
+    figures.update({"fast_tau": decay["tau"], "fast_amplitude": decay["amplitude"], "fast_rms": decay["rms"]})
+    figures.update(gain_after_ready(t, table[:, 11], table[:, 1], ready))
+    return figures
 
 
 def sequencer_template(template, sequencer, folder):
@@ -145,7 +229,7 @@ def run_deck(folder, name, template, header, netlist, extra=()):
 
 
 def measure(root, deck, final, sequencer, draws_deck=None, seed=None):
-    """Worst draw, settled offset and wake-up of the macro at the corner of the environment.
+    """Worst running draw, settled offset, wake-up, fast decay and gain after READY at the corner of the environment.
 
     Prints progress and returns the figures, times in s and voltages in V.
     """
@@ -154,14 +238,14 @@ def measure(root, deck, final, sequencer, draws_deck=None, seed=None):
     vdd = model.header_parameter(header, "vdd")
     figures = {}
 
-    # pick the draw with the worst open-loop offset
+    # pick the draw with the worst open-loop offset with the LO running
     if seed is None:
         if draws_deck is None:
-            raise MeasureError("wake-transistors: give the open-loop offset deck or a seed")
-        offsets = draws.open_loop_offsets(root / "draws", draws_deck)
-        for number, values in offsets.items():
-            print(f"draw {number}: " + ", ".join(f"{value * 1e3:.4g} mV" for value in values), flush=True)
+            raise MeasureError("wake-transistors: give the running open-loop deck or a seed")
+        before = cpu_seconds()
+        offsets = draws.running_offsets(root / "draws", draws_deck)
         seed, size = draws.worst_draw(offsets)
+        print(f"wake-transistors: {len(offsets)} running draws in {cpu_seconds() - before:.0f} s", flush=True)
         figures["open_offset"] = size
     figures["seed"] = seed
     drawn = root / "header.spice"
@@ -192,7 +276,7 @@ def measure(root, deck, final, sequencer, draws_deck=None, seed=None):
     template = sequencer_template(deck, sequencer, folder)
     before = cpu_seconds()
     run_deck(folder, "wake", template, drawn.resolve(), netlist, [standard_cells()])
-    table = read_table(folder / "wake_transistors.txt", 10)
+    table = read_table(folder / "wake_transistors.txt", 12)
     spent = cpu_seconds() - before
     times = wake_figures(table, vdd)
     print(f"wake-transistors: wake run {spent:.0f} s for {table[-1, 0] * 1e6:.4g} us, "

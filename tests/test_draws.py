@@ -1,6 +1,14 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
 import pytest
 
-from mixmeas import MeasureError, draws
+sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
+import synth  # noqa: E402
+
+from mixmeas import MeasureError, draws, read_table  # noqa: E402
 
 NOMINAL = """* slow_cold
 .lib /kit/models/cornerMOSlv.lib mos_ss
@@ -78,3 +86,36 @@ def test_phases_not_held_fail(log, name):
 def test_phases_not_printed_fail():
     with pytest.raises(MeasureError, match="lo_last"):
         draws.check_phases("lo_first = 5.000000e-01\n")
+
+
+# running draws
+def running_record(name, offset, stop=50e-9):
+    """Output settling to offset with LO ripple, as the running draw deck writes it."""
+    t = synth.times(stop, 20e-12, seed=9)
+    output = offset + 2e-3 * np.exp(-t / 4e-9) + 3e-3 * np.sin(2 * math.pi * synth.LO * t + 0.2)
+    return synth.write(name, [t, output])
+
+
+@pytest.mark.parametrize("offset", [1.6e-3, -2.2e-3])
+def test_running_offset_known(offset):
+    found = draws.running_offset(read_table(running_record(f"running_{offset}.txt", offset), 2))
+    assert found == pytest.approx(offset, abs=5e-6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_running_draw_in_both_orders(order):
+    offsets = {seed: (draws.running_offset(read_table(running_record(f"running_seed_{seed}.txt", value), 2)),)
+               for seed, value in ((7, 1.3e-3), (23, -2.9e-3), (11, 2.4e-3))}
+    offsets = dict(list(offsets.items())[::order])
+    assert draws.worst_draw(offsets) == (23, pytest.approx(2.9e-3, abs=5e-6))
+
+
+def test_running_record_shorter_than_its_window_fails():
+    with pytest.raises(MeasureError):
+        draws.running_offset(read_table(running_record("running_short.txt", 1e-3, stop=5e-9), 2))
+
+
+def test_running_offsets_need_the_corner(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(MeasureError, match="SIGNOFF_HEADER"):
+        draws.running_offsets("/nonexistent", "benches/wake_transistors_draws.sp")

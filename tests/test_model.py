@@ -218,3 +218,48 @@ def test_extraction_needs_the_corner(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "missing.spice"))
     with pytest.raises(MeasureError):
         model.extract(tmp_path)
+
+
+# overlap lag from gains at several IFs
+def network_gains(corner, r_run=2.3e3, g_if=0.2e-3, capacitance=1.4e-12, frequencies=(300e3, 3e6, 10e6)):
+    """Gains in dB of a known output network, and its impedance at the model's IF."""
+    gains = {f: -20 * math.log10(abs(model.running_admittance(f, r_run, g_if, capacitance, corner)))
+             for f in frequencies}
+    impedance = 1 / model.running_admittance(model.INTERMEDIATE, r_run, g_if, capacitance, corner)
+    return r_run, impedance, gains
+
+
+@pytest.mark.parametrize("corner", [400e3, 2.5e6])
+def test_lag_corner_known(corner):
+    r_run, impedance, gains = network_gains(corner)
+    found, errors = model.lag_corner(r_run, impedance, gains)
+    assert found == pytest.approx(corner, rel=0.03)
+    assert all(abs(error) < 0.01 for error in errors.values())
+
+
+def test_lag_corner_needs_the_model_if():
+    r_run, impedance, gains = network_gains(1e6, frequencies=(300e3, 3e6))
+    with pytest.raises(MeasureError):
+        model.lag_corner(r_run, impedance, gains)
+
+
+def test_if_gain_known():
+    t = synth.times(30e-9 + 1 / 300e3, 30e-12, seed=4)
+    gates = 1e-3 * np.sin(2 * math.pi * (model.LO_FREQUENCY + 300e3) * t + 0.4)
+    output = 0.4e-3 + 17e-3 * np.sin(2 * math.pi * 300e3 * t - 0.8) + 2e-3 * np.sin(2 * math.pi * model.LO_FREQUENCY * t)
+    assert model.if_gain_db(t, gates, output, 300e3) == pytest.approx(20 * math.log10(17), abs=0.02)
+    assert model.if_gain_db(t, output, gates, 300e3) < -20
+
+
+def test_if_gain_of_a_short_record_fails():
+    t = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(MeasureError):
+        model.if_gain_db(t, np.sin(t), np.sin(t), 300e3)
+
+
+def test_if_deck_sets_frequency_and_length(tmp_path):
+    template = tmp_path / "if.sp"
+    template.write_text("title\n.param if_frequency=3meg\n.control\ntran 10p 363.33n 0 30p\n.endc\n")
+    text = model.if_deck(template, 300e3)
+    assert ".param if_frequency=300000\n" in text
+    assert "tran 10p 3363.33n 0 30p" in text

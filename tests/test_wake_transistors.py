@@ -154,10 +154,18 @@ def test_secant_needs_two_distinct_points():
 
 
 # wake record
-def wake_record(name, ready=3.2e-6, fall=2.7e-6, final=2e-3, vdd=1.08, stop=None):
-    """pd released at 20 ns, fast from 0.27 us to fall, ready at ready, output settling towards final."""
-    stop = stop or ready + 1e-9
-    t = axis(stop, 50e-12, seed=5)
+FAST_TAU = 0.6e-6
+IF = 10e6
+
+
+def wake_record(name, ready=3.2e-6, fall=2.7e-6, final=2e-3, vdd=1.08, stop=None, decay=0.08, tau=FAST_TAU,
+                gate_mv=1.0, if_mv=10.0):
+    """pd released at 20 ns, fast from 0.27 us to fall, ready at ready, a tone at the gates from READY on.
+
+    The output holds decay until fast rises, then settles towards final with tau.
+    """
+    stop = stop or ready + 125e-9
+    t = axis(stop, 20e-12, seed=5)
 
     def level(at):
         return np.clip((t - at) / 200e-12 + 0.5, 0, 1)
@@ -165,38 +173,101 @@ def wake_record(name, ready=3.2e-6, fall=2.7e-6, final=2e-3, vdd=1.08, stop=None
     pd = vdd * (1 - level(20e-9))
     fast = vdd * level(0.27e-6) * (1 - level(fall))
     up = vdd * level(ready)
-    output = final + 0.08 * np.exp(-t / 0.5e-6) + 2e-3 * np.sin(2 * math.pi * LO * t)
-    filtered = final + 0.07 * np.exp(-t / 0.5e-6)
-    return synth.write(name, [t, output, t, filtered, t, pd, t, fast, t, up])
+    settling = np.where(t < 0.27e-6, 1.0, np.exp(-(t - 0.27e-6) / tau))
+    tone_on = np.clip((t - ready) / 200e-12, 0, 1)
+    gates = gate_mv * 1e-3 * tone_on * np.sin(2 * math.pi * synth.RF * t + 0.3)
+    output = final + decay * settling + 0.5e-3 * np.sin(2 * math.pi * LO * t) \
+        + if_mv * 1e-3 * tone_on * np.sin(2 * math.pi * IF * t - 1.1)
+    filtered = final + 0.07 * settling
+    return synth.write(name, [t, output, t, filtered, t, pd, t, fast, t, up, t, gates])
 
 
 def test_wake_figures_known():
-    table = read_table(wake_record("wake_tr_known.txt"), 10)
+    table = read_table(wake_record("wake_tr_known.txt"), 12)
     found = wt.wake_figures(table, 1.08)
     assert found["release"] == pytest.approx(20e-9, abs=20e-12)
     assert found["fast_rise"] == pytest.approx(0.27e-6, abs=20e-12)
     assert found["fast_fall"] == pytest.approx(2.7e-6, abs=20e-12)
     assert found["ready"] == pytest.approx(3.2e-6, abs=20e-12)
     window = np.linspace(3.2e-6 - wt.READY_WINDOW, 3.2e-6, 2001)
-    expected = np.mean(2e-3 + 0.08 * np.exp(-window / 0.5e-6))
+    expected = np.mean(2e-3 + 0.08 * np.exp(-(window - 0.27e-6) / FAST_TAU))
     assert found["offset"] == pytest.approx(expected, abs=20e-6)
+    assert found["fast_tau"] == pytest.approx(FAST_TAU, rel=0.01)
+    assert found["gain_db"] == pytest.approx(20.0, abs=0.05)
 
 
 def test_wake_figures_catch_a_later_ready():
-    early = wt.wake_figures(read_table(wake_record("wake_tr_early.txt", ready=3.0e-6), 10), 1.08)
-    late = wt.wake_figures(read_table(wake_record("wake_tr_late.txt", ready=3.6e-6), 10), 1.08)
+    early = wt.wake_figures(read_table(wake_record("wake_tr_early.txt", ready=3.0e-6), 12), 1.08)
+    late = wt.wake_figures(read_table(wake_record("wake_tr_late.txt", ready=3.6e-6), 12), 1.08)
     assert late["ready"] - early["ready"] == pytest.approx(0.6e-6, abs=50e-12)
     assert early["offset"] > late["offset"] > 2e-3
 
 
 def test_ready_before_fast_falls_fails():
     with pytest.raises(MeasureError, match="before fast fell"):
-        wt.wake_figures(read_table(wake_record("wake_tr_swapped.txt", ready=2.5e-6, stop=3e-6), 10), 1.08)
+        wt.wake_figures(read_table(wake_record("wake_tr_swapped.txt", ready=2.5e-6, stop=3e-6), 12), 1.08)
 
 
 def test_record_without_ready_fails():
-    table = read_table(wake_record("wake_tr_open.txt", ready=4e-6, stop=3.5e-6), 10)
+    table = read_table(wake_record("wake_tr_open.txt", ready=4e-6, stop=3.5e-6), 12)
     with pytest.raises(MeasureError):
+        wt.wake_figures(table, 1.08)
+
+
+def test_record_without_the_gate_column_fails():
+    path = wake_record("wake_tr_no_gates.txt")
+    table = np.loadtxt(path)[:, :10]
+    np.savetxt(path, table, fmt="%.9e")
+    with pytest.raises(MeasureError, match="10 columns"):
+        read_table(path, 12)
+
+
+# fast-phase decay
+@pytest.mark.parametrize("decay", [0.004, -0.003])
+def test_fast_decay_known(decay):
+    found = wt.wake_figures(read_table(wake_record(f"wake_tr_decay_{decay}.txt", decay=decay), 12), 1.08)
+    assert found["fast_tau"] == pytest.approx(FAST_TAU, rel=0.01)
+    assert found["fast_amplitude"] * decay > 0
+
+
+@pytest.mark.parametrize("tau", [0.3e-6, 1.2e-6])
+def test_fast_decay_follows_tau(tau):
+    found = wt.wake_figures(read_table(wake_record(f"wake_tr_tau_{tau}.txt", tau=tau), 12), 1.08)
+    assert found["fast_tau"] == pytest.approx(tau, rel=0.01)
+
+
+def test_fit_of_a_known_exponential():
+    x = np.linspace(0.0, 5e-6, 400)
+    found = wt.fit_decay(x, 1e-4 + 2e-3 * np.exp(-x / 0.77e-6))
+    assert found["tau"] == pytest.approx(0.77e-6, rel=1e-4)
+    assert found["amplitude"] == pytest.approx(2e-3, rel=1e-4)
+    assert found["final"] == pytest.approx(1e-4, abs=1e-8)
+
+
+def test_fit_of_a_flat_record_fails():
+    x = np.linspace(0.0, 5e-6, 400)
+    with pytest.raises(MeasureError):
+        wt.fit_decay(x, 1e-4 + 1e-6 * np.sin(2 * math.pi * x / 1e-6))
+
+
+def test_decay_needs_the_fast_window_inside_the_run():
+    t = np.linspace(0.0, 1e-6, 1001)
+    with pytest.raises(MeasureError):
+        wt.fast_decay(t, np.exp(-t / 1e-7), 0.5e-6, 2e-6)
+
+
+# gain after READY
+@pytest.mark.parametrize("gate_mv, if_mv, expected", [(1.0, 10.0, 20.0), (20.0, 10.0, -6.0206)])
+def test_gain_after_ready_known(gate_mv, if_mv, expected):
+    table = read_table(wake_record(f"wake_tr_gain_{gate_mv}.txt", gate_mv=gate_mv, if_mv=if_mv), 12)
+    found = wt.wake_figures(table, 1.08)
+    assert found["gain_db"] == pytest.approx(expected, abs=0.05)
+    assert found["gain_start"] >= found["ready"] + wt.TONE_SETTLE
+
+
+def test_gain_window_too_close_to_ready_fails():
+    table = read_table(wake_record("wake_tr_short_tone.txt", stop=3.2e-6 + 105e-9), 12)
+    with pytest.raises(MeasureError, match="within"):
         wt.wake_figures(table, 1.08)
 
 
@@ -247,3 +318,4 @@ def test_command_needs_the_corner(monkeypatch, tmp_path):
     assert main(["wake-transistors", "--deck", "benches/wake_transistors.sp", "--final",
                  "benches/wake_transistors_final.sp", "--draws", "benches/open_offset.sp",
                  "--sequencer", "build/flow/wake_sequencer.spice"]) == 1
+
