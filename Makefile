@@ -116,7 +116,7 @@ wake-transistors: layout $(if $(COUNTS),$(WAKE_SEQUENCER),flow)
 
 # transistor gains at three IFs at typ, for the corner of the model's overlap lag
 model-lag: layout
-	signoff sim $(WAKE_CONFIG) model_lag --corner typ --out build/model_lag
+	signoff sim crossings/model_modes.toml model_lag --corner typ --out build/model_lag
 
 # sequencer with other counts through the same flow
 $(WAKE_RUNS)/counts_%/wake_sequencer.spice: rtl/wake_sequencer.sv flow/config.mk | setup

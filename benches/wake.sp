@@ -1,8 +1,10 @@
-wake from power-down with the LO running, model with the sequencer through d_cosim
+wake wake from power-down, baseband model with the sequencer through d_cosim
 .include benches/include/model_macro.sp
 .param rfpeak=0
-vlop los_p 0 sin(0.8 0.25 2.44g)
-vlon los_n 0 sin(0.8 -0.25 2.44g)
+
+* The baseband model averages the LO, so the LO pins only need a defined level.
+vlop los_p 0 0.8
+vlon los_n 0 0.8
 
 * hold pd for 400 ns, then release it between two clock edges
 vpd pds 0 pwl(0 {vdd} 400n {vdd} 400.2n 0)
@@ -22,10 +24,9 @@ adrive [fast_d ready_d] [fasts ready] driver
 cready ready 0 5f
 
 .control
-* Write four points a LO period, so a mean over whole periods holds no LO ripple.
 save v(ifp) v(ifn) v(pd) v(fast) v(ready)
 .option interp
-tran 102.459p 10.6u 0 20p
+tran 0.5n 10.6u 0 0.5n
 wrdata wake.txt v(ifp)-v(ifn) v(pd) v(fast) v(ready)
 .endc
 .end

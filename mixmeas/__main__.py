@@ -149,7 +149,7 @@ def step(args):
     report("step_uv", abs(after - before) * 1e6, 4)
 
 
-# wake-up from power-down, model with the sequencer, LO running
+# wake-up from power-down, baseband model with the sequencer
 def wake_up(args):
     root = folder()
     header, vdd = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_VDD")
@@ -184,7 +184,8 @@ def wake_up(args):
     osdi = Path(model.compile_model(root)).resolve()
     wake.compile_sequencer(root, args.rtl + [args.wrapper])
 
-    # run each polarity of the planted offset
+    # run each polarity of the planted offset in the baseband mode
+    baseband = model.mode_parameters(parameters, True)
     ready, errors = [], {}
     for polarity, sign in wake.POLARITIES.items():
         run = root / polarity
@@ -192,7 +193,7 @@ def wake_up(args):
         (run / f"{wake.COSIM_TOP}.vvp").write_bytes((root / f"{wake.COSIM_TOP}.vvp").read_bytes())
         model.model_spiceinit(run, osdi)
         print(f"wake: {polarity} offset current of {current * 1e6:.4g} uA at the outputs", flush=True)
-        table, final = wake.run_polarity(run, parameters, sign * current, (args.deck, args.final), header)
+        table, final = wake.run_polarity(run, baseband, sign * current, (args.deck, args.final), header)
         times = wake.wake_times(table, vdd)
         errors[polarity] = wake.offset_at(table, times["ready"]) - final
         ready.append(times["ready"] - times["release"])

@@ -41,25 +41,68 @@ def mismatch_header(text, seed):
     return "\n".join(lines) + "\n"
 
 
+def unseeded_header(text, seed):
+    """The mismatch header of a seed without its seed line, for a deck that seeds itself."""
+    lines = mismatch_header(text, seed).splitlines()
+    return "\n".join(line for line in lines if not re.match(r"^\.option\s+seed\s*=", line, re.IGNORECASE)) + "\n"
+
+
+def seed_loop(deck, seeds):
+    """Deck text whose control block runs once for each seed, on a fresh draw each time.
+
+    setseed followed by mc_source draws exactly what .option seed draws in a fresh ngspice, so
+    one process gives the same draws as one start for each seed.
+    """
+    lines = deck.splitlines()
+    starts = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
+    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".endc"]
+    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
+        raise MeasureError("seed loop: the deck needs one .control block")
+    start, end = starts[0], ends[0]
+    body = lines[start + 1:end]
+    loop = [".control", f"foreach seed {' '.join(str(seed) for seed in seeds)}", "  setseed $seed", "  mc_source",
+            "  echo draw $seed"] + ["  " + line for line in body] + ["end"]
+    return "\n".join(lines[:start] + loop + lines[end:]) + "\n"
+
+
+def draw_sections(log, seeds):
+    """Log text of each seed's pass through a seed loop, by seed; a missing or repeated seed fails."""
+    sections, current = {}, None
+    for line in log.splitlines():
+        found = re.match(r"^draw (\d+)\s*$", line.strip())
+        if found:
+            current = int(found.group(1))
+            if current in sections:
+                raise MeasureError(f"open-loop offsets: draw {current} ran twice")
+            sections[current] = []
+        elif current is not None:
+            sections[current].append(line)
+    missing = [seed for seed in seeds if seed not in sections]
+    if missing or len(sections) != len(seeds):
+        raise MeasureError(f"open-loop offsets: the log holds draws {sorted(sections)}, not {list(seeds)}")
+    return {seed: "\n".join(sections[seed]) for seed in seeds}
+
+
 def open_loop_offsets(folder, template, seeds=SEEDS):
     """Open-loop differential output offset (V) of each seed, LO held in each phase.
 
-    Runs the template (benches/open_offset.sp) once per seed at the corner of the environment, with
-    the core netlist of $SIGNOFF_NETLIST. Returns {seed: (phase 1, phase 2)}. Any failed run raises.
+    Runs the template (benches/open_offset.sp) for every seed in one ngspice process at the corner of
+    the environment, with the core netlist of $SIGNOFF_NETLIST. Returns {seed: (phase 1, phase 2)}.
+    Any failed draw raises.
     """
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     header, netlist = model.environment()
-    nominal = Path(header).read_text()
+    seeds = list(seeds)
+    operating.spiceinit(folder)
+    drawn = folder / "header.spice"
+    drawn.write_text(unseeded_header(Path(header).read_text(), seeds[0]))
+    deck = seed_loop(model.transistor_deck(template, drawn.resolve(), netlist), seeds)
+    log = model.simulate(folder, "open_offset", deck)
     found = {}
-    for seed in seeds:
-        run = folder / f"seed_{seed}"
-        run.mkdir(parents=True, exist_ok=True)
-        operating.spiceinit(run)
-        drawn = run / "header.spice"
-        drawn.write_text(mismatch_header(nominal, seed))
-        log = model.simulate(run, "open_offset", model.transistor_deck(template, drawn.resolve(), netlist))
-        check_phases(log)
-        found[seed] = tuple(model.printed(log, name) for name in PHASES)
+    for seed, section in draw_sections(log, seeds).items():
+        check_phases(section)
+        found[seed] = tuple(model.printed(section, name) for name in PHASES)
     return found
 
 

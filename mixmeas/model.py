@@ -13,9 +13,16 @@ from .measure import MeasureError, db, highpass_corner, last_period, mean_window
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "model" / "mulnullmixer.va"
 PORTS = ("vdd", "vss", "rfp", "rfn", "lop", "lon", "ifp", "ifn", "vcm", "iref", "pd", "fast")
-PARAMETERS = ("gm1", "r_out", "c_out", "vos", "i_offset", "lo_held", "lo_soft", "lo_overlap", "g_overlap",
-              "g_overlap_if", "tau_if", "lo_window", "tau_quad", "g_sense", "r_filter", "c_filter", "bypass_ratio",
-              "c_kick", "r_clear", "tau_bias", "idd", "r_iref", "v_gate", "r_gate", "c_gate", "v_soft")
+PARAMETERS = ("baseband", "gm1", "r_out", "c_out", "vos", "i_offset", "lo_held", "lo_soft", "lo_overlap", "g_overlap",
+              "g_overlap_if", "tau_if", "lo_window", "tau_quad", "eta", "lo_share", "g_sense", "r_filter", "c_filter",
+              "bypass_ratio", "c_kick", "r_clear", "tau_gate", "tau_bias", "idd", "r_iref", "v_gate", "r_gate",
+              "c_gate", "v_soft")
+
+# modes of the model
+LO_RUNNING, BASEBAND = 0, 1
+
+# the model's own LO function, kept when the quad deck is not run
+MODEL_LO_SOFT = 0.0625
 
 # bench conditions the extraction decks share with macro.sp
 HELD_LO = 1.05 - 0.55
@@ -279,6 +286,29 @@ def overlap_peak(conductance, held=HELD_LO, window=LO_WINDOW):
     return conductance / (2 * share)
 
 
+def overlap_share(held=HELD_LO, window=LO_WINDOW):
+    """Mean over the LO period of the share of the overlap shunt that is on."""
+    theta = (np.arange(4096) + 0.5) * 2 * math.pi / 4096
+    return float(np.mean(overlap_window(held * np.sin(theta), window)))
+
+
+def mode_parameters(parameters, baseband):
+    """Parameters of one mode of the model: the LO averages for the baseband mode, from the same set.
+
+    eta is the model's own commutation efficiency with its LO function, which the quad deck sets to the
+    measured one when it is run.
+    """
+    held = parameters.get("lo_held", HELD_LO)
+    efficiency = model_efficiency(held, parameters.get("lo_soft", MODEL_LO_SOFT), parameters.get("lo_overlap", 0.0))
+    return {**parameters, "baseband": BASEBAND if baseband else LO_RUNNING, "eta": efficiency,
+            "lo_share": overlap_share(held, parameters.get("lo_window", LO_WINDOW))}
+
+
+def gate_pole(f, sense, impedance):
+    """Pole (Hz) of the injection gate line: where the sense transconductance falls 3 dB, outputs free."""
+    return lowpass_corner(f, np.asarray(sense) / np.asarray(impedance))
+
+
 def overlap_conductance(r_out, r_run, held=HELD_LO, window=LO_WINDOW):
     """Peak shunt of the model's quad overlap that turns R_out into R_run on average over the LO."""
     return overlap_peak(1 / r_run - 1 / r_out, held, window)
@@ -331,10 +361,13 @@ def extract(folder, commutation=True):
     log = simulate(folder, "model_open", transistor_deck(ROOT / "benches/model_open.sp", header, netlist))
     f, (response,) = complex_table(folder / "model_gm.txt", 1)
     gm1 = transconductance(f, response)
-    f, (impedance,) = complex_table(folder / "model_impedance.txt", 1)
-    r_out = output_resistance(f, impedance)
+    f_output, (impedance,) = complex_table(folder / "model_impedance.txt", 1)
+    r_out = output_resistance(f_output, impedance)
     f, (sense,) = complex_table(folder / "model_sense.txt", 1)
     t_loop = -complex_at(f, sense, LOOP_FREQUENCY, "loop gain").real
+    if len(f) != len(f_output) or not np.allclose(f, f_output):
+        raise MeasureError("gate line: the sense and impedance sweeps differ")
+    f_gate = gate_pole(f, sense, impedance)
     g_sense = t_loop / r_out
     f, (slow, fast) = complex_table(folder / "model_filter.txt", 2)
     f_pole = lowpass_corner(f, slow)
@@ -377,6 +410,7 @@ def extract(folder, commutation=True):
             "lo_held": HELD_LO, "g_overlap": g_overlap, "g_overlap_if": g_overlap_if,
             "tau_if": 1 / (2 * math.pi * IF_CORNER), "lo_window": LO_WINDOW, "g_sense": g_sense, "t_loop": t_loop,
             "t_run": g_sense * r_run, "r_filter": r_filter, "c_filter": c_filter, "f_pole": f_pole,
+            "f_gate": f_gate, "tau_gate": 1 / (2 * math.pi * f_gate),
             "bypass_ratio": bypass_ratio, "c_kick": c_kick, "tau_bias": tau_bias, "idd": idd, "v_gate": v_gate}
 
 
@@ -465,7 +499,7 @@ def lag_runs(folder, template, frequencies):
 def instance_line(name, nodes, parameters):
     """A .model card and an OSDI instance line (N<name>) of the model with the given parameters.
 
-    Keys that the model has no parameter for (eta, r_run, g_if, t_loop, t_run, f_pole) are left out.
+    Keys that the model has no parameter for (r_run, g_if, t_loop, t_run, f_pole, f_gate) are left out.
     """
     if len(nodes) != len(PORTS):
         raise MeasureError(f"model instance {name}: {len(nodes)} nodes where the model has {len(PORTS)} ports")

@@ -1,11 +1,15 @@
 // mulnullmixer behavioural model
 
 `include "disciplines.vams"
+`include "constants.vams"
 
 module mulnullmixer(vdd, vss, rfp, rfn, lop, lon, ifp, ifn, vcm, iref, pd, fast);
     inout vdd, vss, rfp, rfn, lop, lon, ifp, ifn, vcm, iref, pd, fast;
     electrical vdd, vss, rfp, rfn, lop, lon, ifp, ifn, vcm, iref, pd, fast;
-    electrical fp, fn, bias, quad, lag;
+    electrical fp, fn, bias, quad, lag, gate;
+
+    // 0 runs the LO through the quad, 1 is the baseband equivalent with the LO averaged
+    parameter integer baseband = 0 from [0:1];
 
     // held-LO core
     parameter real gm1 = 13e-3 from (0:inf);
@@ -24,6 +28,10 @@ module mulnullmixer(vdd, vss, rfp, rfn, lop, lon, ifp, ifn, vcm, iref, pd, fast)
     parameter real lo_window = 0.1 from (0:inf);
     parameter real tau_quad = 1e-12 from (0:inf);
 
+    // LO averages for the baseband mode: the quad's efficiency and the overlap window's share
+    parameter real eta = 0.99 from (0:inf);
+    parameter real lo_share = 0.25 from [0:1];
+
     // offset loop
     parameter real g_sense = 10e-3;
     parameter real r_filter = 3.3e6 from (0:inf);
@@ -31,6 +39,7 @@ module mulnullmixer(vdd, vss, rfp, rfn, lop, lon, ifp, ifn, vcm, iref, pd, fast)
     parameter real bypass_ratio = 20.0 from [1:inf);
     parameter real c_kick = 0.0;
     parameter real r_clear = 10e3 from (0:inf);
+    parameter real tau_gate = 41e-9 from (0:inf);
 
     // bias and supply
     parameter real tau_bias = 50e-9 from (0:inf);
@@ -69,16 +78,31 @@ module mulnullmixer(vdd, vss, rfp, rfn, lop, lon, ifp, ifn, vcm, iref, pd, fast)
         // commutate through a node of its own
         // Its picosecond lag makes the time step follow the quad's edges, which a 10 ps step
         // would otherwise sample too coarsely for the current's fundamental.
-        I(quad, vss) <+ V(quad, vss) - commute(V(lop, lon), lo_soft, lo_overlap) / commute(lo_held, lo_soft, lo_overlap);
+        if (baseband == 0) begin
+            I(quad, vss) <+ V(quad, vss) - commute(V(lop, lon), lo_soft, lo_overlap) / commute(lo_held, lo_soft, lo_overlap);
+            shunt = on * exp(-pow(V(lop, lon) / lo_window, 2));
+        end else begin
+            I(quad, vss) <+ V(quad, vss);
+            shunt = on * lo_share;
+        end
         I(quad, vss) <+ tau_quad * ddt(V(quad, vss));
         commuted = V(quad, vss);
 
         // Gm current, exactly gm1 * vin with the LO held
-        vin = V(rfp, rfn) + vos;
-        i_signal = on * gm1 * vin * commuted;
+        // The baseband mode takes the RF ports as the IF envelope and drops vos, which the running LO
+        // chops to its harmonics.
+        if (baseband == 0) begin
+            vin = V(rfp, rfn) + vos;
+            i_signal = on * gm1 * vin * commuted;
+        end else begin
+            vin = V(rfp, rfn);
+            i_signal = on * gm1 * vin * 2.0 / `M_PI * eta;
+        end
 
-        // correction current from the filtered output
-        i_correct = on * g_sense * V(fp, fn);
+        // correction current through the injection gate line's pole
+        I(gate, vss) <+ V(gate, vss) - V(fp, fn);
+        I(gate, vss) <+ tau_gate * ddt(V(gate, vss));
+        i_correct = on * g_sense * V(gate, vss);
 
         // load each output to vcm, with the offset current of the open loop
         I(ifp, vss) <+ (V(ifp, vss) - V(vcm, vss)) / r_out - 0.5 * (i_signal + on * i_offset - i_correct);
@@ -86,8 +110,7 @@ module mulnullmixer(vdd, vss, rfp, rfn, lop, lon, ifp, ifn, vcm, iref, pd, fast)
         I(ifp, vss) <+ c_out * ddt(V(ifp, vss));
         I(ifn, vss) <+ c_out * ddt(V(ifn, vss));
 
-        // quad overlap joins the outputs near each LO crossing
-        shunt = on * exp(-pow(V(lop, lon) / lo_window, 2));
+        // quad overlap joins the outputs near each LO crossing, or by its mean share
         I(ifp, ifn) <+ shunt * g_overlap * V(ifp, ifn);
 
         // add the overlap's IF part through a lag, so that it is off at DC

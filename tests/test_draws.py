@@ -119,3 +119,54 @@ def test_running_offsets_need_the_corner(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(MeasureError, match="SIGNOFF_HEADER"):
         draws.running_offsets("/nonexistent", "benches/wake_transistors_draws.sp")
+
+
+# one process for every draw
+DECK = """open_offset test
+.include header.spice
+vlop los_p 0 dc 1.05
+.control
+dc vlop 1.05 0.55 -0.125
+print open_phase1
+.endc
+.end
+"""
+
+
+def test_seed_loop_runs_the_control_block_per_seed():
+    text = draws.seed_loop(DECK, [1, 2, 30])
+    lines = [line.strip() for line in text.splitlines()]
+    assert lines.index("foreach seed 1 2 30") == lines.index(".control") + 1
+    assert lines.index("setseed $seed") < lines.index("mc_source") < lines.index("echo draw $seed") \
+        < lines.index("dc vlop 1.05 0.55 -0.125") < lines.index("end") < lines.index(".endc")
+    assert text.count(".control") == 1
+
+
+def test_seed_loop_needs_one_control_block():
+    with pytest.raises(MeasureError):
+        draws.seed_loop(DECK.replace(".control\n", ""), [1])
+
+
+def test_unseeded_header_has_no_seed():
+    text = draws.unseeded_header(NOMINAL, 4)
+    assert "seed" not in text and "mos_ss_mismatch" in text
+
+
+def section(seed, first, last=None):
+    return (f"draw {seed}\nlo_first = 5.000000e-01\nlo_last = -5.000000e-01\n"
+            f"open_phase1 = {first}\nopen_phase2 = {last if last is not None else -first}\n")
+
+
+def test_draw_sections_split_by_seed():
+    log = "ngspice banner\n" + section(1, 0.01) + section(2, -0.12, 0.03) + section(3, 0.05)
+    found = draws.draw_sections(log, [1, 2, 3])
+    assert draws.check_phases(found[2]) is None
+    assert [float(line.split("=")[1]) for line in found[2].splitlines() if "open_phase" in line] == [-0.12, 0.03]
+
+
+@pytest.mark.parametrize("log", [section(1, 0.01) + section(3, 0.02),
+                                 section(1, 0.01) + section(2, 0.02) + section(2, 0.03),
+                                 "no draws at all\n"])
+def test_draw_sections_with_a_missing_or_repeated_seed_fail(log):
+    with pytest.raises(MeasureError):
+        draws.draw_sections(log, [1, 2, 3])

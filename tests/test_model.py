@@ -184,12 +184,13 @@ def test_header_parameter(tmp_path):
 
 # model instance
 def test_instance_line():
-    text = model.instance_line("xdut", list(model.PORTS), {"gm1": 15e-3, "eta": 0.9, "t_loop": 38.8,
-                                                          "g_sense": 10.3e-3, "i_offset": -2e-5})
+    text = model.instance_line("xdut", list(model.PORTS), {"gm1": 15e-3, "r_run": 2.3e3, "t_loop": 38.8,
+                                                          "g_sense": 10.3e-3, "i_offset": -2e-5, "baseband": 1})
     card, instance = text.splitlines()
     assert card.startswith(".model xdut_model mulnullmixer ")
     assert "gm1=0.015" in card and "g_sense=0.0103" in card and "i_offset=-2e-05" in card
-    assert "eta" not in card and "t_loop" not in card
+    assert " baseband=1 " in card
+    assert "r_run" not in card and "t_loop" not in card
     assert instance == "Nxdut " + " ".join(model.PORTS) + " xdut_model"
     with pytest.raises(MeasureError):
         model.instance_line("xdut", list(model.PORTS)[:-1], {})
@@ -263,3 +264,31 @@ def test_if_deck_sets_frequency_and_length(tmp_path):
     text = model.if_deck(template, 300e3)
     assert ".param if_frequency=300000\n" in text
     assert "tran 10p 3363.33n 0 30p" in text
+
+
+# modes
+def test_mode_parameters_average_the_lo():
+    soft, overlap = model.commutation_shape(0.81)
+    parameters = {"gm1": 15e-3, "lo_held": model.HELD_LO, "lo_soft": soft, "lo_overlap": overlap}
+    baseband = model.mode_parameters(parameters, True)
+    running = model.mode_parameters(parameters, False)
+    assert baseband["baseband"] == model.BASEBAND and running["baseband"] == model.LO_RUNNING
+    assert baseband["eta"] == pytest.approx(0.81, abs=1e-4)
+    theta = np.linspace(0, 2 * math.pi, 100001)
+    share = np.mean(np.exp(-(model.HELD_LO * np.sin(theta) / model.LO_WINDOW) ** 2))
+    assert baseband["lo_share"] == pytest.approx(share, rel=1e-3)
+    assert parameters == {"gm1": 15e-3, "lo_held": model.HELD_LO, "lo_soft": soft, "lo_overlap": overlap}
+
+
+def test_mode_parameters_keep_the_model_lo_without_the_quad_deck():
+    found = model.mode_parameters({"gm1": 15e-3}, True)
+    assert found["eta"] == pytest.approx(model.model_efficiency(model.HELD_LO, model.MODEL_LO_SOFT, 0.0))
+
+
+# gate line
+@pytest.mark.parametrize("pole", [3.9e6, 1.2e6])
+def test_gate_pole_known(pole):
+    f = np.logspace(0, 8, 161)
+    impedance = 2.2e3 / (1 + 1j * f / 50e6)
+    sense = -30 * impedance / 2.2e3 / (1 + 1j * f / pole)
+    assert model.gate_pole(f, sense, impedance) == pytest.approx(pole, rel=0.01)
