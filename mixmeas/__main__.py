@@ -2,6 +2,7 @@
 import argparse
 import json
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -247,15 +248,19 @@ MODEL_FIGURES = {"gm1": ("gm1_ms", 1e3), "eta": ("eta", 1.0), "r_out": ("r_out_k
                  "lo_window": ("lo_window_mv", 1e3), "g_sense": ("g_sense_ms", 1e3), "t_loop": ("t_loop", 1.0),
                  "t_run": ("t_run", 1.0), "r_filter": ("r_filter_mohm", 1e-6), "c_filter": ("c_filter_pf", 1e12),
                  "f_pole": ("f_pole_hz", 1.0), "bypass_ratio": ("bypass_ratio", 1.0), "c_kick": ("c_kick_af", 1e18),
-                 "tau_bias": ("tau_bias_ns", 1e9), "idd": ("idd_ma", 1e3), "v_gate": ("v_gate_mv", 1e3)}
+                 "tau_bias": ("tau_bias_ns", 1e9), "idd": ("idd_ma", 1e3), "v_gate": ("v_gate_mv", 1e3),
+                 "f_gate": ("f_gate_mhz", 1e-6)}
 
 
 def model_check(args):
-    parameters, figures = model.compare(folder(), args.mixer, args.hpf)
+    parameters, figures = model.compare(folder(), args.mixer, args.hpf, args.baseband)
     (folder() / "model_parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
     for key, (name, scale) in MODEL_FIGURES.items():
         report(name, parameters[key] * scale)
-    for name in ("model_corner_khz", "corner_khz", "model_gain_db", "gain_db", "gain_error_db"):
+    names = ["model_corner_khz", "corner_khz", "model_gain_db", "gain_db", "gain_error_db"]
+    if args.baseband:
+        names += [name for name in figures if name.startswith("baseband_")] + ["running_corner_khz"]
+    for name in names:
         report(name, figures[name])
 
 
@@ -270,6 +275,103 @@ def model_lag(args):
     for frequency, error in errors.items():
         report(f"fit_error_{frequency / 1e3:.0f}khz_db", error, 3)
     report("lag_corner_khz", corner / 1e3, 4)
+
+
+# LO-running and baseband modes of the model against each other
+GAIN_MATCH_DB = 0.1
+OFFSET_MATCH = 0.05
+READY_FLOOR = 0.01e-3
+TAU_MATCH = 0.1
+TRANSISTOR_RUN = "build/wake_transistors/product/typ/spec/wake_transistors/typ/command.log"
+
+
+def model_modes(args):
+    root = folder()
+    header, vdd = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_VDD")
+    if not header or not vdd:
+        raise MeasureError("SIGNOFF_HEADER and SIGNOFF_VDD must give the corner's header and supply")
+    vdd = float(vdd)
+    misses = []
+
+    # parameters from the block runs, one set for both modes
+    (root / "model").mkdir(parents=True, exist_ok=True)
+    parameters = model.extract(root / "model")
+    (root / "parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
+    modes = {"lo": model.mode_parameters(parameters, False), "baseband": model.mode_parameters(parameters, True)}
+    tau_loop = 1 / (2 * np.pi * parameters["bypass_ratio"] * (1 + parameters["t_run"]) * parameters["f_pole"])
+    report("t_run", parameters["t_run"], 4)
+    report("tau_fast_us", tau_loop * 1e6, 4)
+    report("f_gate_mhz", parameters["f_gate"] * 1e-6, 4)
+    osdi = Path(model.compile_model(root)).resolve()
+
+    # gain of each mode at each IF, the same gate envelope and window
+    for frequency in model.MODES_FREQUENCIES:
+        gains = {}
+        for name, values in modes.items():
+            run = root / f"gain_{name}_{frequency / 1e3:.0f}khz"
+            run.mkdir(parents=True, exist_ok=True)
+            model.model_spiceinit(run, osdi)
+            template = model.modes_deck(args.gain_deck, frequency, name == "baseband", run)
+            model.simulate(run, "model_modes", model.model_deck(template, header, values), timeout=None)
+            table = read_table(run / "model_modes.txt", 4)
+            lo = 0.0 if name == "baseband" else model.LO_FREQUENCY
+            gains[name] = model.if_gain_db(table[:, 0], table[:, 1], table[:, 3], frequency, lo=lo)
+            report(f"gain_{name}_{frequency / 1e3:.0f}khz_db", gains[name])
+        difference = abs(gains["lo"] - gains["baseband"])
+        report(f"gain_difference_{frequency / 1e3:.0f}khz_db", difference, 3)
+        if not difference <= GAIN_MATCH_DB:
+            misses.append(f"gain at {frequency / 1e3:.0f} kHz differs by {difference:.3g} dB")
+
+    # wake-up of each mode with the worst held draw planted, both polarities
+    found = draws.open_loop_offsets(root / "draws", args.draws)
+    seed, size = draws.worst_draw(found)
+    current = wake.planted_current(size, parameters["r_run"])
+    report("open_offset_seed", seed)
+    report("planted_current_ua", current * 1e6, 4)
+    wake.compile_sequencer(root, args.rtl + [args.wrapper])
+    decks = {"lo": args.wake_lo[0], "baseband": args.wake[0]}
+    for polarity, sign in wake.POLARITIES.items():
+        offsets = {}
+        for name, values in modes.items():
+            run = root / f"wake_{name}_{polarity}"
+            run.mkdir(parents=True, exist_ok=True)
+            (run / f"{wake.COSIM_TOP}.vvp").write_bytes((root / f"{wake.COSIM_TOP}.vvp").read_bytes())
+            model.model_spiceinit(run, osdi)
+            table = wake.run_wake(run, values, sign * current, decks[name], header)
+            times = wake.wake_times(table, vdd)
+            decay = wake_transistors.fast_decay(table[:, 0], table[:, 1], times["fast_rise"], times["fast_fall"])
+            offsets[name] = (wake.offset_after_fall(table, times["fast_fall"]), wake.offset_at(table, times["ready"]))
+            report(f"fall_{name}_{polarity}_mv", offsets[name][0] * 1e3, 5)
+            report(f"ready_{name}_{polarity}_mv", offsets[name][1] * 1e3, 5)
+            report(f"decay_tau_{name}_{polarity}_us", decay["tau"] * 1e6, 4)
+        fall = wake.relative_difference(offsets["lo"][0], offsets["baseband"][0])
+        ready = wake.relative_difference(offsets["lo"][1], offsets["baseband"][1])
+        ready_mv = abs(offsets["lo"][1] - offsets["baseband"][1]) * 1e3
+        report(f"fall_difference_{polarity}_pct", fall * 100, 3)
+        report(f"ready_difference_{polarity}_pct", ready * 100, 3)
+        report(f"ready_difference_{polarity}_mv", ready_mv, 3)
+        if not fall <= OFFSET_MATCH:
+            misses.append(f"offset after fast falls differs by {fall * 100:.3g} % ({polarity})")
+        if not (ready <= OFFSET_MATCH or ready_mv * 1e-3 <= READY_FLOOR):
+            misses.append(f"offset at READY differs by {ready * 100:.3g} % and {ready_mv:.3g} mV ({polarity})")
+
+    # running loop against the fast-phase decay on transistors at typ
+    if os.environ.get("SIGNOFF_CORNER") == "typ":
+        log = Path(args.transistor_run)
+        if not log.is_file():
+            misses.append(f"{log}: no transistor wake-up run to check the fast time constant against")
+        else:
+            measured = re.findall(r"^fast_tau_us\s*=\s*(\S+)", log.read_text(), re.MULTILINE)
+            if len(measured) != 1:
+                misses.append(f"{log}: fast_tau_us printed {len(measured)} times")
+            else:
+                ratio = tau_loop * 1e6 / float(measured[0])
+                report("transistor_tau_fast_us", float(measured[0]), 4)
+                report("tau_fast_ratio", ratio, 4)
+                if not abs(ratio - 1) <= TAU_MATCH:
+                    misses.append(f"running loop's time constant is {ratio:.3g} times the transistor decay")
+    if misses:
+        raise MeasureError("model modes: " + "; ".join(misses))
 
 
 def parser():
@@ -328,6 +430,7 @@ def parser():
     command = benches.add_parser("model")
     command.add_argument("--mixer", default="benches/mixer.sp")
     command.add_argument("--hpf", default="benches/hpf.sp")
+    command.add_argument("--baseband")
     command.set_defaults(run=model_check)
     command = benches.add_parser("step")
     command.add_argument("--file", required=True)
@@ -345,6 +448,15 @@ def parser():
     command.add_argument("--wrapper", required=True)
     command.add_argument("--draws", required=True)
     command.set_defaults(run=wake_up)
+    command = benches.add_parser("model-modes")
+    command.add_argument("--gain-deck", required=True)
+    command.add_argument("--wake", nargs=2, required=True)
+    command.add_argument("--wake-lo", nargs=2, required=True)
+    command.add_argument("--rtl", nargs="+", required=True)
+    command.add_argument("--wrapper", required=True)
+    command.add_argument("--draws", required=True)
+    command.add_argument("--transistor-run", default=TRANSISTOR_RUN)
+    command.set_defaults(run=model_modes)
     command = benches.add_parser("model-lag")
     command.add_argument("--deck", required=True)
     command.add_argument("--frequencies", type=float, nargs="+", required=True)

@@ -50,6 +50,13 @@ IF_CORNER = 1e6
 # IF runs on transistors that place the lag
 IF_SETTLE = 30e-9
 
+# modes compared at these IFs over the second of two IF periods; the LO mode takes 20 ps steps, the
+# baseband mode 400 a period
+MODES_FREQUENCIES = (100e3, 1e6, 10e6)
+MODES_PERIODS = 2
+MODES_LO_STEP = 20e-12
+MODES_POINTS = 400
+
 # LO span around each crossing over which the model's quad joins the outputs
 LO_WINDOW = 0.1
 
@@ -429,7 +436,8 @@ def if_deck(template, frequency, settle=IF_SETTLE):
 def if_gain_db(t, gates, output, frequency, lo=LO_FREQUENCY):
     """Gain over the last IF period of a record: the IF at the output against the RF at the gates.
 
-    The RF is read over the whole RF periods that end with the record and fit in the IF period.
+    The RF is read over the whole RF periods that end with the record and fit in the IF period. With
+    lo at zero the gates carry the IF itself, as in the baseband mode.
     """
     start, stop = last_period(t, frequency)
     rf = lo + frequency
@@ -438,6 +446,25 @@ def if_gain_db(t, gates, output, frequency, lo=LO_FREQUENCY):
     if not gate > 0:
         raise MeasureError(f"IF run: no RF at {rf:.6g} Hz at the gates")
     return db(abs(tone(t, output, frequency, start, stop)) / gate)
+
+
+def modes_deck(template, frequency, baseband, folder):
+    """The modes gain deck for one mode at one IF, written into folder: two IF periods, gates at the RF or the IF."""
+    text = Path(template).read_text()
+    tone, phase = (frequency, 90) if baseband else (LO_FREQUENCY + frequency, 0)
+    stop = MODES_PERIODS / frequency
+    step = 1 / (frequency * MODES_POINTS) if baseband else MODES_LO_STEP
+    text, tones = re.subn(r"^\.param\s+tone_frequency\s*=.*$", f".param tone_frequency={tone:.12g}", text,
+                          flags=re.MULTILINE | re.IGNORECASE)
+    text, phases = re.subn(r"^\.param\s+tone_phase\s*=.*$", f".param tone_phase={phase}", text,
+                           flags=re.MULTILINE | re.IGNORECASE)
+    text, runs = re.subn(r"^tran\s+.*$", f"tran {step * 1e12:.6g}p {stop * 1e9:.6g}n 0 {step * 1e12:.6g}p", text,
+                         flags=re.MULTILINE)
+    if tones != 1 or phases != 1 or runs != 1:
+        raise MeasureError(f"{template}: needs one tone_frequency, one tone_phase and one tran line")
+    target = Path(folder) / "model_modes_template.sp"
+    target.write_text(text)
+    return target
 
 
 def running_admittance(frequency, r_run, g_if, capacitance, corner):
@@ -547,22 +574,37 @@ def corner_khz(path, reference=1e6):
     return highpass_corner(f, response, reference) / 1e3
 
 
-def compare(folder, mixer, hpf):
+def baseband_figures(path):
+    """Gain (dB) at the datasheet's IFs and the running high-pass corner (kHz) of a baseband .ac record."""
+    f, (response,) = complex_table(path, 1)
+    figures = {f"baseband_gain_{frequency / 1e3:.0f}khz_db": db(abs(complex_at(f, response, frequency, "baseband gain")))
+               for frequency in MODES_FREQUENCIES}
+    figures["running_corner_khz"] = highpass_corner(f, response, 1e6) / 1e3
+    return figures
+
+
+def compare(folder, mixer, hpf, baseband=None):
     """Extract the parameters, then run the model and the transistors in the mixer and hpf benches.
 
-    Returns the parameters and the figures, with gain_error_db the size of the gain difference.
+    The LO-running model takes the mixer and hpf benches; the baseband mode, when its deck is given,
+    writes its gain against IF (gain_if.txt) for the datasheet. Returns the parameters and the figures,
+    with gain_error_db the size of the gain difference.
     """
     folder = Path(folder)
     header, netlist = environment()
     parameters = extract(folder)
     model_spiceinit(folder, compile_model(folder))
+    running = mode_parameters(parameters, False)
     figures = {}
     for name, template in (("mixer", mixer), ("hpf", hpf)):
-        simulate(folder, f"model_{name}", model_deck(template, header, parameters))
+        simulate(folder, f"model_{name}", model_deck(template, header, running))
         if name == "mixer":
             figures["model_gain_db"] = conversion_gain_db(folder / "mixer.txt")
         else:
             figures["model_corner_khz"] = corner_khz(folder / "hpf.txt")
+    if baseband:
+        simulate(folder, "model_baseband", model_deck(baseband, header, mode_parameters(parameters, True)))
+        figures.update(baseband_figures(folder / "gain_if.txt"))
     simulate(folder, "transistor_hpf", transistor_deck(hpf, header, netlist))
     figures["corner_khz"] = corner_khz(folder / "hpf.txt")
     simulate(folder, "transistor_mixer", transistor_deck(mixer, header, netlist))

@@ -14,6 +14,10 @@ COSIM_TOP = "wake_cosim"
 POLARITIES = {"positive": 1.0, "negative": -1.0}
 LO_PERIOD = 1 / model.LO_FREQUENCY
 
+# offset just after fast falls: 20 LO periods from 100 ns after the edge, once the gate line has settled
+FALL_DELAY = 100e-9
+FALL_WINDOW = 20 * LO_PERIOD
+
 
 def compile_sequencer(folder, sources):
     """Compile the sequencer and its d_cosim wrapper with Icarus into folder."""
@@ -86,6 +90,27 @@ def offset_at(table, time, periods=10):
     if not t[0] <= time - span and time + span <= t[-1]:
         raise MeasureError(f"offset: {time:.4g} s is too close to the ends of the run")
     return mean_window(t, table[:, 1], time - span, time + span)
+
+
+def offset_after_fall(table, fall, delay=FALL_DELAY, window=FALL_WINDOW):
+    """Mean differential output over a window that starts delay after fast falls."""
+    return mean_window(table[:, 0], table[:, 1], fall + delay, fall + delay + window)
+
+
+def relative_difference(first, second):
+    """Size of the difference of two values against the larger of them."""
+    larger = max(abs(first), abs(second))
+    if not math.isfinite(first) or not math.isfinite(second) or not larger > 0:
+        raise MeasureError(f"difference: {first:.4g} and {second:.4g} cannot be compared")
+    return abs(first - second) / larger
+
+
+def run_wake(folder, parameters, current, deck, header):
+    """Wake transient alone with an output offset current (A); returns its table."""
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = model.instance_line("xdut", MACRO_NODES, dict(parameters, i_offset=current))
+    model.simulate(folder, "wake", model_deck(deck, header, lines))
+    return read_table(folder / "wake.txt", 8)
 
 
 def planted_current(open_offset, r_run):

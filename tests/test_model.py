@@ -292,3 +292,40 @@ def test_gate_pole_known(pole):
     impedance = 2.2e3 / (1 + 1j * f / 50e6)
     sense = -30 * impedance / 2.2e3 / (1 + 1j * f / pole)
     assert model.gate_pole(f, sense, impedance) == pytest.approx(pole, rel=0.01)
+
+
+# modes deck and figures
+@pytest.mark.parametrize("baseband, tone, phase", [(True, "1000000", "90"), (False, "2441000000", "0")])
+def test_modes_deck_sets_the_tone(tmp_path, baseband, tone, phase):
+    template = tmp_path / "modes.sp"
+    template.write_text("title\n.param tone_frequency=1meg\n.param tone_phase=90\n.control\ntran 10p 2u 0 20p\n.endc\n")
+    text = model.modes_deck(template, 1e6, baseband, tmp_path).read_text()
+    assert f".param tone_frequency={tone}\n" in text and f".param tone_phase={phase}\n" in text
+    assert ("tran 2500p 2000n 0 2500p" if baseband else "tran 20p 2000n 0 20p") in text
+
+
+def test_modes_deck_needs_its_lines(tmp_path):
+    template = tmp_path / "modes.sp"
+    template.write_text("title\n.param tone_frequency=1meg\n.control\ntran 10p 2u 0 20p\n.endc\n")
+    with pytest.raises(MeasureError):
+        model.modes_deck(template, 1e6, True, tmp_path)
+
+
+def test_baseband_gain_of_the_envelope():
+    t = synth.times(2e-6, 1e-9, seed=8)
+    gates = 1e-3 * np.cos(2 * math.pi * 1e6 * t)
+    output = 8e-3 * np.cos(2 * math.pi * 1e6 * t - 0.3) + 0.2e-3
+    assert model.if_gain_db(t, gates, output, 1e6, lo=0.0) == pytest.approx(20 * math.log10(8), abs=0.01)
+
+
+@pytest.mark.parametrize("corner", [11e3, 21e3])
+def test_baseband_figures_known(tmp_path, corner):
+    f = np.logspace(2, 8, 121)
+    s = 1j * f / corner
+    response = 8.0 * s / (1 + s) / (1 + 1j * f / 60e6)
+    path = tmp_path / "gain_if.txt"
+    np.savetxt(path, np.column_stack([f, response.real, response.imag]))
+    found = model.baseband_figures(path)
+    assert found["running_corner_khz"] == pytest.approx(corner / 1e3, rel=0.02)
+    assert found["baseband_gain_1000khz_db"] == pytest.approx(20 * math.log10(8), abs=0.02)
+    assert found["baseband_gain_100khz_db"] < found["baseband_gain_1000khz_db"]

@@ -128,3 +128,24 @@ def test_wake_without_corner_fails(monkeypatch, tmp_path):
     arguments = ["wake", "--deck", "benches/wake.sp", "--final", "benches/wake_final.sp", "--rtl", "rtl/none.sv",
                  "--wrapper", "benches/wake/wake_cosim.sv", "--draws", "benches/open_offset.sp"]
     assert main(arguments) == 1
+
+
+# modes comparison
+def test_offset_after_fall_known():
+    t = np.linspace(0, 2e-6, 20001)
+    out = np.where(t < 1.05e-6, 5e-3, 2e-3)
+    table = np.column_stack([t, out])
+    assert wake.offset_after_fall(table, 1e-6) == pytest.approx(2e-3, abs=1e-9)
+    assert wake.offset_after_fall(table, 0.5e-6, delay=0.0) == pytest.approx(5e-3, abs=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [(1.00e-3, 1.05e-3), (1.05e-3, 1.00e-3)])
+def test_relative_difference_in_both_orders(first, second):
+    assert wake.relative_difference(first, second) == pytest.approx(0.05 / 1.05)
+
+
+def test_relative_difference_of_nothing_fails():
+    with pytest.raises(MeasureError):
+        wake.relative_difference(0.0, 0.0)
+    with pytest.raises(MeasureError):
+        wake.relative_difference(math.nan, 1.0)
