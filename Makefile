@@ -12,7 +12,7 @@ BENCH ?=
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
-.PHONY: setup tables sim schematic-gain test signoff crossings gain-spread crossings-report layout logic logic-gates flow model-check model-lag wake wake-transistors datasheet clean
+.PHONY: setup tables sim schematic-gain test signoff crossings gain-spread crossings-report layout logic logic-gates flow model-check model-modes model-lag wake wake-transistors datasheet clean
 
 setup: $(VENV)/.done
 
@@ -113,6 +113,13 @@ wake-transistors: layout $(if $(COUNTS),$(WAKE_SEQUENCER),flow)
 	@printf '%s\n' $(WAKE_CORNERS) | xargs -P 2 -I{} sh -c 'signoff sim $(WAKE_CONFIG) wake_transistors --corner {} \
 		-D sequencer=$(WAKE_SEQUENCER) --out $(WAKE_RUNS)/$(WAKE_TAG)/{} > $(WAKE_RUNS)/$(WAKE_TAG)/{}.log 2>&1; \
 		status=$$?; cat $(WAKE_RUNS)/$(WAKE_TAG)/{}.log; exit $$status'
+
+# LO-running and baseband modes of the model compared at every corner, two at a time
+MODES_CORNERS ?= typ slow_cold fast_hot fast_hot_low
+model-modes: layout
+	@mkdir -p build/model_modes
+	@printf '%s\n' $(MODES_CORNERS) | xargs -P 2 -I{} sh -c 'signoff sim crossings/model_modes.toml model_modes --corner {} \
+		--out build/model_modes/{} > build/model_modes/{}.log 2>&1; status=$$?; cat build/model_modes/{}.log; exit $$status'
 
 # transistor gains at three IFs at typ, for the corner of the model's overlap lag
 model-lag: layout

@@ -329,3 +329,36 @@ def test_baseband_figures_known(tmp_path, corner):
     assert found["running_corner_khz"] == pytest.approx(corner / 1e3, rel=0.02)
     assert found["baseband_gain_1000khz_db"] == pytest.approx(20 * math.log10(8), abs=0.02)
     assert found["baseband_gain_100khz_db"] < found["baseband_gain_1000khz_db"]
+
+
+# datasheet curve of the baseband mode
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import datasheet  # noqa: E402
+
+
+def gain_run(folder, corner, corner_hz, band=18.0, printed=True):
+    run = folder / corner
+    run.mkdir(parents=True)
+    f = np.logspace(2, 8, 121)
+    s = 1j * f / corner_hz
+    response = 10 ** (band / 20) * s / (1 + s)
+    np.savetxt(run / "gain_if.txt", np.column_stack([f, response.real, response.imag]))
+    (run / "command.log").write_text(f"running_corner_khz = {corner_hz / 1e3:.5g}\n" if printed else "gain_db = 25\n")
+
+
+def test_gain_curve_of_every_corner(tmp_path):
+    gain_run(tmp_path, "typ", 11e3)
+    gain_run(tmp_path, "slow_cold", 8e3, band=20.0)
+    datasheet.plot_gain_if(tmp_path, ["typ", "slow_cold"], tmp_path / "gain.png")
+    assert (tmp_path / "gain.png").stat().st_size > 0
+
+
+@pytest.mark.parametrize("missing", ["curve", "corner", "typ"])
+def test_gain_curve_with_a_missing_input_fails(tmp_path, missing):
+    gain_run(tmp_path, "slow_cold", 8e3)
+    if missing != "typ":
+        gain_run(tmp_path, "typ", 11e3, printed=missing != "corner")
+    if missing == "curve":
+        (tmp_path / "typ" / "gain_if.txt").unlink()
+    with pytest.raises((datasheet.DatasheetError, MeasureError)):
+        datasheet.plot_gain_if(tmp_path, ["slow_cold", "typ"], tmp_path / "gain.png")

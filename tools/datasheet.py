@@ -20,7 +20,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from mixmeas import MeasureError, model, read_table  # noqa: E402
+from mixmeas import MeasureError, read_table  # noqa: E402
 CONFIG = "mulnullmixer"
 CORE = "mixer_core"
 
@@ -164,36 +164,32 @@ def plot_hpf(folder, corners, out):
     plt.close(figure)
 
 
-def plot_gain_if(folder, work, out, corner="typ"):
-    """Conversion gain of the model against IF frequency at one corner of the sign-off run."""
-    run = folder / corner
-    parameters = json.loads(need(run / "model_parameters.json").read_text())
-    found = re.findall(r"^model_gain_db\s*=\s*(\S+)", need(run / "command.log").read_text(), re.MULTILINE)
+def printed_figure(log, name):
+    found = re.findall(rf"^{name}\s*=\s*(\S+)", need(log).read_text(), re.MULTILINE)
     if len(found) != 1:
-        raise DatasheetError(f"{run / 'command.log'}: model_gain_db printed {len(found)} times")
-    running_db = float(found[0])
+        raise DatasheetError(f"{log}: {name} printed {len(found)} times")
+    return float(found[0])
 
-    # run the model in the hpf testbench with the run's parameters and header
-    work.mkdir(parents=True, exist_ok=True)
-    model.model_spiceinit(work, model.compile_model(work))
-    deck = model.model_deck(ROOT / "benches" / "hpf.sp", need(run / "header.spice"), parameters)
-    model.simulate(work, "gain_if", deck.replace("ac dec 20 1 100meg", "ac dec 20 1k 100meg"))
-    table = read_table(need(work / "hpf.txt"), 3)
-    frequency, response = table[:, 0], np.abs(table[:, 1] + 1j * table[:, 2])
 
-    # scale the held response to the model's own running gain at 10 MHz
-    held_db = 20 * np.log10(np.interp(np.log10(10e6), np.log10(frequency), response))
-    gain = 20 * np.log10(response) + running_db - held_db
-    figure, axis = plt.subplots(figsize=(6.0, 3.2))
-    axis.semilogx(frequency, gain)
+def plot_gain_if(folder, corners, out):
+    """Conversion gain against IF from the baseband model at every corner of the sign-off run's model bench."""
+    figure, axis = plt.subplots(figsize=(6.0, 3.4))
+    for corner in corners:
+        run = folder / corner
+        table = read_table(need(run / "gain_if.txt"), 3)
+        frequency, gain = table[:, 0], 20 * np.log10(np.abs(table[:, 1] + 1j * table[:, 2]))
+        running = printed_figure(run / "command.log", "running_corner_khz")
+        line, = axis.semilogx(frequency, gain, label=f"{corner}, corner {running:.1f} kHz")
+        axis.plot([running * 1e3], [np.interp(np.log10(running * 1e3), np.log10(frequency), gain)], "o",
+                  color=line.get_color(), markersize=4)
     axis.axhline(18, color="red", linewidth=1, label="limit at 10 MHz, 18 dB")
-    axis.plot([10e6], [running_db], "o", label=f"{running_db:.2f} dB at 10 MHz")
+    axis.set_xlim(1e3, 1e8)
     axis.set_xlabel("IF frequency (Hz)")
     axis.set_ylabel("conversion gain (dB)")
     axis.grid(True, which="both", alpha=0.3)
-    axis.legend(fontsize=8)
-    figure.text(0.01, 0.01, f"model at {corner}, sign-off run's parameters, held-LO response\n"
-                "scaled to the model's LO-running gain at 10 MHz", fontsize=7)
+    axis.legend(fontsize=7)
+    figure.text(0.01, 0.01, "baseband mode of the model (LO averaged), .ac of the sign-off run's model bench at each corner;\n"
+                "dots mark the running high-pass corner", fontsize=7)
     figure.tight_layout(rect=(0, 0.08, 1, 1))
     figure.savefig(out, dpi=90)
     plt.close(figure)
@@ -289,7 +285,7 @@ def build(root, signoff, doc):
     print("datasheet: plots", flush=True)
     plot_hpf(run / "spec" / "hpf", corners, doc / "datasheet_hpf.png")
     plot_offsets(values, corners, doc / "datasheet_offsets.png")
-    plot_gain_if(run / "spec" / "model", root / "build" / "datasheet", doc / "datasheet_gain_if.png")
+    plot_gain_if(run / "spec" / "model", corners, doc / "datasheet_gain_if.png")
 
     # text
     print("datasheet: text", flush=True)
@@ -345,11 +341,11 @@ def build(root, signoff, doc):
         "",
         "### Conversion gain against IF frequency",
         "",
-        "The curve comes from the model at typ, with the parameters that the sign-off run's model bench took "
-        "from block simulations of the extracted core and the schematic blocks (the Gm pair alone, the quad "
-        "with its LO buffer, and the loads and offset loop), none of which passes RF through the Gm pair into "
-        "the loads. It is the model's baseband response with the LO held, scaled to its own gain with the LO "
-        "running at 10 MHz. Below about 100 kHz the offset loop's high-pass sets the response.",
+        "The curves come from the baseband mode of the model, in which the LO is averaged, at every corner, "
+        "with the parameters that the sign-off run's model bench took from block simulations of the extracted "
+        "core and the schematic blocks. Each is the model bench's `.ac` of that mode with fast low, so the offset "
+        "loop's high-pass corner is the running one, marked by a dot. The LO-running mode of the same model meets "
+        "the transistors' gain at 10 MHz within the model_gain row.",
         "",
         "![conversion gain against IF frequency](datasheet_gain_if.png)",
         "",
