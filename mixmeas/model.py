@@ -50,12 +50,15 @@ IF_CORNER = 1e6
 # IF runs on transistors that place the lag
 IF_SETTLE = 30e-9
 
-# modes compared at these IFs over the second of two IF periods; the LO mode takes 20 ps steps, the
-# baseband mode 400 a period
+# modes compared at these IFs over the second of two IF periods; the baseband mode takes 400 steps a period
 MODES_FREQUENCIES = (100e3, 1e6, 10e6)
 MODES_PERIODS = 2
-MODES_LO_STEP = 20e-12
 MODES_POINTS = 400
+
+# Run the LO-running model with steps of at most 2 ps. Its quad switches within about 20 ps of each LO
+# crossing, and at typ on cd2f134 its 10 MHz gain read 25.294, 25.404, 25.377, 25.423 and 25.423 dB
+# with 20, 10, 5, 2 and 1 ps, against 25.406 dB from the baseband mode.
+MODEL_LO_STEP = 2e-12
 
 # LO span around each crossing over which the model's quad joins the outputs
 LO_WINDOW = 0.1
@@ -453,7 +456,7 @@ def modes_deck(template, frequency, baseband, folder):
     text = Path(template).read_text()
     tone, phase = (frequency, 90) if baseband else (LO_FREQUENCY + frequency, 0)
     stop = MODES_PERIODS / frequency
-    step = 1 / (frequency * MODES_POINTS) if baseband else MODES_LO_STEP
+    step = 1 / (frequency * MODES_POINTS) if baseband else MODEL_LO_STEP
     text, tones = re.subn(r"^\.param\s+tone_frequency\s*=.*$", f".param tone_frequency={tone:.12g}", text,
                           flags=re.MULTILINE | re.IGNORECASE)
     text, phases = re.subn(r"^\.param\s+tone_phase\s*=.*$", f".param tone_phase={phase}", text,
@@ -568,6 +571,16 @@ def conversion_gain_db(path, rf=2.45e9, lo=LO_FREQUENCY):
     return db(output / gates)
 
 
+def fine_steps(text, step=MODEL_LO_STEP):
+    """Deck text with its one tran line's print and largest steps set to step, for the LO-running model."""
+    text, runs = re.subn(r"^(\s*tran)\s+\S+\s+(\S+)\s+(\S+)\s+\S+\s*$",
+                         lambda found: f"{found.group(1)} {step * 1e12:.6g}p {found.group(2)} {found.group(3)} "
+                         f"{step * 1e12:.6g}p", text, flags=re.MULTILINE)
+    if runs != 1:
+        raise MeasureError(f"{runs} tran lines with a largest step where the model run needs one")
+    return text
+
+
 def corner_khz(path, reference=1e6):
     """High-pass corner of an hpf bench record, in kHz."""
     f, (response,) = complex_table(path, 1)
@@ -597,7 +610,8 @@ def compare(folder, mixer, hpf, baseband=None):
     running = mode_parameters(parameters, False)
     figures = {}
     for name, template in (("mixer", mixer), ("hpf", hpf)):
-        simulate(folder, f"model_{name}", model_deck(template, header, running))
+        text = model_deck(template, header, running)
+        simulate(folder, f"model_{name}", fine_steps(text) if name == "mixer" else text)
         if name == "mixer":
             figures["model_gain_db"] = conversion_gain_db(folder / "mixer.txt")
         else:

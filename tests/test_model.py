@@ -301,7 +301,7 @@ def test_modes_deck_sets_the_tone(tmp_path, baseband, tone, phase):
     template.write_text("title\n.param tone_frequency=1meg\n.param tone_phase=90\n.control\ntran 10p 2u 0 20p\n.endc\n")
     text = model.modes_deck(template, 1e6, baseband, tmp_path).read_text()
     assert f".param tone_frequency={tone}\n" in text and f".param tone_phase={phase}\n" in text
-    assert ("tran 2500p 2000n 0 2500p" if baseband else "tran 20p 2000n 0 20p") in text
+    assert ("tran 2500p 2000n 0 2500p" if baseband else "tran 2p 2000n 0 2p") in text
 
 
 def test_modes_deck_needs_its_lines(tmp_path):
@@ -362,3 +362,10 @@ def test_gain_curve_with_a_missing_input_fails(tmp_path, missing):
         (tmp_path / "typ" / "gain_if.txt").unlink()
     with pytest.raises((datasheet.DatasheetError, MeasureError)):
         datasheet.plot_gain_if(tmp_path, ["slow_cold", "typ"], tmp_path / "gain.png")
+
+
+def test_fine_steps_of_the_model_run():
+    text = model.fine_steps("title\n.control\ntran 10p 130n 0 30p\n.endc\n")
+    assert "tran 2p 130n 0 2p\n" in text
+    with pytest.raises(MeasureError):
+        model.fine_steps("title\n.control\nac dec 20 1 100meg\n.endc\n")
