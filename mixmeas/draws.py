@@ -65,6 +65,42 @@ def seed_loop(deck, seeds):
     return "\n".join(lines[:start] + loop + lines[end:]) + "\n"
 
 
+def control_block(deck, lines):
+    """Deck text with the body of its one .control block replaced by lines."""
+    text = deck.splitlines()
+    starts = [index for index, line in enumerate(text) if line.strip().lower() == ".control"]
+    ends = [index for index, line in enumerate(text) if line.strip().lower() == ".endc"]
+    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
+        raise MeasureError("control block: the deck needs one .control block")
+    return "\n".join(text[:starts[0] + 1] + list(lines) + text[ends[0]:]) + "\n"
+
+
+def nodesets(log):
+    """.nodeset lines for every node voltage that 'print all' wrote after an operating point."""
+    found = []
+    for line in log.splitlines():
+        words = line.split()
+        if len(words) != 3 or words[1] != "=" or "#" in words[0] or "(" in words[0]:
+            continue
+        try:
+            value = float(words[2])
+        except ValueError:
+            continue
+        found.append(f".nodeset v({words[0]})={value:.9g}")
+    if not found:
+        raise MeasureError("nodesets: the operating point printed no node voltages")
+    return found
+
+
+def with_nodesets(deck, lines):
+    """Deck text with the .nodeset lines placed ahead of its .control block."""
+    text = deck.splitlines()
+    starts = [index for index, line in enumerate(text) if line.strip().lower() == ".control"]
+    if len(starts) != 1:
+        raise MeasureError("nodesets: the deck needs one .control block")
+    return "\n".join(text[:starts[0]] + list(lines) + text[starts[0]:]) + "\n"
+
+
 def draw_sections(log, seeds):
     """Log text of each seed's pass through a seed loop, by seed; a missing or repeated seed fails."""
     sections, current = {}, None
@@ -95,10 +131,16 @@ def open_loop_offsets(folder, template, seeds=SEEDS):
     header, netlist = model.environment()
     seeds = list(seeds)
     operating.spiceinit(folder)
+
+    # start every draw from the nominal operating point
+    # A draw's operating point from scratch took about 560 Newton steps at typ; from the nominal one
+    # it took 25, and its offsets moved by under 1 uV.
+    nominal = model.simulate(folder, "nominal", control_block(model.transistor_deck(template, header, netlist),
+                                                              ["op", "print all"]))
     drawn = folder / "header.spice"
     drawn.write_text(unseeded_header(Path(header).read_text(), seeds[0]))
-    deck = seed_loop(model.transistor_deck(template, drawn.resolve(), netlist), seeds)
-    log = model.simulate(folder, "open_offset", deck)
+    deck = with_nodesets(model.transistor_deck(template, drawn.resolve(), netlist), nodesets(nominal))
+    log = model.simulate(folder, "open_offset", seed_loop(deck, seeds))
     found = {}
     for seed, section in draw_sections(log, seeds).items():
         check_phases(section)

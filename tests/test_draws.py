@@ -170,3 +170,22 @@ def test_draw_sections_split_by_seed():
 def test_draw_sections_with_a_missing_or_repeated_seed_fail(log):
     with pytest.raises(MeasureError):
         draws.draw_sections(log, [1, 2, 3])
+
+
+# nominal operating point as the draws' start
+def test_nodesets_from_print_all():
+    log = "Circuit: open_offset\ncm = 5.963384e-01\nelon#branch = 2.87e-12\nxdut.xopen.net3 = 1.1e+00\nnote = text\n"
+    assert draws.nodesets(log) == [".nodeset v(cm)=0.5963384", ".nodeset v(xdut.xopen.net3)=1.1"]
+
+
+def test_nodesets_of_an_empty_log_fail():
+    with pytest.raises(MeasureError):
+        draws.nodesets("Circuit: open_offset\nelon#branch = 2.87e-12\n")
+
+
+def test_nodesets_go_ahead_of_the_control_block():
+    text = draws.with_nodesets(DECK, [".nodeset v(cm)=0.6"])
+    assert text.index(".nodeset v(cm)=0.6") < text.index(".control")
+    assert draws.control_block(DECK, ["op", "print all"]).count("print all") == 1
+    with pytest.raises(MeasureError):
+        draws.control_block(DECK.replace(".endc\n", ""), ["op"])
