@@ -15,7 +15,7 @@ The wake-up sequencer (`rtl/wake_sequencer.sv`) brings the macro back from power
 | N_FAST | 224 | clocks for which fast is high |
 | N_GUARD | 20 | clocks from the falling edge of fast to ready |
 
-Counted in rising clock edges after pd falls, fast rises on edge N_BIAS + 2, falls on edge N_BIAS + N_FAST + 2, and ready rises on edge N_BIAS + N_FAST + N_GUARD + 2. The counts were chosen with the model in the wake testbench, which runs the LO as the mixer testbench does, because the macro wakes with the LO running. The quad's overlap then lowers the output resistance (2221 Ohm against 3782 Ohm held at slow_cold), so the offset loop gain falls from 43.3 to 25.4 and the fast time constant rises to 1.247 us at slow_cold, where the offset settles last (0.767 us at typ). N_BIAS = 8 (200 ns) covers the common-mode settling of 165 ns at worst and the model's bias lag of 71 ns. N_FAST = 224 (5.6 us) is 4.5 fast time constants at slow_cold. There the worst open-loop draw of the 30 mismatch draws (97.7 mV, planted as a 43.98 uA output offset current) is left 1.1 mV from its final value at READY, while 176 clocks, the count chosen with the LO held, left 2.78 mV. N_GUARD = 20 (0.5 us) is more than 10 time constants of the injection mirrors' gate-line filter, so the output has settled after fast falls. READY then comes 6.33 us after pd falls at every corner. The bypass ratio in the filter was not changed. These figures come from the wake testbench at 43daf9f (model with the sequencer, parameters from the extracted core and the schematic blocks), and the 176-clock figure from the same testbench before N_FAST was changed.
+Counted in rising clock edges after pd falls, fast rises on edge N_BIAS + 2, falls on edge N_BIAS + N_FAST + 2, and ready rises on edge N_BIAS + N_FAST + N_GUARD + 2. The counts were chosen with the model in the wake testbench, which runs the LO as the mixer testbench does, because the macro wakes with the LO running. The quad's overlap then lowers the output resistance (2221 Ohm against 3782 Ohm held at slow_cold), so the offset loop gain falls from 43.3 to 25.4 and the fast time constant rises to 1.247 us at slow_cold, where the offset settles last (0.767 us at typ). N_BIAS = 8 (200 ns) covers the common-mode settling of 165 ns at worst and the model's bias lag of 71 ns. N_FAST = 224 (5.6 us) is 4.5 fast time constants at slow_cold. There the worst open-loop draw of the 30 mismatch draws (97.7 mV, planted as a 43.98 uA output offset current) is left 1.1 mV from its final value at READY, while 176 clocks, the count chosen with the LO held, left 2.78 mV. N_GUARD = 20 (0.5 us) is more than 10 time constants of the injection mirrors' gate-line filter, so the output has settled after fast falls. READY then comes 6.33 us after pd falls at every corner. The bypass ratio in the filter was not changed. These figures come from the wake testbench at 43daf9f (model with the sequencer, parameters from the extracted core and the schematic blocks), and the 176-clock figure from the same testbench before N_FAST was changed. The wake testbench now runs the model's baseband mode, in which the LO is averaged, from the same block runs; `make model-modes` compares it with the LO-running mode at every corner (`doc/model.md`).
 
 ## Power-down and clock gating
 
@@ -69,9 +69,18 @@ Earlier, with N_FAST 176 and the core before the noise redesign, the same bench 
 
 `make wake-transistors` runs the whole macro with its routed sequencer from the release of pd through READY (`benches/wake_transistors.sp`). mixer_core is extracted from its layout, the other blocks are schematics, and the sequencer is the routed netlist on the kit's standard-cell SPICE, clocked at 40 MHz through 1 kOhm. The LO runs from the start as in the mixer testbench, pd is released at 20 ns with the filter capacitor discharged, and the transient stops once ready is up. The two corners, typ and slow_cold, run side by side from `crossings/wake_transistors.toml`, which is kept out of `signoff/`, so CI never runs it.
 
-Each corner runs with its own worst mismatch draw. The bench first runs the open-loop offset deck (`benches/open_offset.sp`) for seeds 1 to 30 with the LO held in each phase, and takes the seed with the largest output offset. ngspice draws mismatch in the order in which it expands instances, so the macro is instantiated ahead of the sequencer. At typ, draw 7 of the open-loop deck (run by hand on 837d21a) read 35.93 and -62.99 mV alone and the same with the sequencer after the macro, but 10.73 and -0.60 mV with the sequencer ahead of it.
+Each corner runs with its own worst mismatch draw, chosen in the state the macro wakes in. The bench first runs `benches/wake_transistors_draws.sp` for seeds 1 to 30: the macro awake with the loop open and both sense inputs on one filter node, as a discharged filter leaves them, and the LO running for 50 ns. It takes the seed whose mean differential output over the last 24 LO periods is the largest in size. ngspice draws mismatch in the order in which it expands instances, so the macro is instantiated ahead of the sequencer. At typ, draw 7 of the held-LO open-loop deck (run by hand on 837d21a) read 35.93 and -62.99 mV alone and the same with the sequencer after the macro, but 10.73 and -0.60 mV with the sequencer ahead of it.
 
 The READY time is taken from the pd release to the rising edge of ready, both at half the supply. The offset at READY is the mean differential output over the 20 LO periods before READY, and the offset error is its difference from the settled offset.
+
+The same run gives two more figures:
+
+| Figure | How it is read |
+|---|---|
+| fast_tau_us | the output, averaged over blocks of 8 LO periods from 100 ns after fast rises until it falls, fitted to a constant plus one exponential (the gate line and the bias have settled by then) |
+| gain_db | conversion gain from a 1 mV RF tone at 2.45 GHz that starts when ready crosses half the supply: the 10 MHz IF at the output over the last IF period of the run against the 2.45 GHz tone at the Gm gates, as in the mixer testbench |
+
+ready gates the tone through two current sources, each the Norton form of a source behind the macro's own 50 Ohm, so the offset before READY is read without it and the deck needs no counts. A node that integrates ready stops the run 120 ns after READY, and the IF window must start at least 10 ns after READY. The bench also prints fast_decay_mv and fast_fit_rms_uv (the fit's amplitude and residual), and fails when the fit finds no exponential.
 
 ### Settled offset
 
@@ -83,10 +92,11 @@ Both the wake run and the filter runs take steps of at most 40 ps; the filter ru
 
 ```
 make wake-transistors
+make wake-transistors WAKE_CORNERS=typ
 make wake-transistors COUNTS="8 16 4"
 ```
 
-The first command routes the sequencer with the product's counts through `make flow` and runs both corners. At commit 9555263 each corner took about 2 minutes for the 30 open-loop draws, 81 to 111 CPU-seconds for each filter run and 11183 (typ) and 13321 (slow_cold) CPU-seconds for the wake run, which stops 20 ns after READY at 6.336 us, so 1759 and 2096 CPU-seconds a microsecond (the two runs side by side; a CI run shared the machine from the last minute of typ's wake run until 8.5 minutes before the end of slow_cold's); the target took about 3 h 52 min in all, layout and flow included. The second routes a sequencer with the counts given (N_BIAS, N_FAST and N_GUARD, here into `build/wake_transistors/counts_8_16_4/`) and runs the same bench with it, which checks the whole chain in about 20 minutes (18.3 minutes at 601712d). Every run is kept under `build/wake_transistors/`, and the target exits with an error when a run fails or a figure misses its row.
+The first command routes the sequencer with the product's counts through `make flow` and runs both corners. `WAKE_CORNERS` narrows the corners, here to typ. At commit 9555263 each corner took about 2 minutes for the 30 open-loop draws, 81 to 111 CPU-seconds for each filter run and 11183 (typ) and 13321 (slow_cold) CPU-seconds for the wake run, which stops 20 ns after READY at 6.336 us, so 1759 and 2096 CPU-seconds a microsecond (the two runs side by side; a CI run shared the machine from the last minute of typ's wake run until 8.5 minutes before the end of slow_cold's); the target took about 3 h 52 min in all, layout and flow included. The second routes a sequencer with the counts given (N_BIAS, N_FAST and N_GUARD, here into `build/wake_transistors/counts_8_16_4/`) and runs the same bench with it, which checks the whole chain in about 20 minutes (18.3 minutes at 601712d). Every run is kept under `build/wake_transistors/`, and the target exits with an error when a run fails or a figure misses its row.
 
 ### Results
 
@@ -97,7 +107,7 @@ The transistor figures come from the whole macro with the extracted core, the sc
 | slow_cold | 23 (139.4 and -133.6 mV) | 0.0588 mV | 6.336 us | 0.1272 mV | 0.068 mV | 6.332 us | 1.332 mV |
 | typ | 23 (126.6 and -121.9 mV) | 0.0579 mV | 6.336 us | 0.0352 mV | 0.023 mV | 6.332 us | 0.073 mV |
 
-Both transistor rows are `make wake-transistors` at commit 9555263, the two corners side by side with gear at 40 ps for the wake run. At both corners fast rose 0.236 us after the release and stayed high 5.6 us, as the counts set. The model columns are the wake bench in the CI run of the README's Results section. On transistors the error at READY is far below the model's, because the model plants the whole held-LO offset of the draw as a DC current, while on transistors the two phases of draw 23 nearly cancel once the LO runs (their mean is about 2.9 mV open loop at slow_cold and 2.4 mV at typ), so the loop has little to remove; the model's figure is a bound.
+Both transistor rows are `make wake-transistors` at commit 9555263, the two corners side by side with gear at 40 ps for the wake run. That run still chose its draw by the held-LO offset and read neither the fast-phase decay nor the gain after READY. At both corners fast rose 0.236 us after the release and stayed high 5.6 us, as the counts set. The model columns are the wake bench in the CI run of the README's Results section. On transistors the error at READY is far below the model's, because the model plants the whole held-LO offset of the draw as a DC current, while on transistors the two phases of draw 23 nearly cancel once the LO runs (their mean is about 2.9 mV open loop at slow_cold and 2.4 mV at typ), so the loop has little to remove; the model's figure is a bound.
 
 Before gear, the wake run took the trapezoidal rule. At slow_cold it reached READY at 6.336 us with 0.048 mV of offset error (d6a4089), but at typ it stopped at 2.005 us (d6a4089), and with xmu 0.49 at 2.055 us (0eda83f's deck), each time on a rising clock edge with ngspice's "timestep too small" at the branch of the vcm source (design failures, "Wake run on transistors stopped at typ").
 
