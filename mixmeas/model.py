@@ -43,9 +43,10 @@ LOAD_WINDOW = (20e-9, 120e-9)
 LEAST_RESISTANCE = 10.0
 
 # corner of the lag on the overlap's IF part
-# It sits a decade under the IF and well above the offset loop's fast bandwidth (under 0.2 MHz),
-# so the model takes both its DC and its IF admittance as measured.
-IF_CORNER = 1e6
+# Placed by make model-lag at typ on cd2f134: the transistors read 25.546, 25.602 and 25.358 dB at
+# 300 kHz, 3 MHz and 10 MHz IF, and a 166 kHz corner meets the ratios within 0.034 dB, where the
+# 1 MHz corner taken before left the model 0.33 dB low at 300 kHz.
+IF_CORNER = 166e3
 
 # IF runs on transistors that place the lag
 IF_SETTLE = 30e-9
