@@ -87,7 +87,7 @@ flow:
 wake: layout
 	signoff sim $(CONFIG) wake --corner typ --out build/wake
 	$(PYTHON) tools/plot_wake.py build/wake/spec/wake/typ \
-		--label "model with the sequencer in d_cosim, typ, make wake at commit $$(git rev-parse --short HEAD)"
+		--label "baseband model with the sequencer in d_cosim, typ, make wake at commit $$(git rev-parse --short HEAD)"
 
 # Whole macro on transistors through READY at typ and slow_cold, two runs side by side. COUNTS="8 16 4"
 # (N_BIAS N_FAST N_GUARD) takes a sequencer routed with those counts instead of the product's, and

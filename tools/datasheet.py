@@ -41,7 +41,7 @@ SEQUENCER_PINS = [
 ]
 
 MODEL_BENCHES = {"model": "model from block simulations, against the extracted core",
-                 "wake": "model with the sequencer in d_cosim, LO running"}
+                 "wake": "baseband model with the sequencer in d_cosim"}
 LOGIC_BENCHES = {"sequencer": "sequencer in Icarus", "reset": "sequencer in Icarus", "flow": "sequencer in the OpenROAD flow"}
 
 
@@ -359,7 +359,7 @@ def build(root, signoff, doc):
         "",
         "### Wake-up",
         "",
-        "The plot comes from make wake, the model with the sequencer at typ, with the LO running and an "
+        "The plot comes from make wake, the baseband mode of the model with the sequencer at typ, with an "
         "output offset current of each polarity.",
         "",
         "![wake-up](wake.png)",
