@@ -34,6 +34,14 @@ The LO-running mode must take steps of at most 2 ps, because its quad switches w
 
 The lag's corner is placed from transistor runs with the LO running, not assumed. `make model-lag` runs the whole macro on transistors at typ with an RF tone at 300 kHz, 3 MHz and 10 MHz IF (`benches/model_if.sp`, one IF period after 30 ns, the mixer testbench's steps) and the load deck, and picks the corner at which the model's output admittance gives the transistors' gain ratios to 10 MHz. The model meets the running impedance at 10 MHz at any corner, so only the ratios decide.
 
+| IF | Transistors | Model, lag at 166 kHz | Model, lag at 1 MHz |
+|---|---|---|---|
+| 300 kHz | 25.546 dB | 0.000 dB | -0.330 dB |
+| 3 MHz | 25.602 dB | +0.034 dB | -0.002 dB |
+| 10 MHz | 25.358 dB | reference | reference |
+
+The model columns give its error in the ratio to 10 MHz. The transistor gains come from `make model-lag` at commit cd2f134 (extracted core, schematic blocks, typ, 1232 CPU-seconds on one core), and the corner is set in `mixmeas/model.py`.
+
 ## Comparing the modes
 
 `make model-modes` runs `crossings/model_modes.toml` at every corner, two corners at a time, and keeps the runs under `build/model_modes/`. At each corner it takes one parameter set from the block decks and runs both modes:
@@ -43,6 +51,28 @@ The lag's corner is placed from transistor runs with the LO running, not assumed
 - At typ, the running loop's fast time constant 1 / (2 pi (1 + T_run) f_p * bypass ratio) against the fast-phase decay that `make wake-transistors` fits on transistors, within 10 %. The target fails while that run is missing.
 
 The target exits with an error when a run fails or a figure misses its bound.
+
+### Results
+
+`make model-modes` at commit 35d01a0 (model with parameters from block runs of the extracted core and the schematic blocks, pinned to two cores, 1495 CPU-seconds and 12.6 minutes for the four corners) met every bound of the modes at every corner. The gains are the LO-running mode's, the differences are the larger of the two polarities, and the planted current is that of draw 23, the worst held draw at every corner.
+
+| Corner | Gain at 100 kHz, 1 MHz, 10 MHz | Gain difference | Offset after fast falls | Difference | Offset at READY | Difference |
+|---|---|---|---|---|---|---|
+| typ | 25.314, 25.737, 25.423 dB | 0.038, 0.005, 0.006 dB | 5.890 mV | 0.039 % | 5.906 mV | 0.076 %, 0.004 mV |
+| slow_cold | 27.214, 27.770, 27.334 dB | 0.044, 0.008, 0.010 dB | 6.366 mV | 0.088 % | 6.402 mV | 0.087 %, 0.006 mV |
+| fast_hot | 23.717, 24.082, 23.831 dB | 0.028, 0.002, 0.005 dB | 6.172 mV | 0.064 % | 6.176 mV | 0.066 %, 0.004 mV |
+| fast_hot_low | 22.895, 23.149, 22.907 dB | 0.027, 0.000, 0.002 dB | 5.885 mV | 0.087 % | 5.887 mV | 0.080 %, 0.005 mV |
+
+The offsets differ by under 0.1 % because both modes settle with the same loop, and with the planted current at DC the output follows I R / (1 + T), which hardly depends on how R is averaged. The bounds therefore catch a mode whose loop or filter differs, not a small error in R_run.
+
+| Corner | T running | (1 + T) f_p time constant with fast high | Fitted fast-phase decay, both modes | Gate line's pole |
+|---|---|---|---|---|
+| typ | 20.93 | 0.748 us | 0.665 us | 3.61 MHz |
+| slow_cold | 26.55 | 1.195 us | 1.046 us | 3.58 MHz |
+| fast_hot | 17.39 | 0.515 us | 0.456 us | 3.65 MHz |
+| fast_hot_low | 15.59 | 0.588 us | 0.535 us | 3.62 MHz |
+
+The model's own decay is 9 to 12 % faster than the first-order estimate, because above the lag's 166 kHz corner the output's running impedance, and so the loop gain, is higher than at DC. The typ corner failed only its last check: the transistor run it compares with (`make wake-transistors WAKE_CORNERS=typ`, started at c452f84) had not ended.
 
 ## Gain against IF
 
