@@ -77,3 +77,20 @@ The model's own decay is 9 to 12 % faster than the first-order estimate, because
 ## Gain against IF
 
 The model bench runs the baseband mode in `benches/model_baseband.sp`, an `.ac` from 100 Hz to 100 MHz with fast low, and writes `gain_if.txt` into its run folder at every corner. It prints the gain at 100 kHz, 1 MHz and 10 MHz and the running high-pass corner (`running_corner_khz`). `make datasheet` draws the curve of every corner from the last sign-off run.
+
+## Run cost
+
+The wake and model benches each run the block decks at every corner, because benches share no results. The wake bench runs the baseband mode with 0.5 ns steps and takes the settled offset from an operating point, and it runs the 30 held-LO draws in one ngspice process, each started from the nominal operating point. The start-up deck takes 0.2 ns steps. The design failures (section "Wake bench time") give the figures before and after each change.
+
+| Bench | Corner | CPU-seconds at 495da3e | CPU-seconds at f907541 |
+|---|---|---|---|
+| wake | typ | 248.5 | 100.7 |
+| wake | slow_cold | 218.1 | 95.0 |
+| wake | fast_hot | 261.3 | 102.7 |
+| wake | fast_hot_low | 198.5 | 109.2 |
+| model | typ | 182.4 | 136.2 |
+| model | slow_cold | 157.6 | 134.1 |
+| model | fast_hot | 163.7 | 142.2 |
+| model | fast_hot_low | 148.9 | 144.2 |
+
+Each figure is user plus system time of `/usr/bin/time taskset -c 4,5 signoff sim signoff/mulnullmixer.toml BENCH --corner CORNER`, one run at a time, on a clean export of 495da3e and on the worktree at f907541, with other people's runs on the machine's other cores. The 495da3e runs at typ were pinned to one core. The four corners of both benches went from 1579 to 964 CPU-seconds. The model bench keeps its transistor mixer run (about 80 s) and the load deck (about 60 s), which sets the rest.
