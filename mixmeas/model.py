@@ -13,9 +13,16 @@ from .measure import MeasureError, db, highpass_corner, last_period, mean_window
 ROOT = Path(__file__).resolve().parent.parent
 SOURCE = ROOT / "model" / "mulnullmixer.va"
 PORTS = ("vdd", "vss", "rfp", "rfn", "lop", "lon", "ifp", "ifn", "vcm", "iref", "pd", "fast")
-PARAMETERS = ("gm1", "r_out", "c_out", "vos", "i_offset", "lo_held", "lo_soft", "lo_overlap", "g_overlap",
-              "g_overlap_if", "tau_if", "lo_window", "tau_quad", "g_sense", "r_filter", "c_filter", "bypass_ratio",
-              "c_kick", "r_clear", "tau_bias", "idd", "r_iref", "v_gate", "r_gate", "c_gate", "v_soft")
+PARAMETERS = ("baseband", "gm1", "r_out", "c_out", "vos", "i_offset", "lo_held", "lo_soft", "lo_overlap", "g_overlap",
+              "g_overlap_if", "tau_if", "lo_window", "tau_quad", "eta", "lo_share", "g_sense", "r_filter", "c_filter",
+              "bypass_ratio", "c_kick", "r_clear", "tau_gate", "tau_bias", "idd", "r_iref", "v_gate", "r_gate",
+              "c_gate", "v_soft")
+
+# modes of the model
+LO_RUNNING, BASEBAND = 0, 1
+
+# the model's own LO function, kept when the quad deck is not run
+MODEL_LO_SOFT = 0.0625
 
 # bench conditions the extraction decks share with macro.sp
 HELD_LO = 1.05 - 0.55
@@ -36,9 +43,23 @@ LOAD_WINDOW = (20e-9, 120e-9)
 LEAST_RESISTANCE = 10.0
 
 # corner of the lag on the overlap's IF part
-# It sits a decade under the IF and well above the offset loop's fast bandwidth (under 0.2 MHz),
-# so the model takes both its DC and its IF admittance as measured.
-IF_CORNER = 1e6
+# Placed by make model-lag at typ on cd2f134: the transistors read 25.546, 25.602 and 25.358 dB at
+# 300 kHz, 3 MHz and 10 MHz IF, and a 166 kHz corner meets the ratios within 0.034 dB, where the
+# 1 MHz corner taken before left the model 0.33 dB low at 300 kHz.
+IF_CORNER = 166e3
+
+# IF runs on transistors that place the lag
+IF_SETTLE = 30e-9
+
+# modes compared at these IFs over the second of two IF periods; the baseband mode takes 400 steps a period
+MODES_FREQUENCIES = (100e3, 1e6, 10e6)
+MODES_PERIODS = 2
+MODES_POINTS = 400
+
+# Run the LO-running model with steps of at most 2 ps. Its quad switches within about 20 ps of each LO
+# crossing, and at typ on cd2f134 its 10 MHz gain read 25.294, 25.404, 25.377, 25.423 and 25.423 dB
+# with 20, 10, 5, 2 and 1 ps, against 25.406 dB from the baseband mode.
+MODEL_LO_STEP = 2e-12
 
 # LO span around each crossing over which the model's quad joins the outputs
 LO_WINDOW = 0.1
@@ -276,6 +297,29 @@ def overlap_peak(conductance, held=HELD_LO, window=LO_WINDOW):
     return conductance / (2 * share)
 
 
+def overlap_share(held=HELD_LO, window=LO_WINDOW):
+    """Mean over the LO period of the share of the overlap shunt that is on."""
+    theta = (np.arange(4096) + 0.5) * 2 * math.pi / 4096
+    return float(np.mean(overlap_window(held * np.sin(theta), window)))
+
+
+def mode_parameters(parameters, baseband):
+    """Parameters of one mode of the model: the LO averages for the baseband mode, from the same set.
+
+    eta is the model's own commutation efficiency with its LO function, which the quad deck sets to the
+    measured one when it is run.
+    """
+    held = parameters.get("lo_held", HELD_LO)
+    efficiency = model_efficiency(held, parameters.get("lo_soft", MODEL_LO_SOFT), parameters.get("lo_overlap", 0.0))
+    return {**parameters, "baseband": BASEBAND if baseband else LO_RUNNING, "eta": efficiency,
+            "lo_share": overlap_share(held, parameters.get("lo_window", LO_WINDOW))}
+
+
+def gate_pole(f, sense, impedance):
+    """Pole (Hz) of the injection gate line: where the sense transconductance falls 3 dB, outputs free."""
+    return lowpass_corner(f, np.asarray(sense) / np.asarray(impedance))
+
+
 def overlap_conductance(r_out, r_run, held=HELD_LO, window=LO_WINDOW):
     """Peak shunt of the model's quad overlap that turns R_out into R_run on average over the LO."""
     return overlap_peak(1 / r_run - 1 / r_out, held, window)
@@ -328,10 +372,13 @@ def extract(folder, commutation=True):
     log = simulate(folder, "model_open", transistor_deck(ROOT / "benches/model_open.sp", header, netlist))
     f, (response,) = complex_table(folder / "model_gm.txt", 1)
     gm1 = transconductance(f, response)
-    f, (impedance,) = complex_table(folder / "model_impedance.txt", 1)
-    r_out = output_resistance(f, impedance)
+    f_output, (impedance,) = complex_table(folder / "model_impedance.txt", 1)
+    r_out = output_resistance(f_output, impedance)
     f, (sense,) = complex_table(folder / "model_sense.txt", 1)
     t_loop = -complex_at(f, sense, LOOP_FREQUENCY, "loop gain").real
+    if len(f) != len(f_output) or not np.allclose(f, f_output):
+        raise MeasureError("gate line: the sense and impedance sweeps differ")
+    f_gate = gate_pole(f, sense, impedance)
     g_sense = t_loop / r_out
     f, (slow, fast) = complex_table(folder / "model_filter.txt", 2)
     f_pole = lowpass_corner(f, slow)
@@ -374,13 +421,116 @@ def extract(folder, commutation=True):
             "lo_held": HELD_LO, "g_overlap": g_overlap, "g_overlap_if": g_overlap_if,
             "tau_if": 1 / (2 * math.pi * IF_CORNER), "lo_window": LO_WINDOW, "g_sense": g_sense, "t_loop": t_loop,
             "t_run": g_sense * r_run, "r_filter": r_filter, "c_filter": c_filter, "f_pole": f_pole,
+            "f_gate": f_gate, "tau_gate": 1 / (2 * math.pi * f_gate),
             "bypass_ratio": bypass_ratio, "c_kick": c_kick, "tau_bias": tau_bias, "idd": idd, "v_gate": v_gate}
+
+
+def if_deck(template, frequency, settle=IF_SETTLE):
+    """Text of the IF deck with its IF at frequency and a run of settle plus one IF period."""
+    text = Path(template).read_text()
+    text, count = re.subn(r"^\.param\s+if_frequency\s*=\s*\S+\s*$", f".param if_frequency={frequency:.9g}", text,
+                          flags=re.MULTILINE | re.IGNORECASE)
+    text, runs = re.subn(r"^tran\s+(\S+)\s+\S+\s+(.*)$", lambda found: f"tran {found.group(1)} "
+                         f"{(settle + 1 / frequency) * 1e9:.6g}n {found.group(2)}", text, flags=re.MULTILINE)
+    if count != 1 or runs != 1:
+        raise MeasureError(f"{template}: needs one '.param if_frequency=' and one tran line")
+    return text
+
+
+def if_gain_db(t, gates, output, frequency, lo=LO_FREQUENCY):
+    """Gain over the last IF period of a record: the IF at the output against the RF at the gates.
+
+    The RF is read over the whole RF periods that end with the record and fit in the IF period. With
+    lo at zero the gates carry the IF itself, as in the baseband mode.
+    """
+    start, stop = last_period(t, frequency)
+    rf = lo + frequency
+    periods = math.floor((stop - start) * rf)
+    gate = abs(tone(t, gates, rf, stop - periods / rf, stop))
+    if not gate > 0:
+        raise MeasureError(f"IF run: no RF at {rf:.6g} Hz at the gates")
+    return db(abs(tone(t, output, frequency, start, stop)) / gate)
+
+
+def modes_deck(template, frequency, baseband, folder):
+    """The modes gain deck for one mode at one IF, written into folder: two IF periods, gates at the RF or the IF."""
+    text = Path(template).read_text()
+    tone, phase = (frequency, 90) if baseband else (LO_FREQUENCY + frequency, 0)
+    stop = MODES_PERIODS / frequency
+    step = 1 / (frequency * MODES_POINTS) if baseband else MODEL_LO_STEP
+    text, tones = re.subn(r"^\.param\s+tone_frequency\s*=.*$", f".param tone_frequency={tone:.12g}", text,
+                          flags=re.MULTILINE | re.IGNORECASE)
+    text, phases = re.subn(r"^\.param\s+tone_phase\s*=.*$", f".param tone_phase={phase}", text,
+                           flags=re.MULTILINE | re.IGNORECASE)
+    text, runs = re.subn(r"^tran\s+.*$", f"tran {step * 1e12:.6g}p {stop * 1e9:.6g}n 0 {step * 1e12:.6g}p", text,
+                         flags=re.MULTILINE)
+    if tones != 1 or phases != 1 or runs != 1:
+        raise MeasureError(f"{template}: needs one tone_frequency, one tone_phase and one tran line")
+    target = Path(folder) / "model_modes_template.sp"
+    target.write_text(text)
+    return target
+
+
+def running_admittance(frequency, r_run, g_if, capacitance, corner):
+    """Admittance of one side of the model's output with the LO running."""
+    x = 1j * frequency / corner
+    return 1 / r_run + g_if * x / (1 + x) + 2j * math.pi * frequency * capacitance
+
+
+def lag_corner(r_run, impedance, gains, low=10e3, high=100e6, points=401):
+    """Corner of the overlap's lag that best fits transistor gains at several IFs, by name in dB.
+
+    gains maps the IF (Hz) to the transistor gain. The model meets the running impedance at INTERMEDIATE
+    at any corner, so each candidate is judged on the gains against the one at INTERMEDIATE, and the
+    error in dB at each IF is returned with the corner.
+    """
+    if INTERMEDIATE not in gains or len(gains) < 3:
+        raise MeasureError(f"lag: needs the gain at {INTERMEDIATE:.4g} Hz and at two other IFs")
+    best = None
+    for corner in np.geomspace(low, high, points):
+        try:
+            g_if, capacitance = output_network(r_run, impedance, corner=corner)
+        except MeasureError:
+            continue
+        reference = abs(running_admittance(INTERMEDIATE, r_run, g_if, capacitance, corner))
+        errors = {frequency: db(reference / abs(running_admittance(frequency, r_run, g_if, capacitance, corner)))
+                  - (gain - gains[INTERMEDIATE]) for frequency, gain in gains.items() if frequency != INTERMEDIATE}
+        size = sum(error * error for error in errors.values())
+        if best is None or size < best[0]:
+            best = (size, corner, errors)
+    if best is None:
+        raise MeasureError("lag: no corner gives a model output network")
+    if best[1] in (low, high):
+        raise MeasureError(f"lag: the best corner lies at the end of the search ({best[1]:.4g} Hz)")
+    return best[1], best[2]
+
+
+def lag_runs(folder, template, frequencies):
+    """R_run and the IF impedance from the load deck, and the transistor gain at each IF, at this corner."""
+    folder = Path(folder)
+    header, netlist = environment()
+    operating.spiceinit(folder)
+    simulate(folder, "model_load", transistor_deck(ROOT / "benches/model_load.sp", header, netlist))
+    table = read_table(folder / "model_load.txt", 4)
+    r_run, impedance = running_load(table[:, 0], table[:, 1], table[:, 3])
+    gains = {}
+    for frequency in frequencies:
+        run = folder / f"if_{frequency:.6g}"
+        run.mkdir(parents=True, exist_ok=True)
+        operating.spiceinit(run)
+        template_text = if_deck(template, frequency)
+        (run / "model_if_template.sp").write_text(template_text)
+        simulate(run, "model_if", transistor_deck(run / "model_if_template.sp", header, netlist), timeout=None)
+        table = read_table(run / "model_if.txt", 4)
+        gains[frequency] = if_gain_db(table[:, 0], table[:, 1], table[:, 3], frequency)
+        print(f"model: transistor gain {gains[frequency]:.4f} dB at {frequency:.4g} Hz", flush=True)
+    return r_run, impedance, gains
 
 
 def instance_line(name, nodes, parameters):
     """A .model card and an OSDI instance line (N<name>) of the model with the given parameters.
 
-    Keys that the model has no parameter for (eta, r_run, g_if, t_loop, t_run, f_pole) are left out.
+    Keys that the model has no parameter for (r_run, g_if, t_loop, t_run, f_pole, f_gate) are left out.
     """
     if len(nodes) != len(PORTS):
         raise MeasureError(f"model instance {name}: {len(nodes)} nodes where the model has {len(PORTS)} ports")
@@ -422,28 +572,54 @@ def conversion_gain_db(path, rf=2.45e9, lo=LO_FREQUENCY):
     return db(output / gates)
 
 
+def fine_steps(text, step=MODEL_LO_STEP):
+    """Deck text with its one tran line's print and largest steps set to step, for the LO-running model."""
+    text, runs = re.subn(r"^(\s*tran)\s+\S+\s+(\S+)\s+(\S+)\s+\S+\s*$",
+                         lambda found: f"{found.group(1)} {step * 1e12:.6g}p {found.group(2)} {found.group(3)} "
+                         f"{step * 1e12:.6g}p", text, flags=re.MULTILINE)
+    if runs != 1:
+        raise MeasureError(f"{runs} tran lines with a largest step where the model run needs one")
+    return text
+
+
 def corner_khz(path, reference=1e6):
     """High-pass corner of an hpf bench record, in kHz."""
     f, (response,) = complex_table(path, 1)
     return highpass_corner(f, response, reference) / 1e3
 
 
-def compare(folder, mixer, hpf):
+def baseband_figures(path):
+    """Gain (dB) at the datasheet's IFs and the running high-pass corner (kHz) of a baseband .ac record."""
+    f, (response,) = complex_table(path, 1)
+    figures = {f"baseband_gain_{frequency / 1e3:.0f}khz_db": db(abs(complex_at(f, response, frequency, "baseband gain")))
+               for frequency in MODES_FREQUENCIES}
+    figures["running_corner_khz"] = highpass_corner(f, response, 1e6) / 1e3
+    return figures
+
+
+def compare(folder, mixer, hpf, baseband=None):
     """Extract the parameters, then run the model and the transistors in the mixer and hpf benches.
 
-    Returns the parameters and the figures, with gain_error_db the size of the gain difference.
+    The LO-running model takes the mixer and hpf benches; the baseband mode, when its deck is given,
+    writes its gain against IF (gain_if.txt) for the datasheet. Returns the parameters and the figures,
+    with gain_error_db the size of the gain difference.
     """
     folder = Path(folder)
     header, netlist = environment()
     parameters = extract(folder)
     model_spiceinit(folder, compile_model(folder))
+    running = mode_parameters(parameters, False)
     figures = {}
     for name, template in (("mixer", mixer), ("hpf", hpf)):
-        simulate(folder, f"model_{name}", model_deck(template, header, parameters))
+        text = model_deck(template, header, running)
+        simulate(folder, f"model_{name}", fine_steps(text) if name == "mixer" else text)
         if name == "mixer":
             figures["model_gain_db"] = conversion_gain_db(folder / "mixer.txt")
         else:
             figures["model_corner_khz"] = corner_khz(folder / "hpf.txt")
+    if baseband:
+        simulate(folder, "model_baseband", model_deck(baseband, header, mode_parameters(parameters, True)))
+        figures.update(baseband_figures(folder / "gain_if.txt"))
     simulate(folder, "transistor_hpf", transistor_deck(hpf, header, netlist))
     figures["corner_khz"] = corner_khz(folder / "hpf.txt")
     simulate(folder, "transistor_mixer", transistor_deck(mixer, header, netlist))

@@ -184,12 +184,13 @@ def test_header_parameter(tmp_path):
 
 # model instance
 def test_instance_line():
-    text = model.instance_line("xdut", list(model.PORTS), {"gm1": 15e-3, "eta": 0.9, "t_loop": 38.8,
-                                                          "g_sense": 10.3e-3, "i_offset": -2e-5})
+    text = model.instance_line("xdut", list(model.PORTS), {"gm1": 15e-3, "r_run": 2.3e3, "t_loop": 38.8,
+                                                          "g_sense": 10.3e-3, "i_offset": -2e-5, "baseband": 1})
     card, instance = text.splitlines()
     assert card.startswith(".model xdut_model mulnullmixer ")
     assert "gm1=0.015" in card and "g_sense=0.0103" in card and "i_offset=-2e-05" in card
-    assert "eta" not in card and "t_loop" not in card
+    assert " baseband=1 " in card
+    assert "r_run" not in card and "t_loop" not in card
     assert instance == "Nxdut " + " ".join(model.PORTS) + " xdut_model"
     with pytest.raises(MeasureError):
         model.instance_line("xdut", list(model.PORTS)[:-1], {})
@@ -218,3 +219,153 @@ def test_extraction_needs_the_corner(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "missing.spice"))
     with pytest.raises(MeasureError):
         model.extract(tmp_path)
+
+
+# overlap lag from gains at several IFs
+def network_gains(corner, r_run=2.3e3, g_if=0.2e-3, capacitance=1.4e-12, frequencies=(300e3, 3e6, 10e6)):
+    """Gains in dB of a known output network, and its impedance at the model's IF."""
+    gains = {f: -20 * math.log10(abs(model.running_admittance(f, r_run, g_if, capacitance, corner)))
+             for f in frequencies}
+    impedance = 1 / model.running_admittance(model.INTERMEDIATE, r_run, g_if, capacitance, corner)
+    return r_run, impedance, gains
+
+
+@pytest.mark.parametrize("corner", [400e3, 2.5e6])
+def test_lag_corner_known(corner):
+    r_run, impedance, gains = network_gains(corner)
+    found, errors = model.lag_corner(r_run, impedance, gains)
+    assert found == pytest.approx(corner, rel=0.03)
+    assert all(abs(error) < 0.01 for error in errors.values())
+
+
+def test_lag_corner_needs_the_model_if():
+    r_run, impedance, gains = network_gains(1e6, frequencies=(300e3, 3e6))
+    with pytest.raises(MeasureError):
+        model.lag_corner(r_run, impedance, gains)
+
+
+def test_if_gain_known():
+    t = synth.times(30e-9 + 1 / 300e3, 30e-12, seed=4)
+    gates = 1e-3 * np.sin(2 * math.pi * (model.LO_FREQUENCY + 300e3) * t + 0.4)
+    output = 0.4e-3 + 17e-3 * np.sin(2 * math.pi * 300e3 * t - 0.8) + 2e-3 * np.sin(2 * math.pi * model.LO_FREQUENCY * t)
+    assert model.if_gain_db(t, gates, output, 300e3) == pytest.approx(20 * math.log10(17), abs=0.02)
+    assert model.if_gain_db(t, output, gates, 300e3) < -20
+
+
+def test_if_gain_of_a_short_record_fails():
+    t = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(MeasureError):
+        model.if_gain_db(t, np.sin(t), np.sin(t), 300e3)
+
+
+def test_if_deck_sets_frequency_and_length(tmp_path):
+    template = tmp_path / "if.sp"
+    template.write_text("title\n.param if_frequency=3meg\n.control\ntran 10p 363.33n 0 30p\n.endc\n")
+    text = model.if_deck(template, 300e3)
+    assert ".param if_frequency=300000\n" in text
+    assert "tran 10p 3363.33n 0 30p" in text
+
+
+# modes
+def test_mode_parameters_average_the_lo():
+    soft, overlap = model.commutation_shape(0.81)
+    parameters = {"gm1": 15e-3, "lo_held": model.HELD_LO, "lo_soft": soft, "lo_overlap": overlap}
+    baseband = model.mode_parameters(parameters, True)
+    running = model.mode_parameters(parameters, False)
+    assert baseband["baseband"] == model.BASEBAND and running["baseband"] == model.LO_RUNNING
+    assert baseband["eta"] == pytest.approx(0.81, abs=1e-4)
+    theta = np.linspace(0, 2 * math.pi, 100001)
+    share = np.mean(np.exp(-(model.HELD_LO * np.sin(theta) / model.LO_WINDOW) ** 2))
+    assert baseband["lo_share"] == pytest.approx(share, rel=1e-3)
+    assert parameters == {"gm1": 15e-3, "lo_held": model.HELD_LO, "lo_soft": soft, "lo_overlap": overlap}
+
+
+def test_mode_parameters_keep_the_model_lo_without_the_quad_deck():
+    found = model.mode_parameters({"gm1": 15e-3}, True)
+    assert found["eta"] == pytest.approx(model.model_efficiency(model.HELD_LO, model.MODEL_LO_SOFT, 0.0))
+
+
+# gate line
+@pytest.mark.parametrize("pole", [3.9e6, 1.2e6])
+def test_gate_pole_known(pole):
+    f = np.logspace(0, 8, 161)
+    impedance = 2.2e3 / (1 + 1j * f / 50e6)
+    sense = -30 * impedance / 2.2e3 / (1 + 1j * f / pole)
+    assert model.gate_pole(f, sense, impedance) == pytest.approx(pole, rel=0.01)
+
+
+# modes deck and figures
+@pytest.mark.parametrize("baseband, tone, phase", [(True, "1000000", "90"), (False, "2441000000", "0")])
+def test_modes_deck_sets_the_tone(tmp_path, baseband, tone, phase):
+    template = tmp_path / "modes.sp"
+    template.write_text("title\n.param tone_frequency=1meg\n.param tone_phase=90\n.control\ntran 10p 2u 0 20p\n.endc\n")
+    text = model.modes_deck(template, 1e6, baseband, tmp_path).read_text()
+    assert f".param tone_frequency={tone}\n" in text and f".param tone_phase={phase}\n" in text
+    assert ("tran 2500p 2000n 0 2500p" if baseband else "tran 2p 2000n 0 2p") in text
+
+
+def test_modes_deck_needs_its_lines(tmp_path):
+    template = tmp_path / "modes.sp"
+    template.write_text("title\n.param tone_frequency=1meg\n.control\ntran 10p 2u 0 20p\n.endc\n")
+    with pytest.raises(MeasureError):
+        model.modes_deck(template, 1e6, True, tmp_path)
+
+
+def test_baseband_gain_of_the_envelope():
+    t = synth.times(2e-6, 1e-9, seed=8)
+    gates = 1e-3 * np.cos(2 * math.pi * 1e6 * t)
+    output = 8e-3 * np.cos(2 * math.pi * 1e6 * t - 0.3) + 0.2e-3
+    assert model.if_gain_db(t, gates, output, 1e6, lo=0.0) == pytest.approx(20 * math.log10(8), abs=0.01)
+
+
+@pytest.mark.parametrize("corner", [11e3, 21e3])
+def test_baseband_figures_known(tmp_path, corner):
+    f = np.logspace(2, 8, 121)
+    s = 1j * f / corner
+    response = 8.0 * s / (1 + s) / (1 + 1j * f / 60e6)
+    path = tmp_path / "gain_if.txt"
+    np.savetxt(path, np.column_stack([f, response.real, response.imag]))
+    found = model.baseband_figures(path)
+    assert found["running_corner_khz"] == pytest.approx(corner / 1e3, rel=0.02)
+    assert found["baseband_gain_1000khz_db"] == pytest.approx(20 * math.log10(8), abs=0.02)
+    assert found["baseband_gain_100khz_db"] < found["baseband_gain_1000khz_db"]
+
+
+# datasheet curve of the baseband mode
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import datasheet  # noqa: E402
+
+
+def gain_run(folder, corner, corner_hz, band=18.0, printed=True):
+    run = folder / corner
+    run.mkdir(parents=True)
+    f = np.logspace(2, 8, 121)
+    s = 1j * f / corner_hz
+    response = 10 ** (band / 20) * s / (1 + s)
+    np.savetxt(run / "gain_if.txt", np.column_stack([f, response.real, response.imag]))
+    (run / "command.log").write_text(f"running_corner_khz = {corner_hz / 1e3:.5g}\n" if printed else "gain_db = 25\n")
+
+
+def test_gain_curve_of_every_corner(tmp_path):
+    gain_run(tmp_path, "typ", 11e3)
+    gain_run(tmp_path, "slow_cold", 8e3, band=20.0)
+    datasheet.plot_gain_if(tmp_path, ["typ", "slow_cold"], tmp_path / "gain.png")
+    assert (tmp_path / "gain.png").stat().st_size > 0
+
+
+@pytest.mark.parametrize("missing", ["curve", "corner", "typ"])
+def test_gain_curve_with_a_missing_input_fails(tmp_path, missing):
+    gain_run(tmp_path, "slow_cold", 8e3)
+    if missing != "typ":
+        gain_run(tmp_path, "typ", 11e3, printed=missing != "corner")
+    if missing == "curve":
+        (tmp_path / "typ" / "gain_if.txt").unlink()
+    with pytest.raises((datasheet.DatasheetError, MeasureError)):
+        datasheet.plot_gain_if(tmp_path, ["slow_cold", "typ"], tmp_path / "gain.png")
+
+
+def test_fine_steps_of_the_model_run():
+    text = model.fine_steps("title\n.control\ntran 10p 130n 0 30p\n.endc\n")
+    assert "tran 2p 130n 0 2p\n" in text
+    with pytest.raises(MeasureError):
+        model.fine_steps("title\n.control\nac dec 20 1 100meg\n.endc\n")

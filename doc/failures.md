@@ -257,3 +257,19 @@ A third attempt went on from attempt 2 with a 250 Ohm gate-line resistor and 48 
 The model bench at typ on the drawn attempt 2 then stopped in its start-up deck (benches/model_startup.sp): the transient aborted in power-down, 3.6 ns after it began, with a timestep too small at the vcm source. The wake bench at slow_cold stopped in the same deck. The schematic of the same cells passed the model bench (gain error 0.350 dB at typ). Run by hand on the extracted netlist, the deck stopped at 3.6 ns with the gate-line clamps at 1 um and at 17.8 ns with 0.5 um clamps, and at 3.3 ns with the capacitors in two row pairs. The model and wake rows would have failed in every arrangement tried, so attempt 2 was first withdrawn (commit 350a5fa), which left the core of 495da3e with 14.13 dB at fast_hot and 14.36 dB at fast_hot_low at 10 MHz, over the 14 dB stretch row.
 
 Attempt 2 (the four row pairs of commit 07d6ea0) was then taken again with a fix in the start-up deck. Run by hand with ngspice on the deck of the model bench's run folder (extracted core, start-up deck with steps of at most 0.2 ns and gear), KLU, reltol 1e-4, the trapezoidal rule and a 1 ps first step all stopped in power-down within 1 ns at slow_cold. A shunt of 1 TOhm on every node (`rshunt`) let typ through but not slow_cold, and 10 GOhm let both through. The shunt carries about 60 pA a node at the filter's 0.6 V, against the filter's 3.3 MOhm and the macro's milliamperes. At typ the model bench read idd 4.6504 against 4.6508 mA, tau_bias 62.38 against 61.82 ns and c_kick 1.494 against 1.502 aF with 10 GOhm and 1 TOhm, and the gain error was 0.061 dB with both (`signoff sim signoff/mulnullmixer.toml model --corner typ`). The wake bench at slow_cold then read 6.332 us and 0.943 mV (`signoff sim signoff/mulnullmixer.toml wake --corner slow_cold`). The start-up deck takes the 10 GOhm shunt.
+
+## Baseband model, transistor wake-up and wake bench time
+
+### Transistor wake-up tested a draw that cancels with the LO running
+`make wake-transistors` chose its draw by the open-loop offset with the LO held. Draw 23, the largest held offset at typ and slow_cold, reads 126.6 and -121.9 mV in the two held phases at typ, but 1.29 mV with the LO running, so the loop had almost nothing to remove. Fix: the bench picks the draw by its open-loop offset with the LO running (`benches/wake_transistors_draws.sp`). At typ in the run started at c452f84 that is draw 30 at 42.76 mV, and draw 23 ranks 29th of 30.
+
+### LO-running model under-sampled at 20 and 30 ps
+The model's quad switches within about 20 ps of each LO crossing, so the model's 10 MHz gain depends on the largest step. At typ on cd2f134 it read 25.294, 25.404, 25.377, 25.423 and 25.423 dB with 20, 10, 5, 2 and 1 ps, and 25.241 dB in the mixer testbench's 30 ps, against 25.406 dB from the baseband mode in the same window. The first `model-modes` run at typ therefore missed the 0.1 dB bound by 0.11 to 0.17 dB at all three IFs. Fix: the LO-running model runs with steps of at most 2 ps in the model bench and in `make model-modes`, which costs about 1 s a run. The transistors keep the mixer testbench's 30 ps, and model_gain at typ went from 0.117 to 0.066 dB.
+
+### Overlap lag at an assumed corner
+The lag on the overlap's IF conductance had its corner at an assumed 1 MHz, which put a step of about 0.3 dB into the gain between 100 kHz and 1 MHz. Transistor runs at typ (`make model-lag` on cd2f134, extracted core) read 25.546, 25.602 and 25.358 dB at 300 kHz, 3 MHz and 10 MHz IF, and with the 1 MHz corner the model was 0.33 dB low at 300 kHz against the 10 MHz ratio. Fix: the corner is 166 kHz, which meets both ratios within 0.034 dB.
+
+### Wake bench time
+At 495da3e the wake bench took 248.5 CPU-seconds at typ: block decks for the model's parameters, 30 held-LO draws of one ngspice start each, and four runs of the model with the LO at 2.44 GHz and 20 ps steps (two wake runs of 10.6 us and two settled-offset runs of 8 us). The wake bench now runs the baseband mode with 0.5 ns steps and takes the settled offset from an operating point, because no current flows in the filter at DC. The 30 draws run in one ngspice process (setseed and mc_source give the same draws as `.option seed`, identical in all 7 printed digits for the draws compared), which alone saved little, 72.6 against about 75 s, because mc_source parses the netlist again for each draw. Starting each draw from the nominal operating point as `.nodeset` took a draw from about 560 Newton steps to 25, and the 30 draws from 72.6 to 25.1 s. The worst held offset at typ moved from 126.6182 to 126.6191 mV and no offset of the 60 moved by more than 1.05 uV. Nodesets tried earlier on the offset and bypass benches had not converged faster; here the nominal point of the same deck was close enough.
+
+The start-up deck takes steps of at most 0.2 ns instead of 0.1 ns (21.6 against 10.4 s). At typ on 37368c3 the bias lag read 60.891 and 60.889 ns, the supply current 4.5807 mA in both, and the bypass charge -2.2448 and -2.2322 aF (0.6 %). The load deck could not be shortened: its window, moved 5 ns earlier, moved R_run by 0.16 %.
