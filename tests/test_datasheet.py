@@ -58,3 +58,38 @@ def test_bad_limit_kind_fails():
 def test_missing_signoff_run_fails(tmp_path):
     with pytest.raises(datasheet.DatasheetError):
         datasheet.build(datasheet.ROOT, tmp_path / "signoff", tmp_path)
+
+
+# Gm drain minimum from the mixer logs
+def mixer_log(folder, corner, tailp, tailn):
+    run = folder / corner
+    run.mkdir(parents=True)
+    (run / "run.log").write_text(f"No. of Data Rows : 4343\ntailp_min_v         =  {tailp} at=  1.2e-07\n"
+                                 f"tailn_min_v         =  {tailn} at=  8.1e-08\ntailp_mean_v = 0.2 from= 3e-08 to= 1.3e-07\n")
+
+
+@pytest.mark.parametrize("order", [(0.156, 0.148), (0.148, 0.156)])
+def test_gm_drain_lower_side_in_both_orders(tmp_path, order):
+    mixer_log(tmp_path, "typ", *order)
+    mixer_log(tmp_path, "slow_cold", "1.6e-01", "3.2e-01")
+    found = datasheet.gm_drain_minimum(tmp_path, ["typ", "slow_cold"])
+    assert found == {"typ": 0.148, "slow_cold": 0.16}
+
+
+def test_gm_drain_missing_corner_fails(tmp_path):
+    mixer_log(tmp_path, "typ", 0.156, 0.148)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.gm_drain_minimum(tmp_path, ["typ", "fast_hot"])
+
+
+def test_gm_drain_unprinted_side_fails(tmp_path):
+    (tmp_path / "typ").mkdir()
+    (tmp_path / "typ" / "run.log").write_text("tailp_min_v = 0.156 at= 1e-07\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.gm_drain_minimum(tmp_path, ["typ"])
+
+
+def test_gm_drain_garbled_value_fails(tmp_path):
+    mixer_log(tmp_path, "typ", "failed", 0.148)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.gm_drain_minimum(tmp_path, ["typ"])

@@ -142,6 +142,31 @@ def run_commit(report, root):
     return head.stdout.strip(), changed
 
 
+GM_DRAINS = ("tailp_min_v", "tailn_min_v")
+
+
+def gm_drain_minimum(folder, corners):
+    """Lowest voltage on either Gm drain at each corner, read from the mixer bench's run logs."""
+    found = {}
+    for corner in corners:
+        path = need(folder / corner / "run.log")
+        text = path.read_text()
+        lows = []
+        for name in GM_DRAINS:
+            printed = re.findall(rf"^{name}\s*=\s*(\S+)", text, re.MULTILINE)
+            if len(printed) != 1:
+                raise DatasheetError(f"{path}: {name} printed {len(printed)} times")
+            try:
+                low = float(printed[0])
+            except ValueError:
+                raise DatasheetError(f"{path}: {name} = {printed[0]!r} is not a number") from None
+            if not math.isfinite(low):
+                raise DatasheetError(f"{path}: {name} is not finite")
+            lows.append(low)
+        found[corner] = min(lows)
+    return found
+
+
 def run_stamp(path):
     stamp = datetime.datetime.fromtimestamp(need(path).stat().st_mtime, datetime.timezone.utc)
     return stamp.strftime("%Y-%m-%d %H:%M UTC")
@@ -284,6 +309,7 @@ def build(root, signoff, doc):
     found_status = statuses(report)
     commit, changed = run_commit(report, root)
     pins = pins_checked(root)
+    drains = gm_drain_minimum(run / "spec" / "mixer", corners)
 
     # plots
     print("datasheet: plots", flush=True)
@@ -342,6 +368,16 @@ def build(root, signoff, doc):
         f"The drawn core alone (configuration {core_report.get('name', CORE)}, verdict {core_report.get('verdict')}) "
         "gives a conversion gain of " + ", ".join(f"{number(value)} dB at {corner}" for corner, (value, _) in core_gain.items())
         + " on the extracted core.",
+        "",
+        "### Gm drain with the LO running",
+        "",
+        "M1 and M2 have their sources on vss, so the least voltage on their drains (tailp, tailn) over the mixer "
+        "testbench's IF window is their least Vds while the quad switches. It is read from the mixer testbench of "
+        "the same sign-off run.",
+        "",
+        "| | " + " | ".join(corners) + " |",
+        "|---|" + "---|" * len(corners),
+        "| least Gm drain voltage (V) | " + " | ".join(number(drains[corner]) for corner in corners) + " |",
         "",
         "### Conversion gain against IF frequency",
         "",
