@@ -1,8 +1,13 @@
 """Tone, corner, settling, margin, noise and mean-current measurements."""
 import math
+import os
 from pathlib import Path
 
-import numpy as np
+# Keep the BLAS library to one thread before numpy loads. Its idle threads otherwise spin on every core
+# for each of the few hundred short runs of a sign-off, about 0.5 CPU-seconds a run.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+import numpy as np  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 REFERENCE_KELVIN = 290.0
