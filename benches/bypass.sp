@@ -7,24 +7,26 @@ iref vdd iref {iref}
 vpd pds 0 0
 
 * raise fast at the start and drop it at 10 ns
-* The operating point is taken with fast low, because with the bypass on the offset loop stays
-* closed through gmin stepping, which then fails. The rising edge's kick is about 0.01 uV and has
-* decayed before the window ahead of the falling edge, so the step is that of the falling edge:
-* at typical, samples 1 and 2 read 0.3987 and 0.4937 uV with the fall at 25 ns against 0.398 and
-* 0.4939 uV with it at 50 ns, and on 7ad4fa0 samples 5 and 27 read 0.06508 and 1.113 uV with it at
-* 10 ns against 0.06587 and 1.114 uV at 25 ns. Step size, with gear: with the fall at 50 ns, 10 ps
-* read 0.4063 and 0.5059 uV, 50 ps 0.2941 and 0.4103 uV; on 7ad4fa0, sample 27 at typical with the
-* fall at 10 ns read 1.113 uV at 20 ps, 1.017 uV at 30 ps and 0.934 uV at 50 ps with gear.
-* The trapezoidal rule holds up better at 50 ps and takes 13 s against 23 s at 20 ps: samples 5 and
-* 27 at typical read 0.06434 and 1.046 uV against 0.06508 and 1.113 uV with 20 ps and gear, about
-* 6 % low at worst against a row 45 times larger. Steps of at most 50 ps with trap, then.
+* The operating point is taken with fast low, because with the bypass on gmin stepping fails. The
+* rising edge's kick has decayed before the window ahead of the falling edge.
 vfast fasts 0 pulse(0 {vdd} 0 200p 200p 9.8n 200n)
 xdut vdd 0 rfp rfn lop lon ifp ifn vcm iref pd fast mulnullmixer
-.option method=trap
 
+* force time points every 25 ps from 9.9 to 11 ns
+* The step is made in the falling edge and the kick that follows it, and longer steps there read it
+* low. Elsewhere nothing moves, so the step is left to the error control up to 1 ns.
+vmark mark 0 pwl(0 0 9.900n 0 9.925n 0 9.950n 0 9.975n 0 10.000n 0 10.025n 0 10.050n 0
++ 10.075n 0 10.100n 0 10.125n 0 10.150n 0 10.175n 0 10.200n 0 10.225n 0 10.250n 0
++ 10.275n 0 10.300n 0 10.325n 0 10.350n 0 10.375n 0 10.400n 0 10.425n 0 10.450n 0
++ 10.475n 0 10.500n 0 10.525n 0 10.550n 0 10.575n 0 10.600n 0 10.625n 0 10.650n 0
++ 10.675n 0 10.700n 0 10.725n 0 10.750n 0 10.775n 0 10.800n 0 10.825n 0 10.850n 0
++ 10.875n 0 10.900n 0 10.925n 0 10.950n 0 10.975n 0 11.000n 0)
+rmark mark 0 1k
+
+.option method=trap klu
 .control
 save v(xdut.fp) v(xdut.fn)
-tran 10p 36n 0 50p
+tran 10p 36n 0 1n
 let filter = v(xdut.fp) - v(xdut.fn)
 wrdata bypass.txt filter
 .endc
