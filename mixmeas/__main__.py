@@ -73,12 +73,9 @@ def settling(args):
 
 
 # residual offset and load share, LO held in each phase
-HELD_PHASES = [{}, {"vlop": 0.55, "vlon": 1.05}]
-
-
 def offset(args):
     # Only the output PMOS currents are read here, and printing every device took a third of the run.
-    devices, phases = operating.run_held(args.deck, HELD_PHASES, printed=operating.on_output, parameters=("ids",))
+    devices, phases = operating.run_held(args.deck, printed=operating.on_output, parameters=("ids",))
     offsets = operating.held_offsets(phases)
     for index, found in enumerate(offsets):
         report(f"offset_phase{index + 1}_mv", found)
@@ -91,7 +88,7 @@ HEADROOM_SCOPES = {"core": "xdut.xopen.xcore.", "lo": "xdut.xopen.xlo."}
 
 
 def headroom(args):
-    devices, phases = operating.run_held(args.deck, HELD_PHASES)
+    devices, phases = operating.run_held(args.deck)
     found = operating.headroom(devices, phases, HEADROOM_SCOPES)
     for scope, (margin, path) in found.items():
         print(f"headroom: {scope} limited by {path}", flush=True)

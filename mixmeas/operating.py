@@ -135,21 +135,32 @@ def spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def held_deck(template, header, netlist, defined, devices, phases, parameters=PARAMETERS):
-    """The template deck with the corner's netlist and two held-LO operating points printed."""
+# One DC sweep of the LO's positive side, whose negative side the template mirrors about 0.8 V: the
+# first point holds the LO in phase 1 and the last in phase 2. Each point starts from the one before,
+# so the second phase costs a few Newton steps instead of an operating point from scratch.
+HELD_SWEEP = ("vlop", 1.05, 0.55, 0.125)
+HELD_LO = (0.5, -0.5)
+LO_TOLERANCE = 1e-6
+PHASE_POINTS = ("0", "last")
+
+
+def held_deck(template, header, netlist, defined, devices, sweep=HELD_SWEEP, parameters=PARAMETERS):
+    """The template deck with the corner's netlist and the operating point printed at each held phase."""
     body = inline(template, defined).splitlines()
     title, rest = body[0], [line for line in body[1:] if line.strip().lower() != ".end"]
-    control = [".control"]
-    for index, settings in enumerate(phases):
-        control += [f"alter {name} dc={value}" for name, value in settings.items()]
-        control += ["op", f"echo phase = {index}", "print v(ifp) v(ifn)"]
-        control += [f"print {device.probe(parameter)}" for device in devices for parameter in parameters]
+    source, first, last, step = sweep
+    vectors = ["v(ifp)", "v(ifn)", "v(lop)", "v(lon)"] + [device.probe(parameter) for device in devices
+                                                          for parameter in parameters]
+    control = [".control"] + [f"save {' '.join(vectors[start:start + 20])}" for start in range(0, len(vectors), 20)]
+    control += [f"dc {source} {first} {last} {-step if last < first else step}", "let last = length(v(ifp)) - 1"]
+    for index, point in enumerate(PHASE_POINTS):
+        control += [f"echo phase = {index}"] + [f"print {vector}[{point}]" for vector in vectors]
     control += [".endc", ".end"]
     return "\n".join([title, f".include {header}", f".include {netlist}"] + rest + control) + "\n"
 
 
 def parse_phases(text, count):
-    """Values printed after each 'phase = N' line, by lower-case vector name."""
+    """Values printed after each 'phase = N' line, by lower-case vector name without its point index."""
     phases, current = [], None
     for line in text.splitlines():
         words = line.split()
@@ -160,12 +171,20 @@ def parse_phases(text, count):
                 continue
             if current is not None:
                 try:
-                    current[words[0].lower()] = float(words[2])
+                    current[re.sub(r"\[(0|last)\]$", "", words[0].lower())] = float(words[2])
                 except ValueError:
                     raise MeasureError(f"ngspice: not a number: {line.strip()[:80]!r}") from None
     if len(phases) != count:
         raise MeasureError(f"ngspice: {len(phases)} operating points printed where {count} were run")
     return phases
+
+
+def check_held_lo(phases, held=HELD_LO):
+    """Fail unless each phase holds the LO (lop - lon) at its own level."""
+    for index, (phase, level) in enumerate(zip(phases, held)):
+        found = value(phase, "v(lop)") - value(phase, "v(lon)")
+        if abs(found - level) > LO_TOLERANCE:
+            raise MeasureError(f"held LO: phase {index + 1} holds lop - lon at {found:.6g} V, not {level:+g} V")
 
 
 def value(phase, name):
@@ -222,8 +241,8 @@ def load_share(devices, phases, outputs=("ifp", "ifn")):
     return worst(shares, "min")
 
 
-def run_held(template, phases, timeout=900, printed=None, parameters=PARAMETERS):
-    """Run the template at the corner of the environment and return the devices and printed phases.
+def run_held(template, timeout=900, printed=None, parameters=PARAMETERS):
+    """Run the template at the corner of the environment and return the devices and both held phases.
 
     printed, when given, picks the devices whose parameters are printed; every device is returned.
     """
@@ -240,9 +259,9 @@ def run_held(template, phases, timeout=900, printed=None, parameters=PARAMETERS)
     devices = expand(subcircuits, top)
     deck = folder / "held.sp"
     shown = [device for device in devices if printed is None or printed(device)]
-    deck.write_text(held_deck(template, header, netlist, defined, shown, phases, parameters))
+    deck.write_text(held_deck(template, header, netlist, defined, shown, parameters=parameters))
     spiceinit(folder)
-    print(f"held: {len(devices)} transistors, {len(phases)} operating points", flush=True)
+    print(f"held: {len(devices)} transistors, LO held in {len(HELD_LO)} phases by one sweep", flush=True)
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
@@ -252,7 +271,9 @@ def run_held(template, phases, timeout=900, printed=None, parameters=PARAMETERS)
     errors = [line for line in log.splitlines() if line.lower().startswith(("error", "fatal"))]
     if done.returncode != 0 or errors:
         raise MeasureError(f"ngspice failed on {deck}: {(errors or ['exit ' + str(done.returncode)])[0]}")
-    return devices, parse_phases(log, len(phases))
+    phases = parse_phases(log, len(HELD_LO))
+    check_held_lo(phases)
+    return devices, phases
 
 
 def top_instances(template):

@@ -386,6 +386,39 @@ def test_printed_phases_parse_and_count():
         operating.parse_phases("phase = 0\nv(ifp) = nonsense\n", 1)
 
 
+def test_sweep_points_parse_by_name():
+    text = ("phase = 0\nv(ifp)[0] = 6.0e-01\n@n.xdut.x1.nsg13_lv_pmos[ids][0] = -2.5e-04\n"
+            "phase = 1\nv(ifp)[last] = 5.99e-01\n@n.xdut.x1.nsg13_lv_pmos[ids][last] = -2.4e-04\n")
+    phases = operating.parse_phases(text, 2)
+    assert phases[0]["v(ifp)"] == pytest.approx(0.600)
+    assert phases[1]["@n.xdut.x1.nsg13_lv_pmos[ids]"] == pytest.approx(-2.4e-4)
+
+
+@pytest.mark.parametrize("levels, fails", [((1.05, 0.55, 0.55, 1.05), False), ((0.55, 1.05, 1.05, 0.55), True),
+                                           ((1.05, 0.55, 0.55, 0.55), True)])
+def test_held_lo_checked_in_each_phase(levels, fails):
+    phases = [{"v(lop)": levels[0], "v(lon)": levels[1]}, {"v(lop)": levels[2], "v(lon)": levels[3]}]
+    if fails:
+        with pytest.raises(MeasureError, match="held LO"):
+            operating.check_held_lo(phases)
+    else:
+        operating.check_held_lo(phases)
+
+
+def test_held_lo_unprinted_fails():
+    with pytest.raises(MeasureError, match="v\\(lon\\) was not printed"):
+        operating.check_held_lo([{"v(lop)": 1.05}, {"v(lop)": 0.55, "v(lon)": 1.05}])
+
+
+def test_held_deck_sweeps_the_lo_once(tmp_path):
+    template = tmp_path / "held.sp"
+    template.write_text("held\nvlop los_p 0 dc 1.05\nelon los_n lomid los_p 0 -1\nvlomid lomid 0 1.6\n.end\n")
+    device = operating.Device("xdut.x1", "sg13_lv_pmos", "ifp", "gate", "vdd")
+    deck = operating.held_deck(template, "header.spice", "netlist.spice", set(), [device], parameters=("ids",))
+    assert deck.count("\ndc vlop 1.05 0.55 -0.125\n") == 1 and "\nop\n" not in deck
+    assert "print @n.xdut.x1.nsg13_lv_pmos[ids][0]" in deck and "print v(ifn)[last]" in deck
+
+
 def test_inline_drops_the_blocks_a_netlist_defines(tmp_path):
     deck = tmp_path / "deck.sp"
     deck.write_text(f"title\n.include {HELD.relative_to(Path.cwd()) if HELD.is_relative_to(Path.cwd()) else HELD}\n.end\n")
