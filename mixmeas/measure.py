@@ -3,8 +3,8 @@ import math
 import os
 from pathlib import Path
 
-# Keep the BLAS library to one thread before numpy loads. Its idle threads otherwise spin on every core
-# for each of the few hundred short runs of a sign-off, about 0.5 CPU-seconds a run.
+# Keep the BLAS library to one thread before numpy loads. Its threads otherwise spin on every core that
+# the process may use, about 0.5 CPU-seconds in each short run on eight cores.
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 import numpy as np  # noqa: E402
