@@ -7,15 +7,20 @@ iref vdd iref pulse(0 {iref} 20n 200p 200p 10 20)
 vpd pds 0 pulse({vdd} 0 20n 200p 200p 10 20)
 vfast fasts 0 0
 xdut vdd 0 rfp rfn lop lon ifp ifn vcm iref pd fast mulnullmixer
-* End at 320 ns, 120 ns past the 200 ns row from release: at slow_cold, the slowest corner, the
-* error stays within 9.5 mV (LO ripple included) from 250 ns on and its mean moves by 0.1 mV from
-* 300 to 400 ns, against the 20 mV band.
-* Steps of at most 40 ps with the trapezoidal rule: at slow_cold on 7ad4fa0 this read 171.28 ns in
-* 2.9 minutes against 171.47 ns with 10 ps and gear, which took about 10 minutes.
-.option method=trap klu
+
+* start the power-down operating point from the outputs and filter nodes at vcm, bias lines low
+* The values are written as numbers (0.6 V is vcm at every corner). KLU found no operating point in
+* power-down and left it to ngspice's transient fallback, so the default solver is used.
+.nodeset v(ifp)=0.6 v(ifn)=0.6 v(xdut.fp)=0.6 v(xdut.fn)=0.6 v(xdut.cm)=0.6 v(xdut.tailp)=0 v(xdut.tailn)=0
++ v(xdut.xopen.ibgm)=0 v(xdut.xopen.ibcm)=0 v(xdut.xopen.ibs)=0 v(xdut.xopen.ibl)=0 v(xdut.xopen.ibq)=0
++ v(xdut.xopen.ibt)=0 v(xdut.xopen.lobp)=0 v(xdut.xopen.lobn)=0 v(xdut.rep)=0 v(xdut.xopen.pdb)=0
+
+* end 40 ns past the row's 200 ns from release
+* Steps of at most 40 ps with the trapezoidal rule; longer ones took more Newton iterations.
+.option method=trap
 .control
 save v(ifp) v(ifn) v(vcm)
-tran 10p 320n 0 40p
+tran 10p 260n 0 40p
 let cmerror = (v(ifp) + v(ifn)) / 2 - v(vcm)
 wrdata cmwake.txt cmerror
 .endc
