@@ -7,11 +7,10 @@ vlon los_n 0 dc 0.55
 iref vdd iref {iref}
 vpd pds 0 0
 vfast fasts 0 0
-* the break: the sense inputs take the filter outputs' common mode and a differential test signal
-* The differential loop is open at DC as well as in .ac, so the operating point is the one balance
-* of the symmetric circuit and needs no start-up help; the common-mode path stays closed, as in the
-* macro. A loop closed at DC converged at slow_cold only through the transient fallback, and with
-* nodesets the reversed-injection fault still latched at typ, where no margin can be read.
+* break the loop at the sense inputs, which take the filter outputs' common mode and a test signal
+* The differential loop is open at DC as well as in .ac, so the operating point is the one balance of
+* the symmetric circuit, and the reversed-injection fault cannot latch. The common-mode path stays
+* closed, as in the macro.
 vtestp tp 0 dc 0 ac 0.5
 vtestn tn 0 dc 0 ac 0.5 180
 bsensep fps 0 v = 0.5*(v(fpf) + v(fnf)) + v(tp)
