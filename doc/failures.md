@@ -202,3 +202,45 @@ Duty could not be shortened by its largest step: past 45 ps the trapezoidal rule
 ## Wake run on transistors stopped at typ
 
 The wake run of `make wake-transistors` (whole macro, extracted core, routed sequencer on the kit's cell SPICE) with the trapezoidal rule at 40 ps reached READY at slow_cold (6.336 us, 0.048 mV at d6a4089), but at typ it stopped at 2.005 us (d6a4089) and, with xmu 0.49, at 2.055 us (0eda83f's deck), each time on a rising clock edge with ngspice's "timestep too small" at the branch of the vcm source. The step collapsed where the cells' outputs switch; why the trapezoidal rule fails there at typ and not at slow_cold was not traced further. Fix: the wake run takes gear at the same 40 ps (the filter runs keep the trapezoidal rule). Run by hand, the typ deck with gear went through READY; `make wake-transistors` at 9555263 then reached READY at 6.336 us at both corners, 0.023 mV of offset error at typ and 0.068 mV at slow_cold, in 11183 and 13321 CPU-seconds for the wake runs.
+
+## CI time on two cores
+
+At commit 495da3e, `signoff run -j 2` of signoff/mixer_core.toml and then of signoff/mulnullmixer.toml, each under `/usr/bin/time` and `taskset -c 2,3` with nothing else on those cores, took 172 and 4762 CPU-seconds (user plus system) in 92 and 2421 s. mixer_core ended SIGNOFF PASS and mulnullmixer SIGNOFF OPEN with the known reversed-injection miss. The split per bench below is the sum over its run folders of the time from the first to the last file written, scaled by 0.978 so that the benches add up to the measured total. With two workers on two cores each run had a core of its own, so a folder's span is close to its CPU time. The single mixer's two configurations took 82.2 CPU-minutes against the 60 allowed, and the benches outside the model and wake benches 53 of them.
+
+### Power-down operating points through the transient fallback
+
+cmwake at typ and duty (typ only) found their power-down operating points only through ngspice's transient fallback: dynamic and true gmin stepping and source stepping failed, with singular-matrix warnings on the CM sense divider (cmwake) and the filter's rhigh chain (duty). The failed attempts alone took about 15 CPU-seconds in cmwake and 44 in duty. Cause: both decks used KLU, which fails on this power-down state, where the outputs, the filter and the bias lines are held by little more than leakage. The default solver, tried alone on the same decks, converged by dynamic gmin stepping at typ. Fix: both decks use the default solver and nodesets that start the outputs, the filter nodes and the common mode at 0.6 V and the tails, bias lines, LO buffer outputs and pdb at 0 V. KLU with the same nodesets still fell back. `signoff sim` at 1dfe02a converged without the fallback in cmwake at typ and slow_cold (directly, without gmin stepping) and in duty at typ (dynamic gmin stepping). The figures did not move: cm_settle 151.79 ns at typ and 171.28 ns at slow_cold, function_typ 24.741 dB. The default solver's transient is slower than KLU's, so duty took 470 CPU-seconds against 489.
+
+### Cuts without a row, corner or sample dropped
+
+Each change was compared with the deck of 495da3e on the same netlist and corner (`signoff sim`, or ngspice on a copy of the sign-off run's deck, pinned to one core).
+
+| Bench | Change | Before | After | Run |
+|---|---|---|---|---|
+| bypass | KLU; steps up to 1 ns with time points every 25 ps from 9.9 to 11 ns, instead of at most 50 ps everywhere | 0.06434 and 1.046 uV, 6.4 and 6.6 CPU-s | 0.0663 and 1.133 uV, 3.3 and 3.0 CPU-s | typ samples 5 and 27; 20 ps with gear reads 0.06508 and 1.113 uV |
+| bypass | the same, more draws | 0.43, 0.4305, 0.8221, 0.126 uV | 0.4629, 0.4524, 0.9054, 0.1298 uV | typ samples 1 and 2, fast_hot_low and slow_cold sample 27 |
+| offset, headroom | both LO phases from one DC sweep of vlop (vlon mirrored), the second starting from the first | 2.4 to 3.0 CPU-s of ngspice a run | 2.0 to 2.4 CPU-s | typ sample 1; the 30 typ samples agree within 0.1 uV, headroom 96.25 mV at typ both ways |
+| cmwake | default solver with nodesets (above), run ends at 260 ns instead of 320 ns | 151.79 and 171.28 ns, about 93 s a corner | 151.79 and 171.28 ns, 62 to 67 CPU-s with `signoff sim` | typ and slow_cold |
+| pdn | steps of at most 80 ps instead of 40 ps | 1.2779 uA | 1.2771 uA, 110 CPU-s against about 130 | fast_hot |
+| p1db | steps of at most 30 ps (as the mixer bench) instead of 20 ps | -23.45 dBm, 181 s | -23.35 dBm, 124 CPU-s | typ |
+| idd | run ends at 100 ns, mean over 50 to 100 ns instead of 50 to 150 ns | 4.4361 mA, 38 s | 4.4361 mA, 22 CPU-s | typ |
+| all Python runs | OpenBLAS held to one thread | 0.65 CPU-s to import numpy on eight cores, 0.17 on two | 0.12 and 0.10 | |
+
+The cmwake records of 495da3e cut at 280, 260 and 240 ns gave the same settling times at all four corners, and the common-mode error stayed within 9.5 mV of vcm from 220 ns on (20 mV band). The pdn window could not be moved earlier: the mean over the last 50 ns of a run ending at 150 ns reads 0.67 uA at typ and 1.36 uA at slow_cold, against 0.33 and 0.33 uA at 200 ns.
+
+Tried and not taken: steps of up to 200 ps or 1 ns in bypass without the time points at the edge (sample 27 at typ read 0.6538 and 0.6554 uV, 41 % low); 80 ps steps in cmwake (171.26 ns at slow_cold, but 97 CPU-s against 70); KLU in the mixer deck (25.358 dB, 39.2 CPU-s against 39.8 at typ); a DC sweep with a single step from one phase to the other (slower than four steps, 3.0 to 3.4 CPU-s); dropping the unused OSDI libraries from the held deck's start (0.03 s). About 0.8 s of each sampled run is the netlist's setup with its mismatch parameters and 0.15 s the kit's models, which no deck change reaches.
+
+### Step and window records of the decks
+
+These records stood in the decks' comments at commit 495da3e and are kept here. Records already given in the sections above are not repeated.
+
+| Deck | Record |
+|---|---|
+| mixer | The gain read over 50-150, 100-200 and 200-400 ns of a 400 ns run at slow_cold agreed within 0.01 dB, and the 200 ns records of 7ad4fa0 cut at 130 ns read within 0.007 dB of their whole length at the four corners (0.017 dB at 120 ns). On 7ad4fa0, 130 ns runs read 25.412 dB at typ and 22.863 dB at fast_hot_low with 20 ps steps, against 25.407 and 22.856 dB with 10 ps and gear in about 230 s. In the CI sign-off folders of 6f21870 (six runs at once on eight cores) 30 ps read 25.358 and 22.808 dB in 83 and 86 s, against 105 and 113 s with 20 ps, and 40 ps read 25.273 and 22.732 dB. |
+| bypass | With the fall at 25 ns against 50 ns, typ samples 1 and 2 read 0.3987 and 0.4937 uV against 0.398 and 0.4939 uV, and on 7ad4fa0 samples 5 and 27 read 0.06508 and 1.113 uV with the fall at 10 ns against 0.06587 and 1.114 uV at 25 ns. With gear and the fall at 50 ns, 10 ps read 0.4063 and 0.5059 uV and 50 ps 0.2941 and 0.4103 uV. On 7ad4fa0, sample 27 at typ with the fall at 10 ns read 1.113 uV at 20 ps, 1.017 uV at 30 ps and 0.934 uV at 50 ps with gear, and 1.046 uV at 50 ps with the trapezoidal rule in 13 s against 23 s at 20 ps with gear. |
+| pdn | With pd at 50 ns and a 300 ns run, fast_hot read 1.2246 uA over 125-175 ns after pd and 1.2248 uA over the last 100 ns, and the 200 ns run 1.2233 uA. At slow_cold that run read 0.165 uA over the same span and 0.150 uA over its last 100 ns. On 7ad4fa0 at fast_hot, 40 ps with the trapezoidal rule read 1.2779 uA in 4.0 minutes against 1.2778 uA with 20 ps and gear (about 8 minutes) and 1.2816 uA with 40 ps and gear; earlier, with gear, 10 ps read 1.2248, 20 ps 1.2246 and 50 ps 1.2369 uA. Without nodesets gmin stepping failed at the cold ss corners: slow_cold converged only by source stepping, and ss at 1.32 V, -40 C with bcs passives not at all. With {vcm} in the nodeset, gmin stepping failed at slow_cold again. |
+| duty | In `signoff sim` at typ on 837d21a, 40 ps with the trapezoidal rule read 25.024 dB in 12.8 CPU-minutes against 25.188 dB in 38.2 minutes at 10 ps, and gear at 20 and 30 ps read 25.005 and 24.766 dB. KLU saved about 10 % of the transient. |
+| cmwake | At slow_cold the error stayed within 9.5 mV, LO ripple included, from 250 ns on, and its mean moved by 0.1 mV from 300 to 400 ns. 40 ps with the trapezoidal rule read 171.28 ns in 2.9 minutes on 7ad4fa0 against 171.47 ns with 10 ps and gear in about 10 minutes. |
+| p1db | In the CI run of 6f21870 at typ the steps of 2, 20, 35 and 50 mV read 20.02, 19.68, 18.77 and 17.55 dB, and the point (-23.45 dBm) lay between 20 and 35 mV. At slow_cold, windows of 50-150, 100-200 and 200-300 ns of 300 ns steps gave -25.67, -25.68 and -25.68 dBm, and at typ the 150 ns steps of 7ad4fa0 cut at 130 ns gave -23.45 against -23.46 dBm. On 7ad4fa0, 20 ps with the trapezoidal rule read -23.45 dBm in 8.6 minutes against -23.46 dBm with 150 ns steps of at most 10 ps and gear in 22.7. |
+| idd | The mean over 50-150 ns read 4.3354 mA at typ against 4.3353 mA over 50-250 ns. On 7ad4fa0, 40 ps with the trapezoidal rule read 4.4361 mA at typ against 4.4378 mA with 10 ps and gear, in about half the time. |
+| offset_loop | A loop closed at DC converged at slow_cold only through the transient fallback, and with nodesets the reversed-injection fault still latched at typ, where no margin can be read. |
