@@ -305,7 +305,16 @@ The crossing is ff, 1.32 V, 85 C, wcs passives.
 
 ## Gain spread at fast_hot_low
 
-The spread run has not been made yet (`make gain-spread`).
+mixer.gain_db over 30 fixed-seed mismatch samples at fast_hot_low (the schematic with estimated wire loads), from `signoff sim crossings/gain_spread.toml mixer --corner fast_hot_low --out build/crossings/spread/fast_hot_low/mixer -j 2 --samples 30` at fc95baad2e. signoff judged the row gain_sampled (>= 18 dB, every sample) as met on the schematic.
+
+| Statistic | Value |
+|---|---|
+| least | 22.33 dB |
+| mean | 22.63 dB |
+| greatest | 22.9 dB |
+| sigma (n - 1) | 0.142 dB |
+
+The lowest sample is fast_hot_low sample 27.
 
 ## Open items
 
@@ -313,7 +322,3 @@ Missed rows:
 
 - headroom.margin_mv = 43 at slow_hot_low (missed on the schematic)
 - headroom.margin_mv = 38.03 at fast_wcs_low (missed on the schematic)
-
-Runs not made:
-
-- gain spread
