@@ -26,7 +26,8 @@ xdut vdd 0 rfp rfn lop lon ifp ifn vcm iref pd fast mulnullmixer
 * The mean is taken over the last two clock periods, 125 to 175 ns after pd rises. At slow_cold the
 * leakage is still falling there, so the figure at that corner is an upper bound.
 * KLU, because the default solver found no operating point at slow_cold on one drawing of the core.
-.option method=trap klu
+* A loose trtol lets the error control take longer steps, and the mean current hardly moves with it.
+.option method=trap klu trtol=15
 .control
 set num_threads=1
 save i(vsup)
