@@ -36,7 +36,7 @@ The crossing is ss, 1.08 V, 85 C, wcs passives.
 | headroom.margin_mv | 43 | >= 50 mV | missed on the schematic | `signoff sim crossings/crossings.toml headroom --corner slow_hot_low --out build/crossings/runs/slow_hot_low/headroom -j 1 --samples 0` at 1dfe02a9b5 |
 | hpf.band_gain_db | 34.323 |  |  | `signoff sim crossings/crossings.toml hpf --corner slow_hot_low --out build/crossings/runs/slow_hot_low/hpf -j 1 --samples 0` at 1dfe02a9b5 |
 | hpf.corner_khz | 13.365 | <= 50 kHz | met on the schematic | `signoff sim crossings/crossings.toml hpf --corner slow_hot_low --out build/crossings/runs/slow_hot_low/hpf -j 1 --samples 0` at 1dfe02a9b5 |
-| pdn.idd_ua | 0.44061 | <= 2 uA | met on the schematic | `signoff sim crossings/crossings.toml pdn --corner slow_hot_low --out build/crossings/runs/slow_hot_low/pdn -j 1 --samples 0` at 1dfe02a9b5 |
+| pdn.idd_ua | 0.44175 | <= 2 uA | met on the schematic | `signoff sim crossings/crossings.toml pdn --corner slow_hot_low --out build/crossings/runs/slow_hot_low/pdn -j 1 --samples 0` at 07730f1004 |
 | cmwake.settle_ns | 171.27 | <= 200 ns | met on the schematic | `signoff sim crossings/crossings.toml cmwake --corner slow_hot_low --out build/crossings/runs/slow_hot_low/cmwake -j 1 --samples 0` at 1dfe02a9b5 |
 | cmfb_loop.pm_cmfb_deg | 63.93 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_hot_low --out build/crossings/runs/slow_hot_low/cmfb_loop -j 1 --samples 0` at 1dfe02a9b5 |
 | cmfb_loop.dc_gain_cmfb | 933.1 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_hot_low --out build/crossings/runs/slow_hot_low/cmfb_loop -j 1 --samples 0` at 1dfe02a9b5 |
@@ -72,7 +72,7 @@ The crossing is ss, 1.32 V, 85 C, wcs passives.
 | headroom.margin_mv | 58.12 | >= 50 mV | met on the schematic | `signoff sim crossings/crossings.toml headroom --corner slow_hot_high --out build/crossings/runs/slow_hot_high/headroom -j 1 --samples 0` at 1dfe02a9b5 |
 | hpf.band_gain_db | 35.637 |  |  | `signoff sim crossings/crossings.toml hpf --corner slow_hot_high --out build/crossings/runs/slow_hot_high/hpf -j 1 --samples 0` at 1dfe02a9b5 |
 | hpf.corner_khz | 15.872 | <= 50 kHz | met on the schematic | `signoff sim crossings/crossings.toml hpf --corner slow_hot_high --out build/crossings/runs/slow_hot_high/hpf -j 1 --samples 0` at 1dfe02a9b5 |
-| pdn.idd_ua | 0.35631 | <= 2 uA | met on the schematic | `signoff sim crossings/crossings.toml pdn --corner slow_hot_high --out build/crossings/runs/slow_hot_high/pdn -j 1 --samples 0` at 1dfe02a9b5-dirty |
+| pdn.idd_ua | 0.35596 | <= 2 uA | met on the schematic | `signoff sim crossings/crossings.toml pdn --corner slow_hot_high --out build/crossings/runs/slow_hot_high/pdn -j 1 --samples 0` at 07730f1004 |
 | cmwake.settle_ns | 167.17 | <= 200 ns | met on the schematic | `signoff sim crossings/crossings.toml cmwake --corner slow_hot_high --out build/crossings/runs/slow_hot_high/cmwake -j 1 --samples 0` at 1dfe02a9b5-dirty |
 | cmfb_loop.pm_cmfb_deg | 62.76 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_hot_high --out build/crossings/runs/slow_hot_high/cmfb_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
 | cmfb_loop.dc_gain_cmfb | 666.8 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_hot_high --out build/crossings/runs/slow_hot_high/cmfb_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
@@ -108,7 +108,7 @@ The crossing is ff, 1.08 V, -40 C, bcs passives.
 | headroom.margin_mv | 108.9 | >= 50 mV | met on the schematic | `signoff sim crossings/crossings.toml headroom --corner fast_cold_low --out build/crossings/runs/fast_cold_low/headroom -j 1 --samples 0` at 1dfe02a9b5-dirty |
 | hpf.band_gain_db | 36.084 |  |  | `signoff sim crossings/crossings.toml hpf --corner fast_cold_low --out build/crossings/runs/fast_cold_low/hpf -j 1 --samples 0` at 1dfe02a9b5-dirty |
 | hpf.corner_khz | 29.414 | <= 50 kHz | met on the schematic | `signoff sim crossings/crossings.toml hpf --corner fast_cold_low --out build/crossings/runs/fast_cold_low/hpf -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| pdn.idd_ua | 0.30434 | <= 2 uA | met on the schematic | `signoff sim crossings/crossings.toml pdn --corner fast_cold_low --out build/crossings/runs/fast_cold_low/pdn -j 1 --samples 0` at 1dfe02a9b5-dirty |
+| pdn.idd_ua | 0.30405 | <= 2 uA | met on the schematic | `signoff sim crossings/crossings.toml pdn --corner fast_cold_low --out build/crossings/runs/fast_cold_low/pdn -j 1 --samples 0` at 07730f1004 |
 | cmwake.settle_ns | 135.61 | <= 200 ns | met on the schematic | `signoff sim crossings/crossings.toml cmwake --corner fast_cold_low --out build/crossings/runs/fast_cold_low/cmwake -j 1 --samples 0` at 1dfe02a9b5-dirty |
 | cmfb_loop.pm_cmfb_deg | 53.84 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_cold_low --out build/crossings/runs/fast_cold_low/cmfb_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
 | cmfb_loop.dc_gain_cmfb | 777.2 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_cold_low --out build/crossings/runs/fast_cold_low/cmfb_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
@@ -144,7 +144,7 @@ The crossing is ff, 1.32 V, -40 C, bcs passives.
 | headroom.margin_mv | 122.3 | >= 50 mV | met on the schematic | `signoff sim crossings/crossings.toml headroom --corner fast_cold_high --out build/crossings/runs/fast_cold_high/headroom -j 1 --samples 0` at 1dfe02a9b5-dirty |
 | hpf.band_gain_db | 37.503 |  |  | `signoff sim crossings/crossings.toml hpf --corner fast_cold_high --out build/crossings/runs/fast_cold_high/hpf -j 1 --samples 0` at 1dfe02a9b5-dirty |
 | hpf.corner_khz | 35.51 | <= 50 kHz | met on the schematic | `signoff sim crossings/crossings.toml hpf --corner fast_cold_high --out build/crossings/runs/fast_cold_high/hpf -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| pdn.idd_ua | 0.42517 | <= 2 uA | met on the schematic | `signoff sim crossings/crossings.toml pdn --corner fast_cold_high --out build/crossings/runs/fast_cold_high/pdn -j 1 --samples 0` at 1dfe02a9b5-dirty |
+| pdn.idd_ua | 0.4247 | <= 2 uA | met on the schematic | `signoff sim crossings/crossings.toml pdn --corner fast_cold_high --out build/crossings/runs/fast_cold_high/pdn -j 1 --samples 0` at 07730f1004 |
 | cmwake.settle_ns | 129.68 | <= 200 ns | met on the schematic | `signoff sim crossings/crossings.toml cmwake --corner fast_cold_high --out build/crossings/runs/fast_cold_high/cmwake -j 1 --samples 0` at 1dfe02a9b5-dirty |
 | cmfb_loop.pm_cmfb_deg | 51.72 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_cold_high --out build/crossings/runs/fast_cold_high/cmfb_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
 | cmfb_loop.dc_gain_cmfb | 662 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_cold_high --out build/crossings/runs/fast_cold_high/cmfb_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
@@ -180,7 +180,7 @@ The crossing is ss, 1.08 V, -40 C, bcs passives.
 | headroom.margin_mv | 62.58 | >= 50 mV | met on the schematic | `signoff sim crossings/crossings.toml headroom --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/headroom -j 1 --samples 0` at 1dfe02a9b5-dirty |
 | hpf.band_gain_db | 35.766 |  |  | `signoff sim crossings/crossings.toml hpf --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/hpf -j 1 --samples 0` at 1dfe02a9b5-dirty |
 | hpf.corner_khz | 28.155 | <= 50 kHz | met on the schematic | `signoff sim crossings/crossings.toml hpf --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/hpf -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| pdn.idd_ua | 0.38955 | <= 2 uA | met on the schematic | `signoff sim crossings/crossings.toml pdn --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/pdn -j 1 --samples 0` at 1dfe02a9b5-dirty |
+| pdn.idd_ua | 0.39052 | <= 2 uA | met on the schematic | `signoff sim crossings/crossings.toml pdn --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/pdn -j 1 --samples 0` at 07730f1004 |
 | cmwake.settle_ns | 160.41 | <= 200 ns | met on the schematic | `signoff sim crossings/crossings.toml cmwake --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/cmwake -j 1 --samples 0` at 1dfe02a9b5-dirty |
 | cmfb_loop.pm_cmfb_deg | 56.17 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/cmfb_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
 | cmfb_loop.dc_gain_cmfb | 615 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/cmfb_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
@@ -216,7 +216,7 @@ The crossing is ss, 1.32 V, -40 C, bcs passives.
 | headroom.margin_mv | 65.54 | >= 50 mV | met on the schematic | `signoff sim crossings/crossings.toml headroom --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/headroom -j 1 --samples 0` at 1dfe02a9b5-dirty |
 | hpf.band_gain_db | 37.15 |  |  | `signoff sim crossings/crossings.toml hpf --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/hpf -j 1 --samples 0` at 1dfe02a9b5-dirty |
 | hpf.corner_khz | 33.891 | <= 50 kHz | met on the schematic | `signoff sim crossings/crossings.toml hpf --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/hpf -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| pdn.idd_ua | 0.39097 | <= 2 uA | met on the schematic | `signoff sim crossings/crossings.toml pdn --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/pdn -j 1 --samples 0` at 1dfe02a9b5-dirty |
+| pdn.idd_ua | 0.39171 | <= 2 uA | met on the schematic | `signoff sim crossings/crossings.toml pdn --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/pdn -j 1 --samples 0` at 07730f1004 |
 | cmwake.settle_ns | 152.81 | <= 200 ns | met on the schematic | `signoff sim crossings/crossings.toml cmwake --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/cmwake -j 1 --samples 0` at 1dfe02a9b5-dirty |
 | cmfb_loop.pm_cmfb_deg | 54.33 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/cmfb_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
 | cmfb_loop.dc_gain_cmfb | 559.9 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/cmfb_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
@@ -252,7 +252,7 @@ The crossing is ff, 1.08 V, 85 C, wcs passives.
 | headroom.margin_mv | 38.03 | >= 50 mV | missed on the schematic | `signoff sim crossings/crossings.toml headroom --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/headroom -j 1 --samples 0` at 1dfe02a9b5-dirty |
 | hpf.band_gain_db | 34.373 |  |  | `signoff sim crossings/crossings.toml hpf --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/hpf -j 1 --samples 0` at 1dfe02a9b5-dirty |
 | hpf.corner_khz | 13.359 | <= 50 kHz | met on the schematic | `signoff sim crossings/crossings.toml hpf --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/hpf -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| pdn.idd_ua | 0.89602 | <= 2 uA | met on the schematic | `signoff sim crossings/crossings.toml pdn --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/pdn -j 1 --samples 0` at 1dfe02a9b5-dirty |
+| pdn.idd_ua | 0.89691 | <= 2 uA | met on the schematic | `signoff sim crossings/crossings.toml pdn --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/pdn -j 1 --samples 0` at 07730f1004 |
 | cmwake.settle_ns | 157.33 | <= 200 ns | met on the schematic | `signoff sim crossings/crossings.toml cmwake --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/cmwake -j 1 --samples 0` at 1dfe02a9b5-dirty |
 | cmfb_loop.pm_cmfb_deg | 62.4 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/cmfb_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
 | cmfb_loop.dc_gain_cmfb | 3124 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/cmfb_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
@@ -288,7 +288,7 @@ The crossing is ff, 1.32 V, 85 C, wcs passives.
 | headroom.margin_mv | 64.08 | >= 50 mV | met on the schematic | `signoff sim crossings/crossings.toml headroom --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/headroom -j 1 --samples 0` at 1dfe02a9b5-dirty |
 | hpf.band_gain_db | 35.699 |  |  | `signoff sim crossings/crossings.toml hpf --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/hpf -j 1 --samples 0` at 1dfe02a9b5-dirty |
 | hpf.corner_khz | 15.896 | <= 50 kHz | met on the schematic | `signoff sim crossings/crossings.toml hpf --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/hpf -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| pdn.idd_ua | 1.1281 | <= 2 uA | met on the schematic | `signoff sim crossings/crossings.toml pdn --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/pdn -j 1 --samples 0` at 1dfe02a9b5-dirty |
+| pdn.idd_ua | 1.1289 | <= 2 uA | met on the schematic | `signoff sim crossings/crossings.toml pdn --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/pdn -j 1 --samples 0` at 07730f1004 |
 | cmwake.settle_ns | 152.61 | <= 200 ns | met on the schematic | `signoff sim crossings/crossings.toml cmwake --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/cmwake -j 1 --samples 0` at 1dfe02a9b5-dirty |
 | cmfb_loop.pm_cmfb_deg | 61.08 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/cmfb_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
 | cmfb_loop.dc_gain_cmfb | 1078 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/cmfb_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
