@@ -205,11 +205,11 @@ The wake run of `make wake-transistors` (whole macro, extracted core, routed seq
 
 ## CI time on two cores
 
-At commit 495da3e, `signoff run -j 2` of signoff/mixer_core.toml and then of signoff/mulnullmixer.toml, each under `/usr/bin/time` and `taskset -c 2,3` with nothing else on those cores, took 172 and 4762 CPU-seconds (user plus system) in 92 and 2421 s. mixer_core ended SIGNOFF PASS and mulnullmixer SIGNOFF OPEN with the known reversed-injection miss. The split per bench below is the sum over its run folders of the time from the first to the last file written, scaled by 0.978 so that the benches add up to the measured total. With two workers on two cores each run had a core of its own, so a folder's span is close to its CPU time. The single mixer's two configurations took 82.2 CPU-minutes against the 60 allowed, and the benches outside the model and wake benches 53 of them.
+At commit 495da3e, `signoff run -j 2` of signoff/mixer_core.toml and then of signoff/mulnullmixer.toml, each under `/usr/bin/time` and `taskset -c 2,3` with nothing else on those cores, took 172 and 4762 CPU-seconds (user plus system) in 92 and 2421 s. mixer_core ended SIGNOFF PASS and mulnullmixer SIGNOFF OPEN with the known reversed-injection miss. The split per bench below is the sum over its run folders of the time from the first to the last file written, scaled by 0.978 so that the benches add up to the measured total. With two workers on two cores each run had a core of its own, so a folder's span is close to its CPU time. Every figure in this section is from the extracted core with the other blocks as schematics. The single mixer's two configurations took 82.2 CPU-minutes against the 60 allowed, and the benches outside the model and wake benches (with the core's configuration) 53.2 of them.
 
 ### Power-down operating points through the transient fallback
 
-cmwake at typ and duty (typ only) found their power-down operating points only through ngspice's transient fallback: dynamic and true gmin stepping and source stepping failed, with singular-matrix warnings on the CM sense divider (cmwake) and the filter's rhigh chain (duty). The failed attempts alone took about 15 CPU-seconds in cmwake and 44 in duty. Cause: both decks used KLU, which fails on this power-down state, where the outputs, the filter and the bias lines are held by little more than leakage. The default solver, tried alone on the same decks, converged by dynamic gmin stepping at typ. Fix: both decks use the default solver and nodesets that start the outputs, the filter nodes and the common mode at 0.6 V and the tails, bias lines, LO buffer outputs and pdb at 0 V. KLU with the same nodesets still fell back. `signoff sim` at 1dfe02a converged without the fallback in cmwake at typ and slow_cold (directly, without gmin stepping) and in duty at typ (dynamic gmin stepping). The figures did not move: cm_settle 151.79 ns at typ and 171.28 ns at slow_cold, function_typ 24.741 dB. The default solver's transient is slower than KLU's, so duty took 470 CPU-seconds against 489.
+cmwake at typ and duty (typ only) found their power-down operating points only through ngspice's transient fallback: dynamic and true gmin stepping and source stepping failed, with singular-matrix warnings on the CM sense divider (cmwake) and the filter's rhigh chain (duty). The operating point with its failed attempts and the fallback took about 15 CPU-seconds in cmwake and 44 in duty, against 1.5 and 5 with the fix. Cause: both decks used KLU, which fails on this power-down state, where the outputs, the filter and the bias lines are held by little more than leakage. The default solver, tried alone on the same decks, converged by dynamic gmin stepping at typ. Fix: both decks use the default solver and nodesets that start the outputs, the filter nodes and the common mode at 0.6 V and the tails, bias lines, LO buffer outputs and pdb at 0 V. KLU with the same nodesets still fell back. `signoff sim` at 1dfe02a converged without the fallback in cmwake at typ and slow_cold (directly, without gmin stepping) and in duty at typ (dynamic gmin stepping). The figures did not move: cm_settle 151.79 ns at typ and 171.28 ns at slow_cold, function_typ 24.741 dB. The default solver's transient is slower than KLU's, so duty took 470 CPU-seconds against 489.
 
 ### Cuts without a row, corner or sample dropped
 
@@ -219,16 +219,44 @@ Each change was compared with the deck of 495da3e on the same netlist and corner
 |---|---|---|---|---|
 | bypass | KLU; steps up to 1 ns with time points every 25 ps from 9.9 to 11 ns, instead of at most 50 ps everywhere | 0.06434 and 1.046 uV, 6.4 and 6.6 CPU-s | 0.0663 and 1.133 uV, 3.3 and 3.0 CPU-s | typ samples 5 and 27; 20 ps with gear reads 0.06508 and 1.113 uV |
 | bypass | the same, more draws | 0.43, 0.4305, 0.8221, 0.126 uV | 0.4629, 0.4524, 0.9054, 0.1298 uV | typ samples 1 and 2, fast_hot_low and slow_cold sample 27 |
-| offset, headroom | both LO phases from one DC sweep of vlop (vlon mirrored), the second starting from the first | 2.4 to 3.0 CPU-s of ngspice a run | 2.0 to 2.4 CPU-s | typ sample 1; the 30 typ samples agree within 0.1 uV, headroom 96.25 mV at typ both ways |
+| bypass | the same, at fast_hot, where the 120 draws moved most | 0.3066 and 0.1088 uV | 0.2347 and 0.0707 uV | samples 1 and 22; 10 ps with gear reads 0.2352 and 0.0751 uV |
+| offset, headroom | both LO phases from one DC sweep of vlop (vlon mirrored), the second starting from the first | 2.4 to 3.0 CPU-s of ngspice a run | 2.0 to 2.4 CPU-s | typ sample 1; the 120 draws agree within 0.7 uV, headroom within 0.01 mV at the four corners |
 | cmwake | default solver with nodesets (above), run ends at 260 ns instead of 320 ns | 151.79 and 171.28 ns, about 93 s a corner | 151.79 and 171.28 ns, 62 to 67 CPU-s with `signoff sim` | typ and slow_cold |
-| pdn | steps of at most 80 ps instead of 40 ps | 1.2779 uA | 1.2771 uA, 110 CPU-s against about 130 | fast_hot |
+| pdn | steps of at most 80 ps instead of 40 ps, trtol 15 | 1.2779 and 0.3341 uA, about 130 CPU-s a corner | 1.2777 and 0.3354 uA, 73 and 77 CPU-s | fast_hot and slow_cold; 80 ps with the default trtol read 1.2771 uA in 116 CPU-s |
 | p1db | steps of at most 30 ps (as the mixer bench) instead of 20 ps | -23.45 dBm, 181 s | -23.35 dBm, 124 CPU-s | typ |
 | idd | run ends at 100 ns, mean over 50 to 100 ns instead of 50 to 150 ns | 4.4361 mA, 38 s | 4.4361 mA, 22 CPU-s | typ |
 | all Python runs | OpenBLAS held to one thread | 0.65 CPU-s to import numpy on eight cores, 0.17 on two | 0.12 and 0.10 | |
 
 The cmwake records of 495da3e cut at 280, 260 and 240 ns gave the same settling times at all four corners, and the common-mode error stayed within 9.5 mV of vcm from 220 ns on (20 mV band). The pdn window could not be moved earlier: the mean over the last 50 ns of a run ending at 150 ns reads 0.67 uA at typ and 1.36 uA at slow_cold, against 0.33 and 0.33 uA at 200 ns.
 
-Tried and not taken: steps of up to 200 ps or 1 ns in bypass without the time points at the edge (sample 27 at typ read 0.6538 and 0.6554 uV, 41 % low); 80 ps steps in cmwake (171.26 ns at slow_cold, but 97 CPU-s against 70); KLU in the mixer deck (25.358 dB, 39.2 CPU-s against 39.8 at typ); a DC sweep with a single step from one phase to the other (slower than four steps, 3.0 to 3.4 CPU-s); dropping the unused OSDI libraries from the held deck's start (0.03 s). About 0.8 s of each sampled run is the netlist's setup with its mismatch parameters and 0.15 s the kit's models, which no deck change reaches.
+Tried and not taken: steps of up to 200 ps or 1 ns in bypass without the time points at the edge (sample 27 at typ read 0.6538 and 0.6554 uV, 41 % low); 80 ps steps in cmwake (171.26 ns at slow_cold, but 97 CPU-s against 70), and trtol 15 there (171.08 ns, no time saved); KLU in the mixer deck (25.358 dB, 39.2 CPU-s against 39.8 at typ); a DC sweep with a single step from one phase to the other (slower than four steps, 3.0 to 3.4 CPU-s); dropping the unused OSDI libraries from the held deck's start (0.03 s). About 0.8 s of each sampled run is the netlist's setup with its mismatch parameters and 0.15 s the kit's models, which no deck change reaches.
+
+### CPU per bench
+
+Before is the sign-off run of 495da3e split as above. After is `/usr/bin/time taskset -c 2,3 signoff sim signoff/mulnullmixer.toml BENCH -j 2` over the bench's own corners and samples at 1dfe02a (pdn at 07730f1, duty and idd with `--corner typ -j 1`), which includes about 5 CPU-seconds of signoff's own setup a call. Benches whose decks did not change in a way that reaches the simulator were not run again and keep their figure.
+
+| Bench | Runs | Before (CPU-s) | After (CPU-s) |
+|---|---|---|---|
+| bypass | 120 | 707 | 409 |
+| pdn | 4 | 527 | 295 |
+| duty | 1 | 489 | 470 |
+| offset | 120 | 417 | 278 |
+| cmwake | 4 | 364 | 276 |
+| p1db | 1 | 177 | 123 |
+| mixer | 4 | 160 | 160, not run again |
+| idd | 1 | 37 | 22 |
+| offset_loop | 4 | 32 | 32, not run again |
+| headroom | 4 | 16 | 18 |
+| cmfb_loop, lo_rail, hpf | 12 | 26 | 26, not run again |
+| faults: hpf and offset_loop runs | 12 | 67 | 67, not run again |
+| signoff/mixer_core.toml, whole run | 4 | 172 | 172, not run again |
+| these benches | | 3191 | 2348 |
+| wake | 4 | 951 | |
+| model | 4 | 669 | |
+| flow, noise, logic benches and the faults' layout builds | | 123 | |
+| both configurations | | 4934 | about 4091 with the other benches as before |
+
+With the wake and model benches as they were, the two configurations come to about 68 CPU-minutes, 8 over the budget, and about 34 minutes of wall time on two cores for the sign-off alone. The benches above take 39 CPU-minutes, so the budget holds once the wake and model benches together take at most about 19 CPU-minutes, and the 35-minute wall time of the whole CI needs less again, because the flow, the tables, the tests and the layout share the two cores.
 
 ### Step and window records of the decks
 
