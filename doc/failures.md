@@ -229,7 +229,7 @@ Each change was compared with the deck of 495da3e on the same netlist and corner
 
 The cmwake records of 495da3e cut at 280, 260 and 240 ns gave the same settling times at all four corners, and the common-mode error stayed within 9.5 mV of vcm from 220 ns on (20 mV band). The pdn window could not be moved earlier: the mean over the last 50 ns of a run ending at 150 ns reads 0.67 uA at typ and 1.36 uA at slow_cold, against 0.33 and 0.33 uA at 200 ns.
 
-Tried and not taken: steps of up to 200 ps or 1 ns in bypass without the time points at the edge (sample 27 at typ read 0.6538 and 0.6554 uV, 41 % low); 80 ps steps in cmwake (171.26 ns at slow_cold, but 97 CPU-s against 70), and trtol 15 there (171.08 ns, no time saved); KLU in the mixer deck (25.358 dB, 39.2 CPU-s against 39.8 at typ); a DC sweep with a single step from one phase to the other (slower than four steps, 3.0 to 3.4 CPU-s); dropping the unused OSDI libraries from the held deck's start (0.03 s). About 0.8 s of each sampled run is the netlist's setup with its mismatch parameters and 0.15 s the kit's models, which no deck change reaches.
+Tried and not taken: steps of up to 200 ps or 1 ns in bypass without the time points at the edge (sample 27 at typ read 0.6538 and 0.6554 uV, 41 % low); 80 ps steps in cmwake (171.26 ns at slow_cold, but 97 CPU-s against 70), and trtol 15 there (171.08 ns, no time saved); KLU in the mixer deck (25.358 dB, 39.2 CPU-s against 39.8 at typ); a DC sweep with a single step from one phase to the other (slower than four steps, 3.0 to 3.4 CPU-s); dropping the unused OSDI libraries from the held deck's start (0.03 s); nodesets for the bypass operating point, which goes through gmin stepping in every run (the nets of one typ solution made it converge directly at typ and slow_cold, 0.5 to 1.4 s sooner, but half of them are extracted nets of the core whose names follow the drawing, and the outputs, filter, bias and LO buffer nets alone still needed gmin stepping at typ and slow_cold). About 0.8 s of each sampled run is the netlist's setup with its mismatch parameters and 0.15 s the kit's models, which no deck change reaches.
 
 ### CPU per bench
 
