@@ -12,7 +12,9 @@ xdut vdd 0 rfp rfn lop lon ifp ifn vcm iref pd fast mulnullmixer
 * Steps of at most 0.2 ns: at typ on 37368c3 the bias lag, the supply current and the bypass
 * charge read 60.891 ns, 4.5807 mA and -2.2448 aF with 0.1 ns, and 60.889 ns, 4.5807 mA and
 * -2.2322 aF with 0.2 ns in half the time.
-.option method=gear
+* Shunt every node by 10 GOhm: without it the extracted core's power-down state stops the
+* transient within a few ns at the vcm source (timestep too small).
+.option method=gear rshunt=1e10
 
 .control
 save i(vsup) v(xdut.fp) v(xdut.fn)
