@@ -212,7 +212,7 @@ The wake run of `make wake-transistors` (whole macro, extracted core, routed seq
 The model's quad switches within about 20 ps of each LO crossing, so the model's 10 MHz gain depends on the largest step. At typ on cd2f134 it read 25.294, 25.404, 25.377, 25.423 and 25.423 dB with 20, 10, 5, 2 and 1 ps, and 25.241 dB in the mixer testbench's 30 ps, against 25.406 dB from the baseband mode in the same window. The first `model-modes` run at typ therefore missed the 0.1 dB bound by 0.11 to 0.17 dB at all three IFs. Fix: the LO-running model runs with steps of at most 2 ps in the model bench and in `make model-modes`, which costs about 1 s a run. The transistors keep the mixer testbench's 30 ps, and model_gain at typ went from 0.117 to 0.066 dB.
 
 ### Overlap lag at an assumed corner
-The lag on the overlap's IF conductance had its corner at an assumed 1 MHz, which put a step of about 0.3 dB into the gain between 100 kHz and 1 MHz. Transistor runs at typ (`make model-lag` on cd2f134, extracted core) read 25.546, 25.602 and 25.358 dB at 300 kHz, 3 MHz and 10 MHz IF, and with the 1 MHz corner the model was 0.33 dB low at 300 kHz against the 10 MHz ratio. Fix: the corner is 166 kHz, which meets both ratios within 0.034 dB.
+The lag on the overlap's IF conductance had its corner at an assumed 1 MHz, which put a step of about 0.3 dB into the gain between 100 kHz and 1 MHz. Transistor runs at typ (`make model-lag` on cd2f134, extracted core) read 25.546, 25.602 and 25.358 dB at 300 kHz, 3 MHz and 10 MHz IF, and with the 1 MHz corner the model was 0.33 dB low at 300 kHz against the 10 MHz ratio. Fix: the corner is 166 kHz, which meets both ratios within 0.034 dB. A transistor run at 100 kHz IF then read 25.515 dB, 0.20 dB above the baseband mode's `.ac`, so the low-frequency output resistance is still open (see the behavioural model guide, "Corner of the overlap lag").
 
 ### Wake bench time
 At 495da3e the wake bench took 248.5 CPU-seconds at typ: block decks for the model's parameters, 30 held-LO draws of one ngspice start each, and four runs of the model with the LO at 2.44 GHz and 20 ps steps (two wake runs of 10.6 us and two settled-offset runs of 8 us). The wake bench now runs the baseband mode with 0.5 ns steps and takes the settled offset from an operating point, because no current flows in the filter at DC. The 30 draws run in one ngspice process (setseed and mc_source give the same draws as `.option seed`, identical in all 7 printed digits for the draws compared), which alone saved little, 72.6 against about 75 s, because mc_source parses the netlist again for each draw. Starting each draw from the nominal operating point as `.nodeset` took a draw from about 560 Newton steps to 25, and the 30 draws from 72.6 to 25.1 s. The worst held offset at typ moved from 126.6182 to 126.6191 mV and no offset of the 60 moved by more than 1.05 uV. Nodesets tried earlier on the offset and bypass benches had not converged faster; here the nominal point of the same deck was close enough.

@@ -42,6 +42,10 @@ The lag's corner is placed from transistor runs with the LO running, not assumed
 
 The model columns give its error in the ratio to 10 MHz. The transistor gains come from `make model-lag` at commit cd2f134 (extracted core, schematic blocks, typ, 1232 CPU-seconds on one core), and the corner is set in `mixmeas/model.py`.
 
+A single lag cannot meet the transistors below 300 kHz. The same IF deck at 100 kHz (run by hand at commit 69eba3f with the lag run's header and netlist, 2905 CPU-seconds) read 25.515 dB on transistors, where the baseband mode's `.ac` at typ (model bench at f907541) reads 25.317 dB, 0.20 dB low. From 100 kHz to 3 MHz the transistors' gain stays within 0.09 dB, so their running output resistance there lies about 5 % above the R_run that the load deck reads over 20 to 120 ns, which was still rising as its window started later. Over all three IFs the best single corner is 49 kHz, with errors of -0.016, +0.105 and +0.033 dB at 100 kHz, 300 kHz and 3 MHz, against -0.28 dB at 100 kHz with 166 kHz. The lag was not moved, and the low-frequency R_run is open.
+
+In band the baseband mode's `.ac` at typ reads 25.624, 25.717 and 25.426 dB at 300 kHz, 3 MHz and 10 MHz, 0.078, 0.115 and 0.068 dB above the transistors.
+
 ## Comparing the modes
 
 `make model-modes` runs `crossings/model_modes.toml` at every corner, two corners at a time, and keeps the runs under `build/model_modes/`. At each corner it takes one parameter set from the block decks and runs both modes:
