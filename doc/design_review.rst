@@ -5,7 +5,9 @@ The plan was reviewed before design work started, and a second review of the
 plan added two cases later (R and S rows). The first cut on transistors was
 reviewed before the corners were closed (D rows), and the change of the LO
 path that followed from it was reviewed before it was built (A rows). The
-signed-off single mixer was reviewed once more before the I/Q work (E rows). Each
+signed-off single mixer was reviewed once more before the I/Q work (E rows), and
+its noise redesign and block model once again, together with the work order
+that repairs them (F and G rows). Each
 finding is listed with the case that fails, its severity, the change made and
 the bench or run that now covers it. Where nothing covers a finding yet, the
 table says so and names the part that will.
@@ -68,7 +70,8 @@ table says so and names the part that will.
      - Power-down drives the P5 to P8 gate line and the CMFB output to vdd.
        The current is the mean over the last 100 ns of a run that enters
        power-down from operation.
-     - ``pdn`` bench (pd_current) at every corner.
+     - ``pdn`` bench (pd_current) at every corner, in the CI run of the
+       README's Results section (figures in the datasheet).
    * - R6
      - A power-down pulse shorter than a clock period could be missed by a
        synchronised sequencer, which would leave READY high over an unsettled
@@ -103,8 +106,8 @@ table says so and names the part that will.
      - minor
      - f_p is sized so that (1 + T_max) f_p,max stays under 45 kHz at the
        worst crossing.
-     - ``hpf`` bench (hp_corner) at every corner. The crossing runs outside
-       CI are not done yet.
+     - ``hpf`` bench (hp_corner) at every corner; ``make crossings`` at the
+       crossings, recorded in doc/crossings.md.
    * - R10
      - Reading a baseband tone against the source puts the bench's own
        coupling high-pass into the figure.
@@ -213,16 +216,17 @@ table says so and names the part that will.
        transient fallback.
      - minor
      - The operating point is taken with fast low, and the transient raises
-       fast at its start and drops it at 50 ns as before. All 120 operating
-       points (four corners, 30 samples) converge by gmin stepping.
-     - ``bypass`` bench (bypass_step) at every corner and sample.
+       fast at its start and drops it later. The 120 operating points (four
+       corners, 30 samples) converge by gmin stepping.
+     - ``bypass`` bench (bypass_step) at every corner and sample, in the CI
+       run of the README's Results section.
    * - D8
      - cm_settle was 178 to 180 ns at the fast corners against 200 ns.
      - minor
-     - The Gm gates now charge from the 140 uA replica current. cm_settle is
-       152 to 157 ns at the four corners, with the LO-rate ripple counted in
-       the 20 mV band.
-     - ``cmwake`` bench (cm_settle) at every corner.
+     - The Gm gates now charge from the 140 uA replica current, and the
+       LO-rate ripple is counted in the 20 mV band.
+     - ``cmwake`` bench (cm_settle) at every corner, in the CI run of the
+       README's Results section (figures in the datasheet).
    * - D9
      - signoff draws the same 30 seeds at every corner.
      - note
@@ -354,3 +358,119 @@ table says so and names the part that will.
      - .ci/run; ``mixer``, ``duty`` and ``p1db`` benches and the mixmeas
        tests of the window; ``offset_loop`` bench (offset_loop_stability)
        and the fault reversed_injection_margin.
+   * - F1
+     - The noise figure was read at 10 MHz alone. Below the injection gate
+       line's pole (3.9 MHz) the sense path's noise reaches the output
+       unfiltered, so the estimate swept from 100 kHz gave 17.5 dB at 1 MHz
+       at typ and 18.4 dB at fast_hot_low.
+     - major
+     - The noise bench sweeps 100 kHz to 25 MHz, five points a decade, and
+       prints the figure at 100 kHz, 1 MHz and 10 MHz, the worst over 1 to
+       10 MHz and the five largest contributors at each of the three
+       points. The datasheet draws the curve at typ and at the worst corner.
+     - ``noise`` bench at every corner (noise_figure, stretch, and the own
+       stretch row noise_band); datasheet.
+   * - F2
+     - The estimate divided all output noise by the signal gain, although
+       the noise made after the quad is not commuted while the signal is
+       (eta 0.79 to 0.83), and left out the quad's own crossing noise.
+     - major
+     - Noise ahead of the quad is taken at its white level, noise after it
+       at the IF divided by eta squared, with eta from the model's quad
+       deck at the same corner, and the crossing noise comes from a second
+       noise run with the LO at its crossing. The method is written once,
+       in the README.
+     - ``noise`` bench; mixmeas tests with a known eta, pre- and post-quad
+       shares in both orders and a missing or garbled summary.
+   * - F3
+     - The datasheet's gain against IF was the held-LO response shifted to
+       the running gain, so its high-pass corner was 21 kHz where the
+       running one is about 11 kHz.
+     - major
+     - The model has a baseband-equivalent mode (LO averaged, the same
+       block runs and equations), and the datasheet draws gain against IF
+       from it at every corner with the running corner.
+     - ``model`` bench, which writes the curve; ``make model-modes``,
+       recorded in doc/model.md.
+   * - F4
+     - ``make wake-transistors`` chose its draw by the held-LO offset, which
+       nearly cancels with the LO running, and no transistor bench read the
+       gain after READY.
+     - minor
+     - The draw is the worst of 30 by its open-loop offset with the LO
+       running, and the same run reads the fast-phase decay and the
+       conversion gain after READY.
+     - ``make wake-transistors WAKE_CORNERS=typ``, recorded in
+       doc/wake_sequencer.md.
+   * - F5
+     - The Gm drain headroom with the LO running was quoted at slow_cold
+       only, cmwake and duty converged only through the transient fallback,
+       and doc/crossings.md predated the noise redesign.
+     - minor
+     - The datasheet gives the Gm drain minimum at every corner. cmwake and
+       duty take the default solver with power-down nodesets, since KLU
+       caused the fallback. The crossings were run again.
+     - ``mixer`` bench at every corner; ``cmwake`` and ``duty`` logs;
+       ``make crossings``, recorded in doc/crossings.md.
+   * - F6
+     - Figures drifted between documents, review rows carried old figures,
+       the README was 24.5k characters, and several deck headers were run
+       diaries.
+     - minor
+     - Each figure is given once, in the README's table or the datasheet,
+       and cited elsewhere. The decks say what they do, and their step and
+       window histories are in doc/failures.md. Rows R5, R9, D7 and D8 name
+       the current run.
+     - reading
+   * - F7
+     - Pinned to two cores, CI took 50.2 minutes, and the I/Q configuration
+       would add 50 to 70 minutes.
+     - major
+     - CPU is budgeted per configuration and counted in seconds. The wake
+       bench runs the baseband model and its 30 draws in one ngspice
+       process, the held operating point takes both LO phases from one
+       sweep, and several decks take fewer steps or shorter windows, each
+       compared with the former deck in doc/failures.md.
+     - the CI run pinned to two cores in the README's CI section
+   * - G1
+     - A band judged from 1 to 10 MHz can be met by pushing noise below
+       1 MHz with a slower gate line.
+     - major
+     - Every attempt was judged on the whole curve against the core of
+       495da3e, and none raised it at any point.
+     - ``noise`` bench at every corner; doc/failures.md, "Noise figure
+       across the IF band"
+   * - G2
+     - The gate-line resistors' noise does not scale with k, so no single
+       change reaches 14 dB at 1 MHz.
+     - major
+     - The taken design lowers k with a larger sense tail and halves the
+       gate-line resistor behind more capacitance, within 4.6 mA at typ.
+       cm_settle and pd_current were rerun at the fast corners. The band
+       still misses 14 dB, and the README says by how much.
+     - noise_band (stretch); cm_settle; supply_current
+   * - G3
+     - The checks asked of the baseband mode could not fail, and the
+       model's overlap lag sat at an assumed 1 MHz with no gate-line pole.
+     - major
+     - The modes are compared on the offset after fast falls and at READY
+       within 5 %, and the running loop's time constant against the
+       transistors' fast-phase decay. The lag is placed from transistor
+       gains at 300 kHz, 3 MHz and 10 MHz (166 kHz), and both modes have the
+       gate line's pole from a block run.
+     - ``make model-modes`` and ``make model-lag``, recorded in doc/model.md
+   * - G4
+     - Core-minutes read from file times depend on the load, and the
+       sampled benches each paid an ngspice start a run.
+     - major
+     - CPU is counted in seconds (user plus system). The 30 wake draws run
+       in one process and start from the nominal operating point. The README
+       gives CPU seconds per bench before and after.
+     - the README's CI section
+   * - G5
+     - One CI run cannot give both an 8-core and a 2-core time.
+     - minor
+     - The one whole CI run by hand is pinned to two cores and records its
+       CPU seconds and the machine's load average. The 8-core time is the
+       landing's own CI.
+     - the README's CI section
