@@ -105,7 +105,9 @@ NOISE_BAND = (1e6, 10e6)
 NOISE_SPAN = (100e3, 20e6)
 CURVE = "noise_curve.txt"
 CURVE_COLUMNS = 6
-LO_CROSSING = {"vlop": 0.8, "vlon": 0.8}
+# held.sp mirrors vlon about 0.8 V, so a sweep of vlop from phase 1 ends with both sides at 0.8 V
+CROSSING_SWEEP = ("vlop", 1.05, 0.8, 0.125)
+CROSSING_LO = (operating.HELD_LO[0], 0.0)
 
 
 def is_switch(device):
@@ -124,7 +126,8 @@ def noise_simulations(run, deck, quad, held):
     eta = model.quad_efficiency(table[:, 0], table[:, 1], table[:, 3])
 
     # read the switches' gm/ID with the LO at its crossing
-    devices, (phase,) = operating.run_held(held, [LO_CROSSING], printed=is_switch, parameters=("ids", "gm"))
+    devices, (_, phase) = operating.run_held(held, printed=is_switch, parameters=("ids", "gm"),
+                                             sweep=CROSSING_SWEEP, held=CROSSING_LO)
     switches = [device for device in devices if is_switch(device)]
     if not switches:
         raise MeasureError("crossing: no quad switch found in the netlist")

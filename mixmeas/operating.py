@@ -241,10 +241,11 @@ def load_share(devices, phases, outputs=("ifp", "ifn")):
     return worst(shares, "min")
 
 
-def run_held(template, timeout=900, printed=None, parameters=PARAMETERS):
-    """Run the template at the corner of the environment and return the devices and both held phases.
+def run_held(template, timeout=900, printed=None, parameters=PARAMETERS, sweep=HELD_SWEEP, held=HELD_LO):
+    """Run the template at the corner of the environment and return the devices and the LO states.
 
-    printed, when given, picks the devices whose parameters are printed; every device is returned.
+    The sweep's first and last points are the two states, whose lop - lon must equal held. printed,
+    when given, picks the devices whose parameters are printed; every device is returned.
     """
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
@@ -259,9 +260,9 @@ def run_held(template, timeout=900, printed=None, parameters=PARAMETERS):
     devices = expand(subcircuits, top)
     deck = folder / "held.sp"
     shown = [device for device in devices if printed is None or printed(device)]
-    deck.write_text(held_deck(template, header, netlist, defined, shown, parameters=parameters))
+    deck.write_text(held_deck(template, header, netlist, defined, shown, sweep=sweep, parameters=parameters))
     spiceinit(folder)
-    print(f"held: {len(devices)} transistors, LO held in {len(HELD_LO)} phases by one sweep", flush=True)
+    print(f"held: {len(devices)} transistors, LO held at {len(held)} levels by one sweep", flush=True)
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=timeout)
     except subprocess.TimeoutExpired:
@@ -271,8 +272,8 @@ def run_held(template, timeout=900, printed=None, parameters=PARAMETERS):
     errors = [line for line in log.splitlines() if line.lower().startswith(("error", "fatal"))]
     if done.returncode != 0 or errors:
         raise MeasureError(f"ngspice failed on {deck}: {(errors or ['exit ' + str(done.returncode)])[0]}")
-    phases = parse_phases(log, len(HELD_LO))
-    check_held_lo(phases)
+    phases = parse_phases(log, len(held))
+    check_held_lo(phases, held)
     return devices, phases
 
 

@@ -354,6 +354,18 @@ def test_held_lo_checked_in_each_phase(levels, fails):
         operating.check_held_lo(phases)
 
 
+@pytest.mark.parametrize("last, fails", [(0.8, False), (0.55, True), (1.05, True)])
+def test_crossing_sweep_ends_at_the_crossing(last, fails):
+    from mixmeas import __main__ as cli
+    phases = [{"v(lop)": 1.05, "v(lon)": 0.55}, {"v(lop)": last, "v(lon)": 0.8}]
+    if fails:
+        with pytest.raises(MeasureError, match="phase 2"):
+            operating.check_held_lo(phases, cli.CROSSING_LO)
+    else:
+        operating.check_held_lo(phases, cli.CROSSING_LO)
+    assert cli.CROSSING_SWEEP[2] == 0.8
+
+
 def test_held_lo_unprinted_fails():
     with pytest.raises(MeasureError, match="v\\(lon\\) was not printed"):
         operating.check_held_lo([{"v(lop)": 1.05}, {"v(lop)": 0.55, "v(lon)": 1.05}])

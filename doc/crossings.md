@@ -21,35 +21,35 @@ The crossing is ss, 1.08 V, 85 C, wcs passives.
 
 | Figure | Value | Limit | Met | Run |
 |---|---|---|---|---|
-| mixer.tailp_min_v | 0.16322 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_hot_low --out build/crossings/runs/slow_hot_low/mixer -j 1 --samples 0` at 1dfe02a9b5 |
-| mixer.tailn_min_v | 0.16333 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_hot_low --out build/crossings/runs/slow_hot_low/mixer -j 1 --samples 0` at 1dfe02a9b5 |
-| mixer.tailp_mean_v | 0.20838 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_hot_low --out build/crossings/runs/slow_hot_low/mixer -j 1 --samples 0` at 1dfe02a9b5 |
-| mixer.gate_mv | 1.1145 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_hot_low --out build/crossings/runs/slow_hot_low/mixer -j 1 --samples 0` at 1dfe02a9b5 |
-| mixer.if_mv | 16.672 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_hot_low --out build/crossings/runs/slow_hot_low/mixer -j 1 --samples 0` at 1dfe02a9b5 |
-| mixer.gain_db | 23.498 | >= 18 dB | met on the schematic | `signoff sim crossings/crossings.toml mixer --corner slow_hot_low --out build/crossings/runs/slow_hot_low/mixer -j 1 --samples 0` at 1dfe02a9b5 |
-| offset.offset_phase1_mv | 0.0001 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_hot_low --out build/crossings/runs/slow_hot_low/offset -j 1 --samples 0` at 1dfe02a9b5 |
-| offset.offset_phase2_mv | 0.0001 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_hot_low --out build/crossings/runs/slow_hot_low/offset -j 1 --samples 0` at 1dfe02a9b5 |
-| offset.offset_mv | 0.0001 | <= 5 mV | met on the schematic | `signoff sim crossings/crossings.toml offset --corner slow_hot_low --out build/crossings/runs/slow_hot_low/offset -j 1 --samples 0` at 1dfe02a9b5 |
-| offset.load_share_pct | 48.57 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_hot_low --out build/crossings/runs/slow_hot_low/offset -j 1 --samples 0` at 1dfe02a9b5 |
-| headroom.margin_core_mv | 43 |  |  | `signoff sim crossings/crossings.toml headroom --corner slow_hot_low --out build/crossings/runs/slow_hot_low/headroom -j 1 --samples 0` at 1dfe02a9b5 |
-| headroom.margin_lo_mv | 75.65 |  |  | `signoff sim crossings/crossings.toml headroom --corner slow_hot_low --out build/crossings/runs/slow_hot_low/headroom -j 1 --samples 0` at 1dfe02a9b5 |
-| headroom.margin_mv | 43 | >= 50 mV | missed on the schematic | `signoff sim crossings/crossings.toml headroom --corner slow_hot_low --out build/crossings/runs/slow_hot_low/headroom -j 1 --samples 0` at 1dfe02a9b5 |
-| hpf.band_gain_db | 34.323 |  |  | `signoff sim crossings/crossings.toml hpf --corner slow_hot_low --out build/crossings/runs/slow_hot_low/hpf -j 1 --samples 0` at 1dfe02a9b5 |
-| hpf.corner_khz | 13.365 | <= 50 kHz | met on the schematic | `signoff sim crossings/crossings.toml hpf --corner slow_hot_low --out build/crossings/runs/slow_hot_low/hpf -j 1 --samples 0` at 1dfe02a9b5 |
-| pdn.idd_ua | 0.44175 | <= 2 uA | met on the schematic | `signoff sim crossings/crossings.toml pdn --corner slow_hot_low --out build/crossings/runs/slow_hot_low/pdn -j 1 --samples 0` at 07730f1004 |
-| cmwake.settle_ns | 171.27 | <= 200 ns | met on the schematic | `signoff sim crossings/crossings.toml cmwake --corner slow_hot_low --out build/crossings/runs/slow_hot_low/cmwake -j 1 --samples 0` at 1dfe02a9b5 |
-| cmfb_loop.pm_cmfb_deg | 63.93 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_hot_low --out build/crossings/runs/slow_hot_low/cmfb_loop -j 1 --samples 0` at 1dfe02a9b5 |
-| cmfb_loop.dc_gain_cmfb | 933.1 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_hot_low --out build/crossings/runs/slow_hot_low/cmfb_loop -j 1 --samples 0` at 1dfe02a9b5 |
-| cmfb_loop.pm_deg | 63.93 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_hot_low --out build/crossings/runs/slow_hot_low/cmfb_loop -j 1 --samples 0` at 1dfe02a9b5 |
-| offset_loop.pm_bypass_off_deg | 91.35 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_hot_low --out build/crossings/runs/slow_hot_low/offset_loop -j 1 --samples 0` at 1dfe02a9b5 |
-| offset_loop.dc_gain_bypass_off | 30.93 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_hot_low --out build/crossings/runs/slow_hot_low/offset_loop -j 1 --samples 0` at 1dfe02a9b5 |
-| offset_loop.pm_bypass_on_deg | 87.76 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_hot_low --out build/crossings/runs/slow_hot_low/offset_loop -j 1 --samples 0` at 1dfe02a9b5 |
-| offset_loop.dc_gain_bypass_on | 30.93 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_hot_low --out build/crossings/runs/slow_hot_low/offset_loop -j 1 --samples 0` at 1dfe02a9b5 |
-| offset_loop.pm_deg | 87.76 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml offset_loop --corner slow_hot_low --out build/crossings/runs/slow_hot_low/offset_loop -j 1 --samples 0` at 1dfe02a9b5 |
-| lo_rail.pm_rail_deg | 84.39 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner slow_hot_low --out build/crossings/runs/slow_hot_low/lo_rail -j 1 --samples 0` at 1dfe02a9b5 |
-| lo_rail.dc_gain_rail | 10.43 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner slow_hot_low --out build/crossings/runs/slow_hot_low/lo_rail -j 1 --samples 0` at 1dfe02a9b5 |
-| lo_rail.pm_deg | 84.39 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml lo_rail --corner slow_hot_low --out build/crossings/runs/slow_hot_low/lo_rail -j 1 --samples 0` at 1dfe02a9b5 |
-| bypass.step_uv | 9.815e-05 | <= 50 uV | met on the schematic | `signoff sim crossings/crossings.toml bypass --corner slow_hot_low --out build/crossings/runs/slow_hot_low/bypass -j 1 --samples 0` at 1dfe02a9b5 |
+| mixer.tailp_min_v | 0.16317 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_hot_low --out build/crossings/runs/slow_hot_low/mixer -j 1 --samples 0` at 99de60463d |
+| mixer.tailn_min_v | 0.16327 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_hot_low --out build/crossings/runs/slow_hot_low/mixer -j 1 --samples 0` at 99de60463d |
+| mixer.tailp_mean_v | 0.20835 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_hot_low --out build/crossings/runs/slow_hot_low/mixer -j 1 --samples 0` at 99de60463d |
+| mixer.gate_mv | 1.1153 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_hot_low --out build/crossings/runs/slow_hot_low/mixer -j 1 --samples 0` at 99de60463d |
+| mixer.if_mv | 16.288 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_hot_low --out build/crossings/runs/slow_hot_low/mixer -j 1 --samples 0` at 99de60463d |
+| mixer.gain_db | 23.289 | >= 18 dB | met on the schematic | `signoff sim crossings/crossings.toml mixer --corner slow_hot_low --out build/crossings/runs/slow_hot_low/mixer -j 1 --samples 0` at 99de60463d |
+| offset.offset_phase1_mv | 0.0001 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_hot_low --out build/crossings/runs/slow_hot_low/offset -j 1 --samples 0` at 99de60463d |
+| offset.offset_phase2_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_hot_low --out build/crossings/runs/slow_hot_low/offset -j 1 --samples 0` at 99de60463d |
+| offset.offset_mv | 0.0001 | <= 5 mV | met on the schematic | `signoff sim crossings/crossings.toml offset --corner slow_hot_low --out build/crossings/runs/slow_hot_low/offset -j 1 --samples 0` at 99de60463d |
+| offset.load_share_pct | 49.87 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_hot_low --out build/crossings/runs/slow_hot_low/offset -j 1 --samples 0` at 99de60463d |
+| headroom.margin_core_mv | 11.32 |  |  | `signoff sim crossings/crossings.toml headroom --corner slow_hot_low --out build/crossings/runs/slow_hot_low/headroom -j 1 --samples 0` at 99de60463d |
+| headroom.margin_lo_mv | 75.65 |  |  | `signoff sim crossings/crossings.toml headroom --corner slow_hot_low --out build/crossings/runs/slow_hot_low/headroom -j 1 --samples 0` at 99de60463d |
+| headroom.margin_mv | 11.32 | >= 50 mV | missed on the schematic | `signoff sim crossings/crossings.toml headroom --corner slow_hot_low --out build/crossings/runs/slow_hot_low/headroom -j 1 --samples 0` at 99de60463d |
+| hpf.band_gain_db | 34.282 |  |  | `signoff sim crossings/crossings.toml hpf --corner slow_hot_low --out build/crossings/runs/slow_hot_low/hpf -j 1 --samples 0` at 99de60463d |
+| hpf.corner_khz | 12.863 | <= 50 kHz | met on the schematic | `signoff sim crossings/crossings.toml hpf --corner slow_hot_low --out build/crossings/runs/slow_hot_low/hpf -j 1 --samples 0` at 99de60463d |
+| pdn.idd_ua | 0.26576 | <= 2 uA | met on the schematic | `signoff sim crossings/crossings.toml pdn --corner slow_hot_low --out build/crossings/runs/slow_hot_low/pdn -j 1 --samples 0` at 99de60463d-dirty |
+| cmwake.settle_ns | 174.54 | <= 200 ns | met on the schematic | `signoff sim crossings/crossings.toml cmwake --corner slow_hot_low --out build/crossings/runs/slow_hot_low/cmwake -j 1 --samples 0` at 99de60463d-dirty |
+| cmfb_loop.pm_cmfb_deg | 64.01 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_hot_low --out build/crossings/runs/slow_hot_low/cmfb_loop -j 1 --samples 0` at 99de60463d-dirty |
+| cmfb_loop.dc_gain_cmfb | 698.1 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_hot_low --out build/crossings/runs/slow_hot_low/cmfb_loop -j 1 --samples 0` at 99de60463d-dirty |
+| cmfb_loop.pm_deg | 64.01 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_hot_low --out build/crossings/runs/slow_hot_low/cmfb_loop -j 1 --samples 0` at 99de60463d-dirty |
+| offset_loop.pm_bypass_off_deg | 91.33 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_hot_low --out build/crossings/runs/slow_hot_low/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
+| offset_loop.dc_gain_bypass_off | 30.32 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_hot_low --out build/crossings/runs/slow_hot_low/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
+| offset_loop.pm_bypass_on_deg | 86.87 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_hot_low --out build/crossings/runs/slow_hot_low/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
+| offset_loop.dc_gain_bypass_on | 30.32 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_hot_low --out build/crossings/runs/slow_hot_low/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
+| offset_loop.pm_deg | 86.87 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml offset_loop --corner slow_hot_low --out build/crossings/runs/slow_hot_low/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
+| lo_rail.pm_rail_deg | 84.39 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner slow_hot_low --out build/crossings/runs/slow_hot_low/lo_rail -j 1 --samples 0` at 99de60463d-dirty |
+| lo_rail.dc_gain_rail | 10.43 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner slow_hot_low --out build/crossings/runs/slow_hot_low/lo_rail -j 1 --samples 0` at 99de60463d-dirty |
+| lo_rail.pm_deg | 84.39 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml lo_rail --corner slow_hot_low --out build/crossings/runs/slow_hot_low/lo_rail -j 1 --samples 0` at 99de60463d-dirty |
+| bypass.step_uv | 7.639e-06 | <= 50 uV | met on the schematic | `signoff sim crossings/crossings.toml bypass --corner slow_hot_low --out build/crossings/runs/slow_hot_low/bypass -j 1 --samples 0` at 99de60463d-dirty |
 
 ## slow_hot_high
 
@@ -57,35 +57,35 @@ The crossing is ss, 1.32 V, 85 C, wcs passives.
 
 | Figure | Value | Limit | Met | Run |
 |---|---|---|---|---|
-| mixer.tailp_min_v | 0.17687 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_hot_high --out build/crossings/runs/slow_hot_high/mixer -j 1 --samples 0` at 1dfe02a9b5 |
-| mixer.tailn_min_v | 0.17701 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_hot_high --out build/crossings/runs/slow_hot_high/mixer -j 1 --samples 0` at 1dfe02a9b5 |
-| mixer.tailp_mean_v | 0.22732 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_hot_high --out build/crossings/runs/slow_hot_high/mixer -j 1 --samples 0` at 1dfe02a9b5 |
-| mixer.gate_mv | 1.1024 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_hot_high --out build/crossings/runs/slow_hot_high/mixer -j 1 --samples 0` at 1dfe02a9b5 |
-| mixer.if_mv | 18.362 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_hot_high --out build/crossings/runs/slow_hot_high/mixer -j 1 --samples 0` at 1dfe02a9b5 |
-| mixer.gain_db | 24.432 | >= 18 dB | met on the schematic | `signoff sim crossings/crossings.toml mixer --corner slow_hot_high --out build/crossings/runs/slow_hot_high/mixer -j 1 --samples 0` at 1dfe02a9b5 |
-| offset.offset_phase1_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_hot_high --out build/crossings/runs/slow_hot_high/offset -j 1 --samples 0` at 1dfe02a9b5 |
-| offset.offset_phase2_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_hot_high --out build/crossings/runs/slow_hot_high/offset -j 1 --samples 0` at 1dfe02a9b5 |
-| offset.offset_mv | 0 | <= 5 mV | met on the schematic | `signoff sim crossings/crossings.toml offset --corner slow_hot_high --out build/crossings/runs/slow_hot_high/offset -j 1 --samples 0` at 1dfe02a9b5 |
-| offset.load_share_pct | 48.26 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_hot_high --out build/crossings/runs/slow_hot_high/offset -j 1 --samples 0` at 1dfe02a9b5 |
-| headroom.margin_core_mv | 58.12 |  |  | `signoff sim crossings/crossings.toml headroom --corner slow_hot_high --out build/crossings/runs/slow_hot_high/headroom -j 1 --samples 0` at 1dfe02a9b5 |
-| headroom.margin_lo_mv | 85.88 |  |  | `signoff sim crossings/crossings.toml headroom --corner slow_hot_high --out build/crossings/runs/slow_hot_high/headroom -j 1 --samples 0` at 1dfe02a9b5 |
-| headroom.margin_mv | 58.12 | >= 50 mV | met on the schematic | `signoff sim crossings/crossings.toml headroom --corner slow_hot_high --out build/crossings/runs/slow_hot_high/headroom -j 1 --samples 0` at 1dfe02a9b5 |
-| hpf.band_gain_db | 35.637 |  |  | `signoff sim crossings/crossings.toml hpf --corner slow_hot_high --out build/crossings/runs/slow_hot_high/hpf -j 1 --samples 0` at 1dfe02a9b5 |
-| hpf.corner_khz | 15.872 | <= 50 kHz | met on the schematic | `signoff sim crossings/crossings.toml hpf --corner slow_hot_high --out build/crossings/runs/slow_hot_high/hpf -j 1 --samples 0` at 1dfe02a9b5 |
-| pdn.idd_ua | 0.35596 | <= 2 uA | met on the schematic | `signoff sim crossings/crossings.toml pdn --corner slow_hot_high --out build/crossings/runs/slow_hot_high/pdn -j 1 --samples 0` at 07730f1004 |
-| cmwake.settle_ns | 167.17 | <= 200 ns | met on the schematic | `signoff sim crossings/crossings.toml cmwake --corner slow_hot_high --out build/crossings/runs/slow_hot_high/cmwake -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| cmfb_loop.pm_cmfb_deg | 62.76 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_hot_high --out build/crossings/runs/slow_hot_high/cmfb_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| cmfb_loop.dc_gain_cmfb | 666.8 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_hot_high --out build/crossings/runs/slow_hot_high/cmfb_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| cmfb_loop.pm_deg | 62.76 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_hot_high --out build/crossings/runs/slow_hot_high/cmfb_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| offset_loop.pm_bypass_off_deg | 90.96 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_hot_high --out build/crossings/runs/slow_hot_high/offset_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| offset_loop.dc_gain_bypass_off | 36.76 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_hot_high --out build/crossings/runs/slow_hot_high/offset_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| offset_loop.pm_bypass_on_deg | 86.38 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_hot_high --out build/crossings/runs/slow_hot_high/offset_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| offset_loop.dc_gain_bypass_on | 36.76 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_hot_high --out build/crossings/runs/slow_hot_high/offset_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| offset_loop.pm_deg | 86.38 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml offset_loop --corner slow_hot_high --out build/crossings/runs/slow_hot_high/offset_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| lo_rail.pm_rail_deg | 68.87 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner slow_hot_high --out build/crossings/runs/slow_hot_high/lo_rail -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| lo_rail.dc_gain_rail | 25.35 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner slow_hot_high --out build/crossings/runs/slow_hot_high/lo_rail -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| lo_rail.pm_deg | 68.87 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml lo_rail --corner slow_hot_high --out build/crossings/runs/slow_hot_high/lo_rail -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| bypass.step_uv | 0.001301 | <= 50 uV | met on the schematic | `signoff sim crossings/crossings.toml bypass --corner slow_hot_high --out build/crossings/runs/slow_hot_high/bypass -j 1 --samples 0` at 1dfe02a9b5-dirty |
+| mixer.tailp_min_v | 0.17681 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_hot_high --out build/crossings/runs/slow_hot_high/mixer -j 1 --samples 0` at 99de60463d-dirty |
+| mixer.tailn_min_v | 0.17695 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_hot_high --out build/crossings/runs/slow_hot_high/mixer -j 1 --samples 0` at 99de60463d-dirty |
+| mixer.tailp_mean_v | 0.2273 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_hot_high --out build/crossings/runs/slow_hot_high/mixer -j 1 --samples 0` at 99de60463d-dirty |
+| mixer.gate_mv | 1.1035 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_hot_high --out build/crossings/runs/slow_hot_high/mixer -j 1 --samples 0` at 99de60463d-dirty |
+| mixer.if_mv | 17.877 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_hot_high --out build/crossings/runs/slow_hot_high/mixer -j 1 --samples 0` at 99de60463d-dirty |
+| mixer.gain_db | 24.19 | >= 18 dB | met on the schematic | `signoff sim crossings/crossings.toml mixer --corner slow_hot_high --out build/crossings/runs/slow_hot_high/mixer -j 1 --samples 0` at 99de60463d-dirty |
+| offset.offset_phase1_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_hot_high --out build/crossings/runs/slow_hot_high/offset -j 1 --samples 0` at 99de60463d-dirty |
+| offset.offset_phase2_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_hot_high --out build/crossings/runs/slow_hot_high/offset -j 1 --samples 0` at 99de60463d-dirty |
+| offset.offset_mv | 0 | <= 5 mV | met on the schematic | `signoff sim crossings/crossings.toml offset --corner slow_hot_high --out build/crossings/runs/slow_hot_high/offset -j 1 --samples 0` at 99de60463d-dirty |
+| offset.load_share_pct | 49.19 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_hot_high --out build/crossings/runs/slow_hot_high/offset -j 1 --samples 0` at 99de60463d-dirty |
+| headroom.margin_core_mv | 42.29 |  |  | `signoff sim crossings/crossings.toml headroom --corner slow_hot_high --out build/crossings/runs/slow_hot_high/headroom -j 1 --samples 0` at 99de60463d-dirty |
+| headroom.margin_lo_mv | 85.88 |  |  | `signoff sim crossings/crossings.toml headroom --corner slow_hot_high --out build/crossings/runs/slow_hot_high/headroom -j 1 --samples 0` at 99de60463d-dirty |
+| headroom.margin_mv | 42.29 | >= 50 mV | missed on the schematic | `signoff sim crossings/crossings.toml headroom --corner slow_hot_high --out build/crossings/runs/slow_hot_high/headroom -j 1 --samples 0` at 99de60463d-dirty |
+| hpf.band_gain_db | 35.604 |  |  | `signoff sim crossings/crossings.toml hpf --corner slow_hot_high --out build/crossings/runs/slow_hot_high/hpf -j 1 --samples 0` at 99de60463d-dirty |
+| hpf.corner_khz | 15.38 | <= 50 kHz | met on the schematic | `signoff sim crossings/crossings.toml hpf --corner slow_hot_high --out build/crossings/runs/slow_hot_high/hpf -j 1 --samples 0` at 99de60463d-dirty |
+| pdn.idd_ua | 0.29395 | <= 2 uA | met on the schematic | `signoff sim crossings/crossings.toml pdn --corner slow_hot_high --out build/crossings/runs/slow_hot_high/pdn -j 1 --samples 0` at 99de60463d-dirty |
+| cmwake.settle_ns | 169.62 | <= 200 ns | met on the schematic | `signoff sim crossings/crossings.toml cmwake --corner slow_hot_high --out build/crossings/runs/slow_hot_high/cmwake -j 1 --samples 0` at 99de60463d-dirty |
+| cmfb_loop.pm_cmfb_deg | 62.8 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_hot_high --out build/crossings/runs/slow_hot_high/cmfb_loop -j 1 --samples 0` at 99de60463d-dirty |
+| cmfb_loop.dc_gain_cmfb | 640.5 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_hot_high --out build/crossings/runs/slow_hot_high/cmfb_loop -j 1 --samples 0` at 99de60463d-dirty |
+| cmfb_loop.pm_deg | 62.8 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_hot_high --out build/crossings/runs/slow_hot_high/cmfb_loop -j 1 --samples 0` at 99de60463d-dirty |
+| offset_loop.pm_bypass_off_deg | 90.92 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_hot_high --out build/crossings/runs/slow_hot_high/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
+| offset_loop.dc_gain_bypass_off | 36.27 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_hot_high --out build/crossings/runs/slow_hot_high/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
+| offset_loop.pm_bypass_on_deg | 85.14 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_hot_high --out build/crossings/runs/slow_hot_high/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
+| offset_loop.dc_gain_bypass_on | 36.27 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_hot_high --out build/crossings/runs/slow_hot_high/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
+| offset_loop.pm_deg | 85.14 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml offset_loop --corner slow_hot_high --out build/crossings/runs/slow_hot_high/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
+| lo_rail.pm_rail_deg | 68.88 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner slow_hot_high --out build/crossings/runs/slow_hot_high/lo_rail -j 1 --samples 0` at 99de60463d-dirty |
+| lo_rail.dc_gain_rail | 25.35 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner slow_hot_high --out build/crossings/runs/slow_hot_high/lo_rail -j 1 --samples 0` at 99de60463d-dirty |
+| lo_rail.pm_deg | 68.88 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml lo_rail --corner slow_hot_high --out build/crossings/runs/slow_hot_high/lo_rail -j 1 --samples 0` at 99de60463d-dirty |
+| bypass.step_uv | 0.0001022 | <= 50 uV | met on the schematic | `signoff sim crossings/crossings.toml bypass --corner slow_hot_high --out build/crossings/runs/slow_hot_high/bypass -j 1 --samples 0` at 99de60463d-dirty |
 
 ## fast_cold_low
 
@@ -93,35 +93,35 @@ The crossing is ff, 1.08 V, -40 C, bcs passives.
 
 | Figure | Value | Limit | Met | Run |
 |---|---|---|---|---|
-| mixer.tailp_min_v | 0.13702 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_cold_low --out build/crossings/runs/fast_cold_low/mixer -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| mixer.tailn_min_v | 0.13711 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_cold_low --out build/crossings/runs/fast_cold_low/mixer -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| mixer.tailp_mean_v | 0.18203 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_cold_low --out build/crossings/runs/fast_cold_low/mixer -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| mixer.gate_mv | 1.0366 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_cold_low --out build/crossings/runs/fast_cold_low/mixer -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| mixer.if_mv | 21.803 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_cold_low --out build/crossings/runs/fast_cold_low/mixer -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| mixer.gain_db | 26.458 | >= 18 dB | met on the schematic | `signoff sim crossings/crossings.toml mixer --corner fast_cold_low --out build/crossings/runs/fast_cold_low/mixer -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| offset.offset_phase1_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_cold_low --out build/crossings/runs/fast_cold_low/offset -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| offset.offset_phase2_mv | 0.0001 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_cold_low --out build/crossings/runs/fast_cold_low/offset -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| offset.offset_mv | 0.0001 | <= 5 mV | met on the schematic | `signoff sim crossings/crossings.toml offset --corner fast_cold_low --out build/crossings/runs/fast_cold_low/offset -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| offset.load_share_pct | 45.27 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_cold_low --out build/crossings/runs/fast_cold_low/offset -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| headroom.margin_core_mv | 108.9 |  |  | `signoff sim crossings/crossings.toml headroom --corner fast_cold_low --out build/crossings/runs/fast_cold_low/headroom -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| headroom.margin_lo_mv | 158.9 |  |  | `signoff sim crossings/crossings.toml headroom --corner fast_cold_low --out build/crossings/runs/fast_cold_low/headroom -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| headroom.margin_mv | 108.9 | >= 50 mV | met on the schematic | `signoff sim crossings/crossings.toml headroom --corner fast_cold_low --out build/crossings/runs/fast_cold_low/headroom -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| hpf.band_gain_db | 36.084 |  |  | `signoff sim crossings/crossings.toml hpf --corner fast_cold_low --out build/crossings/runs/fast_cold_low/hpf -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| hpf.corner_khz | 29.414 | <= 50 kHz | met on the schematic | `signoff sim crossings/crossings.toml hpf --corner fast_cold_low --out build/crossings/runs/fast_cold_low/hpf -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| pdn.idd_ua | 0.30405 | <= 2 uA | met on the schematic | `signoff sim crossings/crossings.toml pdn --corner fast_cold_low --out build/crossings/runs/fast_cold_low/pdn -j 1 --samples 0` at 07730f1004 |
-| cmwake.settle_ns | 135.61 | <= 200 ns | met on the schematic | `signoff sim crossings/crossings.toml cmwake --corner fast_cold_low --out build/crossings/runs/fast_cold_low/cmwake -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| cmfb_loop.pm_cmfb_deg | 53.84 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_cold_low --out build/crossings/runs/fast_cold_low/cmfb_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| cmfb_loop.dc_gain_cmfb | 777.2 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_cold_low --out build/crossings/runs/fast_cold_low/cmfb_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| cmfb_loop.pm_deg | 53.84 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_cold_low --out build/crossings/runs/fast_cold_low/cmfb_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| offset_loop.pm_bypass_off_deg | 90.27 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_cold_low --out build/crossings/runs/fast_cold_low/offset_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| offset_loop.dc_gain_bypass_off | 45.67 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_cold_low --out build/crossings/runs/fast_cold_low/offset_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| offset_loop.pm_bypass_on_deg | 82.51 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_cold_low --out build/crossings/runs/fast_cold_low/offset_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| offset_loop.dc_gain_bypass_on | 45.67 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_cold_low --out build/crossings/runs/fast_cold_low/offset_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| offset_loop.pm_deg | 82.51 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml offset_loop --corner fast_cold_low --out build/crossings/runs/fast_cold_low/offset_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| lo_rail.pm_rail_deg | 63.65 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner fast_cold_low --out build/crossings/runs/fast_cold_low/lo_rail -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| lo_rail.dc_gain_rail | 26.91 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner fast_cold_low --out build/crossings/runs/fast_cold_low/lo_rail -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| lo_rail.pm_deg | 63.65 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml lo_rail --corner fast_cold_low --out build/crossings/runs/fast_cold_low/lo_rail -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| bypass.step_uv | 0.0001828 | <= 50 uV | met on the schematic | `signoff sim crossings/crossings.toml bypass --corner fast_cold_low --out build/crossings/runs/fast_cold_low/bypass -j 1 --samples 0` at 1dfe02a9b5-dirty |
+| mixer.tailp_min_v | 0.13698 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_cold_low --out build/crossings/runs/fast_cold_low/mixer -j 1 --samples 0` at 99de60463d-dirty |
+| mixer.tailn_min_v | 0.13707 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_cold_low --out build/crossings/runs/fast_cold_low/mixer -j 1 --samples 0` at 99de60463d-dirty |
+| mixer.tailp_mean_v | 0.18202 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_cold_low --out build/crossings/runs/fast_cold_low/mixer -j 1 --samples 0` at 99de60463d-dirty |
+| mixer.gate_mv | 1.037 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_cold_low --out build/crossings/runs/fast_cold_low/mixer -j 1 --samples 0` at 99de60463d-dirty |
+| mixer.if_mv | 21.65 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_cold_low --out build/crossings/runs/fast_cold_low/mixer -j 1 --samples 0` at 99de60463d-dirty |
+| mixer.gain_db | 26.394 | >= 18 dB | met on the schematic | `signoff sim crossings/crossings.toml mixer --corner fast_cold_low --out build/crossings/runs/fast_cold_low/mixer -j 1 --samples 0` at 99de60463d-dirty |
+| offset.offset_phase1_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_cold_low --out build/crossings/runs/fast_cold_low/offset -j 1 --samples 0` at 99de60463d-dirty |
+| offset.offset_phase2_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_cold_low --out build/crossings/runs/fast_cold_low/offset -j 1 --samples 0` at 99de60463d-dirty |
+| offset.offset_mv | 0 | <= 5 mV | met on the schematic | `signoff sim crossings/crossings.toml offset --corner fast_cold_low --out build/crossings/runs/fast_cold_low/offset -j 1 --samples 0` at 99de60463d-dirty |
+| offset.load_share_pct | 46.08 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_cold_low --out build/crossings/runs/fast_cold_low/offset -j 1 --samples 0` at 99de60463d-dirty |
+| headroom.margin_core_mv | 108.9 |  |  | `signoff sim crossings/crossings.toml headroom --corner fast_cold_low --out build/crossings/runs/fast_cold_low/headroom -j 1 --samples 0` at 99de60463d-dirty |
+| headroom.margin_lo_mv | 158.9 |  |  | `signoff sim crossings/crossings.toml headroom --corner fast_cold_low --out build/crossings/runs/fast_cold_low/headroom -j 1 --samples 0` at 99de60463d-dirty |
+| headroom.margin_mv | 108.9 | >= 50 mV | met on the schematic | `signoff sim crossings/crossings.toml headroom --corner fast_cold_low --out build/crossings/runs/fast_cold_low/headroom -j 1 --samples 0` at 99de60463d-dirty |
+| hpf.band_gain_db | 36.075 |  |  | `signoff sim crossings/crossings.toml hpf --corner fast_cold_low --out build/crossings/runs/fast_cold_low/hpf -j 1 --samples 0` at 99de60463d-dirty |
+| hpf.corner_khz | 28.541 | <= 50 kHz | met on the schematic | `signoff sim crossings/crossings.toml hpf --corner fast_cold_low --out build/crossings/runs/fast_cold_low/hpf -j 1 --samples 0` at 99de60463d-dirty |
+| pdn.idd_ua | 0.30968 | <= 2 uA | met on the schematic | `signoff sim crossings/crossings.toml pdn --corner fast_cold_low --out build/crossings/runs/fast_cold_low/pdn -j 1 --samples 0` at 99de60463d-dirty |
+| cmwake.settle_ns | 138.28 | <= 200 ns | met on the schematic | `signoff sim crossings/crossings.toml cmwake --corner fast_cold_low --out build/crossings/runs/fast_cold_low/cmwake -j 1 --samples 0` at 99de60463d-dirty |
+| cmfb_loop.pm_cmfb_deg | 52.47 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_cold_low --out build/crossings/runs/fast_cold_low/cmfb_loop -j 1 --samples 0` at 99de60463d-dirty |
+| cmfb_loop.dc_gain_cmfb | 871 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_cold_low --out build/crossings/runs/fast_cold_low/cmfb_loop -j 1 --samples 0` at 99de60463d-dirty |
+| cmfb_loop.pm_deg | 52.47 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_cold_low --out build/crossings/runs/fast_cold_low/cmfb_loop -j 1 --samples 0` at 99de60463d-dirty |
+| offset_loop.pm_bypass_off_deg | 90.2 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_cold_low --out build/crossings/runs/fast_cold_low/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
+| offset_loop.dc_gain_bypass_off | 45.15 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_cold_low --out build/crossings/runs/fast_cold_low/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
+| offset_loop.pm_bypass_on_deg | 80.89 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_cold_low --out build/crossings/runs/fast_cold_low/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
+| offset_loop.dc_gain_bypass_on | 45.16 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_cold_low --out build/crossings/runs/fast_cold_low/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
+| offset_loop.pm_deg | 80.89 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml offset_loop --corner fast_cold_low --out build/crossings/runs/fast_cold_low/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
+| lo_rail.pm_rail_deg | 63.65 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner fast_cold_low --out build/crossings/runs/fast_cold_low/lo_rail -j 1 --samples 0` at 99de60463d-dirty |
+| lo_rail.dc_gain_rail | 26.91 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner fast_cold_low --out build/crossings/runs/fast_cold_low/lo_rail -j 1 --samples 0` at 99de60463d-dirty |
+| lo_rail.pm_deg | 63.65 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml lo_rail --corner fast_cold_low --out build/crossings/runs/fast_cold_low/lo_rail -j 1 --samples 0` at 99de60463d-dirty |
+| bypass.step_uv | 6.079e-06 | <= 50 uV | met on the schematic | `signoff sim crossings/crossings.toml bypass --corner fast_cold_low --out build/crossings/runs/fast_cold_low/bypass -j 1 --samples 0` at 99de60463d-dirty |
 
 ## fast_cold_high
 
@@ -129,35 +129,35 @@ The crossing is ff, 1.32 V, -40 C, bcs passives.
 
 | Figure | Value | Limit | Met | Run |
 |---|---|---|---|---|
-| mixer.tailp_min_v | 0.1478 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_cold_high --out build/crossings/runs/fast_cold_high/mixer -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| mixer.tailn_min_v | 0.1479 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_cold_high --out build/crossings/runs/fast_cold_high/mixer -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| mixer.tailp_mean_v | 0.19809 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_cold_high --out build/crossings/runs/fast_cold_high/mixer -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| mixer.gate_mv | 1.024 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_cold_high --out build/crossings/runs/fast_cold_high/mixer -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| mixer.if_mv | 24.411 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_cold_high --out build/crossings/runs/fast_cold_high/mixer -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| mixer.gain_db | 27.545 | >= 18 dB | met on the schematic | `signoff sim crossings/crossings.toml mixer --corner fast_cold_high --out build/crossings/runs/fast_cold_high/mixer -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| offset.offset_phase1_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_cold_high --out build/crossings/runs/fast_cold_high/offset -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| offset.offset_phase2_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_cold_high --out build/crossings/runs/fast_cold_high/offset -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| offset.offset_mv | 0 | <= 5 mV | met on the schematic | `signoff sim crossings/crossings.toml offset --corner fast_cold_high --out build/crossings/runs/fast_cold_high/offset -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| offset.load_share_pct | 45.13 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_cold_high --out build/crossings/runs/fast_cold_high/offset -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| headroom.margin_core_mv | 122.3 |  |  | `signoff sim crossings/crossings.toml headroom --corner fast_cold_high --out build/crossings/runs/fast_cold_high/headroom -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| headroom.margin_lo_mv | 183.5 |  |  | `signoff sim crossings/crossings.toml headroom --corner fast_cold_high --out build/crossings/runs/fast_cold_high/headroom -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| headroom.margin_mv | 122.3 | >= 50 mV | met on the schematic | `signoff sim crossings/crossings.toml headroom --corner fast_cold_high --out build/crossings/runs/fast_cold_high/headroom -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| hpf.band_gain_db | 37.503 |  |  | `signoff sim crossings/crossings.toml hpf --corner fast_cold_high --out build/crossings/runs/fast_cold_high/hpf -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| hpf.corner_khz | 35.51 | <= 50 kHz | met on the schematic | `signoff sim crossings/crossings.toml hpf --corner fast_cold_high --out build/crossings/runs/fast_cold_high/hpf -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| pdn.idd_ua | 0.4247 | <= 2 uA | met on the schematic | `signoff sim crossings/crossings.toml pdn --corner fast_cold_high --out build/crossings/runs/fast_cold_high/pdn -j 1 --samples 0` at 07730f1004 |
-| cmwake.settle_ns | 129.68 | <= 200 ns | met on the schematic | `signoff sim crossings/crossings.toml cmwake --corner fast_cold_high --out build/crossings/runs/fast_cold_high/cmwake -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| cmfb_loop.pm_cmfb_deg | 51.72 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_cold_high --out build/crossings/runs/fast_cold_high/cmfb_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| cmfb_loop.dc_gain_cmfb | 662 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_cold_high --out build/crossings/runs/fast_cold_high/cmfb_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| cmfb_loop.pm_deg | 51.72 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_cold_high --out build/crossings/runs/fast_cold_high/cmfb_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| offset_loop.pm_bypass_off_deg | 89.85 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_cold_high --out build/crossings/runs/fast_cold_high/offset_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| offset_loop.dc_gain_bypass_off | 55.13 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_cold_high --out build/crossings/runs/fast_cold_high/offset_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| offset_loop.pm_bypass_on_deg | 80.21 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_cold_high --out build/crossings/runs/fast_cold_high/offset_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| offset_loop.dc_gain_bypass_on | 55.11 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_cold_high --out build/crossings/runs/fast_cold_high/offset_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| offset_loop.pm_deg | 80.21 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml offset_loop --corner fast_cold_high --out build/crossings/runs/fast_cold_high/offset_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| lo_rail.pm_rail_deg | 51.77 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner fast_cold_high --out build/crossings/runs/fast_cold_high/lo_rail -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| lo_rail.dc_gain_rail | 42.15 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner fast_cold_high --out build/crossings/runs/fast_cold_high/lo_rail -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| lo_rail.pm_deg | 51.77 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml lo_rail --corner fast_cold_high --out build/crossings/runs/fast_cold_high/lo_rail -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| bypass.step_uv | 0.001756 | <= 50 uV | met on the schematic | `signoff sim crossings/crossings.toml bypass --corner fast_cold_high --out build/crossings/runs/fast_cold_high/bypass -j 1 --samples 0` at 1dfe02a9b5-dirty |
+| mixer.tailp_min_v | 0.14774 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_cold_high --out build/crossings/runs/fast_cold_high/mixer -j 1 --samples 0` at 99de60463d-dirty |
+| mixer.tailn_min_v | 0.14785 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_cold_high --out build/crossings/runs/fast_cold_high/mixer -j 1 --samples 0` at 99de60463d-dirty |
+| mixer.tailp_mean_v | 0.19808 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_cold_high --out build/crossings/runs/fast_cold_high/mixer -j 1 --samples 0` at 99de60463d-dirty |
+| mixer.gate_mv | 1.0247 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_cold_high --out build/crossings/runs/fast_cold_high/mixer -j 1 --samples 0` at 99de60463d-dirty |
+| mixer.if_mv | 24.151 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_cold_high --out build/crossings/runs/fast_cold_high/mixer -j 1 --samples 0` at 99de60463d-dirty |
+| mixer.gain_db | 27.447 | >= 18 dB | met on the schematic | `signoff sim crossings/crossings.toml mixer --corner fast_cold_high --out build/crossings/runs/fast_cold_high/mixer -j 1 --samples 0` at 99de60463d-dirty |
+| offset.offset_phase1_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_cold_high --out build/crossings/runs/fast_cold_high/offset -j 1 --samples 0` at 99de60463d-dirty |
+| offset.offset_phase2_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_cold_high --out build/crossings/runs/fast_cold_high/offset -j 1 --samples 0` at 99de60463d-dirty |
+| offset.offset_mv | 0 | <= 5 mV | met on the schematic | `signoff sim crossings/crossings.toml offset --corner fast_cold_high --out build/crossings/runs/fast_cold_high/offset -j 1 --samples 0` at 99de60463d-dirty |
+| offset.load_share_pct | 45.76 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_cold_high --out build/crossings/runs/fast_cold_high/offset -j 1 --samples 0` at 99de60463d-dirty |
+| headroom.margin_core_mv | 122.3 |  |  | `signoff sim crossings/crossings.toml headroom --corner fast_cold_high --out build/crossings/runs/fast_cold_high/headroom -j 1 --samples 0` at 99de60463d-dirty |
+| headroom.margin_lo_mv | 183.5 |  |  | `signoff sim crossings/crossings.toml headroom --corner fast_cold_high --out build/crossings/runs/fast_cold_high/headroom -j 1 --samples 0` at 99de60463d-dirty |
+| headroom.margin_mv | 122.3 | >= 50 mV | met on the schematic | `signoff sim crossings/crossings.toml headroom --corner fast_cold_high --out build/crossings/runs/fast_cold_high/headroom -j 1 --samples 0` at 99de60463d-dirty |
+| hpf.band_gain_db | 37.498 |  |  | `signoff sim crossings/crossings.toml hpf --corner fast_cold_high --out build/crossings/runs/fast_cold_high/hpf -j 1 --samples 0` at 99de60463d-dirty |
+| hpf.corner_khz | 34.605 | <= 50 kHz | met on the schematic | `signoff sim crossings/crossings.toml hpf --corner fast_cold_high --out build/crossings/runs/fast_cold_high/hpf -j 1 --samples 0` at 99de60463d-dirty |
+| pdn.idd_ua | 0.43955 | <= 2 uA | met on the schematic | `signoff sim crossings/crossings.toml pdn --corner fast_cold_high --out build/crossings/runs/fast_cold_high/pdn -j 1 --samples 0` at 99de60463d-dirty |
+| cmwake.settle_ns | 132.14 | <= 200 ns | met on the schematic | `signoff sim crossings/crossings.toml cmwake --corner fast_cold_high --out build/crossings/runs/fast_cold_high/cmwake -j 1 --samples 0` at 99de60463d-dirty |
+| cmfb_loop.pm_cmfb_deg | 50.16 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_cold_high --out build/crossings/runs/fast_cold_high/cmfb_loop -j 1 --samples 0` at 99de60463d-dirty |
+| cmfb_loop.dc_gain_cmfb | 687.6 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_cold_high --out build/crossings/runs/fast_cold_high/cmfb_loop -j 1 --samples 0` at 99de60463d-dirty |
+| cmfb_loop.pm_deg | 50.16 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_cold_high --out build/crossings/runs/fast_cold_high/cmfb_loop -j 1 --samples 0` at 99de60463d-dirty |
+| offset_loop.pm_bypass_off_deg | 89.75 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_cold_high --out build/crossings/runs/fast_cold_high/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
+| offset_loop.dc_gain_bypass_off | 54.67 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_cold_high --out build/crossings/runs/fast_cold_high/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
+| offset_loop.pm_bypass_on_deg | 78.16 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_cold_high --out build/crossings/runs/fast_cold_high/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
+| offset_loop.dc_gain_bypass_on | 54.69 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_cold_high --out build/crossings/runs/fast_cold_high/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
+| offset_loop.pm_deg | 78.16 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml offset_loop --corner fast_cold_high --out build/crossings/runs/fast_cold_high/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
+| lo_rail.pm_rail_deg | 51.77 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner fast_cold_high --out build/crossings/runs/fast_cold_high/lo_rail -j 1 --samples 0` at 99de60463d-dirty |
+| lo_rail.dc_gain_rail | 42.15 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner fast_cold_high --out build/crossings/runs/fast_cold_high/lo_rail -j 1 --samples 0` at 99de60463d-dirty |
+| lo_rail.pm_deg | 51.77 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml lo_rail --corner fast_cold_high --out build/crossings/runs/fast_cold_high/lo_rail -j 1 --samples 0` at 99de60463d-dirty |
+| bypass.step_uv | 0.0001557 | <= 50 uV | met on the schematic | `signoff sim crossings/crossings.toml bypass --corner fast_cold_high --out build/crossings/runs/fast_cold_high/bypass -j 1 --samples 0` at 99de60463d-dirty |
 
 ## slow_bcs_low
 
@@ -165,35 +165,35 @@ The crossing is ss, 1.08 V, -40 C, bcs passives.
 
 | Figure | Value | Limit | Met | Run |
 |---|---|---|---|---|
-| mixer.tailp_min_v | 0.13615 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/mixer -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| mixer.tailn_min_v | 0.13623 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/mixer -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| mixer.tailp_mean_v | 0.1712 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/mixer -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| mixer.gate_mv | 1.073 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/mixer -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| mixer.if_mv | 21.472 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/mixer -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| mixer.gain_db | 26.025 | >= 18 dB | met on the schematic | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/mixer -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| offset.offset_phase1_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/offset -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| offset.offset_phase2_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/offset -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| offset.offset_mv | 0 | <= 5 mV | met on the schematic | `signoff sim crossings/crossings.toml offset --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/offset -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| offset.load_share_pct | 44.11 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/offset -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| headroom.margin_core_mv | 62.58 |  |  | `signoff sim crossings/crossings.toml headroom --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/headroom -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| headroom.margin_lo_mv | 116.2 |  |  | `signoff sim crossings/crossings.toml headroom --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/headroom -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| headroom.margin_mv | 62.58 | >= 50 mV | met on the schematic | `signoff sim crossings/crossings.toml headroom --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/headroom -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| hpf.band_gain_db | 35.766 |  |  | `signoff sim crossings/crossings.toml hpf --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/hpf -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| hpf.corner_khz | 28.155 | <= 50 kHz | met on the schematic | `signoff sim crossings/crossings.toml hpf --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/hpf -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| pdn.idd_ua | 0.39052 | <= 2 uA | met on the schematic | `signoff sim crossings/crossings.toml pdn --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/pdn -j 1 --samples 0` at 07730f1004 |
-| cmwake.settle_ns | 160.41 | <= 200 ns | met on the schematic | `signoff sim crossings/crossings.toml cmwake --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/cmwake -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| cmfb_loop.pm_cmfb_deg | 56.17 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/cmfb_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| cmfb_loop.dc_gain_cmfb | 615 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/cmfb_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| cmfb_loop.pm_deg | 56.17 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/cmfb_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| offset_loop.pm_bypass_off_deg | 90.38 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/offset_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| offset_loop.dc_gain_bypass_off | 43.6 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/offset_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| offset_loop.pm_bypass_on_deg | 85.17 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/offset_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| offset_loop.dc_gain_bypass_on | 43.6 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/offset_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| offset_loop.pm_deg | 85.17 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml offset_loop --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/offset_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| lo_rail.pm_rail_deg | 70.59 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/lo_rail -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| lo_rail.dc_gain_rail | 21.55 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/lo_rail -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| lo_rail.pm_deg | 70.59 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml lo_rail --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/lo_rail -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| bypass.step_uv | 6.788e-06 | <= 50 uV | met on the schematic | `signoff sim crossings/crossings.toml bypass --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/bypass -j 1 --samples 0` at 1dfe02a9b5-dirty |
+| mixer.tailp_min_v | 0.13612 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/mixer -j 1 --samples 0` at 99de60463d-dirty |
+| mixer.tailn_min_v | 0.13619 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/mixer -j 1 --samples 0` at 99de60463d-dirty |
+| mixer.tailp_mean_v | 0.17119 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/mixer -j 1 --samples 0` at 99de60463d-dirty |
+| mixer.gate_mv | 1.0734 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/mixer -j 1 --samples 0` at 99de60463d-dirty |
+| mixer.if_mv | 21.247 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/mixer -j 1 --samples 0` at 99de60463d-dirty |
+| mixer.gain_db | 25.93 | >= 18 dB | met on the schematic | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/mixer -j 1 --samples 0` at 99de60463d-dirty |
+| offset.offset_phase1_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/offset -j 1 --samples 0` at 99de60463d-dirty |
+| offset.offset_phase2_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/offset -j 1 --samples 0` at 99de60463d-dirty |
+| offset.offset_mv | 0 | <= 5 mV | met on the schematic | `signoff sim crossings/crossings.toml offset --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/offset -j 1 --samples 0` at 99de60463d-dirty |
+| offset.load_share_pct | 44.98 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/offset -j 1 --samples 0` at 99de60463d-dirty |
+| headroom.margin_core_mv | 62.5 |  |  | `signoff sim crossings/crossings.toml headroom --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/headroom -j 1 --samples 0` at 99de60463d-dirty |
+| headroom.margin_lo_mv | 116.2 |  |  | `signoff sim crossings/crossings.toml headroom --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/headroom -j 1 --samples 0` at 99de60463d-dirty |
+| headroom.margin_mv | 62.5 | >= 50 mV | met on the schematic | `signoff sim crossings/crossings.toml headroom --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/headroom -j 1 --samples 0` at 99de60463d-dirty |
+| hpf.band_gain_db | 35.756 |  |  | `signoff sim crossings/crossings.toml hpf --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/hpf -j 1 --samples 0` at 99de60463d-dirty |
+| hpf.corner_khz | 27.377 | <= 50 kHz | met on the schematic | `signoff sim crossings/crossings.toml hpf --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/hpf -j 1 --samples 0` at 99de60463d-dirty |
+| pdn.idd_ua | 0.38159 | <= 2 uA | met on the schematic | `signoff sim crossings/crossings.toml pdn --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/pdn -j 1 --samples 0` at 99de60463d-dirty |
+| cmwake.settle_ns | 163.88 | <= 200 ns | met on the schematic | `signoff sim crossings/crossings.toml cmwake --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/cmwake -j 1 --samples 0` at 99de60463d-dirty |
+| cmfb_loop.pm_cmfb_deg | 54.99 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/cmfb_loop -j 1 --samples 0` at 99de60463d-dirty |
+| cmfb_loop.dc_gain_cmfb | 682.6 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/cmfb_loop -j 1 --samples 0` at 99de60463d-dirty |
+| cmfb_loop.pm_deg | 54.99 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/cmfb_loop -j 1 --samples 0` at 99de60463d-dirty |
+| offset_loop.pm_bypass_off_deg | 90.31 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
+| offset_loop.dc_gain_bypass_off | 43.09 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
+| offset_loop.pm_bypass_on_deg | 83.98 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
+| offset_loop.dc_gain_bypass_on | 43.33 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
+| offset_loop.pm_deg | 83.98 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml offset_loop --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
+| lo_rail.pm_rail_deg | 70.6 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/lo_rail -j 1 --samples 0` at 99de60463d-dirty |
+| lo_rail.dc_gain_rail | 21.55 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/lo_rail -j 1 --samples 0` at 99de60463d-dirty |
+| lo_rail.pm_deg | 70.6 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml lo_rail --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/lo_rail -j 1 --samples 0` at 99de60463d-dirty |
+| bypass.step_uv | 5.574e-06 | <= 50 uV | met on the schematic | `signoff sim crossings/crossings.toml bypass --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/bypass -j 1 --samples 0` at 99de60463d-dirty |
 
 ## slow_bcs_high
 
@@ -201,35 +201,35 @@ The crossing is ss, 1.32 V, -40 C, bcs passives.
 
 | Figure | Value | Limit | Met | Run |
 |---|---|---|---|---|
-| mixer.tailp_min_v | 0.14835 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/mixer -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| mixer.tailn_min_v | 0.14843 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/mixer -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| mixer.tailp_mean_v | 0.18839 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/mixer -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| mixer.gate_mv | 1.0603 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/mixer -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| mixer.if_mv | 24.124 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/mixer -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| mixer.gain_db | 27.14 | >= 18 dB | met on the schematic | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/mixer -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| offset.offset_phase1_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/offset -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| offset.offset_phase2_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/offset -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| offset.offset_mv | 0 | <= 5 mV | met on the schematic | `signoff sim crossings/crossings.toml offset --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/offset -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| offset.load_share_pct | 44.13 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/offset -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| headroom.margin_core_mv | 65.54 |  |  | `signoff sim crossings/crossings.toml headroom --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/headroom -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| headroom.margin_lo_mv | 117.5 |  |  | `signoff sim crossings/crossings.toml headroom --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/headroom -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| headroom.margin_mv | 65.54 | >= 50 mV | met on the schematic | `signoff sim crossings/crossings.toml headroom --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/headroom -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| hpf.band_gain_db | 37.15 |  |  | `signoff sim crossings/crossings.toml hpf --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/hpf -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| hpf.corner_khz | 33.891 | <= 50 kHz | met on the schematic | `signoff sim crossings/crossings.toml hpf --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/hpf -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| pdn.idd_ua | 0.39171 | <= 2 uA | met on the schematic | `signoff sim crossings/crossings.toml pdn --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/pdn -j 1 --samples 0` at 07730f1004 |
-| cmwake.settle_ns | 152.81 | <= 200 ns | met on the schematic | `signoff sim crossings/crossings.toml cmwake --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/cmwake -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| cmfb_loop.pm_cmfb_deg | 54.33 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/cmfb_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| cmfb_loop.dc_gain_cmfb | 559.9 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/cmfb_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| cmfb_loop.pm_deg | 54.33 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/cmfb_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| offset_loop.pm_bypass_off_deg | 89.98 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/offset_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| offset_loop.dc_gain_bypass_off | 52.35 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/offset_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| offset_loop.pm_bypass_on_deg | 81.17 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/offset_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| offset_loop.dc_gain_bypass_on | 52.26 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/offset_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| offset_loop.pm_deg | 81.17 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml offset_loop --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/offset_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| lo_rail.pm_rail_deg | 55.81 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/lo_rail -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| lo_rail.dc_gain_rail | 39.68 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/lo_rail -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| lo_rail.pm_deg | 55.81 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml lo_rail --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/lo_rail -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| bypass.step_uv | 0.001384 | <= 50 uV | met on the schematic | `signoff sim crossings/crossings.toml bypass --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/bypass -j 1 --samples 0` at 1dfe02a9b5-dirty |
+| mixer.tailp_min_v | 0.14825 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/mixer -j 1 --samples 0` at 99de60463d-dirty |
+| mixer.tailn_min_v | 0.14839 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/mixer -j 1 --samples 0` at 99de60463d-dirty |
+| mixer.tailp_mean_v | 0.18838 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/mixer -j 1 --samples 0` at 99de60463d-dirty |
+| mixer.gate_mv | 1.061 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/mixer -j 1 --samples 0` at 99de60463d-dirty |
+| mixer.if_mv | 23.79 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/mixer -j 1 --samples 0` at 99de60463d-dirty |
+| mixer.gain_db | 27.014 | >= 18 dB | met on the schematic | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/mixer -j 1 --samples 0` at 99de60463d-dirty |
+| offset.offset_phase1_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/offset -j 1 --samples 0` at 99de60463d-dirty |
+| offset.offset_phase2_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/offset -j 1 --samples 0` at 99de60463d-dirty |
+| offset.offset_mv | 0 | <= 5 mV | met on the schematic | `signoff sim crossings/crossings.toml offset --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/offset -j 1 --samples 0` at 99de60463d-dirty |
+| offset.load_share_pct | 44.78 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/offset -j 1 --samples 0` at 99de60463d-dirty |
+| headroom.margin_core_mv | 65.49 |  |  | `signoff sim crossings/crossings.toml headroom --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/headroom -j 1 --samples 0` at 99de60463d-dirty |
+| headroom.margin_lo_mv | 117.5 |  |  | `signoff sim crossings/crossings.toml headroom --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/headroom -j 1 --samples 0` at 99de60463d-dirty |
+| headroom.margin_mv | 65.49 | >= 50 mV | met on the schematic | `signoff sim crossings/crossings.toml headroom --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/headroom -j 1 --samples 0` at 99de60463d-dirty |
+| hpf.band_gain_db | 37.144 |  |  | `signoff sim crossings/crossings.toml hpf --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/hpf -j 1 --samples 0` at 99de60463d-dirty |
+| hpf.corner_khz | 33.01 | <= 50 kHz | met on the schematic | `signoff sim crossings/crossings.toml hpf --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/hpf -j 1 --samples 0` at 99de60463d-dirty |
+| pdn.idd_ua | 0.40869 | <= 2 uA | met on the schematic | `signoff sim crossings/crossings.toml pdn --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/pdn -j 1 --samples 0` at 99de60463d-dirty |
+| cmwake.settle_ns | 155.91 | <= 200 ns | met on the schematic | `signoff sim crossings/crossings.toml cmwake --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/cmwake -j 1 --samples 0` at 99de60463d-dirty |
+| cmfb_loop.pm_cmfb_deg | 52.97 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/cmfb_loop -j 1 --samples 0` at 99de60463d-dirty |
+| cmfb_loop.dc_gain_cmfb | 581.5 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/cmfb_loop -j 1 --samples 0` at 99de60463d-dirty |
+| cmfb_loop.pm_deg | 52.97 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/cmfb_loop -j 1 --samples 0` at 99de60463d-dirty |
+| offset_loop.pm_bypass_off_deg | 89.87 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
+| offset_loop.dc_gain_bypass_off | 51.91 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
+| offset_loop.pm_bypass_on_deg | 79.18 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
+| offset_loop.dc_gain_bypass_on | 51.89 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
+| offset_loop.pm_deg | 79.18 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml offset_loop --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
+| lo_rail.pm_rail_deg | 55.82 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/lo_rail -j 1 --samples 0` at 99de60463d-dirty |
+| lo_rail.dc_gain_rail | 39.68 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/lo_rail -j 1 --samples 0` at 99de60463d-dirty |
+| lo_rail.pm_deg | 55.82 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml lo_rail --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/lo_rail -j 1 --samples 0` at 99de60463d-dirty |
+| bypass.step_uv | 0.0001214 | <= 50 uV | met on the schematic | `signoff sim crossings/crossings.toml bypass --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/bypass -j 1 --samples 0` at 99de60463d-dirty |
 
 ## fast_wcs_low
 
@@ -237,35 +237,35 @@ The crossing is ff, 1.08 V, 85 C, wcs passives.
 
 | Figure | Value | Limit | Met | Run |
 |---|---|---|---|---|
-| mixer.tailp_min_v | 0.16068 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/mixer -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| mixer.tailn_min_v | 0.16084 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/mixer -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| mixer.tailp_mean_v | 0.21716 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/mixer -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| mixer.gate_mv | 1.0772 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/mixer -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| mixer.if_mv | 16.835 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/mixer -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| mixer.gain_db | 23.878 | >= 18 dB | met on the schematic | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/mixer -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| offset.offset_phase1_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/offset -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| offset.offset_phase2_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/offset -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| offset.offset_mv | 0 | <= 5 mV | met on the schematic | `signoff sim crossings/crossings.toml offset --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/offset -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| offset.load_share_pct | 50.32 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/offset -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| headroom.margin_core_mv | 38.03 |  |  | `signoff sim crossings/crossings.toml headroom --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/headroom -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| headroom.margin_lo_mv | 76.25 |  |  | `signoff sim crossings/crossings.toml headroom --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/headroom -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| headroom.margin_mv | 38.03 | >= 50 mV | missed on the schematic | `signoff sim crossings/crossings.toml headroom --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/headroom -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| hpf.band_gain_db | 34.373 |  |  | `signoff sim crossings/crossings.toml hpf --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/hpf -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| hpf.corner_khz | 13.359 | <= 50 kHz | met on the schematic | `signoff sim crossings/crossings.toml hpf --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/hpf -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| pdn.idd_ua | 0.89691 | <= 2 uA | met on the schematic | `signoff sim crossings/crossings.toml pdn --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/pdn -j 1 --samples 0` at 07730f1004 |
-| cmwake.settle_ns | 157.33 | <= 200 ns | met on the schematic | `signoff sim crossings/crossings.toml cmwake --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/cmwake -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| cmfb_loop.pm_cmfb_deg | 62.4 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/cmfb_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| cmfb_loop.dc_gain_cmfb | 3124 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/cmfb_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| cmfb_loop.pm_deg | 62.4 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/cmfb_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| offset_loop.pm_bypass_off_deg | 91.34 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/offset_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| offset_loop.dc_gain_bypass_off | 31.02 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/offset_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| offset_loop.pm_bypass_on_deg | 87.42 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/offset_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| offset_loop.dc_gain_bypass_on | 31.03 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/offset_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| offset_loop.pm_deg | 87.42 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml offset_loop --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/offset_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| lo_rail.pm_rail_deg | 76.28 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/lo_rail -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| lo_rail.dc_gain_rail | 15.87 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/lo_rail -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| lo_rail.pm_deg | 76.28 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml lo_rail --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/lo_rail -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| bypass.step_uv | 0.0004053 | <= 50 uV | met on the schematic | `signoff sim crossings/crossings.toml bypass --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/bypass -j 1 --samples 0` at 1dfe02a9b5-dirty |
+| mixer.tailp_min_v | 0.16061 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/mixer -j 1 --samples 0` at 99de60463d-dirty |
+| mixer.tailn_min_v | 0.16077 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/mixer -j 1 --samples 0` at 99de60463d-dirty |
+| mixer.tailp_mean_v | 0.21713 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/mixer -j 1 --samples 0` at 99de60463d-dirty |
+| mixer.gate_mv | 1.0781 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/mixer -j 1 --samples 0` at 99de60463d-dirty |
+| mixer.if_mv | 16.506 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/mixer -j 1 --samples 0` at 99de60463d-dirty |
+| mixer.gain_db | 23.7 | >= 18 dB | met on the schematic | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/mixer -j 1 --samples 0` at 99de60463d-dirty |
+| offset.offset_phase1_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/offset -j 1 --samples 0` at 99de60463d-dirty |
+| offset.offset_phase2_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/offset -j 1 --samples 0` at 99de60463d-dirty |
+| offset.offset_mv | 0 | <= 5 mV | met on the schematic | `signoff sim crossings/crossings.toml offset --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/offset -j 1 --samples 0` at 99de60463d-dirty |
+| offset.load_share_pct | 51.37 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/offset -j 1 --samples 0` at 99de60463d-dirty |
+| headroom.margin_core_mv | 34.84 |  |  | `signoff sim crossings/crossings.toml headroom --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/headroom -j 1 --samples 0` at 99de60463d-dirty |
+| headroom.margin_lo_mv | 76.25 |  |  | `signoff sim crossings/crossings.toml headroom --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/headroom -j 1 --samples 0` at 99de60463d-dirty |
+| headroom.margin_mv | 34.84 | >= 50 mV | missed on the schematic | `signoff sim crossings/crossings.toml headroom --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/headroom -j 1 --samples 0` at 99de60463d-dirty |
+| hpf.band_gain_db | 34.335 |  |  | `signoff sim crossings/crossings.toml hpf --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/hpf -j 1 --samples 0` at 99de60463d-dirty |
+| hpf.corner_khz | 12.895 | <= 50 kHz | met on the schematic | `signoff sim crossings/crossings.toml hpf --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/hpf -j 1 --samples 0` at 99de60463d-dirty |
+| pdn.idd_ua | 0.85594 | <= 2 uA | met on the schematic | `signoff sim crossings/crossings.toml pdn --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/pdn -j 1 --samples 0` at 99de60463d-dirty |
+| cmwake.settle_ns | 158.78 | <= 200 ns | met on the schematic | `signoff sim crossings/crossings.toml cmwake --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/cmwake -j 1 --samples 0` at 99de60463d-dirty |
+| cmfb_loop.pm_cmfb_deg | 62.37 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/cmfb_loop -j 1 --samples 0` at 99de60463d-dirty |
+| cmfb_loop.dc_gain_cmfb | 3924 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/cmfb_loop -j 1 --samples 0` at 99de60463d-dirty |
+| cmfb_loop.pm_deg | 62.37 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/cmfb_loop -j 1 --samples 0` at 99de60463d-dirty |
+| offset_loop.pm_bypass_off_deg | 91.32 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
+| offset_loop.dc_gain_bypass_off | 30.5 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
+| offset_loop.pm_bypass_on_deg | 86.46 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
+| offset_loop.dc_gain_bypass_on | 30.5 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
+| offset_loop.pm_deg | 86.46 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml offset_loop --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
+| lo_rail.pm_rail_deg | 76.28 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/lo_rail -j 1 --samples 0` at 99de60463d-dirty |
+| lo_rail.dc_gain_rail | 15.87 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/lo_rail -j 1 --samples 0` at 99de60463d-dirty |
+| lo_rail.pm_deg | 76.28 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml lo_rail --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/lo_rail -j 1 --samples 0` at 99de60463d-dirty |
+| bypass.step_uv | 3.113e-05 | <= 50 uV | met on the schematic | `signoff sim crossings/crossings.toml bypass --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/bypass -j 1 --samples 0` at 99de60463d-dirty |
 
 ## fast_wcs_high
 
@@ -273,52 +273,48 @@ The crossing is ff, 1.32 V, 85 C, wcs passives.
 
 | Figure | Value | Limit | Met | Run |
 |---|---|---|---|---|
-| mixer.tailp_min_v | 0.17279 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/mixer -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| mixer.tailn_min_v | 0.17292 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/mixer -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| mixer.tailp_mean_v | 0.23451 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/mixer -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| mixer.gate_mv | 1.0648 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/mixer -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| mixer.if_mv | 18.473 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/mixer -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| mixer.gain_db | 24.786 | >= 18 dB | met on the schematic | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/mixer -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| offset.offset_phase1_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/offset -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| offset.offset_phase2_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/offset -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| offset.offset_mv | 0 | <= 5 mV | met on the schematic | `signoff sim crossings/crossings.toml offset --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/offset -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| offset.load_share_pct | 49.91 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/offset -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| headroom.margin_core_mv | 64.08 |  |  | `signoff sim crossings/crossings.toml headroom --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/headroom -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| headroom.margin_lo_mv | 74.24 |  |  | `signoff sim crossings/crossings.toml headroom --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/headroom -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| headroom.margin_mv | 64.08 | >= 50 mV | met on the schematic | `signoff sim crossings/crossings.toml headroom --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/headroom -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| hpf.band_gain_db | 35.699 |  |  | `signoff sim crossings/crossings.toml hpf --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/hpf -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| hpf.corner_khz | 15.896 | <= 50 kHz | met on the schematic | `signoff sim crossings/crossings.toml hpf --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/hpf -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| pdn.idd_ua | 1.1289 | <= 2 uA | met on the schematic | `signoff sim crossings/crossings.toml pdn --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/pdn -j 1 --samples 0` at 07730f1004 |
-| cmwake.settle_ns | 152.61 | <= 200 ns | met on the schematic | `signoff sim crossings/crossings.toml cmwake --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/cmwake -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| cmfb_loop.pm_cmfb_deg | 61.08 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/cmfb_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| cmfb_loop.dc_gain_cmfb | 1078 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/cmfb_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| cmfb_loop.pm_deg | 61.08 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/cmfb_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| offset_loop.pm_bypass_off_deg | 90.94 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/offset_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| offset_loop.dc_gain_bypass_off | 36.93 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/offset_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| offset_loop.pm_bypass_on_deg | 86.23 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/offset_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| offset_loop.dc_gain_bypass_on | 36.94 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/offset_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| offset_loop.pm_deg | 86.23 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml offset_loop --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/offset_loop -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| lo_rail.pm_rail_deg | 64.53 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/lo_rail -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| lo_rail.dc_gain_rail | 28.6 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/lo_rail -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| lo_rail.pm_deg | 64.53 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml lo_rail --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/lo_rail -j 1 --samples 0` at 1dfe02a9b5-dirty |
-| bypass.step_uv | 0.001436 | <= 50 uV | met on the schematic | `signoff sim crossings/crossings.toml bypass --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/bypass -j 1 --samples 0` at 1dfe02a9b5-dirty |
+| mixer.tailp_min_v | 0.17271 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/mixer -j 1 --samples 0` at 99de60463d-dirty |
+| mixer.tailn_min_v | 0.17284 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/mixer -j 1 --samples 0` at 99de60463d-dirty |
+| mixer.tailp_mean_v | 0.23448 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/mixer -j 1 --samples 0` at 99de60463d-dirty |
+| mixer.gate_mv | 1.0661 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/mixer -j 1 --samples 0` at 99de60463d-dirty |
+| mixer.if_mv | 18.047 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/mixer -j 1 --samples 0` at 99de60463d-dirty |
+| mixer.gain_db | 24.572 | >= 18 dB | met on the schematic | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/mixer -j 1 --samples 0` at 99de60463d-dirty |
+| offset.offset_phase1_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/offset -j 1 --samples 0` at 99de60463d-dirty |
+| offset.offset_phase2_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/offset -j 1 --samples 0` at 99de60463d-dirty |
+| offset.offset_mv | 0 | <= 5 mV | met on the schematic | `signoff sim crossings/crossings.toml offset --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/offset -j 1 --samples 0` at 99de60463d-dirty |
+| offset.load_share_pct | 50.73 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/offset -j 1 --samples 0` at 99de60463d-dirty |
+| headroom.margin_core_mv | 63.95 |  |  | `signoff sim crossings/crossings.toml headroom --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/headroom -j 1 --samples 0` at 99de60463d-dirty |
+| headroom.margin_lo_mv | 74.24 |  |  | `signoff sim crossings/crossings.toml headroom --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/headroom -j 1 --samples 0` at 99de60463d-dirty |
+| headroom.margin_mv | 63.95 | >= 50 mV | met on the schematic | `signoff sim crossings/crossings.toml headroom --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/headroom -j 1 --samples 0` at 99de60463d-dirty |
+| hpf.band_gain_db | 35.669 |  |  | `signoff sim crossings/crossings.toml hpf --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/hpf -j 1 --samples 0` at 99de60463d-dirty |
+| hpf.corner_khz | 15.419 | <= 50 kHz | met on the schematic | `signoff sim crossings/crossings.toml hpf --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/hpf -j 1 --samples 0` at 99de60463d-dirty |
+| pdn.idd_ua | 1.1278 | <= 2 uA | met on the schematic | `signoff sim crossings/crossings.toml pdn --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/pdn -j 1 --samples 0` at 99de60463d-dirty |
+| cmwake.settle_ns | 153.85 | <= 200 ns | met on the schematic | `signoff sim crossings/crossings.toml cmwake --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/cmwake -j 1 --samples 0` at 99de60463d-dirty |
+| cmfb_loop.pm_cmfb_deg | 60.93 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/cmfb_loop -j 1 --samples 0` at 99de60463d-dirty |
+| cmfb_loop.dc_gain_cmfb | 1130 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/cmfb_loop -j 1 --samples 0` at 99de60463d-dirty |
+| cmfb_loop.pm_deg | 60.93 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/cmfb_loop -j 1 --samples 0` at 99de60463d-dirty |
+| offset_loop.pm_bypass_off_deg | 90.9 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
+| offset_loop.dc_gain_bypass_off | 36.51 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
+| offset_loop.pm_bypass_on_deg | 85 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
+| offset_loop.dc_gain_bypass_on | 36.49 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
+| offset_loop.pm_deg | 85 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml offset_loop --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
+| lo_rail.pm_rail_deg | 64.54 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/lo_rail -j 1 --samples 0` at 99de60463d-dirty |
+| lo_rail.dc_gain_rail | 28.6 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/lo_rail -j 1 --samples 0` at 99de60463d-dirty |
+| lo_rail.pm_deg | 64.54 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml lo_rail --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/lo_rail -j 1 --samples 0` at 99de60463d-dirty |
+| bypass.step_uv | 0.000133 | <= 50 uV | met on the schematic | `signoff sim crossings/crossings.toml bypass --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/bypass -j 1 --samples 0` at 99de60463d-dirty |
 
 ## Gain spread at fast_hot_low
 
-mixer.gain_db over 30 fixed-seed mismatch samples at fast_hot_low (the schematic with estimated wire loads), from `signoff sim crossings/gain_spread.toml mixer --corner fast_hot_low --out build/crossings/spread/fast_hot_low/mixer -j 2 --samples 30` at fc95baad2e. signoff judged the row gain_sampled (>= 18 dB, every sample) as met on the schematic.
-
-| Statistic | Value |
-|---|---|
-| least | 22.33 dB |
-| mean | 22.63 dB |
-| greatest | 22.9 dB |
-| sigma (n - 1) | 0.142 dB |
-
-The lowest sample is fast_hot_low sample 27.
+The spread run has not been made yet (`make gain-spread`).
 
 ## Open items
 
 Missed rows:
 
-- headroom.margin_mv = 43 at slow_hot_low (missed on the schematic)
-- headroom.margin_mv = 38.03 at fast_wcs_low (missed on the schematic)
+- headroom.margin_mv = 11.32 at slow_hot_low (missed on the schematic)
+- headroom.margin_mv = 42.29 at slow_hot_high (missed on the schematic)
+- headroom.margin_mv = 34.84 at fast_wcs_low (missed on the schematic)
+
+Runs not made:
+
+- gain spread

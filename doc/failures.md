@@ -343,3 +343,15 @@ These records stood in the decks' comments at commit 495da3e and are kept here. 
 | p1db | In the CI run of 6f21870 at typ the steps of 2, 20, 35 and 50 mV read 20.02, 19.68, 18.77 and 17.55 dB, and the point (-23.45 dBm) lay between 20 and 35 mV. At slow_cold, windows of 50-150, 100-200 and 200-300 ns of 300 ns steps gave -25.67, -25.68 and -25.68 dBm, and at typ the 150 ns steps of 7ad4fa0 cut at 130 ns gave -23.45 against -23.46 dBm. On 7ad4fa0, 20 ps with the trapezoidal rule read -23.45 dBm in 8.6 minutes against -23.46 dBm with 150 ns steps of at most 10 ps and gear in 22.7. |
 | idd | The mean over 50-150 ns read 4.3354 mA at typ against 4.3353 mA over 50-250 ns. On 7ad4fa0, 40 ps with the trapezoidal rule read 4.4361 mA at typ against 4.4378 mA with 10 ps and gear, in about half the time. |
 | offset_loop | A loop closed at DC converged at slow_cold only through the transient fallback, and with nodesets the reversed-injection fault still latched at typ, where no margin can be read. |
+
+## Noise bench after the held operating point became one sweep
+
+The noise bench reads the quad switches' gm/ID from a held operating point with the LO at its crossing, through `operating.run_held` with a list of LO states. When the held operating point became one DC sweep of both phases, run_held lost that argument, and in the CI run of 8aa2036 the noise bench stopped at every corner with a Python type error, so the stretch rows noise_figure and noise_band had no value. Fix: run_held takes the sweep and the LO levels it must reach, and the noise bench sweeps vlop from phase 1 to 0.8 V, where the mirrored vlon meets it. `signoff sim signoff/mulnullmixer.toml noise` then read 22.21, 17.12 and 12.17 dB at typ and 23.86, 18.53 and 13.64 dB at fast_hot_low (100 kHz, 1 MHz, 10 MHz), as on 63457f4.
+
+## Sense tail headroom at the slow hot crossings
+
+The noise redesign raised the sense tail from ten to fifteen mirror units (307 uA) but kept the 8 um power-down switch xmf in series, whose drop rose from about 62 to 90 mV at typ. `make crossings` at 99de604 then read a headroom of 11.3 mV at slow_hot_low (ss, 1.08 V, 85 C, wcs) and 42.3 mV at slow_hot_high, both limited by the tail's mirror units, against 43.0 mV before. Every other row of the crossings is met there, and the locked corners keep their headroom row. A wider xmf would cut the drop but raises the power-down leakage of the tail (81 nA at 8 um and 138 nA at 16 um at fast_hot), and it was not tried in this round. The rows stand in signoff/pending.
+
+## Transistor wake-up ended with its parent process
+
+`make wake-transistors WAKE_CORNERS=typ` at c452f84 chose draw 30 (42.76 mV open loop with the LO running, 447 s for the 30 draws) and took a settled offset of about 1.94 mV from its filter runs. Its wake run was then ended, after about 6400 CPU-s and before READY, because the process that had started it ended. Nothing of the run's transient was kept. The run needs about 3.3 hours of one core and must be started from a shell that stays open until it ends.
