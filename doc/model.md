@@ -76,7 +76,18 @@ The offsets differ by under 0.1 % because both modes settle with the same loop, 
 | fast_hot | 17.39 | 0.515 us | 0.456 us | 3.65 MHz |
 | fast_hot_low | 15.59 | 0.588 us | 0.535 us | 3.62 MHz |
 
-The model's own decay is 9 to 12 % faster than the first-order estimate, because above the lag's 166 kHz corner the output's running impedance, and so the loop gain, is higher than at DC. The typ corner failed only its last check: the transistor run it compares with (`make wake-transistors WAKE_CORNERS=typ`, started at c452f84) had not ended.
+The model's own decay is 9 to 12 % faster than the first-order estimate, because above the lag's 166 kHz corner the output's running impedance, and so the loop gain, is higher than at DC. The typ corner failed only its last check: the transistor run it compares with (`make wake-transistors WAKE_CORNERS=typ`, started at c452f84) had not ended, and it was later ended before READY (design failures, "Transistor wake-up ended with its parent process"). That check therefore stands open in `signoff/pending`.
+
+`make model-modes` on the redrawn sense path (tree of 8aa2036, pinned to two cores, 1456 user and 328 system CPU-seconds) met every bound of the modes again at every corner. The check against the transistors failed at typ for the same missing run.
+
+| Corner | Gain at 100 kHz, 1 MHz, 10 MHz | Gain difference | Offset after fast falls | Difference | Offset at READY | Difference | Gate line's pole |
+|---|---|---|---|---|---|---|---|
+| typ | 25.278, 25.584, 25.259 dB | 0.033, 0.004, 0.005 dB | 4.437 mV | 0.038 % | 4.443 mV | 0.043 %, 0.002 mV | 2.92 MHz |
+| slow_cold | 27.139, 27.483, 27.034 dB | 0.035, 0.006, 0.006 dB | 4.806 mV | 0.098 % | 4.812 mV | 0.097 %, 0.005 mV | 2.93 MHz |
+| fast_hot | 23.712, 24.023, 23.760 dB | 0.026, 0.002, 0.004 dB | 4.599 mV | 0.069 % | 4.600 mV | 0.037 %, 0.002 mV | 2.94 MHz |
+| fast_hot_low | 22.890, 23.112, 22.859 dB | 0.026, 0.000, 0.002 dB | 4.335 mV | 0.084 % | 4.339 mV | 0.090 %, 0.004 mV | 2.90 MHz |
+
+The planted current is that of draw 25, the worst held draw at every corner on this core. The differences are the larger of the two polarities.
 
 ## Gain against IF
 

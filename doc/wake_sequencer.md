@@ -109,6 +109,8 @@ The transistor figures come from the whole macro with the extracted core, the sc
 
 Both transistor rows are `make wake-transistors` at commit 9555263, the two corners side by side with gear at 40 ps for the wake run. That run still chose its draw by the held-LO offset and read neither the fast-phase decay nor the gain after READY. At both corners fast rose 0.236 us after the release and stayed high 5.6 us, as the counts set. The model columns are the wake bench in the CI run of the README's Results section. On transistors the error at READY is far below the model's, because the model plants the whole held-LO offset of the draw as a DC current, while on transistors the two phases of draw 23 nearly cancel once the LO runs (their mean is about 2.9 mV open loop at slow_cold and 2.4 mV at typ), so the loop has little to remove; the model's figure is a bound.
 
+The bench with the running draw has not yet run through READY. `make wake-transistors WAKE_CORNERS=typ` at c452f84, on the core before the noise redesign of the sense path, chose draw 30 (42.76 mV open loop with the LO running, where draw 23 reads 1.29 mV and ranks 29th) and took a settled offset of about 1.94 mV from its filter runs. Its wake run was ended after about 6400 CPU-seconds, before READY, when the process that had started it ended, so fast_tau_us and gain_db have no figure yet (`signoff/pending`). The run needs about 3.3 hours of one core.
+
 Before gear, the wake run took the trapezoidal rule. At slow_cold it reached READY at 6.336 us with 0.048 mV of offset error (d6a4089), but at typ it stopped at 2.005 us (d6a4089), and with xmu 0.49 at 2.055 us (0eda83f's deck), each time on a rising clock edge with ngspice's "timestep too small" at the branch of the vcm source (design failures, "Wake run on transistors stopped at typ").
 
 The short check with `COUNTS="8 16 4"` ran at commit 601712d. With fast held for only 0.4 us the offset has not settled at READY, so its offset errors say nothing about the product and only show that every step runs.
