@@ -26,11 +26,11 @@ xmt13 sink ibs vss vss sg13_lv_nmos w=8u l=1u ng=2
 xmt14 sink ibs vss vss sg13_lv_nmos w=8u l=1u ng=2
 xmt15 sink ibs vss vss sg13_lv_nmos w=8u l=1u ng=2
 
-* Open the tail in power-down. With ibs at vss the units still leak
-* at fast_hot through the sense pair from the gate-line clamps. The switch sets that leakage,
-* so it stays 8 um wide for the larger tail: 138 nA at 16 um against 81 nA at 8 um in a
-* power-down operating point at fast_hot (schematic, 211 uA tail).
-xmf tail pdb sink vss sg13_lv_nmos w=8u l=0.5u ng=2    $ 90 mV drop, 141 mV at fast_hot_low
+* Open the tail in power-down. With ibs at vss the units still leak at fast_hot through the sense
+* pair from the gate-line clamps, and the switch's width sets that leakage. It is twice the width
+* of the ten-unit tail's switch, because at 8 um its drop left the tail units 11 mV of headroom at
+* ss, 1.08 V, 85 C, wcs; pd_current at fast_hot reads 1.32 against 1.28 uA at 8 um (extracted core).
+xmf tail pdb sink vss sg13_lv_nmos w=16u l=0.5u ng=4    $ 19 uA/um at 307 uA, against 26 uA/um for the ten-unit tail
 
 * sense the filtered output with M10/M11
 xm10a dp fp tail vss sg13_lv_nmos w=32u l=2u ng=2   $ 0.40 uA/um at L 2, twelve units, 768 um2 a side

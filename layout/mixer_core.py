@@ -343,7 +343,7 @@ LOAD_CLAMP = dict(w=2.0, l=0.13, ng=1)
 COMPENSATION = dict(w=28.5, l=28.5)
 TAIL_UNITS = 15
 TAIL = dict(w=8.0, l=1.0, ng=2)
-TAIL_SWITCH = dict(w=8.0, l=0.5, ng=2)
+TAIL_SWITCH = dict(w=16.0, l=0.5, ng=4)
 SENSE_UNITS = 12
 SENSE = dict(w=32.0, l=2.0, ng=2)
 INJECT_UNITS = 11
