@@ -15,9 +15,7 @@ vtestn testn ifn 0
 
 * feed both sense inputs from one filter node, so the loop is open
 xdut vdd 0 rfp rfn lop lon ifp ifn vcm iref pd fast cm cm rep rep fpf fnf fpf fpf tailp tailn mulnullmixer_open
-* Steps of at most 20 ps with the trapezoidal rule: at slow_cold on 7ad4fa0, R_run read 2328.5 Ohm
-* and the 10 MHz impedance (2280.2 - j742.2) Ohm, against 2328.7 Ohm and (2280.6 - j742.4) Ohm with
-* 10 ps and gear in about twice the time; 40 ps read 2307.4 Ohm.
+* take trapezoidal steps of at most 20 ps
 .option method=trap
 
 .control

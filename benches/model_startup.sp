@@ -9,9 +9,6 @@ vpd pds 0 pulse({vdd} 0 20n 200p 200p 10 20)
 * raise fast once the core has settled and drop it 50 ns later
 vfast fasts 0 pulse(0 {vdd} 250n 200p 200p 49.8n 1)
 xdut vdd 0 rfp rfn lop lon ifp ifn vcm iref pd fast mulnullmixer
-* Steps of at most 0.2 ns: at typ on 37368c3 the bias lag, the supply current and the bypass
-* charge read 60.891 ns, 4.5807 mA and -2.2448 aF with 0.1 ns, and 60.889 ns, 4.5807 mA and
-* -2.2322 aF with 0.2 ns in half the time.
 * Shunt every node by 10 GOhm: without it the extracted core's power-down state stops the
 * transient within a few ns at the vcm source (timestep too small).
 .option method=gear rshunt=1e10

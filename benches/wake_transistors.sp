@@ -34,13 +34,8 @@ btimer 0 timer i = 1e6 * v(gate)
 ctimer timer 0 1
 rtimer timer 0 1t
 
-* Steps of at most 40 ps. The trapezoidal rule was taken first, as in the filter runs of the settled
-* offset, so that both would see the same LO.
-* At typ on d6a4089 the pure rule stopped at 2.005 us, on a clock edge, with "timestep too small"
-* at the vcm source's branch. xmu 0.49, which mixes a little backward Euler into the rule, stopped the
-* same way at 2.055 us, also on a clock edge. slow_cold ran through READY with the pure rule.
-* Gear at 40 ps, run by hand from the same typ deck, went through READY (9942 CPU-seconds), so the
-* wake run takes gear; the filter runs of the settled offset keep the trapezoidal rule.
+* Take gear at steps of at most 40 ps. The trapezoidal rule stops at typ on a clock edge with
+* "timestep too small" at the vcm source (design failures, "Wake run on transistors stopped at typ").
 .option method=gear klu
 .control
 set num_threads=1

@@ -14,8 +14,7 @@ xdut vdd 0 rfp rfn lop lon ifp ifn vcm iref pd fast mulnullmixer
 * start the filter capacitor at filter_start across it
 .ic v(xdut.fp)={vcm+filter_start/2} v(xdut.fn)={vcm-filter_start/2}
 
-* At typ, the settled offset of draw 7 from filter runs of this deck (on 837d21a, extracted core) was
-* -0.664 mV at 40 ps with the trapezoidal rule and -0.657 mV at 10 ps with gear, in 80 and 250 s a run.
+* take trapezoidal steps of at most 40 ps
 .option method=trap klu
 .control
 save v(ifp) v(ifn) v(xdut.fp) v(xdut.fn)
