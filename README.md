@@ -19,33 +19,33 @@ The core (gm_quad, load_cmfb and offset_sense, as the one cell mixer_core) is dr
 
 ## Results
 
-Figures from `signoff run` in a CI run by hand of commit RUNCOMMIT (`.ci/run` on a clean clone with an empty HOME, pinned to two cores, see CI). Transistor rows are judged with mixer_core extracted from its layout (capacitance only) and the other blocks as schematics with estimated wire loads. signoff's own table says "on the schematic" for every row of a models configuration, although the core in these runs is the extracted one. signoff/mixer_core.toml ended SIGNOFF PASS and signoff/mulnullmixer.toml SIGNOFF OPEN, with every specification row met and the reversed-injection fault aimed at hp_corner as the only open item (`signoff/pending`).
+Figures from `signoff run` in a CI run by hand of commit 5db25ec (`.ci/run` on a clean clone with an empty HOME, pinned to two cores, see CI). Transistor rows are judged with mixer_core extracted from its layout (capacitance only) and the other blocks as schematics with estimated wire loads. signoff's own table says "on the schematic" for every row of a models configuration, although the core in these runs is the extracted one. signoff/mixer_core.toml ended SIGNOFF PASS and signoff/mulnullmixer.toml SIGNOFF OPEN, with every specification row met and the reversed-injection fault aimed at hp_corner as the only open item (`signoff/pending`).
 
 | Row | Limit | Worst | At | From |
 |---|---|---|---|---|
-| conversion_gain | >= 18 dB | 22.75 dB | fast_hot_low | extracted core |
-| function_typ | >= 18 dB | 24.57 dB | typ, from pd release | extracted core, routed sequencer on the kit's cell SPICE |
-| residual_offset | <= 5 mV | 2.47 mV | fast_hot_low, worst of 30 draws | extracted core |
-| hp_corner | <= 50 kHz | 29.8 kHz | fast_hot | extracted core, LO held |
+| conversion_gain | >= 18 dB | 22.77 dB | fast_hot_low | extracted core |
+| function_typ | >= 18 dB | 24.58 dB | typ, from pd release | extracted core, routed sequencer on the kit's cell SPICE |
+| residual_offset | <= 5 mV | 2.91 mV | fast_hot_low, worst of 30 draws | extracted core |
+| hp_corner | <= 50 kHz | 30.3 kHz | fast_hot | extracted core, LO held |
 | supply_current | <= 6 mA | 4.54 mA | typ | extracted core |
-| pd_current | <= 2 uA | 1.28 uA | fast_hot | extracted core, routed sequencer |
-| cm_settle | <= 200 ns | 174.5 ns | slow_cold | extracted core |
-| cmfb_stability | >= 45 deg | 57.9 deg | slow_cold | extracted core |
-| offset_loop_stability | >= 45 deg | 80.0 deg | fast_hot | extracted core |
+| pd_current | <= 2 uA | 1.32 uA | fast_hot | extracted core, routed sequencer |
+| cm_settle | <= 200 ns | 173.5 ns | slow_cold | extracted core |
+| cmfb_stability | >= 45 deg | 57.7 deg | slow_cold | extracted core |
+| offset_loop_stability | >= 45 deg | 79.8 deg | fast_hot | extracted core |
 | lo_rail_stability | >= 45 deg | 65.0 deg | fast_hot | extracted core |
 | model_gain | <= 1 dB | 0.125 dB | slow_cold | LO-running model from block runs, against the extracted core |
 | wake_ready | <= 10 us | 6.332 us | every corner | baseband model with the sequencer in d_cosim |
-| wake_settled | <= 3 mV | 0.943 mV | slow_cold | baseband model with the sequencer in d_cosim |
+| wake_settled | <= 3 mV | 1.13 mV | slow_cold | baseband model with the sequencer in d_cosim |
 | sequencer_bench, sequencer_reset | 0 | 0, 0 | | RTL in Icarus |
 | flow_setup, flow_hold | >= 0 ns | 18.76, 0.124 ns | slow and fast Liberty, 5 % derate | routed and extracted sequencer |
 | flow_violations | 0 | 0 | | routed sequencer |
-| headroom (own row) | >= 50 mV | 51.7 mV | fast_hot_low | extracted core |
-| bypass_step (own row) | <= 50 uV | 1.10 uV | typ, worst of 30 draws | extracted core |
+| headroom (own row) | >= 50 mV | 56.8 mV | fast_hot_low | extracted core |
+| bypass_step (own row) | <= 50 uV | 1.05 uV | typ, worst of 30 draws | extracted core |
 | input_p1db (stretch) | >= -25 dBm | -23.08 dBm | typ | extracted core |
-| noise_figure (stretch), 10 MHz | <= 14 dB | NF10 | fast_hot_low | extracted core, `.noise` estimate |
-| noise_band (stretch), 1 to 10 MHz | <= 14 dB | NFBAND | fast_hot_low, at 1 MHz | extracted core, `.noise` estimate |
+| noise_figure (stretch), 10 MHz | <= 14 dB | 13.67 dB | fast_hot_low | extracted core, `.noise` estimate |
+| noise_band (stretch), 1 to 10 MHz | <= 14 dB | 18.58 dB | fast_hot_low, at 1 MHz | extracted core, `.noise` estimate |
 
-`doc/datasheet.md` gives every row at every corner, the curves of gain and noise figure against IF and the Gm drain minimum with the LO running, from the same run. The transistor wake-up of the whole macro through READY (`make wake-transistors`) is recorded in `doc/wake_sequencer.md`, and the comparison of the model's two modes (`make model-modes`) in `doc/model.md`.
+`doc/datasheet.md` gives every row at every corner, the gain and noise figure against IF and the Gm drain minimum with the LO running, from the same run. The transistor wake-up of the whole macro through READY (`make wake-transistors`) is recorded in `doc/wake_sequencer.md`, and the comparison of the model's two modes (`make model-modes`) in `doc/model.md`.
 
 ## Noise figure estimate
 
@@ -57,7 +57,7 @@ The noise figure is an estimate from `.noise`, because ngspice has no periodic n
 
 So F = (pi^2/8) (1 + (N_pre + (N_post + N_crossing) / eta^2) / S), where S is the noise of the two 50 Ohm sources at 290 K at the gates. The testbench prints the figure at 100 kHz, 1 MHz and 10 MHz (`nf_dsb_db`, the stretch row), the worst over 1 to 10 MHz (`nf_band_db`) and the five largest contributors at each point. The groups must add up to ngspice's total within 0.1 %, or the testbench fails.
 
-The noise redesign of the sense path (a lower mirror ratio k = 11/3 with a 307 uA sense tail, and a 0.5 kOhm gate-line resistor behind 24 capacitor units a side) lowered the whole curve against the core of 495da3e, by 1.3 to 1.4 dB at 1 MHz, and brought the 10 MHz figure under 14 dB at every corner. The band still misses 14 dB: the worst over 1 to 10 MHz is NFBAND at fast_hot_low, at 1 MHz, where the sense path makes about half of the circuit's noise and the quad at its crossings a fifth. The supply budget of the I/Q macro leaves no room to lower k further, and the three attempts are in the design failures ("Noise figure across the IF band").
+The noise redesign of the sense path (a lower mirror ratio k = 11/3 with a 307 uA sense tail, and a 0.5 kOhm gate-line resistor behind 24 capacitor units a side) lowered the whole curve against the core of 495da3e, by about 1.3 dB at 1 MHz, and brought the 10 MHz figure under 14 dB at every corner. The band still misses 14 dB: the worst over 1 to 10 MHz is 18.58 dB at fast_hot_low, at 1 MHz, where the sense path makes about half of the circuit's noise and the quad at its crossings a fifth. The supply budget of the I/Q macro leaves no room to lower k further, and the three attempts are in the design failures ("Noise figure across the IF band").
 
 ## Planted faults
 
@@ -106,7 +106,7 @@ This runs the tests of `mixmeas`, the logic scripts and the datasheet generator 
 
 `.ci/run` installs what it uses, runs the flow, the layout, the tables and `make test`, and then `signoff run` on every configuration in `signoff/`, side by side, with as many workers as `nproc` gives. It prints `signoff/pending` at the end.
 
-Pinned to two cores (`/usr/bin/time taskset -c 0,1 bash .ci/run` on a clean clone of RUNCOMMIT with an empty HOME), the whole CI took CIWALL minutes and CICPU CPU-minutes (user plus system), at a load average of CILOAD from other runs on the other cores. That misses the plan's 35 minutes on two cores and 60 CPU-minutes for the single mixer's two configurations. The cuts below are offset by the noise redesign, whose larger sense path adds devices to every transistor run, and by the noise testbench, which now runs two noise sweeps, the quad deck and a held sweep. duty is held by the trapezoidal rule's own step control, the model bench by its transistor mixer run and load deck, and the 240 sampled runs each pay an ngspice start.
+Pinned to two cores (`/usr/bin/time taskset -c 2,3 bash .ci/run`, clean clone of 5db25ec, empty HOME), the whole CI took 38.3 minutes and 75.9 CPU-minutes (user plus system) at a load average of 2.5 from other runs on the other cores, and the specification rows of signoff/mulnullmixer.toml 36.3 minutes of it. That misses the plan's 35 minutes on two cores and 60 CPU-minutes for the two configurations. The cuts below are offset by the noise redesign, whose larger sense path adds devices to every transistor run, and by the noise testbench, which now runs two noise sweeps, the quad deck and a held sweep. duty is held by the trapezoidal rule's step control, the model bench by its transistor mixer run and load deck, and the 240 sampled runs each pay an ngspice start.
 
 | Bench, all corners and samples | CPU-s at 495da3e | CPU-s after |
 |---|---|---|
@@ -119,22 +119,22 @@ Pinned to two cores (`/usr/bin/time taskset -c 0,1 bash .ci/run` on a clean clon
 | cmwake | 364 | 276 |
 | p1db | 177 | 123 |
 | idd | 37 | 22 |
-| noise | about 15 | NOISECPU |
+| noise | about 15 | about 220 |
 
-wake and model are `/usr/bin/time` of `signoff sim` per corner before and after (at f907541). The other rows before are the measured CPU of the whole sign-off run of 495da3e split by its run folders, and after they are `/usr/bin/time` of `signoff sim` over the bench's corners and samples at 1dfe02a, both on the core before the noise redesign. noise after is on the redrawn core at RUNCOMMIT. The design failures ("CI time on two cores") give each comparison.
+wake and model are `/usr/bin/time` of `signoff sim` per corner before and after (at f907541). The other rows before are the measured CPU of the whole sign-off run of 495da3e split by its run folders, and after they are `/usr/bin/time` of `signoff sim` over the bench's corners and samples at 1dfe02a, both on the core before the noise redesign. noise after is on the redrawn core at 5db25ec. The design failures ("CI time on two cores") give each comparison.
 
 ## Repository layout
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one subcircuit a file, and `cells/wires/` with the estimated wire loads |
-| `layout/` | the layout script of the core, the PCell loader and the snapshot |
+| `layout/` | the core's layout script, PCell loader and snapshot |
 | `model/` | the Verilog-A model |
 | `rtl/`, `flow/` | the wake-up sequencer and its OpenROAD flow script |
-| `benches/` | the testbenches of the specification rows, the sequencer's Icarus testbenches and the block testbenches |
-| `mixmeas/` | measurements of the testbenches, the model extraction and the wake runs |
+| `benches/` | testbenches of the rows, the sequencer and the blocks |
+| `mixmeas/` | measurements, model extraction and wake runs |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `crossings/` | configurations of the runs outside CI |
-| `tools/` | table sweeps, crossing runs, logic runner, netlist converter, plots and the datasheet generator |
+| `tools/` | table sweeps, crossing runs, logic runner, netlist converter, plots, datasheet generator |
 | `tests/` | tests, test inputs and planted faults |
 | `doc/` | datasheet, design review, design failures, model and sequencer guides, crossings and plots |

@@ -21,35 +21,35 @@ The crossing is ss, 1.08 V, 85 C, wcs passives.
 
 | Figure | Value | Limit | Met | Run |
 |---|---|---|---|---|
-| mixer.tailp_min_v | 0.16317 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_hot_low --out build/crossings/runs/slow_hot_low/mixer -j 1 --samples 0` at 99de60463d |
-| mixer.tailn_min_v | 0.16327 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_hot_low --out build/crossings/runs/slow_hot_low/mixer -j 1 --samples 0` at 99de60463d |
-| mixer.tailp_mean_v | 0.20835 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_hot_low --out build/crossings/runs/slow_hot_low/mixer -j 1 --samples 0` at 99de60463d |
-| mixer.gate_mv | 1.1153 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_hot_low --out build/crossings/runs/slow_hot_low/mixer -j 1 --samples 0` at 99de60463d |
-| mixer.if_mv | 16.288 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_hot_low --out build/crossings/runs/slow_hot_low/mixer -j 1 --samples 0` at 99de60463d |
-| mixer.gain_db | 23.289 | >= 18 dB | met on the schematic | `signoff sim crossings/crossings.toml mixer --corner slow_hot_low --out build/crossings/runs/slow_hot_low/mixer -j 1 --samples 0` at 99de60463d |
-| offset.offset_phase1_mv | 0.0001 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_hot_low --out build/crossings/runs/slow_hot_low/offset -j 1 --samples 0` at 99de60463d |
-| offset.offset_phase2_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_hot_low --out build/crossings/runs/slow_hot_low/offset -j 1 --samples 0` at 99de60463d |
-| offset.offset_mv | 0.0001 | <= 5 mV | met on the schematic | `signoff sim crossings/crossings.toml offset --corner slow_hot_low --out build/crossings/runs/slow_hot_low/offset -j 1 --samples 0` at 99de60463d |
-| offset.load_share_pct | 49.87 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_hot_low --out build/crossings/runs/slow_hot_low/offset -j 1 --samples 0` at 99de60463d |
-| headroom.margin_core_mv | 11.32 |  |  | `signoff sim crossings/crossings.toml headroom --corner slow_hot_low --out build/crossings/runs/slow_hot_low/headroom -j 1 --samples 0` at 99de60463d |
-| headroom.margin_lo_mv | 75.65 |  |  | `signoff sim crossings/crossings.toml headroom --corner slow_hot_low --out build/crossings/runs/slow_hot_low/headroom -j 1 --samples 0` at 99de60463d |
-| headroom.margin_mv | 11.32 | >= 50 mV | missed on the schematic | `signoff sim crossings/crossings.toml headroom --corner slow_hot_low --out build/crossings/runs/slow_hot_low/headroom -j 1 --samples 0` at 99de60463d |
-| hpf.band_gain_db | 34.282 |  |  | `signoff sim crossings/crossings.toml hpf --corner slow_hot_low --out build/crossings/runs/slow_hot_low/hpf -j 1 --samples 0` at 99de60463d |
-| hpf.corner_khz | 12.863 | <= 50 kHz | met on the schematic | `signoff sim crossings/crossings.toml hpf --corner slow_hot_low --out build/crossings/runs/slow_hot_low/hpf -j 1 --samples 0` at 99de60463d |
-| pdn.idd_ua | 0.26576 | <= 2 uA | met on the schematic | `signoff sim crossings/crossings.toml pdn --corner slow_hot_low --out build/crossings/runs/slow_hot_low/pdn -j 1 --samples 0` at 99de60463d-dirty |
-| cmwake.settle_ns | 174.54 | <= 200 ns | met on the schematic | `signoff sim crossings/crossings.toml cmwake --corner slow_hot_low --out build/crossings/runs/slow_hot_low/cmwake -j 1 --samples 0` at 99de60463d-dirty |
-| cmfb_loop.pm_cmfb_deg | 64.01 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_hot_low --out build/crossings/runs/slow_hot_low/cmfb_loop -j 1 --samples 0` at 99de60463d-dirty |
-| cmfb_loop.dc_gain_cmfb | 698.1 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_hot_low --out build/crossings/runs/slow_hot_low/cmfb_loop -j 1 --samples 0` at 99de60463d-dirty |
-| cmfb_loop.pm_deg | 64.01 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_hot_low --out build/crossings/runs/slow_hot_low/cmfb_loop -j 1 --samples 0` at 99de60463d-dirty |
-| offset_loop.pm_bypass_off_deg | 91.33 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_hot_low --out build/crossings/runs/slow_hot_low/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
-| offset_loop.dc_gain_bypass_off | 30.32 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_hot_low --out build/crossings/runs/slow_hot_low/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
-| offset_loop.pm_bypass_on_deg | 86.87 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_hot_low --out build/crossings/runs/slow_hot_low/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
-| offset_loop.dc_gain_bypass_on | 30.32 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_hot_low --out build/crossings/runs/slow_hot_low/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
-| offset_loop.pm_deg | 86.87 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml offset_loop --corner slow_hot_low --out build/crossings/runs/slow_hot_low/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
-| lo_rail.pm_rail_deg | 84.39 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner slow_hot_low --out build/crossings/runs/slow_hot_low/lo_rail -j 1 --samples 0` at 99de60463d-dirty |
-| lo_rail.dc_gain_rail | 10.43 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner slow_hot_low --out build/crossings/runs/slow_hot_low/lo_rail -j 1 --samples 0` at 99de60463d-dirty |
-| lo_rail.pm_deg | 84.39 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml lo_rail --corner slow_hot_low --out build/crossings/runs/slow_hot_low/lo_rail -j 1 --samples 0` at 99de60463d-dirty |
-| bypass.step_uv | 7.639e-06 | <= 50 uV | met on the schematic | `signoff sim crossings/crossings.toml bypass --corner slow_hot_low --out build/crossings/runs/slow_hot_low/bypass -j 1 --samples 0` at 99de60463d-dirty |
+| mixer.tailp_min_v | 0.16319 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_hot_low --out build/crossings/runs/slow_hot_low/mixer -j 1 --samples 0` at 5db25ecc99 |
+| mixer.tailn_min_v | 0.16329 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_hot_low --out build/crossings/runs/slow_hot_low/mixer -j 1 --samples 0` at 5db25ecc99 |
+| mixer.tailp_mean_v | 0.20838 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_hot_low --out build/crossings/runs/slow_hot_low/mixer -j 1 --samples 0` at 5db25ecc99 |
+| mixer.gate_mv | 1.1153 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_hot_low --out build/crossings/runs/slow_hot_low/mixer -j 1 --samples 0` at 5db25ecc99 |
+| mixer.if_mv | 16.319 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_hot_low --out build/crossings/runs/slow_hot_low/mixer -j 1 --samples 0` at 5db25ecc99 |
+| mixer.gain_db | 23.307 | >= 18 dB | met on the schematic | `signoff sim crossings/crossings.toml mixer --corner slow_hot_low --out build/crossings/runs/slow_hot_low/mixer -j 1 --samples 0` at 5db25ecc99 |
+| offset.offset_phase1_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_hot_low --out build/crossings/runs/slow_hot_low/offset -j 1 --samples 0` at 5db25ecc99 |
+| offset.offset_phase2_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_hot_low --out build/crossings/runs/slow_hot_low/offset -j 1 --samples 0` at 5db25ecc99 |
+| offset.offset_mv | 0 | <= 5 mV | met on the schematic | `signoff sim crossings/crossings.toml offset --corner slow_hot_low --out build/crossings/runs/slow_hot_low/offset -j 1 --samples 0` at 5db25ecc99 |
+| offset.load_share_pct | 47.94 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_hot_low --out build/crossings/runs/slow_hot_low/offset -j 1 --samples 0` at 5db25ecc99 |
+| headroom.margin_core_mv | 42.34 |  |  | `signoff sim crossings/crossings.toml headroom --corner slow_hot_low --out build/crossings/runs/slow_hot_low/headroom -j 1 --samples 0` at 5db25ecc99 |
+| headroom.margin_lo_mv | 75.65 |  |  | `signoff sim crossings/crossings.toml headroom --corner slow_hot_low --out build/crossings/runs/slow_hot_low/headroom -j 1 --samples 0` at 5db25ecc99 |
+| headroom.margin_mv | 42.34 | >= 50 mV | missed on the schematic | `signoff sim crossings/crossings.toml headroom --corner slow_hot_low --out build/crossings/runs/slow_hot_low/headroom -j 1 --samples 0` at 5db25ecc99 |
+| hpf.band_gain_db | 34.314 |  |  | `signoff sim crossings/crossings.toml hpf --corner slow_hot_low --out build/crossings/runs/slow_hot_low/hpf -j 1 --samples 0` at 5db25ecc99 |
+| hpf.corner_khz | 13.238 | <= 50 kHz | met on the schematic | `signoff sim crossings/crossings.toml hpf --corner slow_hot_low --out build/crossings/runs/slow_hot_low/hpf -j 1 --samples 0` at 5db25ecc99 |
+| pdn.idd_ua | 0.26984 | <= 2 uA | met on the schematic | `signoff sim crossings/crossings.toml pdn --corner slow_hot_low --out build/crossings/runs/slow_hot_low/pdn -j 1 --samples 0` at 5db25ecc99 |
+| cmwake.settle_ns | 174.34 | <= 200 ns | met on the schematic | `signoff sim crossings/crossings.toml cmwake --corner slow_hot_low --out build/crossings/runs/slow_hot_low/cmwake -j 1 --samples 0` at 5db25ecc99 |
+| cmfb_loop.pm_cmfb_deg | 63.8 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_hot_low --out build/crossings/runs/slow_hot_low/cmfb_loop -j 1 --samples 0` at 5db25ecc99 |
+| cmfb_loop.dc_gain_cmfb | 902 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_hot_low --out build/crossings/runs/slow_hot_low/cmfb_loop -j 1 --samples 0` at 5db25ecc99 |
+| cmfb_loop.pm_deg | 63.8 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_hot_low --out build/crossings/runs/slow_hot_low/cmfb_loop -j 1 --samples 0` at 5db25ecc99 |
+| offset_loop.pm_bypass_off_deg | 91.26 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_hot_low --out build/crossings/runs/slow_hot_low/offset_loop -j 1 --samples 0` at 5db25ecc99 |
+| offset_loop.dc_gain_bypass_off | 31.22 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_hot_low --out build/crossings/runs/slow_hot_low/offset_loop -j 1 --samples 0` at 5db25ecc99 |
+| offset_loop.pm_bypass_on_deg | 86.69 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_hot_low --out build/crossings/runs/slow_hot_low/offset_loop -j 1 --samples 0` at 5db25ecc99 |
+| offset_loop.dc_gain_bypass_on | 31.22 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_hot_low --out build/crossings/runs/slow_hot_low/offset_loop -j 1 --samples 0` at 5db25ecc99 |
+| offset_loop.pm_deg | 86.69 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml offset_loop --corner slow_hot_low --out build/crossings/runs/slow_hot_low/offset_loop -j 1 --samples 0` at 5db25ecc99 |
+| lo_rail.pm_rail_deg | 84.39 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner slow_hot_low --out build/crossings/runs/slow_hot_low/lo_rail -j 1 --samples 0` at 5db25ecc99 |
+| lo_rail.dc_gain_rail | 10.43 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner slow_hot_low --out build/crossings/runs/slow_hot_low/lo_rail -j 1 --samples 0` at 5db25ecc99 |
+| lo_rail.pm_deg | 84.39 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml lo_rail --corner slow_hot_low --out build/crossings/runs/slow_hot_low/lo_rail -j 1 --samples 0` at 5db25ecc99 |
+| bypass.step_uv | 1.731e-06 | <= 50 uV | met on the schematic | `signoff sim crossings/crossings.toml bypass --corner slow_hot_low --out build/crossings/runs/slow_hot_low/bypass -j 1 --samples 0` at 5db25ecc99 |
 
 ## slow_hot_high
 
@@ -57,35 +57,35 @@ The crossing is ss, 1.32 V, 85 C, wcs passives.
 
 | Figure | Value | Limit | Met | Run |
 |---|---|---|---|---|
-| mixer.tailp_min_v | 0.17681 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_hot_high --out build/crossings/runs/slow_hot_high/mixer -j 1 --samples 0` at 99de60463d-dirty |
-| mixer.tailn_min_v | 0.17695 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_hot_high --out build/crossings/runs/slow_hot_high/mixer -j 1 --samples 0` at 99de60463d-dirty |
-| mixer.tailp_mean_v | 0.2273 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_hot_high --out build/crossings/runs/slow_hot_high/mixer -j 1 --samples 0` at 99de60463d-dirty |
-| mixer.gate_mv | 1.1035 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_hot_high --out build/crossings/runs/slow_hot_high/mixer -j 1 --samples 0` at 99de60463d-dirty |
-| mixer.if_mv | 17.877 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_hot_high --out build/crossings/runs/slow_hot_high/mixer -j 1 --samples 0` at 99de60463d-dirty |
-| mixer.gain_db | 24.19 | >= 18 dB | met on the schematic | `signoff sim crossings/crossings.toml mixer --corner slow_hot_high --out build/crossings/runs/slow_hot_high/mixer -j 1 --samples 0` at 99de60463d-dirty |
-| offset.offset_phase1_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_hot_high --out build/crossings/runs/slow_hot_high/offset -j 1 --samples 0` at 99de60463d-dirty |
-| offset.offset_phase2_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_hot_high --out build/crossings/runs/slow_hot_high/offset -j 1 --samples 0` at 99de60463d-dirty |
-| offset.offset_mv | 0 | <= 5 mV | met on the schematic | `signoff sim crossings/crossings.toml offset --corner slow_hot_high --out build/crossings/runs/slow_hot_high/offset -j 1 --samples 0` at 99de60463d-dirty |
-| offset.load_share_pct | 49.19 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_hot_high --out build/crossings/runs/slow_hot_high/offset -j 1 --samples 0` at 99de60463d-dirty |
-| headroom.margin_core_mv | 42.29 |  |  | `signoff sim crossings/crossings.toml headroom --corner slow_hot_high --out build/crossings/runs/slow_hot_high/headroom -j 1 --samples 0` at 99de60463d-dirty |
-| headroom.margin_lo_mv | 85.88 |  |  | `signoff sim crossings/crossings.toml headroom --corner slow_hot_high --out build/crossings/runs/slow_hot_high/headroom -j 1 --samples 0` at 99de60463d-dirty |
-| headroom.margin_mv | 42.29 | >= 50 mV | missed on the schematic | `signoff sim crossings/crossings.toml headroom --corner slow_hot_high --out build/crossings/runs/slow_hot_high/headroom -j 1 --samples 0` at 99de60463d-dirty |
-| hpf.band_gain_db | 35.604 |  |  | `signoff sim crossings/crossings.toml hpf --corner slow_hot_high --out build/crossings/runs/slow_hot_high/hpf -j 1 --samples 0` at 99de60463d-dirty |
-| hpf.corner_khz | 15.38 | <= 50 kHz | met on the schematic | `signoff sim crossings/crossings.toml hpf --corner slow_hot_high --out build/crossings/runs/slow_hot_high/hpf -j 1 --samples 0` at 99de60463d-dirty |
-| pdn.idd_ua | 0.29395 | <= 2 uA | met on the schematic | `signoff sim crossings/crossings.toml pdn --corner slow_hot_high --out build/crossings/runs/slow_hot_high/pdn -j 1 --samples 0` at 99de60463d-dirty |
-| cmwake.settle_ns | 169.62 | <= 200 ns | met on the schematic | `signoff sim crossings/crossings.toml cmwake --corner slow_hot_high --out build/crossings/runs/slow_hot_high/cmwake -j 1 --samples 0` at 99de60463d-dirty |
-| cmfb_loop.pm_cmfb_deg | 62.8 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_hot_high --out build/crossings/runs/slow_hot_high/cmfb_loop -j 1 --samples 0` at 99de60463d-dirty |
-| cmfb_loop.dc_gain_cmfb | 640.5 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_hot_high --out build/crossings/runs/slow_hot_high/cmfb_loop -j 1 --samples 0` at 99de60463d-dirty |
-| cmfb_loop.pm_deg | 62.8 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_hot_high --out build/crossings/runs/slow_hot_high/cmfb_loop -j 1 --samples 0` at 99de60463d-dirty |
-| offset_loop.pm_bypass_off_deg | 90.92 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_hot_high --out build/crossings/runs/slow_hot_high/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
-| offset_loop.dc_gain_bypass_off | 36.27 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_hot_high --out build/crossings/runs/slow_hot_high/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
-| offset_loop.pm_bypass_on_deg | 85.14 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_hot_high --out build/crossings/runs/slow_hot_high/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
-| offset_loop.dc_gain_bypass_on | 36.27 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_hot_high --out build/crossings/runs/slow_hot_high/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
-| offset_loop.pm_deg | 85.14 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml offset_loop --corner slow_hot_high --out build/crossings/runs/slow_hot_high/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
-| lo_rail.pm_rail_deg | 68.88 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner slow_hot_high --out build/crossings/runs/slow_hot_high/lo_rail -j 1 --samples 0` at 99de60463d-dirty |
-| lo_rail.dc_gain_rail | 25.35 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner slow_hot_high --out build/crossings/runs/slow_hot_high/lo_rail -j 1 --samples 0` at 99de60463d-dirty |
-| lo_rail.pm_deg | 68.88 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml lo_rail --corner slow_hot_high --out build/crossings/runs/slow_hot_high/lo_rail -j 1 --samples 0` at 99de60463d-dirty |
-| bypass.step_uv | 0.0001022 | <= 50 uV | met on the schematic | `signoff sim crossings/crossings.toml bypass --corner slow_hot_high --out build/crossings/runs/slow_hot_high/bypass -j 1 --samples 0` at 99de60463d-dirty |
+| mixer.tailp_min_v | 0.17682 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_hot_high --out build/crossings/runs/slow_hot_high/mixer -j 1 --samples 0` at 5db25ecc99 |
+| mixer.tailn_min_v | 0.17696 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_hot_high --out build/crossings/runs/slow_hot_high/mixer -j 1 --samples 0` at 5db25ecc99 |
+| mixer.tailp_mean_v | 0.22731 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_hot_high --out build/crossings/runs/slow_hot_high/mixer -j 1 --samples 0` at 5db25ecc99 |
+| mixer.gate_mv | 1.1035 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_hot_high --out build/crossings/runs/slow_hot_high/mixer -j 1 --samples 0` at 5db25ecc99 |
+| mixer.if_mv | 17.895 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_hot_high --out build/crossings/runs/slow_hot_high/mixer -j 1 --samples 0` at 5db25ecc99 |
+| mixer.gain_db | 24.199 | >= 18 dB | met on the schematic | `signoff sim crossings/crossings.toml mixer --corner slow_hot_high --out build/crossings/runs/slow_hot_high/mixer -j 1 --samples 0` at 5db25ecc99 |
+| offset.offset_phase1_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_hot_high --out build/crossings/runs/slow_hot_high/offset -j 1 --samples 0` at 5db25ecc99 |
+| offset.offset_phase2_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_hot_high --out build/crossings/runs/slow_hot_high/offset -j 1 --samples 0` at 5db25ecc99 |
+| offset.offset_mv | 0 | <= 5 mV | met on the schematic | `signoff sim crossings/crossings.toml offset --corner slow_hot_high --out build/crossings/runs/slow_hot_high/offset -j 1 --samples 0` at 5db25ecc99 |
+| offset.load_share_pct | 47.8 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_hot_high --out build/crossings/runs/slow_hot_high/offset -j 1 --samples 0` at 5db25ecc99 |
+| headroom.margin_core_mv | 58.18 |  |  | `signoff sim crossings/crossings.toml headroom --corner slow_hot_high --out build/crossings/runs/slow_hot_high/headroom -j 1 --samples 0` at 5db25ecc99 |
+| headroom.margin_lo_mv | 85.88 |  |  | `signoff sim crossings/crossings.toml headroom --corner slow_hot_high --out build/crossings/runs/slow_hot_high/headroom -j 1 --samples 0` at 5db25ecc99 |
+| headroom.margin_mv | 58.18 | >= 50 mV | met on the schematic | `signoff sim crossings/crossings.toml headroom --corner slow_hot_high --out build/crossings/runs/slow_hot_high/headroom -j 1 --samples 0` at 5db25ecc99 |
+| hpf.band_gain_db | 35.616 |  |  | `signoff sim crossings/crossings.toml hpf --corner slow_hot_high --out build/crossings/runs/slow_hot_high/hpf -j 1 --samples 0` at 5db25ecc99 |
+| hpf.corner_khz | 15.671 | <= 50 kHz | met on the schematic | `signoff sim crossings/crossings.toml hpf --corner slow_hot_high --out build/crossings/runs/slow_hot_high/hpf -j 1 --samples 0` at 5db25ecc99 |
+| pdn.idd_ua | 0.29554 | <= 2 uA | met on the schematic | `signoff sim crossings/crossings.toml pdn --corner slow_hot_high --out build/crossings/runs/slow_hot_high/pdn -j 1 --samples 0` at 5db25ecc99 |
+| cmwake.settle_ns | 169.41 | <= 200 ns | met on the schematic | `signoff sim crossings/crossings.toml cmwake --corner slow_hot_high --out build/crossings/runs/slow_hot_high/cmwake -j 1 --samples 0` at 5db25ecc99 |
+| cmfb_loop.pm_cmfb_deg | 62.63 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_hot_high --out build/crossings/runs/slow_hot_high/cmfb_loop -j 1 --samples 0` at 5db25ecc99 |
+| cmfb_loop.dc_gain_cmfb | 657.3 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_hot_high --out build/crossings/runs/slow_hot_high/cmfb_loop -j 1 --samples 0` at 5db25ecc99 |
+| cmfb_loop.pm_deg | 62.63 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_hot_high --out build/crossings/runs/slow_hot_high/cmfb_loop -j 1 --samples 0` at 5db25ecc99 |
+| offset_loop.pm_bypass_off_deg | 90.87 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_hot_high --out build/crossings/runs/slow_hot_high/offset_loop -j 1 --samples 0` at 5db25ecc99 |
+| offset_loop.dc_gain_bypass_off | 37 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_hot_high --out build/crossings/runs/slow_hot_high/offset_loop -j 1 --samples 0` at 5db25ecc99 |
+| offset_loop.pm_bypass_on_deg | 85.01 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_hot_high --out build/crossings/runs/slow_hot_high/offset_loop -j 1 --samples 0` at 5db25ecc99 |
+| offset_loop.dc_gain_bypass_on | 37.01 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_hot_high --out build/crossings/runs/slow_hot_high/offset_loop -j 1 --samples 0` at 5db25ecc99 |
+| offset_loop.pm_deg | 85.01 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml offset_loop --corner slow_hot_high --out build/crossings/runs/slow_hot_high/offset_loop -j 1 --samples 0` at 5db25ecc99 |
+| lo_rail.pm_rail_deg | 68.88 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner slow_hot_high --out build/crossings/runs/slow_hot_high/lo_rail -j 1 --samples 0` at 5db25ecc99 |
+| lo_rail.dc_gain_rail | 25.35 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner slow_hot_high --out build/crossings/runs/slow_hot_high/lo_rail -j 1 --samples 0` at 5db25ecc99 |
+| lo_rail.pm_deg | 68.88 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml lo_rail --corner slow_hot_high --out build/crossings/runs/slow_hot_high/lo_rail -j 1 --samples 0` at 5db25ecc99 |
+| bypass.step_uv | 0.0001135 | <= 50 uV | met on the schematic | `signoff sim crossings/crossings.toml bypass --corner slow_hot_high --out build/crossings/runs/slow_hot_high/bypass -j 1 --samples 0` at 5db25ecc99 |
 
 ## fast_cold_low
 
@@ -93,35 +93,35 @@ The crossing is ff, 1.08 V, -40 C, bcs passives.
 
 | Figure | Value | Limit | Met | Run |
 |---|---|---|---|---|
-| mixer.tailp_min_v | 0.13698 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_cold_low --out build/crossings/runs/fast_cold_low/mixer -j 1 --samples 0` at 99de60463d-dirty |
-| mixer.tailn_min_v | 0.13707 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_cold_low --out build/crossings/runs/fast_cold_low/mixer -j 1 --samples 0` at 99de60463d-dirty |
-| mixer.tailp_mean_v | 0.18202 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_cold_low --out build/crossings/runs/fast_cold_low/mixer -j 1 --samples 0` at 99de60463d-dirty |
-| mixer.gate_mv | 1.037 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_cold_low --out build/crossings/runs/fast_cold_low/mixer -j 1 --samples 0` at 99de60463d-dirty |
-| mixer.if_mv | 21.65 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_cold_low --out build/crossings/runs/fast_cold_low/mixer -j 1 --samples 0` at 99de60463d-dirty |
-| mixer.gain_db | 26.394 | >= 18 dB | met on the schematic | `signoff sim crossings/crossings.toml mixer --corner fast_cold_low --out build/crossings/runs/fast_cold_low/mixer -j 1 --samples 0` at 99de60463d-dirty |
-| offset.offset_phase1_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_cold_low --out build/crossings/runs/fast_cold_low/offset -j 1 --samples 0` at 99de60463d-dirty |
-| offset.offset_phase2_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_cold_low --out build/crossings/runs/fast_cold_low/offset -j 1 --samples 0` at 99de60463d-dirty |
-| offset.offset_mv | 0 | <= 5 mV | met on the schematic | `signoff sim crossings/crossings.toml offset --corner fast_cold_low --out build/crossings/runs/fast_cold_low/offset -j 1 --samples 0` at 99de60463d-dirty |
-| offset.load_share_pct | 46.08 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_cold_low --out build/crossings/runs/fast_cold_low/offset -j 1 --samples 0` at 99de60463d-dirty |
-| headroom.margin_core_mv | 108.9 |  |  | `signoff sim crossings/crossings.toml headroom --corner fast_cold_low --out build/crossings/runs/fast_cold_low/headroom -j 1 --samples 0` at 99de60463d-dirty |
-| headroom.margin_lo_mv | 158.9 |  |  | `signoff sim crossings/crossings.toml headroom --corner fast_cold_low --out build/crossings/runs/fast_cold_low/headroom -j 1 --samples 0` at 99de60463d-dirty |
-| headroom.margin_mv | 108.9 | >= 50 mV | met on the schematic | `signoff sim crossings/crossings.toml headroom --corner fast_cold_low --out build/crossings/runs/fast_cold_low/headroom -j 1 --samples 0` at 99de60463d-dirty |
-| hpf.band_gain_db | 36.075 |  |  | `signoff sim crossings/crossings.toml hpf --corner fast_cold_low --out build/crossings/runs/fast_cold_low/hpf -j 1 --samples 0` at 99de60463d-dirty |
-| hpf.corner_khz | 28.541 | <= 50 kHz | met on the schematic | `signoff sim crossings/crossings.toml hpf --corner fast_cold_low --out build/crossings/runs/fast_cold_low/hpf -j 1 --samples 0` at 99de60463d-dirty |
-| pdn.idd_ua | 0.30968 | <= 2 uA | met on the schematic | `signoff sim crossings/crossings.toml pdn --corner fast_cold_low --out build/crossings/runs/fast_cold_low/pdn -j 1 --samples 0` at 99de60463d-dirty |
-| cmwake.settle_ns | 138.28 | <= 200 ns | met on the schematic | `signoff sim crossings/crossings.toml cmwake --corner fast_cold_low --out build/crossings/runs/fast_cold_low/cmwake -j 1 --samples 0` at 99de60463d-dirty |
-| cmfb_loop.pm_cmfb_deg | 52.47 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_cold_low --out build/crossings/runs/fast_cold_low/cmfb_loop -j 1 --samples 0` at 99de60463d-dirty |
-| cmfb_loop.dc_gain_cmfb | 871 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_cold_low --out build/crossings/runs/fast_cold_low/cmfb_loop -j 1 --samples 0` at 99de60463d-dirty |
-| cmfb_loop.pm_deg | 52.47 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_cold_low --out build/crossings/runs/fast_cold_low/cmfb_loop -j 1 --samples 0` at 99de60463d-dirty |
-| offset_loop.pm_bypass_off_deg | 90.2 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_cold_low --out build/crossings/runs/fast_cold_low/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
-| offset_loop.dc_gain_bypass_off | 45.15 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_cold_low --out build/crossings/runs/fast_cold_low/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
-| offset_loop.pm_bypass_on_deg | 80.89 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_cold_low --out build/crossings/runs/fast_cold_low/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
-| offset_loop.dc_gain_bypass_on | 45.16 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_cold_low --out build/crossings/runs/fast_cold_low/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
-| offset_loop.pm_deg | 80.89 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml offset_loop --corner fast_cold_low --out build/crossings/runs/fast_cold_low/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
-| lo_rail.pm_rail_deg | 63.65 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner fast_cold_low --out build/crossings/runs/fast_cold_low/lo_rail -j 1 --samples 0` at 99de60463d-dirty |
-| lo_rail.dc_gain_rail | 26.91 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner fast_cold_low --out build/crossings/runs/fast_cold_low/lo_rail -j 1 --samples 0` at 99de60463d-dirty |
-| lo_rail.pm_deg | 63.65 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml lo_rail --corner fast_cold_low --out build/crossings/runs/fast_cold_low/lo_rail -j 1 --samples 0` at 99de60463d-dirty |
-| bypass.step_uv | 6.079e-06 | <= 50 uV | met on the schematic | `signoff sim crossings/crossings.toml bypass --corner fast_cold_low --out build/crossings/runs/fast_cold_low/bypass -j 1 --samples 0` at 99de60463d-dirty |
+| mixer.tailp_min_v | 0.13698 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_cold_low --out build/crossings/runs/fast_cold_low/mixer -j 1 --samples 0` at 5db25ecc99 |
+| mixer.tailn_min_v | 0.13707 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_cold_low --out build/crossings/runs/fast_cold_low/mixer -j 1 --samples 0` at 5db25ecc99 |
+| mixer.tailp_mean_v | 0.18203 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_cold_low --out build/crossings/runs/fast_cold_low/mixer -j 1 --samples 0` at 5db25ecc99 |
+| mixer.gate_mv | 1.037 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_cold_low --out build/crossings/runs/fast_cold_low/mixer -j 1 --samples 0` at 5db25ecc99 |
+| mixer.if_mv | 21.67 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_cold_low --out build/crossings/runs/fast_cold_low/mixer -j 1 --samples 0` at 5db25ecc99 |
+| mixer.gain_db | 26.402 | >= 18 dB | met on the schematic | `signoff sim crossings/crossings.toml mixer --corner fast_cold_low --out build/crossings/runs/fast_cold_low/mixer -j 1 --samples 0` at 5db25ecc99 |
+| offset.offset_phase1_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_cold_low --out build/crossings/runs/fast_cold_low/offset -j 1 --samples 0` at 5db25ecc99 |
+| offset.offset_phase2_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_cold_low --out build/crossings/runs/fast_cold_low/offset -j 1 --samples 0` at 5db25ecc99 |
+| offset.offset_mv | 0 | <= 5 mV | met on the schematic | `signoff sim crossings/crossings.toml offset --corner fast_cold_low --out build/crossings/runs/fast_cold_low/offset -j 1 --samples 0` at 5db25ecc99 |
+| offset.load_share_pct | 44.85 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_cold_low --out build/crossings/runs/fast_cold_low/offset -j 1 --samples 0` at 5db25ecc99 |
+| headroom.margin_core_mv | 108.9 |  |  | `signoff sim crossings/crossings.toml headroom --corner fast_cold_low --out build/crossings/runs/fast_cold_low/headroom -j 1 --samples 0` at 5db25ecc99 |
+| headroom.margin_lo_mv | 158.9 |  |  | `signoff sim crossings/crossings.toml headroom --corner fast_cold_low --out build/crossings/runs/fast_cold_low/headroom -j 1 --samples 0` at 5db25ecc99 |
+| headroom.margin_mv | 108.9 | >= 50 mV | met on the schematic | `signoff sim crossings/crossings.toml headroom --corner fast_cold_low --out build/crossings/runs/fast_cold_low/headroom -j 1 --samples 0` at 5db25ecc99 |
+| hpf.band_gain_db | 36.09 |  |  | `signoff sim crossings/crossings.toml hpf --corner fast_cold_low --out build/crossings/runs/fast_cold_low/hpf -j 1 --samples 0` at 5db25ecc99 |
+| hpf.corner_khz | 29.035 | <= 50 kHz | met on the schematic | `signoff sim crossings/crossings.toml hpf --corner fast_cold_low --out build/crossings/runs/fast_cold_low/hpf -j 1 --samples 0` at 5db25ecc99 |
+| pdn.idd_ua | 0.3092 | <= 2 uA | met on the schematic | `signoff sim crossings/crossings.toml pdn --corner fast_cold_low --out build/crossings/runs/fast_cold_low/pdn -j 1 --samples 0` at 5db25ecc99 |
+| cmwake.settle_ns | 137.88 | <= 200 ns | met on the schematic | `signoff sim crossings/crossings.toml cmwake --corner fast_cold_low --out build/crossings/runs/fast_cold_low/cmwake -j 1 --samples 0` at 5db25ecc99 |
+| cmfb_loop.pm_cmfb_deg | 52.3 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_cold_low --out build/crossings/runs/fast_cold_low/cmfb_loop -j 1 --samples 0` at 5db25ecc99 |
+| cmfb_loop.dc_gain_cmfb | 731.3 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_cold_low --out build/crossings/runs/fast_cold_low/cmfb_loop -j 1 --samples 0` at 5db25ecc99 |
+| cmfb_loop.pm_deg | 52.3 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_cold_low --out build/crossings/runs/fast_cold_low/cmfb_loop -j 1 --samples 0` at 5db25ecc99 |
+| offset_loop.pm_bypass_off_deg | 90.16 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_cold_low --out build/crossings/runs/fast_cold_low/offset_loop -j 1 --samples 0` at 5db25ecc99 |
+| offset_loop.dc_gain_bypass_off | 45.93 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_cold_low --out build/crossings/runs/fast_cold_low/offset_loop -j 1 --samples 0` at 5db25ecc99 |
+| offset_loop.pm_bypass_on_deg | 80.73 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_cold_low --out build/crossings/runs/fast_cold_low/offset_loop -j 1 --samples 0` at 5db25ecc99 |
+| offset_loop.dc_gain_bypass_on | 45.93 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_cold_low --out build/crossings/runs/fast_cold_low/offset_loop -j 1 --samples 0` at 5db25ecc99 |
+| offset_loop.pm_deg | 80.73 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml offset_loop --corner fast_cold_low --out build/crossings/runs/fast_cold_low/offset_loop -j 1 --samples 0` at 5db25ecc99 |
+| lo_rail.pm_rail_deg | 63.65 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner fast_cold_low --out build/crossings/runs/fast_cold_low/lo_rail -j 1 --samples 0` at 5db25ecc99 |
+| lo_rail.dc_gain_rail | 26.91 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner fast_cold_low --out build/crossings/runs/fast_cold_low/lo_rail -j 1 --samples 0` at 5db25ecc99 |
+| lo_rail.pm_deg | 63.65 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml lo_rail --corner fast_cold_low --out build/crossings/runs/fast_cold_low/lo_rail -j 1 --samples 0` at 5db25ecc99 |
+| bypass.step_uv | 1.012e-05 | <= 50 uV | met on the schematic | `signoff sim crossings/crossings.toml bypass --corner fast_cold_low --out build/crossings/runs/fast_cold_low/bypass -j 1 --samples 0` at 5db25ecc99 |
 
 ## fast_cold_high
 
@@ -129,35 +129,35 @@ The crossing is ff, 1.32 V, -40 C, bcs passives.
 
 | Figure | Value | Limit | Met | Run |
 |---|---|---|---|---|
-| mixer.tailp_min_v | 0.14774 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_cold_high --out build/crossings/runs/fast_cold_high/mixer -j 1 --samples 0` at 99de60463d-dirty |
-| mixer.tailn_min_v | 0.14785 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_cold_high --out build/crossings/runs/fast_cold_high/mixer -j 1 --samples 0` at 99de60463d-dirty |
-| mixer.tailp_mean_v | 0.19808 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_cold_high --out build/crossings/runs/fast_cold_high/mixer -j 1 --samples 0` at 99de60463d-dirty |
-| mixer.gate_mv | 1.0247 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_cold_high --out build/crossings/runs/fast_cold_high/mixer -j 1 --samples 0` at 99de60463d-dirty |
-| mixer.if_mv | 24.151 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_cold_high --out build/crossings/runs/fast_cold_high/mixer -j 1 --samples 0` at 99de60463d-dirty |
-| mixer.gain_db | 27.447 | >= 18 dB | met on the schematic | `signoff sim crossings/crossings.toml mixer --corner fast_cold_high --out build/crossings/runs/fast_cold_high/mixer -j 1 --samples 0` at 99de60463d-dirty |
-| offset.offset_phase1_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_cold_high --out build/crossings/runs/fast_cold_high/offset -j 1 --samples 0` at 99de60463d-dirty |
-| offset.offset_phase2_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_cold_high --out build/crossings/runs/fast_cold_high/offset -j 1 --samples 0` at 99de60463d-dirty |
-| offset.offset_mv | 0 | <= 5 mV | met on the schematic | `signoff sim crossings/crossings.toml offset --corner fast_cold_high --out build/crossings/runs/fast_cold_high/offset -j 1 --samples 0` at 99de60463d-dirty |
-| offset.load_share_pct | 45.76 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_cold_high --out build/crossings/runs/fast_cold_high/offset -j 1 --samples 0` at 99de60463d-dirty |
-| headroom.margin_core_mv | 122.3 |  |  | `signoff sim crossings/crossings.toml headroom --corner fast_cold_high --out build/crossings/runs/fast_cold_high/headroom -j 1 --samples 0` at 99de60463d-dirty |
-| headroom.margin_lo_mv | 183.5 |  |  | `signoff sim crossings/crossings.toml headroom --corner fast_cold_high --out build/crossings/runs/fast_cold_high/headroom -j 1 --samples 0` at 99de60463d-dirty |
-| headroom.margin_mv | 122.3 | >= 50 mV | met on the schematic | `signoff sim crossings/crossings.toml headroom --corner fast_cold_high --out build/crossings/runs/fast_cold_high/headroom -j 1 --samples 0` at 99de60463d-dirty |
-| hpf.band_gain_db | 37.498 |  |  | `signoff sim crossings/crossings.toml hpf --corner fast_cold_high --out build/crossings/runs/fast_cold_high/hpf -j 1 --samples 0` at 99de60463d-dirty |
-| hpf.corner_khz | 34.605 | <= 50 kHz | met on the schematic | `signoff sim crossings/crossings.toml hpf --corner fast_cold_high --out build/crossings/runs/fast_cold_high/hpf -j 1 --samples 0` at 99de60463d-dirty |
-| pdn.idd_ua | 0.43955 | <= 2 uA | met on the schematic | `signoff sim crossings/crossings.toml pdn --corner fast_cold_high --out build/crossings/runs/fast_cold_high/pdn -j 1 --samples 0` at 99de60463d-dirty |
-| cmwake.settle_ns | 132.14 | <= 200 ns | met on the schematic | `signoff sim crossings/crossings.toml cmwake --corner fast_cold_high --out build/crossings/runs/fast_cold_high/cmwake -j 1 --samples 0` at 99de60463d-dirty |
-| cmfb_loop.pm_cmfb_deg | 50.16 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_cold_high --out build/crossings/runs/fast_cold_high/cmfb_loop -j 1 --samples 0` at 99de60463d-dirty |
-| cmfb_loop.dc_gain_cmfb | 687.6 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_cold_high --out build/crossings/runs/fast_cold_high/cmfb_loop -j 1 --samples 0` at 99de60463d-dirty |
-| cmfb_loop.pm_deg | 50.16 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_cold_high --out build/crossings/runs/fast_cold_high/cmfb_loop -j 1 --samples 0` at 99de60463d-dirty |
-| offset_loop.pm_bypass_off_deg | 89.75 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_cold_high --out build/crossings/runs/fast_cold_high/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
-| offset_loop.dc_gain_bypass_off | 54.67 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_cold_high --out build/crossings/runs/fast_cold_high/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
-| offset_loop.pm_bypass_on_deg | 78.16 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_cold_high --out build/crossings/runs/fast_cold_high/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
-| offset_loop.dc_gain_bypass_on | 54.69 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_cold_high --out build/crossings/runs/fast_cold_high/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
-| offset_loop.pm_deg | 78.16 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml offset_loop --corner fast_cold_high --out build/crossings/runs/fast_cold_high/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
-| lo_rail.pm_rail_deg | 51.77 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner fast_cold_high --out build/crossings/runs/fast_cold_high/lo_rail -j 1 --samples 0` at 99de60463d-dirty |
-| lo_rail.dc_gain_rail | 42.15 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner fast_cold_high --out build/crossings/runs/fast_cold_high/lo_rail -j 1 --samples 0` at 99de60463d-dirty |
-| lo_rail.pm_deg | 51.77 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml lo_rail --corner fast_cold_high --out build/crossings/runs/fast_cold_high/lo_rail -j 1 --samples 0` at 99de60463d-dirty |
-| bypass.step_uv | 0.0001557 | <= 50 uV | met on the schematic | `signoff sim crossings/crossings.toml bypass --corner fast_cold_high --out build/crossings/runs/fast_cold_high/bypass -j 1 --samples 0` at 99de60463d-dirty |
+| mixer.tailp_min_v | 0.14775 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_cold_high --out build/crossings/runs/fast_cold_high/mixer -j 1 --samples 0` at 5db25ecc99 |
+| mixer.tailn_min_v | 0.14785 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_cold_high --out build/crossings/runs/fast_cold_high/mixer -j 1 --samples 0` at 5db25ecc99 |
+| mixer.tailp_mean_v | 0.19809 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_cold_high --out build/crossings/runs/fast_cold_high/mixer -j 1 --samples 0` at 5db25ecc99 |
+| mixer.gate_mv | 1.0247 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_cold_high --out build/crossings/runs/fast_cold_high/mixer -j 1 --samples 0` at 5db25ecc99 |
+| mixer.if_mv | 24.162 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_cold_high --out build/crossings/runs/fast_cold_high/mixer -j 1 --samples 0` at 5db25ecc99 |
+| mixer.gain_db | 27.451 | >= 18 dB | met on the schematic | `signoff sim crossings/crossings.toml mixer --corner fast_cold_high --out build/crossings/runs/fast_cold_high/mixer -j 1 --samples 0` at 5db25ecc99 |
+| offset.offset_phase1_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_cold_high --out build/crossings/runs/fast_cold_high/offset -j 1 --samples 0` at 5db25ecc99 |
+| offset.offset_phase2_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_cold_high --out build/crossings/runs/fast_cold_high/offset -j 1 --samples 0` at 5db25ecc99 |
+| offset.offset_mv | 0 | <= 5 mV | met on the schematic | `signoff sim crossings/crossings.toml offset --corner fast_cold_high --out build/crossings/runs/fast_cold_high/offset -j 1 --samples 0` at 5db25ecc99 |
+| offset.load_share_pct | 44.81 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_cold_high --out build/crossings/runs/fast_cold_high/offset -j 1 --samples 0` at 5db25ecc99 |
+| headroom.margin_core_mv | 122.3 |  |  | `signoff sim crossings/crossings.toml headroom --corner fast_cold_high --out build/crossings/runs/fast_cold_high/headroom -j 1 --samples 0` at 5db25ecc99 |
+| headroom.margin_lo_mv | 183.5 |  |  | `signoff sim crossings/crossings.toml headroom --corner fast_cold_high --out build/crossings/runs/fast_cold_high/headroom -j 1 --samples 0` at 5db25ecc99 |
+| headroom.margin_mv | 122.3 | >= 50 mV | met on the schematic | `signoff sim crossings/crossings.toml headroom --corner fast_cold_high --out build/crossings/runs/fast_cold_high/headroom -j 1 --samples 0` at 5db25ecc99 |
+| hpf.band_gain_db | 37.506 |  |  | `signoff sim crossings/crossings.toml hpf --corner fast_cold_high --out build/crossings/runs/fast_cold_high/hpf -j 1 --samples 0` at 5db25ecc99 |
+| hpf.corner_khz | 35.014 | <= 50 kHz | met on the schematic | `signoff sim crossings/crossings.toml hpf --corner fast_cold_high --out build/crossings/runs/fast_cold_high/hpf -j 1 --samples 0` at 5db25ecc99 |
+| pdn.idd_ua | 0.4389 | <= 2 uA | met on the schematic | `signoff sim crossings/crossings.toml pdn --corner fast_cold_high --out build/crossings/runs/fast_cold_high/pdn -j 1 --samples 0` at 5db25ecc99 |
+| cmwake.settle_ns | 131.93 | <= 200 ns | met on the schematic | `signoff sim crossings/crossings.toml cmwake --corner fast_cold_high --out build/crossings/runs/fast_cold_high/cmwake -j 1 --samples 0` at 5db25ecc99 |
+| cmfb_loop.pm_cmfb_deg | 50.02 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_cold_high --out build/crossings/runs/fast_cold_high/cmfb_loop -j 1 --samples 0` at 5db25ecc99 |
+| cmfb_loop.dc_gain_cmfb | 649.2 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_cold_high --out build/crossings/runs/fast_cold_high/cmfb_loop -j 1 --samples 0` at 5db25ecc99 |
+| cmfb_loop.pm_deg | 50.02 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_cold_high --out build/crossings/runs/fast_cold_high/cmfb_loop -j 1 --samples 0` at 5db25ecc99 |
+| offset_loop.pm_bypass_off_deg | 89.72 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_cold_high --out build/crossings/runs/fast_cold_high/offset_loop -j 1 --samples 0` at 5db25ecc99 |
+| offset_loop.dc_gain_bypass_off | 55.36 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_cold_high --out build/crossings/runs/fast_cold_high/offset_loop -j 1 --samples 0` at 5db25ecc99 |
+| offset_loop.pm_bypass_on_deg | 78.03 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_cold_high --out build/crossings/runs/fast_cold_high/offset_loop -j 1 --samples 0` at 5db25ecc99 |
+| offset_loop.dc_gain_bypass_on | 55.38 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_cold_high --out build/crossings/runs/fast_cold_high/offset_loop -j 1 --samples 0` at 5db25ecc99 |
+| offset_loop.pm_deg | 78.03 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml offset_loop --corner fast_cold_high --out build/crossings/runs/fast_cold_high/offset_loop -j 1 --samples 0` at 5db25ecc99 |
+| lo_rail.pm_rail_deg | 51.77 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner fast_cold_high --out build/crossings/runs/fast_cold_high/lo_rail -j 1 --samples 0` at 5db25ecc99 |
+| lo_rail.dc_gain_rail | 42.15 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner fast_cold_high --out build/crossings/runs/fast_cold_high/lo_rail -j 1 --samples 0` at 5db25ecc99 |
+| lo_rail.pm_deg | 51.77 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml lo_rail --corner fast_cold_high --out build/crossings/runs/fast_cold_high/lo_rail -j 1 --samples 0` at 5db25ecc99 |
+| bypass.step_uv | 0.0001645 | <= 50 uV | met on the schematic | `signoff sim crossings/crossings.toml bypass --corner fast_cold_high --out build/crossings/runs/fast_cold_high/bypass -j 1 --samples 0` at 5db25ecc99 |
 
 ## slow_bcs_low
 
@@ -165,35 +165,35 @@ The crossing is ss, 1.08 V, -40 C, bcs passives.
 
 | Figure | Value | Limit | Met | Run |
 |---|---|---|---|---|
-| mixer.tailp_min_v | 0.13612 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/mixer -j 1 --samples 0` at 99de60463d-dirty |
-| mixer.tailn_min_v | 0.13619 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/mixer -j 1 --samples 0` at 99de60463d-dirty |
-| mixer.tailp_mean_v | 0.17119 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/mixer -j 1 --samples 0` at 99de60463d-dirty |
-| mixer.gate_mv | 1.0734 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/mixer -j 1 --samples 0` at 99de60463d-dirty |
-| mixer.if_mv | 21.247 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/mixer -j 1 --samples 0` at 99de60463d-dirty |
-| mixer.gain_db | 25.93 | >= 18 dB | met on the schematic | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/mixer -j 1 --samples 0` at 99de60463d-dirty |
-| offset.offset_phase1_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/offset -j 1 --samples 0` at 99de60463d-dirty |
-| offset.offset_phase2_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/offset -j 1 --samples 0` at 99de60463d-dirty |
-| offset.offset_mv | 0 | <= 5 mV | met on the schematic | `signoff sim crossings/crossings.toml offset --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/offset -j 1 --samples 0` at 99de60463d-dirty |
-| offset.load_share_pct | 44.98 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/offset -j 1 --samples 0` at 99de60463d-dirty |
-| headroom.margin_core_mv | 62.5 |  |  | `signoff sim crossings/crossings.toml headroom --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/headroom -j 1 --samples 0` at 99de60463d-dirty |
-| headroom.margin_lo_mv | 116.2 |  |  | `signoff sim crossings/crossings.toml headroom --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/headroom -j 1 --samples 0` at 99de60463d-dirty |
-| headroom.margin_mv | 62.5 | >= 50 mV | met on the schematic | `signoff sim crossings/crossings.toml headroom --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/headroom -j 1 --samples 0` at 99de60463d-dirty |
-| hpf.band_gain_db | 35.756 |  |  | `signoff sim crossings/crossings.toml hpf --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/hpf -j 1 --samples 0` at 99de60463d-dirty |
-| hpf.corner_khz | 27.377 | <= 50 kHz | met on the schematic | `signoff sim crossings/crossings.toml hpf --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/hpf -j 1 --samples 0` at 99de60463d-dirty |
-| pdn.idd_ua | 0.38159 | <= 2 uA | met on the schematic | `signoff sim crossings/crossings.toml pdn --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/pdn -j 1 --samples 0` at 99de60463d-dirty |
-| cmwake.settle_ns | 163.88 | <= 200 ns | met on the schematic | `signoff sim crossings/crossings.toml cmwake --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/cmwake -j 1 --samples 0` at 99de60463d-dirty |
-| cmfb_loop.pm_cmfb_deg | 54.99 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/cmfb_loop -j 1 --samples 0` at 99de60463d-dirty |
-| cmfb_loop.dc_gain_cmfb | 682.6 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/cmfb_loop -j 1 --samples 0` at 99de60463d-dirty |
-| cmfb_loop.pm_deg | 54.99 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/cmfb_loop -j 1 --samples 0` at 99de60463d-dirty |
-| offset_loop.pm_bypass_off_deg | 90.31 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
-| offset_loop.dc_gain_bypass_off | 43.09 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
-| offset_loop.pm_bypass_on_deg | 83.98 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
-| offset_loop.dc_gain_bypass_on | 43.33 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
-| offset_loop.pm_deg | 83.98 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml offset_loop --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
-| lo_rail.pm_rail_deg | 70.6 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/lo_rail -j 1 --samples 0` at 99de60463d-dirty |
-| lo_rail.dc_gain_rail | 21.55 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/lo_rail -j 1 --samples 0` at 99de60463d-dirty |
-| lo_rail.pm_deg | 70.6 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml lo_rail --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/lo_rail -j 1 --samples 0` at 99de60463d-dirty |
-| bypass.step_uv | 5.574e-06 | <= 50 uV | met on the schematic | `signoff sim crossings/crossings.toml bypass --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/bypass -j 1 --samples 0` at 99de60463d-dirty |
+| mixer.tailp_min_v | 0.13612 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/mixer -j 1 --samples 0` at 5db25ecc99 |
+| mixer.tailn_min_v | 0.1362 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/mixer -j 1 --samples 0` at 5db25ecc99 |
+| mixer.tailp_mean_v | 0.1712 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/mixer -j 1 --samples 0` at 5db25ecc99 |
+| mixer.gate_mv | 1.0734 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/mixer -j 1 --samples 0` at 5db25ecc99 |
+| mixer.if_mv | 21.266 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/mixer -j 1 --samples 0` at 5db25ecc99 |
+| mixer.gain_db | 25.938 | >= 18 dB | met on the schematic | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/mixer -j 1 --samples 0` at 5db25ecc99 |
+| offset.offset_phase1_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/offset -j 1 --samples 0` at 5db25ecc99 |
+| offset.offset_phase2_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/offset -j 1 --samples 0` at 5db25ecc99 |
+| offset.offset_mv | 0 | <= 5 mV | met on the schematic | `signoff sim crossings/crossings.toml offset --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/offset -j 1 --samples 0` at 5db25ecc99 |
+| offset.load_share_pct | 43.66 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/offset -j 1 --samples 0` at 5db25ecc99 |
+| headroom.margin_core_mv | 62.62 |  |  | `signoff sim crossings/crossings.toml headroom --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/headroom -j 1 --samples 0` at 5db25ecc99 |
+| headroom.margin_lo_mv | 116.2 |  |  | `signoff sim crossings/crossings.toml headroom --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/headroom -j 1 --samples 0` at 5db25ecc99 |
+| headroom.margin_mv | 62.62 | >= 50 mV | met on the schematic | `signoff sim crossings/crossings.toml headroom --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/headroom -j 1 --samples 0` at 5db25ecc99 |
+| hpf.band_gain_db | 35.77 |  |  | `signoff sim crossings/crossings.toml hpf --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/hpf -j 1 --samples 0` at 5db25ecc99 |
+| hpf.corner_khz | 27.842 | <= 50 kHz | met on the schematic | `signoff sim crossings/crossings.toml hpf --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/hpf -j 1 --samples 0` at 5db25ecc99 |
+| pdn.idd_ua | 0.38145 | <= 2 uA | met on the schematic | `signoff sim crossings/crossings.toml pdn --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/pdn -j 1 --samples 0` at 5db25ecc99 |
+| cmwake.settle_ns | 163.08 | <= 200 ns | met on the schematic | `signoff sim crossings/crossings.toml cmwake --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/cmwake -j 1 --samples 0` at 5db25ecc99 |
+| cmfb_loop.pm_cmfb_deg | 54.8 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/cmfb_loop -j 1 --samples 0` at 5db25ecc99 |
+| cmfb_loop.dc_gain_cmfb | 580.3 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/cmfb_loop -j 1 --samples 0` at 5db25ecc99 |
+| cmfb_loop.pm_deg | 54.8 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/cmfb_loop -j 1 --samples 0` at 5db25ecc99 |
+| offset_loop.pm_bypass_off_deg | 90.27 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/offset_loop -j 1 --samples 0` at 5db25ecc99 |
+| offset_loop.dc_gain_bypass_off | 43.87 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/offset_loop -j 1 --samples 0` at 5db25ecc99 |
+| offset_loop.pm_bypass_on_deg | 83.88 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/offset_loop -j 1 --samples 0` at 5db25ecc99 |
+| offset_loop.dc_gain_bypass_on | 43.87 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/offset_loop -j 1 --samples 0` at 5db25ecc99 |
+| offset_loop.pm_deg | 83.88 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml offset_loop --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/offset_loop -j 1 --samples 0` at 5db25ecc99 |
+| lo_rail.pm_rail_deg | 70.6 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/lo_rail -j 1 --samples 0` at 5db25ecc99 |
+| lo_rail.dc_gain_rail | 21.55 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/lo_rail -j 1 --samples 0` at 5db25ecc99 |
+| lo_rail.pm_deg | 70.6 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml lo_rail --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/lo_rail -j 1 --samples 0` at 5db25ecc99 |
+| bypass.step_uv | 1.237e-06 | <= 50 uV | met on the schematic | `signoff sim crossings/crossings.toml bypass --corner slow_bcs_low --out build/crossings/runs/slow_bcs_low/bypass -j 1 --samples 0` at 5db25ecc99 |
 
 ## slow_bcs_high
 
@@ -201,35 +201,35 @@ The crossing is ss, 1.32 V, -40 C, bcs passives.
 
 | Figure | Value | Limit | Met | Run |
 |---|---|---|---|---|
-| mixer.tailp_min_v | 0.14825 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/mixer -j 1 --samples 0` at 99de60463d-dirty |
-| mixer.tailn_min_v | 0.14839 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/mixer -j 1 --samples 0` at 99de60463d-dirty |
-| mixer.tailp_mean_v | 0.18838 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/mixer -j 1 --samples 0` at 99de60463d-dirty |
-| mixer.gate_mv | 1.061 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/mixer -j 1 --samples 0` at 99de60463d-dirty |
-| mixer.if_mv | 23.79 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/mixer -j 1 --samples 0` at 99de60463d-dirty |
-| mixer.gain_db | 27.014 | >= 18 dB | met on the schematic | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/mixer -j 1 --samples 0` at 99de60463d-dirty |
-| offset.offset_phase1_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/offset -j 1 --samples 0` at 99de60463d-dirty |
-| offset.offset_phase2_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/offset -j 1 --samples 0` at 99de60463d-dirty |
-| offset.offset_mv | 0 | <= 5 mV | met on the schematic | `signoff sim crossings/crossings.toml offset --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/offset -j 1 --samples 0` at 99de60463d-dirty |
-| offset.load_share_pct | 44.78 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/offset -j 1 --samples 0` at 99de60463d-dirty |
-| headroom.margin_core_mv | 65.49 |  |  | `signoff sim crossings/crossings.toml headroom --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/headroom -j 1 --samples 0` at 99de60463d-dirty |
-| headroom.margin_lo_mv | 117.5 |  |  | `signoff sim crossings/crossings.toml headroom --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/headroom -j 1 --samples 0` at 99de60463d-dirty |
-| headroom.margin_mv | 65.49 | >= 50 mV | met on the schematic | `signoff sim crossings/crossings.toml headroom --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/headroom -j 1 --samples 0` at 99de60463d-dirty |
-| hpf.band_gain_db | 37.144 |  |  | `signoff sim crossings/crossings.toml hpf --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/hpf -j 1 --samples 0` at 99de60463d-dirty |
-| hpf.corner_khz | 33.01 | <= 50 kHz | met on the schematic | `signoff sim crossings/crossings.toml hpf --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/hpf -j 1 --samples 0` at 99de60463d-dirty |
-| pdn.idd_ua | 0.40869 | <= 2 uA | met on the schematic | `signoff sim crossings/crossings.toml pdn --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/pdn -j 1 --samples 0` at 99de60463d-dirty |
-| cmwake.settle_ns | 155.91 | <= 200 ns | met on the schematic | `signoff sim crossings/crossings.toml cmwake --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/cmwake -j 1 --samples 0` at 99de60463d-dirty |
-| cmfb_loop.pm_cmfb_deg | 52.97 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/cmfb_loop -j 1 --samples 0` at 99de60463d-dirty |
-| cmfb_loop.dc_gain_cmfb | 581.5 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/cmfb_loop -j 1 --samples 0` at 99de60463d-dirty |
-| cmfb_loop.pm_deg | 52.97 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/cmfb_loop -j 1 --samples 0` at 99de60463d-dirty |
-| offset_loop.pm_bypass_off_deg | 89.87 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
-| offset_loop.dc_gain_bypass_off | 51.91 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
-| offset_loop.pm_bypass_on_deg | 79.18 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
-| offset_loop.dc_gain_bypass_on | 51.89 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
-| offset_loop.pm_deg | 79.18 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml offset_loop --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
-| lo_rail.pm_rail_deg | 55.82 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/lo_rail -j 1 --samples 0` at 99de60463d-dirty |
-| lo_rail.dc_gain_rail | 39.68 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/lo_rail -j 1 --samples 0` at 99de60463d-dirty |
-| lo_rail.pm_deg | 55.82 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml lo_rail --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/lo_rail -j 1 --samples 0` at 99de60463d-dirty |
-| bypass.step_uv | 0.0001214 | <= 50 uV | met on the schematic | `signoff sim crossings/crossings.toml bypass --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/bypass -j 1 --samples 0` at 99de60463d-dirty |
+| mixer.tailp_min_v | 0.14826 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/mixer -j 1 --samples 0` at 5db25ecc99 |
+| mixer.tailn_min_v | 0.14839 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/mixer -j 1 --samples 0` at 5db25ecc99 |
+| mixer.tailp_mean_v | 0.18839 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/mixer -j 1 --samples 0` at 5db25ecc99 |
+| mixer.gate_mv | 1.061 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/mixer -j 1 --samples 0` at 5db25ecc99 |
+| mixer.if_mv | 23.802 |  |  | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/mixer -j 1 --samples 0` at 5db25ecc99 |
+| mixer.gain_db | 27.018 | >= 18 dB | met on the schematic | `signoff sim crossings/crossings.toml mixer --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/mixer -j 1 --samples 0` at 5db25ecc99 |
+| offset.offset_phase1_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/offset -j 1 --samples 0` at 5db25ecc99 |
+| offset.offset_phase2_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/offset -j 1 --samples 0` at 5db25ecc99 |
+| offset.offset_mv | 0 | <= 5 mV | met on the schematic | `signoff sim crossings/crossings.toml offset --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/offset -j 1 --samples 0` at 5db25ecc99 |
+| offset.load_share_pct | 43.8 |  |  | `signoff sim crossings/crossings.toml offset --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/offset -j 1 --samples 0` at 5db25ecc99 |
+| headroom.margin_core_mv | 65.56 |  |  | `signoff sim crossings/crossings.toml headroom --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/headroom -j 1 --samples 0` at 5db25ecc99 |
+| headroom.margin_lo_mv | 117.5 |  |  | `signoff sim crossings/crossings.toml headroom --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/headroom -j 1 --samples 0` at 5db25ecc99 |
+| headroom.margin_mv | 65.56 | >= 50 mV | met on the schematic | `signoff sim crossings/crossings.toml headroom --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/headroom -j 1 --samples 0` at 5db25ecc99 |
+| hpf.band_gain_db | 37.151 |  |  | `signoff sim crossings/crossings.toml hpf --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/hpf -j 1 --samples 0` at 5db25ecc99 |
+| hpf.corner_khz | 33.427 | <= 50 kHz | met on the schematic | `signoff sim crossings/crossings.toml hpf --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/hpf -j 1 --samples 0` at 5db25ecc99 |
+| pdn | failed | | | `signoff sim crossings/crossings.toml pdn --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/pdn -j 1 --samples 0` at 5db25ecc99 |
+| cmwake.settle_ns | 155.3 | <= 200 ns | met on the schematic | `signoff sim crossings/crossings.toml cmwake --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/cmwake -j 1 --samples 0` at 5db25ecc99 |
+| cmfb_loop.pm_cmfb_deg | 52.82 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/cmfb_loop -j 1 --samples 0` at 5db25ecc99 |
+| cmfb_loop.dc_gain_cmfb | 548.5 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/cmfb_loop -j 1 --samples 0` at 5db25ecc99 |
+| cmfb_loop.pm_deg | 52.82 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml cmfb_loop --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/cmfb_loop -j 1 --samples 0` at 5db25ecc99 |
+| offset_loop.pm_bypass_off_deg | 89.85 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/offset_loop -j 1 --samples 0` at 5db25ecc99 |
+| offset_loop.dc_gain_bypass_off | 52.58 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/offset_loop -j 1 --samples 0` at 5db25ecc99 |
+| offset_loop.pm_bypass_on_deg | 79.06 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/offset_loop -j 1 --samples 0` at 5db25ecc99 |
+| offset_loop.dc_gain_bypass_on | 52.55 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/offset_loop -j 1 --samples 0` at 5db25ecc99 |
+| offset_loop.pm_deg | 79.06 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml offset_loop --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/offset_loop -j 1 --samples 0` at 5db25ecc99 |
+| lo_rail.pm_rail_deg | 55.82 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/lo_rail -j 1 --samples 0` at 5db25ecc99 |
+| lo_rail.dc_gain_rail | 39.68 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/lo_rail -j 1 --samples 0` at 5db25ecc99 |
+| lo_rail.pm_deg | 55.82 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml lo_rail --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/lo_rail -j 1 --samples 0` at 5db25ecc99 |
+| bypass.step_uv | 0.0001222 | <= 50 uV | met on the schematic | `signoff sim crossings/crossings.toml bypass --corner slow_bcs_high --out build/crossings/runs/slow_bcs_high/bypass -j 1 --samples 0` at 5db25ecc99 |
 
 ## fast_wcs_low
 
@@ -237,35 +237,35 @@ The crossing is ff, 1.08 V, 85 C, wcs passives.
 
 | Figure | Value | Limit | Met | Run |
 |---|---|---|---|---|
-| mixer.tailp_min_v | 0.16061 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/mixer -j 1 --samples 0` at 99de60463d-dirty |
-| mixer.tailn_min_v | 0.16077 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/mixer -j 1 --samples 0` at 99de60463d-dirty |
-| mixer.tailp_mean_v | 0.21713 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/mixer -j 1 --samples 0` at 99de60463d-dirty |
-| mixer.gate_mv | 1.0781 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/mixer -j 1 --samples 0` at 99de60463d-dirty |
-| mixer.if_mv | 16.506 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/mixer -j 1 --samples 0` at 99de60463d-dirty |
-| mixer.gain_db | 23.7 | >= 18 dB | met on the schematic | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/mixer -j 1 --samples 0` at 99de60463d-dirty |
-| offset.offset_phase1_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/offset -j 1 --samples 0` at 99de60463d-dirty |
-| offset.offset_phase2_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/offset -j 1 --samples 0` at 99de60463d-dirty |
-| offset.offset_mv | 0 | <= 5 mV | met on the schematic | `signoff sim crossings/crossings.toml offset --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/offset -j 1 --samples 0` at 99de60463d-dirty |
-| offset.load_share_pct | 51.37 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/offset -j 1 --samples 0` at 99de60463d-dirty |
-| headroom.margin_core_mv | 34.84 |  |  | `signoff sim crossings/crossings.toml headroom --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/headroom -j 1 --samples 0` at 99de60463d-dirty |
-| headroom.margin_lo_mv | 76.25 |  |  | `signoff sim crossings/crossings.toml headroom --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/headroom -j 1 --samples 0` at 99de60463d-dirty |
-| headroom.margin_mv | 34.84 | >= 50 mV | missed on the schematic | `signoff sim crossings/crossings.toml headroom --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/headroom -j 1 --samples 0` at 99de60463d-dirty |
-| hpf.band_gain_db | 34.335 |  |  | `signoff sim crossings/crossings.toml hpf --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/hpf -j 1 --samples 0` at 99de60463d-dirty |
-| hpf.corner_khz | 12.895 | <= 50 kHz | met on the schematic | `signoff sim crossings/crossings.toml hpf --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/hpf -j 1 --samples 0` at 99de60463d-dirty |
-| pdn.idd_ua | 0.85594 | <= 2 uA | met on the schematic | `signoff sim crossings/crossings.toml pdn --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/pdn -j 1 --samples 0` at 99de60463d-dirty |
-| cmwake.settle_ns | 158.78 | <= 200 ns | met on the schematic | `signoff sim crossings/crossings.toml cmwake --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/cmwake -j 1 --samples 0` at 99de60463d-dirty |
-| cmfb_loop.pm_cmfb_deg | 62.37 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/cmfb_loop -j 1 --samples 0` at 99de60463d-dirty |
-| cmfb_loop.dc_gain_cmfb | 3924 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/cmfb_loop -j 1 --samples 0` at 99de60463d-dirty |
-| cmfb_loop.pm_deg | 62.37 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/cmfb_loop -j 1 --samples 0` at 99de60463d-dirty |
-| offset_loop.pm_bypass_off_deg | 91.32 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
-| offset_loop.dc_gain_bypass_off | 30.5 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
-| offset_loop.pm_bypass_on_deg | 86.46 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
-| offset_loop.dc_gain_bypass_on | 30.5 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
-| offset_loop.pm_deg | 86.46 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml offset_loop --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
-| lo_rail.pm_rail_deg | 76.28 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/lo_rail -j 1 --samples 0` at 99de60463d-dirty |
-| lo_rail.dc_gain_rail | 15.87 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/lo_rail -j 1 --samples 0` at 99de60463d-dirty |
-| lo_rail.pm_deg | 76.28 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml lo_rail --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/lo_rail -j 1 --samples 0` at 99de60463d-dirty |
-| bypass.step_uv | 3.113e-05 | <= 50 uV | met on the schematic | `signoff sim crossings/crossings.toml bypass --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/bypass -j 1 --samples 0` at 99de60463d-dirty |
+| mixer.tailp_min_v | 0.16063 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/mixer -j 1 --samples 0` at 5db25ecc99 |
+| mixer.tailn_min_v | 0.16079 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/mixer -j 1 --samples 0` at 5db25ecc99 |
+| mixer.tailp_mean_v | 0.21716 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/mixer -j 1 --samples 0` at 5db25ecc99 |
+| mixer.gate_mv | 1.0781 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/mixer -j 1 --samples 0` at 5db25ecc99 |
+| mixer.if_mv | 16.537 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/mixer -j 1 --samples 0` at 5db25ecc99 |
+| mixer.gain_db | 23.716 | >= 18 dB | met on the schematic | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/mixer -j 1 --samples 0` at 5db25ecc99 |
+| offset.offset_phase1_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/offset -j 1 --samples 0` at 5db25ecc99 |
+| offset.offset_phase2_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/offset -j 1 --samples 0` at 5db25ecc99 |
+| offset.offset_mv | 0 | <= 5 mV | met on the schematic | `signoff sim crossings/crossings.toml offset --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/offset -j 1 --samples 0` at 5db25ecc99 |
+| offset.load_share_pct | 49.79 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/offset -j 1 --samples 0` at 5db25ecc99 |
+| headroom.margin_core_mv | 39.65 |  |  | `signoff sim crossings/crossings.toml headroom --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/headroom -j 1 --samples 0` at 5db25ecc99 |
+| headroom.margin_lo_mv | 76.25 |  |  | `signoff sim crossings/crossings.toml headroom --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/headroom -j 1 --samples 0` at 5db25ecc99 |
+| headroom.margin_mv | 39.65 | >= 50 mV | missed on the schematic | `signoff sim crossings/crossings.toml headroom --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/headroom -j 1 --samples 0` at 5db25ecc99 |
+| hpf.band_gain_db | 34.367 |  |  | `signoff sim crossings/crossings.toml hpf --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/hpf -j 1 --samples 0` at 5db25ecc99 |
+| hpf.corner_khz | 13.223 | <= 50 kHz | met on the schematic | `signoff sim crossings/crossings.toml hpf --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/hpf -j 1 --samples 0` at 5db25ecc99 |
+| pdn.idd_ua | 0.89727 | <= 2 uA | met on the schematic | `signoff sim crossings/crossings.toml pdn --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/pdn -j 1 --samples 0` at 5db25ecc99 |
+| cmwake.settle_ns | 159.17 | <= 200 ns | met on the schematic | `signoff sim crossings/crossings.toml cmwake --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/cmwake -j 1 --samples 0` at 5db25ecc99 |
+| cmfb_loop.pm_cmfb_deg | 62.2 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/cmfb_loop -j 1 --samples 0` at 5db25ecc99 |
+| cmfb_loop.dc_gain_cmfb | 2380 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/cmfb_loop -j 1 --samples 0` at 5db25ecc99 |
+| cmfb_loop.pm_deg | 62.2 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/cmfb_loop -j 1 --samples 0` at 5db25ecc99 |
+| offset_loop.pm_bypass_off_deg | 91.26 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/offset_loop -j 1 --samples 0` at 5db25ecc99 |
+| offset_loop.dc_gain_bypass_off | 31.29 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/offset_loop -j 1 --samples 0` at 5db25ecc99 |
+| offset_loop.pm_bypass_on_deg | 86.31 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/offset_loop -j 1 --samples 0` at 5db25ecc99 |
+| offset_loop.dc_gain_bypass_on | 31.29 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/offset_loop -j 1 --samples 0` at 5db25ecc99 |
+| offset_loop.pm_deg | 86.31 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml offset_loop --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/offset_loop -j 1 --samples 0` at 5db25ecc99 |
+| lo_rail.pm_rail_deg | 76.28 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/lo_rail -j 1 --samples 0` at 5db25ecc99 |
+| lo_rail.dc_gain_rail | 15.87 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/lo_rail -j 1 --samples 0` at 5db25ecc99 |
+| lo_rail.pm_deg | 76.28 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml lo_rail --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/lo_rail -j 1 --samples 0` at 5db25ecc99 |
+| bypass.step_uv | 3.067e-05 | <= 50 uV | met on the schematic | `signoff sim crossings/crossings.toml bypass --corner fast_wcs_low --out build/crossings/runs/fast_wcs_low/bypass -j 1 --samples 0` at 5db25ecc99 |
 
 ## fast_wcs_high
 
@@ -273,35 +273,35 @@ The crossing is ff, 1.32 V, 85 C, wcs passives.
 
 | Figure | Value | Limit | Met | Run |
 |---|---|---|---|---|
-| mixer.tailp_min_v | 0.17271 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/mixer -j 1 --samples 0` at 99de60463d-dirty |
-| mixer.tailn_min_v | 0.17284 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/mixer -j 1 --samples 0` at 99de60463d-dirty |
-| mixer.tailp_mean_v | 0.23448 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/mixer -j 1 --samples 0` at 99de60463d-dirty |
-| mixer.gate_mv | 1.0661 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/mixer -j 1 --samples 0` at 99de60463d-dirty |
-| mixer.if_mv | 18.047 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/mixer -j 1 --samples 0` at 99de60463d-dirty |
-| mixer.gain_db | 24.572 | >= 18 dB | met on the schematic | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/mixer -j 1 --samples 0` at 99de60463d-dirty |
-| offset.offset_phase1_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/offset -j 1 --samples 0` at 99de60463d-dirty |
-| offset.offset_phase2_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/offset -j 1 --samples 0` at 99de60463d-dirty |
-| offset.offset_mv | 0 | <= 5 mV | met on the schematic | `signoff sim crossings/crossings.toml offset --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/offset -j 1 --samples 0` at 99de60463d-dirty |
-| offset.load_share_pct | 50.73 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/offset -j 1 --samples 0` at 99de60463d-dirty |
-| headroom.margin_core_mv | 63.95 |  |  | `signoff sim crossings/crossings.toml headroom --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/headroom -j 1 --samples 0` at 99de60463d-dirty |
-| headroom.margin_lo_mv | 74.24 |  |  | `signoff sim crossings/crossings.toml headroom --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/headroom -j 1 --samples 0` at 99de60463d-dirty |
-| headroom.margin_mv | 63.95 | >= 50 mV | met on the schematic | `signoff sim crossings/crossings.toml headroom --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/headroom -j 1 --samples 0` at 99de60463d-dirty |
-| hpf.band_gain_db | 35.669 |  |  | `signoff sim crossings/crossings.toml hpf --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/hpf -j 1 --samples 0` at 99de60463d-dirty |
-| hpf.corner_khz | 15.419 | <= 50 kHz | met on the schematic | `signoff sim crossings/crossings.toml hpf --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/hpf -j 1 --samples 0` at 99de60463d-dirty |
-| pdn.idd_ua | 1.1278 | <= 2 uA | met on the schematic | `signoff sim crossings/crossings.toml pdn --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/pdn -j 1 --samples 0` at 99de60463d-dirty |
-| cmwake.settle_ns | 153.85 | <= 200 ns | met on the schematic | `signoff sim crossings/crossings.toml cmwake --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/cmwake -j 1 --samples 0` at 99de60463d-dirty |
-| cmfb_loop.pm_cmfb_deg | 60.93 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/cmfb_loop -j 1 --samples 0` at 99de60463d-dirty |
-| cmfb_loop.dc_gain_cmfb | 1130 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/cmfb_loop -j 1 --samples 0` at 99de60463d-dirty |
-| cmfb_loop.pm_deg | 60.93 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/cmfb_loop -j 1 --samples 0` at 99de60463d-dirty |
-| offset_loop.pm_bypass_off_deg | 90.9 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
-| offset_loop.dc_gain_bypass_off | 36.51 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
-| offset_loop.pm_bypass_on_deg | 85 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
-| offset_loop.dc_gain_bypass_on | 36.49 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
-| offset_loop.pm_deg | 85 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml offset_loop --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/offset_loop -j 1 --samples 0` at 99de60463d-dirty |
-| lo_rail.pm_rail_deg | 64.54 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/lo_rail -j 1 --samples 0` at 99de60463d-dirty |
-| lo_rail.dc_gain_rail | 28.6 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/lo_rail -j 1 --samples 0` at 99de60463d-dirty |
-| lo_rail.pm_deg | 64.54 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml lo_rail --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/lo_rail -j 1 --samples 0` at 99de60463d-dirty |
-| bypass.step_uv | 0.000133 | <= 50 uV | met on the schematic | `signoff sim crossings/crossings.toml bypass --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/bypass -j 1 --samples 0` at 99de60463d-dirty |
+| mixer.tailp_min_v | 0.17272 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/mixer -j 1 --samples 0` at 5db25ecc99 |
+| mixer.tailn_min_v | 0.17286 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/mixer -j 1 --samples 0` at 5db25ecc99 |
+| mixer.tailp_mean_v | 0.23449 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/mixer -j 1 --samples 0` at 5db25ecc99 |
+| mixer.gate_mv | 1.066 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/mixer -j 1 --samples 0` at 5db25ecc99 |
+| mixer.if_mv | 18.063 |  |  | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/mixer -j 1 --samples 0` at 5db25ecc99 |
+| mixer.gain_db | 24.58 | >= 18 dB | met on the schematic | `signoff sim crossings/crossings.toml mixer --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/mixer -j 1 --samples 0` at 5db25ecc99 |
+| offset.offset_phase1_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/offset -j 1 --samples 0` at 5db25ecc99 |
+| offset.offset_phase2_mv | 0 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/offset -j 1 --samples 0` at 5db25ecc99 |
+| offset.offset_mv | 0 | <= 5 mV | met on the schematic | `signoff sim crossings/crossings.toml offset --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/offset -j 1 --samples 0` at 5db25ecc99 |
+| offset.load_share_pct | 49.5 |  |  | `signoff sim crossings/crossings.toml offset --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/offset -j 1 --samples 0` at 5db25ecc99 |
+| headroom.margin_core_mv | 64.14 |  |  | `signoff sim crossings/crossings.toml headroom --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/headroom -j 1 --samples 0` at 5db25ecc99 |
+| headroom.margin_lo_mv | 74.24 |  |  | `signoff sim crossings/crossings.toml headroom --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/headroom -j 1 --samples 0` at 5db25ecc99 |
+| headroom.margin_mv | 64.14 | >= 50 mV | met on the schematic | `signoff sim crossings/crossings.toml headroom --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/headroom -j 1 --samples 0` at 5db25ecc99 |
+| hpf.band_gain_db | 35.681 |  |  | `signoff sim crossings/crossings.toml hpf --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/hpf -j 1 --samples 0` at 5db25ecc99 |
+| hpf.corner_khz | 15.684 | <= 50 kHz | met on the schematic | `signoff sim crossings/crossings.toml hpf --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/hpf -j 1 --samples 0` at 5db25ecc99 |
+| pdn.idd_ua | 1.1705 | <= 2 uA | met on the schematic | `signoff sim crossings/crossings.toml pdn --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/pdn -j 1 --samples 0` at 5db25ecc99 |
+| cmwake.settle_ns | 153.85 | <= 200 ns | met on the schematic | `signoff sim crossings/crossings.toml cmwake --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/cmwake -j 1 --samples 0` at 5db25ecc99 |
+| cmfb_loop.pm_cmfb_deg | 60.79 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/cmfb_loop -j 1 --samples 0` at 5db25ecc99 |
+| cmfb_loop.dc_gain_cmfb | 1038 |  |  | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/cmfb_loop -j 1 --samples 0` at 5db25ecc99 |
+| cmfb_loop.pm_deg | 60.79 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml cmfb_loop --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/cmfb_loop -j 1 --samples 0` at 5db25ecc99 |
+| offset_loop.pm_bypass_off_deg | 90.86 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/offset_loop -j 1 --samples 0` at 5db25ecc99 |
+| offset_loop.dc_gain_bypass_off | 37.16 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/offset_loop -j 1 --samples 0` at 5db25ecc99 |
+| offset_loop.pm_bypass_on_deg | 84.88 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/offset_loop -j 1 --samples 0` at 5db25ecc99 |
+| offset_loop.dc_gain_bypass_on | 37.17 |  |  | `signoff sim crossings/crossings.toml offset_loop --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/offset_loop -j 1 --samples 0` at 5db25ecc99 |
+| offset_loop.pm_deg | 84.88 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml offset_loop --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/offset_loop -j 1 --samples 0` at 5db25ecc99 |
+| lo_rail.pm_rail_deg | 64.54 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/lo_rail -j 1 --samples 0` at 5db25ecc99 |
+| lo_rail.dc_gain_rail | 28.6 |  |  | `signoff sim crossings/crossings.toml lo_rail --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/lo_rail -j 1 --samples 0` at 5db25ecc99 |
+| lo_rail.pm_deg | 64.54 | >= 45 deg | met on the schematic | `signoff sim crossings/crossings.toml lo_rail --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/lo_rail -j 1 --samples 0` at 5db25ecc99 |
+| bypass.step_uv | 0.0001278 | <= 50 uV | met on the schematic | `signoff sim crossings/crossings.toml bypass --corner fast_wcs_high --out build/crossings/runs/fast_wcs_high/bypass -j 1 --samples 0` at 5db25ecc99 |
 
 ## Gain spread at fast_hot_low
 
@@ -309,11 +309,14 @@ The spread run has not been made yet (`make gain-spread`).
 
 ## Open items
 
+Failed runs:
+
+- pdn at slow_bcs_high: pdn slow_bcs_high: ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 4 more; see build/crossings/runs/slow_bcs_high/pdn/spec/pdn/slow_bcs_high/run.log
+
 Missed rows:
 
-- headroom.margin_mv = 11.32 at slow_hot_low (missed on the schematic)
-- headroom.margin_mv = 42.29 at slow_hot_high (missed on the schematic)
-- headroom.margin_mv = 34.84 at fast_wcs_low (missed on the schematic)
+- headroom.margin_mv = 42.34 at slow_hot_low (missed on the schematic)
+- headroom.margin_mv = 39.65 at fast_wcs_low (missed on the schematic)
 
 Runs not made:
 

@@ -35,40 +35,55 @@ vcm is 0.6 V and iref 20 uA at every corner.
 
 ## Results
 
-Every figure below comes from the sign-off run of signoff 1.6c on the configuration mulnullmixer, whose verdict was OPEN. report.json holds no date, so the time given is that of the file, 2026-12-25 00:05 UTC. The datasheet was generated at commit 47c0f07, and every input of the run matches that commit's files. Built files (the GDS under build/) are not compared, because they are made again by every build. Each cell is the worst figure at its corner, of every mismatch draw where the row has samples. Transistor rows are simulated with mixer_core extracted from its layout (capacitance only) and the filter, LO buffer and bias as schematics with estimated wire loads.
+Every figure below comes from the sign-off run of signoff 1.6c on the configuration mulnullmixer, whose verdict was OPEN. report.json holds no date, so the time given is that of the file, 2026-12-25 08:23 UTC. The datasheet was generated at commit 5db25ec, and every input of the run matches that commit's files. Built files (the GDS under build/) are not compared, because they are made again by every build. Each cell is the worst figure at its corner, of every mismatch draw where the row has samples. Transistor rows are simulated with mixer_core extracted from its layout (capacitance only) and the filter, LO buffer and bias as schematics with estimated wire loads.
 
 | Row | Limit | typ | slow_cold | fast_hot | fast_hot_low | Source | Status |
 |---|---|---|---|---|---|---|---|
-| conversion_gain | >= 18 dB | 25.36 | 27.19 | 23.78 | 22.81 | extracted core, other blocks schematic | pass |
-| residual_offset | <= 5 mV | 3.027 (of 30) | 2.917 (of 30) | 3.122 (of 30) | 3.181 (of 30) | extracted core, other blocks schematic | pass |
-| hp_corner | <= 50 kHz | 20.9 | 15.01 | 30.66 | 25.76 | extracted core, other blocks schematic | pass |
-| supply_current | <= 6 mA | 4.436 |  |  |  | extracted core, other blocks schematic | pass |
-| pd_current | <= 2 uA | 0.3336 | 0.3341 | 1.278 | 0.9981 | extracted core, other blocks schematic | pass |
-| cm_settle | <= 200 ns | 151.8 | 171.3 | 143.8 | 148.5 | extracted core, other blocks schematic | pass |
-| wake_ready | <= 10 us | 6.332 | 6.332 | 6.332 | 6.332 | model with the sequencer in d_cosim, LO running | pass |
-| wake_settled | <= 3 mV | 0.07274 | 1.332 | 0.01759 | 0.03356 | model with the sequencer in d_cosim, LO running | pass |
-| function_typ | >= 18 dB | 24.74 |  |  |  | extracted core, other blocks schematic | pass |
-| cmfb_stability | >= 45 deg | 58.88 | 58.29 | 59.37 | 60.89 | extracted core, other blocks schematic | pass |
-| offset_loop_stability | >= 45 deg | 84.83 | 87.34 | 81.94 | 83.91 | extracted core, other blocks schematic | pass |
-| lo_rail_stability | >= 45 deg | 66.69 | 76.85 | 65 | 73.93 | extracted core, other blocks schematic | pass |
-| model_gain | <= 1 dB | 0.1178 | 0.01726 | 0.09957 | 0.02509 | model from block simulations, against the extracted core | pass |
+| conversion_gain | >= 18 dB | 25.21 | 26.92 | 23.7 | 22.77 | extracted core, other blocks schematic | pass |
+| residual_offset | <= 5 mV | 2.875 (of 30) | 2.85 (of 30) | 2.863 (of 30) | 2.907 (of 30) | extracted core, other blocks schematic | pass |
+| hp_corner | <= 50 kHz | 20.63 | 14.8 | 30.29 | 25.5 | extracted core, other blocks schematic | pass |
+| supply_current | <= 6 mA | 4.543 |  |  |  | extracted core, other blocks schematic | pass |
+| pd_current | <= 2 uA | 0.3002 | 0.3194 | 1.323 | 1.009 | extracted core, other blocks schematic | pass |
+| cm_settle | <= 200 ns | 154.1 | 173.5 | 145 | 149.9 | extracted core, other blocks schematic | pass |
+| wake_ready | <= 10 us | 6.332 | 6.332 | 6.332 | 6.332 | baseband model with the sequencer in d_cosim | pass |
+| wake_settled | <= 3 mV | 0.08867 | 1.132 | 0.0133 | 0.01289 | baseband model with the sequencer in d_cosim | pass |
+| function_typ | >= 18 dB | 24.58 |  |  |  | extracted core, other blocks schematic | pass |
+| cmfb_stability | >= 45 deg | 58.19 | 57.7 | 58.53 | 60.11 | extracted core, other blocks schematic | pass |
+| offset_loop_stability | >= 45 deg | 83.29 | 86.42 | 79.8 | 82.12 | extracted core, other blocks schematic | pass |
+| lo_rail_stability | >= 45 deg | 66.69 | 76.85 | 65.01 | 73.94 | extracted core, other blocks schematic | pass |
+| model_gain | <= 1 dB | 0.06102 | 0.1247 | 0.06177 | 0.1058 | model from block simulations, against the extracted core | pass |
 | sequencer_bench | <= 0 | 0 |  |  |  | sequencer in Icarus | pass |
 | sequencer_reset | <= 0 | 0 |  |  |  | sequencer in Icarus | pass |
 | flow_setup | >= 0 ns | 18.76 |  |  |  | sequencer in the OpenROAD flow | pass |
 | flow_hold | >= 0 ns | 0.1243 |  |  |  | sequencer in the OpenROAD flow | pass |
 | flow_violations | <= 0 | 0 |  |  |  | sequencer in the OpenROAD flow | pass |
-| noise_figure (stretch) | <= 14 dB | 11.48 | 10.39 | 12.45 | 12.54 | extracted core, other blocks schematic | met (stretch, gates nothing) |
-| input_p1db (stretch) | >= -25 dBm | -23.45 |  |  |  | extracted core, other blocks schematic | met (stretch, gates nothing) |
-| bypass_step | <= 50 uV | 1.046 (of 30) | 0.2287 (of 30) | 0.8145 (of 30) | 0.8222 (of 30) | extracted core, other blocks schematic | pass |
-| headroom | >= 50 mV | 96.25 | 62.06 | 62.16 | 55.06 | extracted core, other blocks schematic | pass |
+| noise_figure (stretch) | <= 14 dB | 12.19 | 10.9 | 13.4 | 13.67 | extracted core, other blocks schematic | met (stretch, gates nothing) |
+| input_p1db (stretch) | >= -25 dBm | -23.08 |  |  |  | extracted core, other blocks schematic | met (stretch, gates nothing) |
+| noise_band (stretch) | <= 14 dB | 17.17 | 15.85 | 18.41 | 18.58 | extracted core, other blocks schematic | missed (stretch, gates nothing) |
+| bypass_step | <= 50 uV | 1.052 (of 30) | 0.2879 (of 30) | 0.619 (of 30) | 0.7525 (of 30) | extracted core, other blocks schematic | pass |
+| headroom | >= 50 mV | 96.3 | 62.1 | 62.15 | 56.79 | extracted core, other blocks schematic | pass |
 
-The drawn core alone (configuration mixer_core, verdict PASS) gives a conversion gain of 25.36 dB at typ, 27.19 dB at slow_cold, 23.78 dB at fast_hot, 22.81 dB at fast_hot_low on the extracted core.
+The drawn core alone (configuration mixer_core, verdict PASS) gives a conversion gain of 25.21 dB at typ, 26.92 dB at slow_cold, 23.7 dB at fast_hot, 22.77 dB at fast_hot_low on the extracted core.
+
+### Gm drain with the LO running
+
+M1 and M2 have their sources on vss, so the least voltage on their drains (tailp, tailn) over the mixer testbench's IF window is their least Vds while the quad switches. It is read from the mixer testbench of the same sign-off run.
+
+| | typ | slow_cold | fast_hot | fast_hot_low |
+|---|---|---|---|---|
+| least Gm drain voltage (V) | 0.1563 | 0.1601 | 0.1485 | 0.1405 |
 
 ### Conversion gain against IF frequency
 
-The curve comes from the model at typ, with the parameters that the sign-off run's model bench took from block simulations of the extracted core and the schematic blocks (the Gm pair alone, the quad with its LO buffer, and the loads and offset loop), none of which passes RF through the Gm pair into the loads. It is the model's baseband response with the LO held, scaled to its own gain with the LO running at 10 MHz. Below about 100 kHz the offset loop's high-pass sets the response.
+The curves come from the baseband mode of the model, in which the LO is averaged, at every corner, with the parameters that the sign-off run's model bench took from block simulations of the extracted core and the schematic blocks. Each is the model bench's `.ac` of that mode with fast low, so the offset loop's high-pass corner is the running one, marked by a dot. The LO-running mode of the same model meets the transistors' gain at 10 MHz within the model_gain row.
 
 ![conversion gain against IF frequency](datasheet_gain_if.png)
+
+### Noise figure against IF frequency
+
+The curves are the noise testbench's estimate at typ and at fast_hot_low, the corner with the highest figure over 1 to 10 MHz. ngspice has no periodic noise analysis, so the estimate is made from .noise with the LO held in one phase and at its crossing. Noise made ahead of the quad is taken at its white level, noise made after it is divided by the square of the quad's commutation efficiency, and the quad's own noise counts for the share of the LO period that it spends at the crossing.
+
+![noise figure against IF frequency](datasheet_noise_if.png)
 
 ### Baseband response
 
@@ -80,7 +95,7 @@ The curve comes from the model at typ, with the parameters that the sign-off run
 
 ### Wake-up
 
-The plot comes from make wake, the model with the sequencer at typ, with the LO running and an output offset current of each polarity.
+The plot comes from make wake, the baseband mode of the model with the sequencer at typ, with an output offset current of each polarity.
 
 ![wake-up](wake.png)
 
@@ -95,5 +110,7 @@ These rows and parts were open when the datasheet was generated.
 | Key | Reason |
 |---|---|
 | mulnullmixer:faults:reversed_injection | not caught: the reversed loop leaves the operating point at its unstable balance, whose .ac response has its pole in the right half plane; hpf stops with an error there, so hp_corner gives no value at any corner, and signoff counts an item with no value as a crash, which is no catch (no item of spec:hp_corner went from pass to fail); reversed_injection_margin catches the same patch through offset_loop_stability |
-| crossing_headroom_slow_hot_low | signoff sim crossings/crossings.toml headroom at 93641a6: 43.0 mV against the project's own 50 mV at ss, 1.08 V, 85 C, wcs, now limited by the CMFB amplifier's reference device (xmref) on the redrawn core; three earlier attempts on the sense pair, which limited it then: L 2 um gave 34.8 mV (built), L 4 um 40.7 mV but raised the worst residual offset to 4.7 mV, half the width 42.0 mV but then the CMFB input pair limited; see doc/failures.md |
-| crossing_headroom_fast_wcs_low | signoff sim crossings/crossings.toml headroom at 93641a6: 38.0 mV against the project's own 50 mV at ff, 1.08 V, 85 C, wcs, limited by the CMFB amplifier's reference device (xmref); the core before the noise redesign gave 41.4 mV (best, limited by the sense pair), and the three sense-pair attempts of slow_hot_low gave 37.7 mV at best here |
+| crossing_headroom_slow_hot_low | signoff sim crossings/crossings.toml headroom at the power-down switch of 16 um: 42.3 mV against the project's own 50 mV at ss, 1.08 V, 85 C, wcs, limited by the sense pair (M11); 11.3 mV with the 8 um switch after the noise redesign (make crossings at 99de604), 43.0 mV before that redesign, and three earlier attempts on the sense pair gave at best 42.0 mV; see doc/failures.md |
+| crossing_headroom_fast_wcs_low | signoff sim crossings/crossings.toml headroom at the power-down switch of 16 um: 39.7 mV against the project's own 50 mV at ff, 1.08 V, 85 C, wcs, limited by the CMFB amplifier's reference device (xmref); 34.8 mV with the 8 um switch (make crossings at 99de604), 38.0 mV before the noise redesign, 41.4 mV (best) on the core before that |
+| noise_band | stretch row, nf_band_db at most 14 dB over 1 to 10 MHz: missed at every corner after three recorded attempts (doc/failures.md, Noise figure across the IF band); best design drawn, worst 18.53 dB at fast_hot_low at 1 MHz from signoff sim at 63457f4, the CI figures are in the README |
+| wake_transistors_typ | make wake-transistors WAKE_CORNERS=typ at c452f84 picked draw 30 by its running open-loop offset (42.76 mV) but was ended with its parent process after about 6400 CPU-s of the wake run, before READY; the run needs about 3.3 h of one core, so the gain after READY, the fast-phase decay and the check of make model-modes at typ against it (the running loop's time constant, F4 and G3 of the design review) are not recorded |

@@ -350,7 +350,7 @@ The noise bench reads the quad switches' gm/ID from a held operating point with 
 
 ## Sense tail headroom at the slow hot crossings
 
-The noise redesign raised the sense tail from ten to fifteen mirror units (307 uA) but kept the 8 um power-down switch xmf in series, whose drop rose from about 62 to 90 mV at typ. `make crossings` at 99de604 then read a headroom of 11.3 mV at slow_hot_low (ss, 1.08 V, 85 C, wcs) and 42.3 mV at slow_hot_high, both limited by the tail's mirror units, against 43.0 mV before. Every other row of the crossings is met there, and the locked corners keep their headroom row. Fix: xmf is 16 um wide (ng 4), drawn in the core's tail row. On the extracted core (`signoff sim`) the headroom at slow_hot_low rose to 42.3 mV, now limited by the sense pair, slow_hot_high to 58.2 mV (met) and fast_wcs_low from 34.8 to 39.7 mV (xmref). At the locked corners the headroom row went from 51.7 to 56.8 mV (fast_hot_low), pd_current from 1.280 to 1.323 uA (fast_hot) and 1.009 uA (fast_hot_low), cm_settle at slow_cold from 174.5 to 173.5 ns, the worst residual offset of 30 at fast_hot_low from 2.47 to 2.91 mV, and the noise figure at fast_hot_low from 13.64 to 13.67 dB at 10 MHz and from 18.53 to 18.58 dB over the band. signoff/mixer_core.toml ended SIGNOFF PASS. The two crossing rows still missed stand in signoff/pending.
+The noise redesign raised the sense tail from ten to fifteen mirror units (307 uA) but kept the 8 um power-down switch xmf in series, whose drop rose from about 62 to 90 mV at typ. `make crossings` at 99de604 then read a headroom of 11.3 mV at slow_hot_low (ss, 1.08 V, 85 C, wcs) and 42.3 mV at slow_hot_high, both limited by the tail's mirror units, against 43.0 mV before. Every other row of the crossings is met there, and the locked corners keep their headroom row. Fix: xmf is 16 um wide (ng 4), drawn in the core's tail row. On the extracted core (`signoff sim`) the headroom at slow_hot_low rose to 42.3 mV, now limited by the sense pair, slow_hot_high to 58.2 mV (met) and fast_wcs_low from 34.8 to 39.7 mV (xmref). At the locked corners the headroom row went from 51.7 to 56.8 mV (fast_hot_low), pd_current from 1.280 to 1.323 uA (fast_hot) and 1.009 uA (fast_hot_low), cm_settle at slow_cold from 174.5 to 173.5 ns, the worst residual offset of 30 at fast_hot_low from 2.47 to 2.91 mV, and the noise figure at fast_hot_low from 13.64 to 13.67 dB at 10 MHz and from 18.53 to 18.58 dB over the band. signoff/mixer_core.toml ended SIGNOFF PASS. The two crossing rows still missed stand in signoff/pending. `make crossings` at 5db25ec met every other row, but pdn found no operating point at slow_bcs_high (ss, 1.32 V, -40 C, bcs), where it had read 0.41 uA with the 8 um switch. gmin stepping, source stepping and the transient fallback all failed. The same deck with a 1 TOhm shunt on every node, run by hand, converged by gmin stepping. The product's pdn deck was not changed in this round, and the case stands in signoff/pending.
 
 ## Transistor wake-up ended with its parent process
 
