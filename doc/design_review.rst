@@ -400,8 +400,9 @@ table says so and names the part that will.
      - The draw is the worst of 30 by its open-loop offset with the LO
        running, and the same run reads the fast-phase decay and the
        conversion gain after READY.
-     - ``make wake-transistors WAKE_CORNERS=typ``, recorded in
-       doc/wake_sequencer.md.
+     - ``make wake-transistors WAKE_CORNERS=typ``. Its first run was ended
+       before READY, so the row stands open in signoff/pending
+       (doc/wake_sequencer.md).
    * - F5
      - The Gm drain headroom with the LO running was quoted at slow_cold
        only, cmwake and duty converged only through the transient fallback,
@@ -431,7 +432,9 @@ table says so and names the part that will.
        process, the held operating point takes both LO phases from one
        sweep, and several decks take fewer steps or shorter windows, each
        compared with the former deck in doc/failures.md.
-     - the CI run pinned to two cores in the README's CI section
+     - the CI run pinned to two cores in the README's CI section, which
+       took 38.3 minutes and so misses the 35-minute budget; the causes are
+       given there.
    * - G1
      - A band judged from 1 to 10 MHz can be met by pushing noise below
        1 MHz with a slower gate line.
@@ -458,7 +461,9 @@ table says so and names the part that will.
        transistors' fast-phase decay. The lag is placed from transistor
        gains at 300 kHz, 3 MHz and 10 MHz (166 kHz), and both modes have the
        gate line's pole from a block run.
-     - ``make model-modes`` and ``make model-lag``, recorded in doc/model.md
+     - ``make model-modes`` and ``make model-lag``, recorded in doc/model.md;
+       the check against the transistor wake-up at typ is open with it
+       (signoff/pending).
    * - G4
      - Core-minutes read from file times depend on the load, and the
        sampled benches each paid an ngspice start a run.

@@ -19,7 +19,7 @@ The core (gm_quad, load_cmfb and offset_sense, as the one cell mixer_core) is dr
 
 ## Results
 
-Figures from `signoff run` in a CI run by hand of commit 5db25ec (`.ci/run` on a clean clone with an empty HOME, pinned to two cores, see CI). Transistor rows are judged with mixer_core extracted from its layout (capacitance only) and the other blocks as schematics with estimated wire loads. signoff's own table says "on the schematic" for every row of a models configuration, although the core in these runs is the extracted one. signoff/mixer_core.toml ended SIGNOFF PASS and signoff/mulnullmixer.toml SIGNOFF OPEN, with every specification row met and the reversed-injection fault aimed at hp_corner as the only open item (`signoff/pending`).
+Figures from `signoff run` in a CI run by hand of commit 5db25ec (`.ci/run` on a clean clone with an empty HOME, pinned to two cores, see CI). Transistor rows are judged with mixer_core extracted from its layout (capacitance only) and the other blocks as schematics with estimated wire loads. signoff's own table says "on the schematic" for every row of a models configuration, although the core in these runs is the extracted one. signoff/mixer_core.toml ended SIGNOFF PASS and signoff/mulnullmixer.toml SIGNOFF OPEN, with every specification row met and the reversed-injection fault aimed at hp_corner as signoff's only open item.
 
 | Row | Limit | Worst | At | From |
 |---|---|---|---|---|
@@ -45,7 +45,7 @@ Figures from `signoff run` in a CI run by hand of commit 5db25ec (`.ci/run` on a
 | noise_figure (stretch), 10 MHz | <= 14 dB | 13.67 dB | fast_hot_low | extracted core, `.noise` estimate |
 | noise_band (stretch), 1 to 10 MHz | <= 14 dB | 18.58 dB | fast_hot_low, at 1 MHz | extracted core, `.noise` estimate |
 
-`doc/datasheet.md` gives every row at every corner, the gain and noise figure against IF and the Gm drain minimum with the LO running, from the same run. The transistor wake-up of the whole macro through READY (`make wake-transistors`) is recorded in `doc/wake_sequencer.md`, and the comparison of the model's two modes (`make model-modes`) in `doc/model.md`.
+`doc/datasheet.md` gives every row at every corner, the gain and noise figure against IF and the Gm drain minimum with the LO running, from the same run. `doc/wake_sequencer.md` records the transistor wake-up through READY (`make wake-transistors`, on an earlier core; the rerun is open) and `doc/model.md` the model's two modes (`make model-modes`).
 
 ## Noise figure estimate
 
