@@ -121,7 +121,7 @@ Pinned to two cores (`/usr/bin/time taskset -c 2,3 bash .ci/run`, clean clone of
 | idd | 37 | 22 |
 | noise | about 15 | about 220 |
 
-wake and model are `/usr/bin/time` of `signoff sim` per corner before and after (at f907541). The other rows before are the measured CPU of the whole sign-off run of 495da3e split by its run folders, and after they are `/usr/bin/time` of `signoff sim` over the bench's corners and samples at 1dfe02a, both on the core before the noise redesign. noise after is on the redrawn core at 5db25ec. The design failures ("CI time on two cores") give each comparison.
+wake and model are `/usr/bin/time` of `signoff sim` per corner before and after (at f907541). The other rows before are the measured CPU of the whole sign-off run of 495da3e split by its run folders, and after they are `/usr/bin/time` of `signoff sim` over the bench's corners and samples at 1dfe02a, both on the core before the noise redesign. noise before is estimated from its new cost, and after it is 55 CPU-s at typ and at fast_hot_low on the redrawn core, times four. The design failures ("CI time on two cores") give each comparison.
 
 ## Repository layout
 
