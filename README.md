@@ -104,9 +104,9 @@ This runs the tests of `mixmeas`, the logic scripts and the datasheet generator 
 
 ## CI
 
-`.ci/run` installs what it uses, runs the flow, the layout, the tables and `make test`, and then `signoff run` on every configuration in `signoff/`, side by side, with as many workers as `nproc` gives. It prints `signoff/pending` at the end.
+`.ci/run` installs what it uses, makes the flow, the layout, the tables and `make test`, then runs `signoff run` on every configuration side by side with `nproc` workers, and prints `signoff/pending`.
 
-Pinned to two cores (`/usr/bin/time taskset -c 2,3 bash .ci/run`, clean clone of 5db25ec, empty HOME), the whole CI took 38.3 minutes and 75.9 CPU-minutes (user plus system) at a load average of 2.5 from other runs on the other cores, and the specification rows of signoff/mulnullmixer.toml 36.3 minutes of it. That misses the plan's 35 minutes on two cores and 60 CPU-minutes for the two configurations. The cuts below are offset by the noise redesign, whose larger sense path adds devices to every transistor run, and by the noise testbench, which now runs two noise sweeps, the quad deck and a held sweep. duty is held by the trapezoidal rule's step control, the model bench by its transistor mixer run and load deck, and the 240 sampled runs each pay an ngspice start.
+Pinned to two cores (`/usr/bin/time taskset -c 2,3 bash .ci/run`, clean clone of 5db25ec, empty HOME), the whole CI took 38.3 minutes and 75.9 CPU-minutes (user plus system) at a load average of 2.5 from other runs on other cores, and the specification rows of signoff/mulnullmixer.toml 36.3 minutes of it. That misses the plan's 35 minutes on two cores and 60 CPU-minutes for the two configurations. The cuts below are offset by the noise redesign, whose larger sense path adds devices to every transistor run, and by the noise testbench, which now runs two noise sweeps, the quad deck and a held sweep. duty is held by the trapezoidal rule's step control, the model bench by its transistor mixer run and load deck, and the 240 sampled runs each pay an ngspice start.
 
 | Bench, all corners and samples | CPU-s at 495da3e | CPU-s after |
 |---|---|---|
@@ -134,7 +134,7 @@ wake and model are `/usr/bin/time` of `signoff sim` per corner before and after 
 | `benches/` | testbenches of the rows, the sequencer and the blocks |
 | `mixmeas/` | measurements, model extraction and wake runs |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `crossings/` | configurations of the runs outside CI |
+| `crossings/` | configurations run outside CI |
 | `tools/` | table sweeps, crossing runs, logic runner, netlist converter, plots, datasheet generator |
 | `tests/` | tests, test inputs and planted faults |
 | `doc/` | datasheet, design review, design failures, model and sequencer guides, crossings and plots |
