@@ -147,24 +147,8 @@ GM_DRAINS = ("tailp_min_v", "tailn_min_v")
 
 def gm_drain_minimum(folder, corners):
     """Lowest voltage on either Gm drain at each corner, read from the mixer bench's run logs."""
-    found = {}
-    for corner in corners:
-        path = need(folder / corner / "run.log")
-        text = path.read_text()
-        lows = []
-        for name in GM_DRAINS:
-            printed = re.findall(rf"^{name}\s*=\s*(\S+)", text, re.MULTILINE)
-            if len(printed) != 1:
-                raise DatasheetError(f"{path}: {name} printed {len(printed)} times")
-            try:
-                low = float(printed[0])
-            except ValueError:
-                raise DatasheetError(f"{path}: {name} = {printed[0]!r} is not a number") from None
-            if not math.isfinite(low):
-                raise DatasheetError(f"{path}: {name} is not finite")
-            lows.append(low)
-        found[corner] = min(lows)
-    return found
+    return {corner: min(printed_figure(folder / corner / "run.log", name) for name in GM_DRAINS)
+            for corner in corners}
 
 
 def run_stamp(path):
@@ -190,10 +174,17 @@ def plot_hpf(folder, corners, out):
 
 
 def printed_figure(log, name):
+    """A figure printed once at the start of a line of a run's log as 'name = number'."""
     found = re.findall(rf"^{name}\s*=\s*(\S+)", need(log).read_text(), re.MULTILINE)
     if len(found) != 1:
         raise DatasheetError(f"{log}: {name} printed {len(found)} times")
-    return float(found[0])
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise DatasheetError(f"{log}: {name} = {found[0]!r} is not a number") from None
+    if not math.isfinite(value):
+        raise DatasheetError(f"{log}: {name} is not finite")
+    return value
 
 
 def plot_gain_if(folder, corners, out):
